@@ -1,0 +1,43 @@
+"""Edge and period measurements on sampled waveforms."""
+import numpy
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _checked(time, value):
+    time = numpy.asarray(time, dtype=float)
+    value = numpy.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasureError("time and value must be equal 1-D arrays of two or more samples")
+    if not (numpy.all(numpy.isfinite(time)) and numpy.all(numpy.isfinite(value))):
+        raise MeasureError("waveform holds a non-finite sample")
+    if numpy.any(numpy.diff(time) < 0):
+        raise MeasureError("time is not monotonic")
+    return time, value
+
+
+def crossings(time, value, level, edge="rise"):
+    """Times where VALUE crosses LEVEL on a rising or falling edge, linearly interpolated."""
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge must be rise or fall, not {edge!r}")
+    time, value = _checked(time, value)
+    above = value >= level
+    if edge == "rise":
+        index = numpy.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = numpy.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    span = numpy.where(v1 != v0, v1 - v0, 1.0)
+    return t0 + (level - v0) * (t1 - t0) / span
+
+
+def frequency(time, value, level, start=0.0, edge="rise", least=3):
+    """Mean frequency from the first to the last edge after START; needs LEAST periods."""
+    edges = crossings(time, value, level, edge)
+    edges = edges[edges >= start]
+    if edges.size < least + 1:
+        raise MeasureError(f"{edges.size} edges after {start:g} s, fewer than {least + 1}")
+    return (edges.size - 1) / (edges[-1] - edges[0])

@@ -1,0 +1,95 @@
+"""Deck assembly and batch ngspice runs for the project's benches.
+
+Inside signoff the corner's models and the leaf cells come from $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST. Outside it (make targets, design runs) they are built from the
+kit and from build/cells, for the corner named by CORNER, VDD and TEMP.
+"""
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+import header as kit  # noqa: E402
+
+CORNERS = {"tt": ("tt", 1.8, 27), "ss": ("ss", 1.71, 105), "ff": ("ff", 1.89, -40)}
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner():
+    """Name, process, supply and temperature of the corner being run."""
+    name = os.environ.get("SIGNOFF_CORNER") or os.environ.get("CORNER", "tt")
+    process, vdd, temp = CORNERS.get(name, (name, 1.8, 27))
+    process = os.environ.get("SIGNOFF_PROCESS", process)
+    vdd = float(os.environ.get("SIGNOFF_VDD") or os.environ.get("VDD") or vdd)
+    temp = float(os.environ.get("SIGNOFF_TEMP") or os.environ.get("TEMP") or temp)
+    return {"name": name, "process": process, "vdd": vdd, "temp": temp}
+
+
+def folder(name):
+    base = os.environ.get("SIGNOFF_DIR")
+    path = pathlib.Path(base) if base else ROOT / "build" / "run" / name / corner()["name"]
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+def models():
+    path = os.environ.get("SIGNOFF_HEADER")
+    if path:
+        return f".include {path}\n"
+    here = corner()
+    return kit.header(here["process"], here["vdd"], here["temp"], os.environ.get("RES"), os.environ.get("CAP"))
+
+
+def cells(extra=()):
+    """Leaf cells, then the hand-written levels above them."""
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if path:
+        lines = [f".include {path}"]
+    else:
+        lines = [f".include {leaf}" for leaf in sorted((ROOT / "build" / "cells").glob("*.spice"))]
+    lines += [f".include {ROOT / 'spice' / name}" for name in extra]
+    return "\n".join(lines) + "\n"
+
+
+def run(name, body, title=None, levels=(), where=None):
+    """Write NAME.sp from the models, cells and BODY, run it in batch and return its output."""
+    where = where or folder(name)
+    deck = where / f"{name}.sp"
+    text = "\n".join([title or name, models(), cells(levels), body.strip(), ".end", ""])
+    deck.write_text(text)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=where, capture_output=True, text=True)
+    output = done.stdout + done.stderr
+    (where / f"{name}.log").write_text(output)
+    problems = [line for line in output.splitlines()
+                if re.match(r"\s*(error|fatal)\b", line, re.I) or "failed!" in line or "simulation(s) aborted" in line
+                or "doAnalyses: TRAN:  Timestep too small" in line]
+    if done.returncode != 0 or problems:
+        raise SimulationError(f"{deck}: " + (problems[0] if problems else f"ngspice exit {done.returncode}"))
+    return output
+
+
+def values(output):
+    """name = number lines of an ngspice run, as floats."""
+    found = {}
+    for key, number in re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)", output):
+        found[key.lower()] = float(number)
+    return found
+
+
+def table(path, names):
+    """Columns of an ngspice wrdata file: time, then NAMES (wrdata repeats time before every vector)."""
+    data = numpy.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * len(names):
+        raise SimulationError(f"{path}: {data.shape[1]} columns for {len(names)} vectors")
+    columns = {"time": data[:, 0]}
+    for index, name in enumerate(names):
+        columns[name] = data[:, 2 * index + 1]
+    return columns
