@@ -6,7 +6,7 @@ CORNER ?= tt
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist sim test clean
+.PHONY: all netlist sim test clean loop-model headroom ring-start
 
 all: netlist
 
@@ -21,3 +21,28 @@ build/cells/%.spice: cells/%.sch cells/%.sym
 
 clean:
 	rm -rf build
+
+LEAVES := bias pfd cp loop_filter ring phase_buffer prescaler counters
+
+# typical-corner closed loop on transistors
+sim: netlist
+	signoff sim signoff/pll.toml loop --corner $(CORNER)
+
+test: netlist
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/pll.toml
+
+# loop model over N, window, passives and budget (design review R5, R6)
+loop-model:
+	$(PYTHON) model/loop_filter.py --verify
+	$(PYTHON) model/loop.py --sweep --step --convergence
+
+# window edges against device headroom (design review R12); results are recorded in doc/notes
+headroom: netlist
+	for corner in tt ss ff; do CORNER=$$corner $(PYTHON) bench/pump_dc.py; done
+	CORNER=ss VDD=1.71 TEMP=-40 $(PYTHON) bench/pump_dc.py
+	$(PYTHON) bench/vtoi.py
+
+# ring start-up from the latched state and from an enable ramp (design review R13)
+ring-start: netlist
+	for corner in tt ss ff; do CORNER=$$corner $(PYTHON) bench/ring_start.py; done

@@ -7,6 +7,7 @@ kit and from build/cells, for the corner named by CORNER, VDD and TEMP.
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 
@@ -59,11 +60,17 @@ def cells(extra=()):
     return "\n".join(lines) + "\n"
 
 
-def run(name, body, title=None, levels=(), where=None):
+def cpu_seconds():
+    """CPU time of every finished child process so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run(name, body, title=None, levels=(), where=None, netlist=None):
     """Write NAME.sp from the models, cells and BODY, run it in batch and return its output."""
     where = where or folder(name)
     deck = where / f"{name}.sp"
-    text = "\n".join([title or name, models(), cells(levels), body.strip(), ".end", ""])
+    text = "\n".join([title or name, models(), netlist if netlist is not None else cells(levels), body.strip(), ".end", ""])
     deck.write_text(text)
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=where, capture_output=True, text=True)
     output = done.stdout + done.stderr

@@ -1,0 +1,85 @@
+"""Lock figures of the closed loop from its reference, feedback, ring and pump waveforms."""
+import numpy
+
+from measure import MeasureError
+
+
+def _edges(name, edges, least=1):
+    edges = numpy.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < least:
+        raise MeasureError(f"{name}: {edges.size} edges, fewer than {least}")
+    if not numpy.all(numpy.isfinite(edges)) or numpy.any(numpy.diff(edges) <= 0):
+        raise MeasureError(f"{name}: edge times must be finite and increasing")
+    return edges
+
+
+def offsets(reference, feedback, period):
+    """For each feedback edge, its time less that of the nearest reference edge (late is positive).
+
+    A feedback edge with no reference edge within half a period is an error."""
+    reference = _edges("reference", reference)
+    feedback = _edges("feedback", feedback)
+    index = numpy.clip(numpy.searchsorted(reference, feedback), 1, reference.size - 1) if reference.size > 1 else numpy.zeros(feedback.size, int)
+    before, after = reference[index - 1] if reference.size > 1 else reference[index], reference[index]
+    nearest = numpy.where(numpy.abs(feedback - before) <= numpy.abs(after - feedback), before, after)
+    error = feedback - nearest
+    if numpy.any(numpy.abs(error) > period / 2):
+        raise MeasureError("a feedback edge lies more than half a reference period from every reference edge")
+    return nearest, error
+
+
+def lock_error(error, last=20):
+    """Largest absolute offset over the last LAST cycles."""
+    error = numpy.asarray(error, dtype=float)
+    if error.size < last:
+        raise MeasureError(f"{error.size} cycles, fewer than the {last} judged")
+    return float(numpy.max(numpy.abs(error[-last:])))
+
+
+def count_errors(feedback, ring, divide):
+    """Feedback periods that do not hold exactly DIVIDE ring edges."""
+    feedback = _edges("feedback", feedback, least=2)
+    ring = _edges("ring", ring, least=divide)
+    counts = numpy.diff(numpy.searchsorted(ring, feedback))
+    return int(numpy.count_nonzero(counts != divide)), counts
+
+
+def charges(time, current, centres, period):
+    """Charge of CURRENT over one reference period centred on each of CENTRES."""
+    time = numpy.asarray(time, dtype=float)
+    current = numpy.asarray(current, dtype=float)
+    if time.shape != current.shape or time.size < 2 or not numpy.all(numpy.isfinite(current)):
+        raise MeasureError("current waveform is missing or garbled")
+    cumulative = numpy.concatenate([[0.0], numpy.cumsum(numpy.diff(time) * (current[1:] + current[:-1]) / 2)])
+    centres = numpy.asarray(centres, dtype=float)
+    start, stop = centres - period / 2, centres + period / 2
+    if numpy.any(start < time[0]) or numpy.any(stop > time[-1]):
+        raise MeasureError("a charge window lies outside the waveform")
+    return numpy.interp(stop, time, cumulative) - numpy.interp(start, time, cumulative)
+
+
+def sign_errors(error, charge, settled, deadband):
+    """Cycles whose charge has the wrong sign for the offset from the settled offset.
+
+    A late feedback edge (offset above SETTLED) needs positive charge into the filter.
+    Offsets within DEADBAND of SETTLED are not judged."""
+    error = numpy.asarray(error, dtype=float)
+    charge = numpy.asarray(charge, dtype=float)
+    if error.shape != charge.shape or error.size == 0:
+        raise MeasureError("offsets and charges differ in number")
+    deviation = error - settled
+    judged = numpy.abs(deviation) >= deadband
+    wrong = judged & (numpy.sign(deviation) != numpy.sign(charge))
+    return int(numpy.count_nonzero(wrong)), int(numpy.count_nonzero(judged))
+
+
+def power(time, current, volts, start, stop):
+    """Mean supply power between START and STOP, from the current drawn from the supply."""
+    time = numpy.asarray(time, dtype=float)
+    current = numpy.asarray(current, dtype=float)
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError("power window lies outside the waveform")
+    inside = (time >= start) & (time <= stop)
+    window = numpy.concatenate([[start], time[inside], [stop]])
+    values = numpy.interp(window, time, current)
+    return float(volts * numpy.trapezoid(values, window) / (stop - start))

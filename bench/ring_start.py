@@ -1,0 +1,93 @@
+#!/usr/bin/env python3
+import pathlib
+import sys
+
+import numpy
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import sim  # noqa: E402
+import tuning  # noqa: E402
+
+ENABLE_AT = 5e-9
+RUN = 30e-9
+STEP = 15e-12
+BIAS_WAIT = 1.5e-6
+LATCHED = {"latched": (1, 0, 1, 0, 1, 0, 1, 0), "latched_inverse": (0, 1, 0, 1, 0, 1, 0, 1)}
+
+
+def start_time(time, difference, enabled):
+    """Time from ENABLED to the first rising edge after which every period is within 10 % of the final one
+    and every cycle swings at least 80 % of the final swing."""
+    edges = measure.crossings(time, difference, 0.0, "rise")
+    edges = edges[edges > enabled]
+    if edges.size < 8:
+        raise measure.MeasureError(f"{edges.size} rising edges after enable, no oscillation")
+    periods = numpy.diff(edges)
+    swings = numpy.array([difference[(time >= a) & (time < b)].max() for a, b in zip(edges[:-1], edges[1:])])
+    good = (numpy.abs(periods / numpy.median(periods[-4:]) - 1) < 0.1) & (swings > 0.8 * numpy.median(swings[-4:]))
+    first = good.size
+    while first > 0 and good[first - 1]:
+        first -= 1
+    if good.size - first < 4:
+        raise measure.MeasureError("oscillation did not settle")
+    return edges[first] - enabled
+
+
+def latched_ic(levels):
+    """P0 P1 P2 P3 N0 N1 N2 N3 along the single-ended path, as ph nodes (P_k = ph(5k mod 8), N_k = ph(5k + 4 mod 8))."""
+    path = [(5 * k) % 8 for k in range(4)] + [(5 * k + 4) % 8 for k in range(4)]
+    high = 1.3
+    return ".ic " + " ".join(f"v(ph{node})={high * level:g}" for node, level in zip(path, levels))
+
+
+def case(name, band, state, folder):
+    enable = f"ven en_src 0 pwl(0 0 {ENABLE_AT:g} 0 {ENABLE_AT + 100e-12:g} {{vdd}})"
+    body = [tuning.ring_deck(0.85, [band], [0.0], enable=enable)]
+    if state in LATCHED:
+        body.append(latched_ic(LATCHED[state]))
+    body += [".options method=trap", ".control", "set num_threads=1",
+             f"tran {STEP:g} {ENABLE_AT + RUN:g} 0 {STEP:g}", "wrdata start.txt v(ph0) v(ph4) v(en)", "quit", ".endc"]
+    sim.run(name, "\n".join(body), where=folder)
+    wave = sim.table(folder / "start.txt", ["ph0", "ph4", "en"])
+    enabled = measure.crossings(wave["time"], wave["en"], sim.corner()["vdd"] / 2, "rise")[0]
+    return start_time(wave["time"], wave["ph0"] - wave["ph4"], enabled)
+
+
+def bias_case(band, folder):
+    """Bias and ring off, bias en and fast rise, then the ring's en after the bias wait."""
+    wait = BIAS_WAIT
+    bias_enable = "vbiasen bias_en_src 0 pwl(0 0 10n 0 10.1n {vdd})"
+    fast = f"vfast fast_src 0 pwl(0 0 10n 0 10.1n {{vdd}} {wait:g} {{vdd}} {wait + 1e-10:g} 0)"
+    enable = f"ven en_src 0 pwl(0 0 {wait:g} 0 {wait + 1e-10:g} {{vdd}})"
+    body = [tuning.ring_deck(0.85, [band], [0.0], enable=enable, bias=("bias_en_src", "fast_src")), bias_enable, fast,
+            ".options method=trap", ".control", "set num_threads=1",
+            f"tran {STEP:g} {wait + RUN:g} 0 100p", "wrdata bias.txt v(ph0) v(ph4) v(en) v(ib_ring)", "quit", ".endc"]
+    sim.run("ring_start_bias", "\n".join(body), where=folder)
+    wave = sim.table(folder / "bias.txt", ["ph0", "ph4", "en", "vs"])
+    enabled = measure.crossings(wave["time"], wave["en"], sim.corner()["vdd"] / 2, "rise")[0]
+    return start_time(wave["time"], wave["ph0"] - wave["ph4"], enabled)
+
+
+def main():
+    folder = sim.folder("ring_start")
+    results = {}
+    try:
+        for band in (0, 15):
+            for state in ("forced", "latched", "latched_inverse"):
+                results[f"start_ns_band{band}_{state}"] = case(f"ring_start_{band}_{state}", band, state, folder) * 1e9
+        if tuning.have("bias"):
+            results["start_ns_bias_powerup_band8"] = bias_case(8, folder) * 1e9
+    except (sim.SimulationError, measure.MeasureError, OSError, ValueError, IndexError) as error:
+        print(f"ring_start failed: {error}", file=sys.stderr)
+        return 1
+    here = sim.corner()
+    print(f"# corner {here['name']}: {here['process']} {here['vdd']:g} V {here['temp']:g} C, schematic, {tuning.bias_name()}")
+    for key, number in results.items():
+        print(f"{key} = {number:.3f}")
+    print(f"start_ns_worst = {max(results.values()):.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

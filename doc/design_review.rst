@@ -1,0 +1,151 @@
+Design review
+=============
+
+The plan was read by reviewers who had only the specification and the plan, and each
+finding below rests on a worked case. A second reading of the plan added S1 to S4.
+Findings on parts that are not built yet name the part that will cover them, and stand
+in signoff/pending until that part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - The reference clock samples the feedback clock to count it. At ff and N = 12 a
+       trial band puts fb near 92 MHz, which aliases to about 10 counts, and in lock fb
+       sits within 60 ps of clk_ref, so locked never asserts.
+     - high
+     - Each count is made by a counter clocked by fb, with a synchronised window enable
+       and a synchronised done. fb is an asynchronous clock in the flow.
+     - Logic bench on the model with fb at 0.5 to 2 times fref and in lock with the fb
+       offset swept over 200 ps. Not built yet: pending.
+   * - R2
+     - The search decides at vmid while the band plan counts on the whole window, so at
+       ss, N = 16, a fastest band that reaches 800 MHz only at 0.94 V sets cal_fail.
+       Keeping a bit when the count is at most 64 leaves vctrl up to a band step high.
+     - high
+     - The final code and the next faster code are both counted and the nearer to 64
+       is kept. cal_fail is judged on that count against the window less the drift
+       reserve. Bands are at most 12 % apart at vmid, and a set bit removes capacitance.
+     - The tuning bench prints the extreme bands at vmid and the largest step at every
+       corner. Model lock-time cases at ss N = 16 and ff N = 12: pending.
+   * - R3
+     - With a final code of 0 the search never counts band 0. A band 0 at 1.3 times the
+       target closes the loop, vctrl falls to ground and nothing reports it.
+     - high
+     - The final count covers the chosen code, and lock_fail is set when lock has not
+       come 512 reference cycles after closing.
+     - Logic bench and bring-up code with the ring model scaled to 1.3 and 0.7 times
+       the target at the extreme bands: pending.
+   * - R4
+     - Registers and lock detection on clk_ref: a stopped reference leaves locked high,
+       drives vctrl to ground and stalls every APB access.
+     - high
+     - Registers on pclk with synchronisers to clk_ref. An fb-clocked monitor sets
+       ref_lost after 8 feedback edges with no reference edge.
+     - Logic bench with clk_ref stopped for 10 us: pending.
+   * - R5
+     - The plan's gain tolerances multiply to 0.54, not 0.62, which puts the bandwidth
+       at 1.14 MHz. res_high_po moves by +13.8/-14.8 % and MIM by 11.5 %.
+     - medium
+     - The pump current is proportional to 1/R of res_high_po so that Icp x R2 tracks.
+       The spread is budgeted at 0.65 to 1.45 against 0.6 to 1.6 allowed.
+     - ``make loop-model``: model/loop.py over N, the window, the corner passives and
+       the budget extremes gives 1.33 to 2.61 MHz and 46.7 to 50.4 deg.
+   * - R6
+     - A margin from the continuous equations ignores sampling and about 1 ns of delay.
+     - medium-high
+     - model/loop.py sums the aliases of the sampled loop and applies the real delay.
+       See S2 for the sizing that follows.
+     - ``make loop-model`` compares the sampled step overshoot with the margin at the
+       passive corners and both ends of the window.
+   * - R7
+     - Flicker noise of the ring's fixed current is frequency noise. A short mirror gives
+       about 30 ps rms.
+     - high
+     - The ring's mirror in the bias has long devices and an RC filter on its gate with
+       the pole at 50 kHz or below.
+     - bench/bias.py prints the filter pole. The jitter bench and the planted fault that
+       removes the filter capacitor: pending.
+   * - R8
+     - The closed transistor loop can take an hour a corner on one thread.
+     - high
+     - Lane load of 150 fF and one clkbuf_4 input a phase, a run started near lock, and
+       a 200 ns timing before the full run. Above 25 minutes a corner the two runs of
+       the specification serve.
+     - The loop bench prints its CPU seconds (cpu_s); doc/notes/loop-timing.md records
+       the decision.
+   * - R9
+     - Starting the model off-frequency makes a 0.25 % tuning error fail the agreement
+       row with perfect dynamics.
+     - medium
+     - The model starts from the state the transistor run shows over its first three
+       feedback periods.
+     - Model against itself with a shifted tuning curve: pending.
+   * - R10
+     - A frequency-only lock detector misses a loop that slips a cycle every 333
+       reference cycles, and every N change sets lost.
+     - medium
+     - Phase window: pe marks a pump pulse longer than about 1 ns. Locked after 64
+       clean cycles, lost after 4 with pe within 64, judged only from locked.
+     - bench/pfd.py checks pe at 0.5 ns and 2 ns. Lock detector cases: pending.
+   * - R11
+     - At 1 ps precision the model's half-period edges step the frequency by 0.16 %.
+     - medium
+     - 1 fs precision, real-valued phase with the remainder carried, frequency averaged
+       over each reference cycle.
+     - Model held in lock for 20 us within 50 Hz: pending.
+   * - R12
+     - The window edges may lie outside device headroom: an NMOS V-to-I is off near
+       0.55 V at -40 C, and neither input pair alone covers the pump's window at 1.71 V.
+     - medium (hazard)
+     - Amplifier-forced V-to-I across res_high_po; complementary input pairs in the
+       pump's amplifiers.
+     - ``make headroom`` sweeps the pump over 0.55 to 1.15 V and the V-to-I gain at ss,
+       ff and the slow-cold crossing. Results in doc/notes/headroom.md.
+   * - R13
+     - Eight inverters in one path allow a static latched state, so a noiseless start
+       may never oscillate.
+     - medium (hazard)
+     - The ring's nodes are forced to a differential state while en is low. Keepers are
+       sized against the stages at ff and -40 C.
+     - ``make ring-start``: from the latched state and from an en ramp, every corner,
+       both extreme bands, oscillation within 20 ns.
+   * - S1
+     - The band search starts while the ring's filtered bias (time constant at least
+       3.2 us) is still about a third short, so early trials count a slow ring and keep
+       wrong bits.
+     - high
+     - The bias has a fast input that shorts the filter resistor during the bias wait
+       and releases it before the search.
+     - bench/bias.py prints the start time with and without fast. The sequencer's use
+       of fast and the gate settling in the lock-time model: pending.
+   * - S2
+     - The plan's 7.5 deg of sampling delay is a zero-order hold that a pulsed pump does
+       not have. The true margin of the plan's filter is about 59 deg, above the 56 deg
+       limit.
+     - medium
+     - The margin is computed from the alias sum with the real delay, and the filter is
+       sized for 50 deg with gamma chosen so that the margin peaks at the crossover
+       (continuous margin 50.7 deg, gamma 0.879).
+     - ``make loop-model`` and tests/test_loop.py; doc/notes/model-plan-margin.md.
+   * - S3
+     - One enable for bias and ring releases the ring's forced state before its stages
+       have current, so the ring can settle in its static state.
+     - high
+     - The ring has its own enable, asserted after the bias wait.
+     - bench/ring_start.py starts the ring on the real bias in that order. The
+       sequencer's two enables: pending.
+   * - S4
+     - No run checks that a band chosen at one temperature and supply holds lock at the
+       other extreme. Supply alone moves a fixed-current ring by about 10 %.
+     - high
+     - Choose the band at each temperature and supply extreme of a process corner and
+       require the locked vctrl to stay inside the window at the others, then size the
+       reserve from that.
+     - Not built yet: pending.

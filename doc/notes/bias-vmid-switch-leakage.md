@@ -1,0 +1,5 @@
+# vmid divider switch leakage
+
+With en low, the block drew 1.04 uA at ff, 105 C, 1.71 V, almost all of it through the vmid divider's enable pfet (W 20 um, L 0.15 um), which left vmid at 9 mV. The switch M26 is now W 30 um, L 0.35 um. The off-state supply current there is 89 nA, and the larger on-resistance lowered vmid by 2.4 mV at tt, trimmed out with R7.
+
+`CORNER=ff TEMP=105 VDD=1.71 python3 bench/bias.py` prints off_supply_na.
