@@ -6,7 +6,7 @@ CORNER ?= tt
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist sim test clean loop-model headroom ring-start
+.PHONY: all netlist sim test clean loop-model headroom ring-start plots
 
 all: netlist
 
@@ -46,3 +46,9 @@ headroom: netlist
 # ring start-up from the latched state and from an enable ramp (design review R13)
 ring-start: netlist
 	for corner in tt ss ff; do CORNER=$$corner $(PYTHON) bench/ring_start.py; done
+
+# datasheet plots from the tt runs of the tuning and loop benches
+plots: netlist
+	CORNER=tt $(PYTHON) bench/tuning.py
+	CORNER=tt $(PYTHON) bench/closed_loop.py
+	$(PYTHON) doc/plots.py

@@ -7,11 +7,13 @@ import sys
 import numpy
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import closed_loop  # noqa: E402
 import measure  # noqa: E402
 import sim  # noqa: E402
 
-# 1.1 x the fastest ring frequency of each process corner, until the ring's own figure is known
-TEST_MHZ = {"tt": 1300, "ss": 1000, "ff": 1900}
+# the test runs 10 % above the fastest band at the top of the control window
+MARGIN = 1.1
+TOP = 1.15
 POWER_MHZ = 800
 SETTINGS = [(4 * b + a, b, a) for b, a in ((3, 0), (3, 1), (3, 2), (3, 3), (4, 0))]
 PERIODS = 6
@@ -45,11 +47,16 @@ xtapn clk clock 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1
 * reset and modulus settings
 vreset reset_source 0 pwl(0 {vdd} {rst_fall:.6g} {vdd} {rst_fall + 100e-12:.6g} 0)
 rreset reset_source rst 50
-vb0 b0 0 0
-vb1 b1 0 0
-vb2 b2 0 0
-va0 a0 0 0
-va1 a1 0 0
+vb0 b0_source 0 0
+vb1 b1_source 0 0
+vb2 b2_source 0 0
+va0 a0_source 0 0
+va1 a1_source 0 0
+rb0 b0_source b0 50
+rb1 b1_source b1 50
+rb2 b2_source b2 50
+ra0 a0_source a0 50
+ra1 a1_source a1 50
 
 xprescaler clk mc out vdd 0 prescaler
 xcounters out b0 b1 b2 a0 a1 rst mc fb vdd 0 counters
@@ -124,7 +131,7 @@ def prescaler(freq, vdd, where):
         counts = [int(numpy.sum((edges >= start) & (edges < end))) for start, end in zip(outs[:-1], outs[1:])]
         errors += sum(count != modulus for count in counts) + max(0, 8 - len(counts))
 
-        # q2 stays high across one clock edge a cycle; its stage-3 stack pulls it down briefly there
+        # q2 stays high across one clock edge each cycle, where the output stack pulls it down briefly
         rises = measure.crossings(time, q2, vdd / 2, "rise")
         falls = measure.crossings(time, q2, vdd / 2, "fall")
         for start in rises[rises > 8 * period]:
@@ -188,10 +195,17 @@ def main():
     args = parser.parse_args()
     here = sim.corner()
     vdd = here["vdd"]
-    freq = 1e6 * (args.freq or float(os.environ.get("DIVIDER_MHZ") or TEST_MHZ.get(here["process"], 1300)))
-    period = 1 / freq
     where = run_folder()
-    print(f"freq_mhz = {freq / 1e6:g}")
+    chosen = args.freq or os.environ.get("DIVIDER_MHZ")
+    if chosen:
+        freq = 1e6 * float(chosen)
+    else:
+        netlist = closed_loop.leaf_netlist(needed=("bias", "ring", "phase_buffer"))
+        fastest = closed_loop.vco_frequency(15, TOP, netlist, where)
+        print(f"ring_fastest_mhz = {fastest / 1e6:.2f}")
+        freq = MARGIN * fastest
+    period = 1 / freq
+    print(f"freq_mhz = {freq / 1e6:.2f}")
 
     if args.prescaler:
         errors, dip = prescaler(freq, vdd, where)

@@ -4,7 +4,7 @@ import sys
 
 import numpy
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 import sim  # noqa: E402
 
@@ -12,6 +12,9 @@ PERIOD = 20e-9
 START = 5e-9
 CYCLES = 8
 SETTLED = 2
+RAMP_START = 0.4e-9
+RAMP_STEP = 0.1e-9
+RAMP_CYCLES = 18
 OUTPUTS = ("up", "upb", "dn", "dnb", "pe")
 
 # fb delay against ref, fb period, en, expected pe
@@ -24,13 +27,14 @@ CASES = {
     "early2n": (-2e-9, PERIOD, 1, 1),
     "slow": (0.0, 25e-9, 1, None),
     "disabled": (2e-9, PERIOD, 0, None),
+    "ramp": (RAMP_START, PERIOD + RAMP_STEP, 1, None),
 }
 
 
 def deck(case):
     offset, period, enable, _ = CASES[case]
     high = period / 2 - 100e-12
-    stop = START + CYCLES * PERIOD
+    stop = START + (RAMP_CYCLES if case == "ramp" else CYCLES) * PERIOD
     vectors = [f"v({port})" for port in OUTPUTS] + ["i(vdd)"]
     lines = [
         "vdd vdd 0 {vdd}",
@@ -46,6 +50,7 @@ def deck(case):
     lines += [
         "cpe pe 0 3f",
         "",
+        "* tight truncation error lets a 50 ps step limit hold edges to 0.3 ps",
         ".options method=trap trtol=1 reltol=1e-4",
         ".save " + " ".join(vectors),
         f".tran 2p {stop:g} 0 50p",
@@ -177,6 +182,17 @@ def main():
             sample = numpy.interp(START + (cycle + 1) * PERIOD - 2.5e-9, wave[case]["time"], signal("pe", case))
             wrong += int((sample > level) != bool(expected))
     results["pe_errors"] = wrong
+
+    # phase error where pe turns on, fb slipping 0.1 ns a cycle
+    threshold = None
+    for cycle in range(RAMP_CYCLES - 1):
+        sample = numpy.interp(START + (cycle + 1) * PERIOD - 2.5e-9, wave["ramp"]["time"], signal("pe", "ramp"))
+        if sample > level:
+            threshold = RAMP_START + cycle * RAMP_STEP
+            break
+    if threshold is None:
+        raise measure.MeasureError("pe never set on the phase ramp")
+    results["pe_threshold_ns"] = threshold * 1e9
 
     # frequency difference, fb slower
     up_total = sum(fall - rise for rise, fall in pulses(wave["slow"]["time"], signal("up", "slow"), level))

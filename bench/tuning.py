@@ -4,6 +4,8 @@ import os
 import pathlib
 import sys
 
+import numpy
+
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import sim  # noqa: E402
@@ -16,7 +18,7 @@ STEP = 15e-12
 FIRST = 8e-9
 SETTLE = 2e-9
 SLOWEST_PERIOD = {0: 4.2e-9, 15: 1.4e-9}
-FIXED_CURRENT = float(os.environ.get("RING_IB", "0.74e-3"))
+FIXED_CURRENT = float(os.environ.get("RING_IB", "1.0e-3"))
 
 
 def netlist_text():
@@ -38,7 +40,8 @@ def loads():
     """One phase_buffer per node with its lane load and a tap dummy, or the stand-in inverter, on their own supplies."""
     lines = []
     if have("phase_buffer"):
-        lines.append(kit_cells().strip())
+        if not have("sky130_fd_sc_hd__clkbuf_4"):
+            lines.append(kit_cells().strip())
         lines += ["vbuf vbuf 0 {vdd}", "vlane vlane 0 {vdd}"]
         for k in range(8):
             lines += [f"xbuf{k} ph{k} out{k} tap{k} vbuf 0 phase_buffer",
@@ -60,13 +63,13 @@ def supply_current(enable="vdd", fast="0"):
         return "\n".join([
             f"rbiasen {enable} bias_en 50",
             f"rbiasfast {fast} bias_fast 50",
-            "xbias bias_en bias_fast ib_cp ib_ring vmid vdd 0 bias",
+            "xbias bias_en bias_fast ib_cp ib_source vmid vdd 0 bias",
             "xcpload ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
         ])
     return "\n".join([
         f"iref pref 0 dc {FIXED_CURRENT / 50:g}",
         "xmref pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2",
-        "xmout ib_ring pref vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=100",
+        "xmout ib_source pref vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=100",
     ])
 
 
@@ -104,7 +107,9 @@ def ring_deck(vctrl=0.85, bands=(0,), starts=(0.0,), enable=None, bias=("vdd", "
     """Ring with its loads, control and band sources; en rises at 0.5 ns unless ENABLE is given."""
     lines = [
         "vdd vdd 0 {vdd}",
-        "xring vctrl band0 band1 band2 band3 ib_ring en " + " ".join(f"ph{k}" for k in range(8)) + " vdd 0 ring",
+        "vring vdd_ring 0 {vdd}",
+        "vib ib_source ib_ring 0",
+        "xring vctrl band0 band1 band2 band3 ib_ring en " + " ".join(f"ph{k}" for k in range(8)) + " vdd_ring 0 ring",
         f"vvc vc_src 0 dc {vctrl}",
         "rvc vc_src vctrl 1k",
         band_sources(list(bands), list(starts)),
@@ -128,22 +133,27 @@ def slot_frequency(wave, begin, end):
 
 
 def sweep(levels, bands, name, folder, periods=None):
-    """One transient for each control level, stepping through BANDS; returns {(band, vctrl): MHz}."""
+    """One transient for each control level, stepping through BANDS.
+    Returns {(band, vctrl): MHz} and {(band, vctrl): mW} of the ring and its fixed current."""
     starts, stop = schedule(bands, periods)
     phases = [f"ph{k}" for k in range(8)]
     body = [ring_deck(levels[0], bands, starts), ".options method=trap", ".control", "set num_threads=1"]
     for index, vctrl in enumerate(levels):
         body += [f"alter vvc dc={vctrl}", f"tran {STEP:g} {stop:g} 0 {STEP:g}",
-                 f"wrdata level{index}.txt " + " ".join(f"v({node})" for node in phases), "destroy all"]
+                 f"wrdata level{index}.txt " + " ".join(f"v({node})" for node in phases) + " i(vring) i(vib)",
+                 "destroy all"]
     body += ["quit", ".endc"]
     sim.run(name, "\n".join(body), where=folder)
-    result = {}
+    result, power = {}, {}
+    vdd = sim.corner()["vdd"]
     for index, vctrl in enumerate(levels):
-        wave = sim.table(folder / f"level{index}.txt", phases)
+        wave = sim.table(folder / f"level{index}.txt", phases + ["iring", "ifixed"])
         for slot, band in enumerate(bands):
             end = starts[slot + 1] if slot + 1 < len(bands) else stop
             result[(band, vctrl)] = slot_frequency(wave, starts[slot], end) / 1e6
-    return result
+            inside = (wave["time"] >= starts[slot] + SETTLE) & (wave["time"] <= end)
+            power[(band, vctrl)] = 1e3 * vdd * numpy.mean(wave["ifixed"][inside] - wave["iring"][inside])
+    return result, power
 
 
 def figures(freq):
@@ -165,24 +175,29 @@ def figures(freq):
 def main():
     folder = sim.folder("ring_tuning")
     try:
-        freq = sweep([WINDOW[0]], BANDS, "tuning_low", folder)
+        freq, power = sweep([WINDOW[0]], BANDS, "tuning_low", folder)
         periods = {band: 1e-6 / freq[(band, WINDOW[0])] for band in BANDS}
-        freq.update(sweep([WINDOW[1], WINDOW[2]], BANDS, "tuning_window", folder, periods))
-        freq.update(sweep(list(SLOPE), SLOPE_BANDS, "tuning_slope", folder, periods))
+        for levels, bands, name in (([WINDOW[1], WINDOW[2]], BANDS, "tuning_window"), (list(SLOPE), SLOPE_BANDS, "tuning_slope")):
+            more_freq, more_power = sweep(levels, bands, name, folder, periods)
+            freq.update(more_freq)
+            power.update(more_power)
     except (sim.SimulationError, measure.MeasureError, OSError, ValueError) as error:
         print(f"tuning failed: {error}", file=sys.stderr)
         return 1
     with open(folder / "tuning.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["band", "vctrl", "mhz"])
+        writer.writerow(["band", "vctrl", "mhz", "ring_mw"])
         for (band, vctrl), mhz in sorted(freq.items()):
-            writer.writerow([band, vctrl, f"{mhz:.2f}"])
+            writer.writerow([band, vctrl, f"{mhz:.2f}", f"{power[(band, vctrl)]:.3f}"])
     result, krel = figures(freq)
+    nearest = min(BANDS, key=lambda band: abs(freq[(band, WINDOW[1])] - 800))
+    result["power_mw"] = power[(nearest, WINDOW[1])]
     here = sim.corner()
     print(f"# corner {here['name']}: {here['process']} {here['vdd']:g} V {here['temp']:g} C, schematic, {bias_name()}")
     for band in BANDS:
         line = f"# band {band:2d}: " + " ".join(f"{freq[(band, v)]:7.1f}" for v in WINDOW) + " MHz at 0.55 0.85 1.15 V"
         print(line + (f", krel {krel[band]:.3f} /V" if band in krel else ""))
+    print(f"# power_mw: ring with its fixed current, band {nearest} at {WINDOW[1]} V ({freq[(nearest, WINDOW[1])]:.1f} MHz)")
     for key, number in result.items():
         print(f"{key} = {number:.3f}")
     return 0

@@ -14,9 +14,10 @@ CORNERS = [("tt", "tt", 1.8, 27, "nom"), ("ss", "ss", 1.71, 105, "high"), ("ff",
            ("ss_cold", "ss", 1.71, -40, "high")]
 LEVELS = [0.55, 0.65, 0.75, 0.85, 0.95, 1.05, 1.15]
 BAND = 10
-SLOT = 10e-9
+SLOT = 18e-9
 FIRST = 8e-9
-SETTLE = 4e-9
+SETTLE = 8e-9
+SMOOTH = 1.5e-9
 STEP = 15e-12
 OUTPUT = "@m.xring.xmvo.msky130_fd_pr__pfet_01v8[id]"
 
@@ -28,21 +29,32 @@ def use_corner(process, vdd, temp, passives):
 
 
 def static(folder):
-    """DC sweep with the ring supply node held at 1.35 V: forcing error, output current, input capacitance."""
+    """Ring supply node held at 1.35 V: forcing error, output current and its bandwidth, input capacitance."""
     phases = " ".join(f"ph{k}" for k in range(8))
     body = f"""vdd vdd 0 {{vdd}}
 xring vctrl 0 0 0 0 ib_ring 0 {phases} vdd 0 ring
 vc vctrl 0 dc 0.85 ac 1
 vs ib_ring 0 1.35
-.save v(vctrl) v(xring.x) {OUTPUT} i(vc)
+.save v(vctrl) v(xring.x) {OUTPUT} i(vc) i(vs)
 .control
 set num_threads=1
 dc vc 0.55 1.15 0.01
 wrdata static.txt v(xring.x) {OUTPUT}
-op
+alter vc dc=0.55
 ac lin 1 1meg 1meg
-let cin = -imag(i(vc)) / (2 * pi * 1e6)
-print cin
+let cin_0p55 = -imag(i(vc)) / (2 * pi * 1e6)
+print cin_0p55
+alter vc dc=0.85
+ac lin 1 1meg 1meg
+let cin_0p85 = -imag(i(vc)) / (2 * pi * 1e6)
+print cin_0p85
+alter vc dc=1.15
+ac lin 1 1meg 1meg
+let cin_1p15 = -imag(i(vc)) / (2 * pi * 1e6)
+print cin_1p15
+alter vc dc=0.85
+ac dec 20 100k 1g
+wrdata response.txt i(vs)
 quit
 .endc
 """
@@ -50,11 +62,18 @@ quit
     data = numpy.loadtxt(folder / "static.txt", ndmin=2)
     vctrl, forced, current = data[:, 0], data[:, 1], data[:, 3]
     slope, offset = numpy.polyfit(vctrl, current, 1)
+    response = numpy.loadtxt(folder / "response.txt", ndmin=2)
+    frequency, gain = response[:, 0], numpy.hypot(response[:, 1], response[:, 2])
+    phase = numpy.degrees(numpy.unwrap(numpy.arctan2(response[:, 2], response[:, 1])))
+    below = numpy.nonzero(gain < gain[0] / numpy.sqrt(2))[0]
+    bandwidth = frequency[below[0]] if below.size else frequency[-1]
     return {"x_error_mv_max": 1e3 * numpy.max(numpy.abs(forced - vctrl)),
             "iout_ua_at_0p55": 1e6 * current[0], "iout_ua_at_0p85": 1e6 * numpy.interp(0.85, vctrl, current),
             "iout_ua_at_1p15": 1e6 * current[-1], "gain_ua_per_v": 1e6 * slope,
+            "bandwidth_mhz": bandwidth / 1e6,
+            "phase_deg_at_1p9mhz": numpy.interp(1.9e6, frequency, phase) - phase[0],
             "nonlinearity_pct": 100 * numpy.max(numpy.abs(current - (slope * vctrl + offset))) / (current[-1] - current[0]),
-            "cin_ff": 1e15 * sim.values(output)["cin"]}
+            **{f"cin_ff_at_{tag}": 1e15 * sim.values(output)[f"cin_{tag}"] for tag in ("0p55", "0p85", "1p15")}}
 
 
 def running(folder):
@@ -85,10 +104,13 @@ def running(folder):
         result[f"krel_at_{level:.2f}".replace(".", "p")] = slope / freq[index]
     step = LEVELS.index(0.85) + 1
     begin = FIRST + step * SLOT
-    after = (time >= begin) & (time <= begin + SLOT)
-    error = numpy.abs(wave["x"][after] - LEVELS[step])
-    outside = numpy.nonzero(error > 0.01 * (LEVELS[step] - LEVELS[step - 1]))[0]
-    result["x_settle_ns"] = 1e9 * ((time[after][outside[-1]] if outside.size else begin) - begin)
+    grid = numpy.arange(begin, begin + SLOT, 5e-12)
+    width = int(SMOOTH / 5e-12)
+    smooth = numpy.convolve(numpy.interp(grid, time, wave["x"]), numpy.ones(width) / width, mode="valid")
+    grid = grid[width - 1:]
+    final = numpy.mean(smooth[grid > begin + SLOT - 2e-9])
+    outside = numpy.nonzero(numpy.abs(smooth - final) > 0.02 * (LEVELS[step] - LEVELS[step - 1]))[0]
+    result["x_settle_ns"] = 1e9 * ((grid[outside[-1]] if outside.size else grid[0]) - begin)
     return result
 
 

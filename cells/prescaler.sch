@@ -5,20 +5,20 @@ V {}
 S {}
 E {}
 T {first flip-flop, q1b = nand(q2b, q3b)} 0 -120 0 0 0.3 0.3 {}
-T {wide so y falls before the output stack pulls q down} 180 940 0 0 0.3 0.3 {}
-T {wide, see above} 180 1100 0 0 0.3 0.3 {}
-T {narrow, clock device below: small q dip at the edge} 700 140 0 0 0.3 0.3 {}
-T {narrow, see above} 700 300 0 0 0.3 0.3 {}
+T {wide: y falls before the output stack conducts} 270 950 0 0 0.3 0.3 {}
+T {wide: fast evaluate} 270 1110 0 0 0.3 0.3 {}
+T {narrow: small q dip at the clock edge} 790 150 0 0 0.3 0.3 {}
+T {narrow, clock device at vss: small q dip} 790 310 0 0 0.3 0.3 {}
 T {second flip-flop, q2 = not q1b} 1040 -120 0 0 0.3 0.3 {}
-T {wide so y falls before the output stack pulls q down} 1220 620 0 0 0.3 0.3 {}
-T {wide, see above} 1220 780 0 0 0.3 0.3 {}
-T {narrow, clock device below: small q dip at the edge} 1220 1100 0 0 0.3 0.3 {}
-T {narrow, see above} 1740 -20 0 0 0.3 0.3 {}
+T {wide: y falls before the output stack conducts} 1310 630 0 0 0.3 0.3 {}
+T {wide: fast evaluate} 1310 790 0 0 0.3 0.3 {}
+T {narrow: small q dip at the clock edge} 1310 1110 0 0 0.3 0.3 {}
+T {narrow, clock device at vss: small q dip} 1830 -10 0 0 0.3 0.3 {}
 T {modulus flip-flop, q3b = nand(q2, mc)} 2080 -120 0 0 0.3 0.3 {}
-T {wide so y falls before the output stack pulls q down} 2260 940 0 0 0.3 0.3 {}
-T {wide, see above} 2260 1100 0 0 0.3 0.3 {}
-T {narrow, clock device below: small q dip at the edge} 2780 140 0 0 0.3 0.3 {}
-T {narrow, see above} 2780 300 0 0 0.3 0.3 {}
+T {wide: y falls before the output stack conducts} 2350 950 0 0 0.3 0.3 {}
+T {wide: fast evaluate} 2350 1110 0 0 0.3 0.3 {}
+T {narrow: small q dip at the clock edge} 2870 150 0 0 0.3 0.3 {}
+T {narrow, clock device at vss: small q dip} 2870 310 0 0 0.3 0.3 {}
 T {loop inverter and output buffer} 3120 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 120 0 0 0 {name=MP1 L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}

@@ -59,7 +59,7 @@ def test_crossover_needs_a_crossing():
 
 def test_gain_does_not_follow_n(point):
     gains = [loop.loop_gain(point, n=n) for n in point["divider"]["n"]]
-    assert gains == pytest.approx([100e-6 * 0.6 * 50e6] * len(gains), rel=1e-12)
+    assert gains == pytest.approx([100e-6 * point["oscillator"]["k_rel_per_v"] * 50e6] * len(gains), rel=1e-12)
     assert loop.loop_gain(point, 1.45) == pytest.approx(1.45 * gains[0], rel=1e-12)
 
 
