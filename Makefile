@@ -41,6 +41,7 @@ loop-model:
 headroom: netlist
 	for corner in tt ss ff; do CORNER=$$corner $(PYTHON) bench/pump_dc.py; done
 	CORNER=ss VDD=1.71 TEMP=-40 $(PYTHON) bench/pump_dc.py
+	CORNER=ff VDD=1.71 TEMP=105 $(PYTHON) bench/pump_dc.py
 	$(PYTHON) bench/vtoi.py
 
 # ring start-up from the latched state and from an enable ramp (design review R13)
@@ -49,6 +50,6 @@ ring-start: netlist
 
 # datasheet plots from the tt runs of the tuning and loop benches
 plots: netlist
-	CORNER=tt $(PYTHON) bench/tuning.py
-	CORNER=tt $(PYTHON) bench/closed_loop.py
-	$(PYTHON) doc/plots.py
+	signoff sim signoff/pll.toml tuning --corner tt
+	signoff sim signoff/pll.toml loop --corner tt
+	$(PYTHON) doc/plots.py build/signoff/pll.sim.tuning/spec/tuning/tt build/signoff/pll.sim.loop/spec/loop/tt

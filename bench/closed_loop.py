@@ -131,9 +131,14 @@ def preset(netlist, where):
     band = min(candidates, key=lambda code: abs(candidates[code] - TARGET))
     low, high = VMID - 0.1, VMID + 0.1
     f_low, f_high = vco_frequency(band, low, netlist, where), vco_frequency(band, high, netlist, where)
-    vctrl = float(numpy.clip(low + (TARGET - f_low) * (high - low) / (f_high - f_low), 0.55, 1.15))
-    preset_hz = f_low + (vctrl - low) * (f_high - f_low) / (high - low)
-    return band, vctrl, preset_hz, (f_high - f_low) / (high - low) / candidates[band], [(low, f_low), (high, f_high)]
+    slope = (f_high - f_low) / (high - low)
+    first = float(numpy.clip(low + (TARGET - f_low) / slope, 0.55, 1.15))
+
+    # one secant step from a run at the first estimate, because the curve bends
+    f_first = vco_frequency(band, first, netlist, where)
+    vctrl = float(numpy.clip(first + (TARGET - f_first) / slope, 0.55, 1.15))
+    preset_hz = f_first + (vctrl - first) * slope
+    return band, vctrl, preset_hz, slope / candidates[band], [(first, f_first), (first + 0.1, f_first + 0.1 * slope)]
 
 
 def filter_capacitors(netlist):
@@ -240,6 +245,9 @@ def simulate(band, vctrl, netlist, where, stop, reference_delay, enable, name):
     sim.run(name, body, title="closed loop at N = 16", where=where, netlist=netlist)
     cpu = sim.cpu_seconds() - before
     data = sim.table(where / "loop.txt", names)
+    # a failed operating point falls back to a transient one, which drops the .ic preset
+    if abs(data["vctrl"][0] - vctrl) > 0.01:
+        raise SystemExit(f"loop: {name} started at vctrl {data['vctrl'][0]:.3f} V, not the preset {vctrl:.3f} V")
     data["pump"] = sum(sign * data[f"c{index}"] for index, sign in enumerate(signs))
     return data, cpu
 

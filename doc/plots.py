@@ -40,11 +40,11 @@ def lock(folder):
     bottom.axhline(0, color="0.6", linewidth=0.5)
     bottom.set_ylabel("feedback late (ps)")
     bottom.set_xlabel("time (us)")
-    top.set_title("lock transient at tt, N = 16")
+    top.set_title("settling run at tt, N = 16: oscillator and divider fitted, the rest transistors", fontsize=9)
     figure.tight_layout()
     figure.savefig(OUT / "lock_tt.png")
 
 
 if __name__ == "__main__":
-    tuning(pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/run/tuning/tt")
-    lock(pathlib.Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "build/run/loop/tt")
+    tuning(pathlib.Path(sys.argv[1]))
+    lock(pathlib.Path(sys.argv[2]))

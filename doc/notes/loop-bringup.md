@@ -8,5 +8,14 @@ The loop was first closed with every block replaced by a behavioural stand-in fr
 | 1 | loop_filter | 948 | -2.4 | 6.9 | 0 / 0 | 1.82 | 457 |
 | 2 | + bias | 948 | 0.3 | 4.0 | 0 / 0 | 2.05 | 577 |
 | 3 | + cp | 949 | 2.1 | 6.0 | 0 / 0 | 2.53 | 883 |
+| 4 | + pfd | 947 | 5.3 | 6.7 | 0 / 0 | 2.58 | 1553 |
+| 5 | + prescaler, counters | 993 | -35.5 | 48.4 | 0 / 0 | 2.69 | 1332 |
+| 6 | + phase_buffer | 998 (from 0.435 V, see below) | -33.9 | 89.0 | 0 / 12 | 8.05 | 2216 |
 
 Step 0 showed that the bench's measurement and the probe run that places the reference work: the stand-in loop settled within 0.5 us, and the pump's charge had the right sign in every judged cycle. The kit's loop filter (step 1) settled as the ideal one did. The real bias (step 2) changed nothing in the loop, as expected, because the stand-in oscillator ignores its current. The transistor pump (step 3) left a settled offset of 2 ps, which comes from its 0.2 fC of net charge per locked cycle (bench/pump_dc.py).
+
+The transistor detector (step 4) moved the settled offset by a few picoseconds and changed nothing else. With the transistor divider (step 5) the offset scattered by about 13 ps from cycle to cycle around -35 ps. The stand-in oscillator's edges come from a behavioural source, whose edges the simulator does not resolve by truncation error, and the scatter is taken to come from counting such edges. It was not investigated further, because the stand-in oscillator is replaced in the next steps.
+
+Step 6 did not start from its preset. With the stand-in oscillator driving the transistor phase buffers the operating point failed to converge, ngspice fell back to a transient operating point, which ignores .ic, and vctrl started at 0.435 V instead of 0.85 V. The loop slipped cycles, pulled in and was still settling at the end of the 1.5 us run, so its lock error and sign errors say nothing about the blocks. The bench now refuses a run whose control voltage does not start at the preset.
+
+The last swap, the transistor ring, made the full transistor deck too slow to settle in CI (doc/notes/loop-timing.md). The loop bench therefore runs the specification's two runs at every corner: a settling run with the transistor bias, detector, pump and filter around an oscillator and divider fitted at that corner, and ten reference cycles with every block on transistors, started in lock.
