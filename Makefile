@@ -6,7 +6,7 @@ CORNER ?= tt
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist sim test clean loop-model headroom ring-start plots
+.PHONY: all netlist sim test clean loop-model headroom ring-start plots band-drift
 
 all: netlist
 
@@ -53,3 +53,7 @@ plots: netlist
 	signoff sim signoff/pll.toml tuning --corner tt
 	signoff sim signoff/pll.toml loop --corner tt
 	$(PYTHON) doc/plots.py build/signoff/pll.sim.tuning/spec/tuning/tt build/signoff/pll.sim.loop/spec/loop/tt
+
+# band held from one temperature and supply extreme to the others (second review, S4)
+band-drift: netlist
+	$(PYTHON) bench/band_drift.py

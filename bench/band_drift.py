@@ -40,10 +40,11 @@ def frequency(point):
                       OMP_NUM_THREADS="1")
     where = folder(corner, extreme, band, vctrl)
     where.mkdir(parents=True, exist_ok=True)
+    # vco_frequency ends a run without a frequency by SystemExit, which must not stop the pool
     try:
         netlist = closed_loop.leaf_netlist(needed=("bias", "ring", "phase_buffer"))
         return closed_loop.vco_frequency(band, vctrl, netlist, where), None
-    except BaseException as error:  # noqa: B902  vco_frequency ends a failed run with SystemExit
+    except BaseException as error:
         return None, f"{where}: {type(error).__name__}: {error}"
 
 

@@ -131,14 +131,9 @@ def preset(netlist, where):
     band = min(candidates, key=lambda code: abs(candidates[code] - TARGET))
     low, high = VMID - 0.1, VMID + 0.1
     f_low, f_high = vco_frequency(band, low, netlist, where), vco_frequency(band, high, netlist, where)
-    slope = (f_high - f_low) / (high - low)
-    first = float(numpy.clip(low + (TARGET - f_low) / slope, 0.55, 1.15))
-
-    # one secant step from a run at the first estimate, because the curve bends
-    f_first = vco_frequency(band, first, netlist, where)
-    vctrl = float(numpy.clip(first + (TARGET - f_first) / slope, 0.55, 1.15))
-    preset_hz = f_first + (vctrl - first) * slope
-    return band, vctrl, preset_hz, slope / candidates[band], [(first, f_first), (first + 0.1, f_first + 0.1 * slope)]
+    vctrl = float(numpy.clip(low + (TARGET - f_low) * (high - low) / (f_high - f_low), 0.55, 1.15))
+    preset_hz = f_low + (vctrl - low) * (f_high - f_low) / (high - low)
+    return band, vctrl, preset_hz, (f_high - f_low) / (high - low) / candidates[band], [(low, f_low), (high, f_high)]
 
 
 def filter_capacitors(netlist):

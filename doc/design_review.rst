@@ -143,9 +143,10 @@ in signoff/pending until that part exists.
        sequencer's two enables: pending.
    * - S4
      - No run checks that a band chosen at one temperature and supply holds lock at the
-       other extreme. Supply alone moves a fixed-current ring by about 10 %.
+       other extremes, while the band stays fixed and vctrl absorbs the drift.
      - high
      - Choose the band at each temperature and supply extreme of a process corner and
-       require the locked vctrl to stay inside the window at the others, then size the
-       reserve from that.
-     - Not built yet: pending.
+       require the vctrl that gives the target to stay inside the window at the others.
+       The sequencer's cal_fail reserve is sized from the result (0.15 V).
+     - ``make band-drift``: 72 cases at 600 and 800 MHz, none outside the window, the
+       worst 0.114 V from the top edge (doc/notes/band-drift.md). Not in CI: pending.
