@@ -15,7 +15,7 @@ The loop filter is sized by the exact third-order equations from the phase margi
 
 ## Results
 
-Every figure below comes from the schematics, simulated in ngspice with junction areas and estimated wire loads, by the sign-off benches of signoff/pll.toml (`signoff sim signoff/pll.toml BENCH --corner CORNER` reproduces one). Nothing is extracted yet. The corners are tt (1.8 V, 27 C), ss (1.71 V, 105 C, passives high) and ff (1.89 V, -40 C, passives low).
+Every figure below comes from the schematics, simulated in ngspice with junction areas and estimated wire loads, by the benches of signoff/pll.toml in one `signoff run signoff/pll.toml` of .ci/run on a clean clone (`signoff sim signoff/pll.toml BENCH --corner CORNER` reproduces one). Nothing is extracted yet. The corners are tt (1.8 V, 27 C), ss (1.71 V, 105 C, passives high) and ff (1.89 V, -40 C, passives low).
 
 | Figure | Limit | tt | ss | ff | Bench and run |
 |---|---|---|---|---|---|
@@ -23,12 +23,14 @@ Every figure below comes from the schematics, simulated in ngspice with junction
 | Highest frequency reached in the window (MHz) | at least 800 | 1372 | 1120 | 1694 | tuning |
 | Smallest overlap of adjacent bands (%) | at least 5 | 28.1 | 25.6 | 30.2 | tuning |
 | Wrong divided periods, N = 12 to 16, at 1.1 times the fastest ring (periods) | 0 | 0 at 1471 MHz | 0 at 1202 MHz | 0 at 1816 MHz | divider |
-| Lock error over the last 20 reference cycles (ps) | at most 100 | LOCK_TT | LOCK_SS | LOCK_FF | loop, settling run |
-| Feedback periods in lock that are not N ring periods | 0 | COUNT_TT | COUNT_SS | COUNT_FF | loop, ten cycles on transistors |
-| Cycles whose pump correction has the wrong sign | 0 | SIGN_TT | SIGN_SS | SIGN_FF | loop, ten cycles on transistors |
-| Supply power locked at 800 MHz, eight phases into lane loads (mW) | at most 20 at tt | POWER_TT | POWER_SS | POWER_FF | loop, ten cycles on transistors |
+| Lock error over the last 20 reference cycles (ps) | at most 100 | 12.5 | 11.7 | 9.4 | loop, settling run |
+| Feedback periods in lock that are not N ring periods | 0 | 0 | 0 | 0 | loop, ten cycles on transistors |
+| Cycles whose pump correction has the wrong sign | 0 | 0 | 1 (missed) | 1 (missed) | loop, ten cycles on transistors |
+| Supply power locked at 800 MHz, eight phases into lane loads (mW) | at most 20 at tt | 9.77 | 8.75 | 11.57 | loop, ten cycles on transistors |
 
 The closed loop runs at N = 16. Its band and preset control voltage come from oscillator runs made by the same bench at that corner, and it starts with the feedback edge 1 ns late. A full transistor run would take about 74 minutes a corner (doc/notes/loop-timing.md), so the loop bench makes the specification's two runs. The settling run keeps the bias, detector, pump and loop filter as transistors around an oscillator and divider fitted to the transistor oscillator at that corner, and gives the lock error. The second run has every block on transistors for ten reference cycles, started in lock, and gives the count, the sign of the correction and the power.
+
+At ss and ff one of the ten cycles reads the wrong sign. It is the cycle in which the offset has just crossed 12 to 17 ps below the settled offset, and its net charge (+1.0 and +0.6 fC) still holds the tail of the previous cycle's 18 fC correction while the pump's replica and buffer amplifiers settle. The row stands in signoff/pending with that reason. The ten-cycle run also starts about 0.1 % off frequency, because the preset control voltage is interpolated linearly between two oscillator runs, so the offset drifts by up to 250 ps over the ten cycles.
 
 The loop model (`make loop-model`, model/loop.py, figures from the model with the sized filter values) gives a bandwidth of 1.33 to 2.61 MHz and a phase margin of 46.7 to 50.4 deg over N = 12 to 16, K_rel at +-20 %, the corner passives and the gain budget of 0.65 to 1.45. These are not yet the specification's rows, which need the model fitted at each corner.
 
