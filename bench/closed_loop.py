@@ -43,9 +43,13 @@ PORT_CAPACITANCE = 20e-15  # ring control port, 19 to 22 fF over the corners (be
 RING_START = 1e-9
 DIVIDER_RELEASE = 20e-9
 
-# oscillator runs: frequency over a whole number of prescaler cycles once the start has settled
+# oscillator runs: frequency over a whole number of prescaler cycles once the start has settled.
+# The band search's trials only decide a band, so they count half as long; a search with a decision
+# closer than SEARCH_MARGIN to its threshold is made again with whole counts
 COUNT_START = 6e-9
 COUNT_PERIODS = 16
+TRIAL_PERIODS = 8
+SEARCH_MARGIN = 2e-3
 SLOWEST = 0.75 * TARGET
 
 # band capacitors whose switch is open float; in lock their lowest swing has risen to about
@@ -56,6 +60,10 @@ FLOATING_COUPLING = 0.96
 # the operating point of a ring deck fails at ff without a path from every node; 1 Tohm to vss
 # gives one, and draws under 1 pA from the filter
 SHUNT = "rshunt=1e12"
+
+# KLU takes about 40 % less CPU than the default sparse solver on the ring decks (same results to
+# round-off); every ring deck's operating point starts from that of its forced-state run (.nodeset)
+SOLVER = "klu"
 
 # settling run: within 5 ps of its settled offset by 0.7 us at tt and 1 us at ss, then the
 # judged cycles. It has no ring, so its step follows the detector's and pump's edges under a tight
@@ -152,11 +160,13 @@ def floating(netlist):
     return "bk00" in subcircuits(netlist).get("ring", "").lower()
 
 
-def forced_levels(circuit, conditions, vco, netlist, where):
-    """The ring nodes under instance VCO at the start of CIRCUIT's transient, with initial CONDITIONS."""
+def forced_levels(circuit, conditions, vco, netlist, where, start=None):
+    """The ring nodes under instance VCO at the start of CIRCUIT's transient, with initial CONDITIONS, and the
+    node voltages of that operating point. START, node voltages of a like circuit, begins its iteration."""
     lets = "\n".join(f"let level{node} = v({vco}.n{node})[0]" for node in range(8))
     body = f"""{circuit}
 {wrap(conditions, ".ic") if conditions else ""}
+{fit.nodeset(start) if start else ""}
 .tran 10p 10p
 .control
 set num_threads=1
@@ -165,11 +175,12 @@ run
 print {" ".join(f"level{node}" for node in range(8))}
 .endc
 """
-    found = sim.values(sim.run("forced", body, title="ring in its forced state", where=where, netlist=netlist))
+    output = sim.run("forced", body, title="ring in its forced state", where=where, netlist=netlist)
+    found = sim.values(output)
     levels = [found.get(f"level{node}") for node in range(8)]
     if any(level is None for level in levels):
         raise SystemExit("loop: no forced state of the ring")
-    return levels
+    return levels, fit.operating_point(output)
 
 
 def check_start(data, conditions, name):
@@ -195,7 +206,7 @@ def wrap(words, first, width=100):
 def oscillator_circuit(band, vctrl):
     """Phase 0 at BAND and a held VCTRL, with the real bias, the prescaler on the tap and the lane loads."""
     return f"""
-.options method=trap {SHUNT}
+.options {SOLVER} method=trap {SHUNT}
 vsup vdd 0 {{vdd}}
 vctrl vctrl 0 {vctrl:.6g}
 {logic("en", "en", "{vdd}")}
@@ -214,10 +225,11 @@ xcountinn countin prescaled 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 a
 """
 
 
-def oscillator_deck(band, vctrl, stop, conditions):
+def oscillator_deck(band, vctrl, stop, conditions, start=None):
     saved = "v(ph0)" + (f" {conditions[0].split('=')[0]}" if conditions else "")
     return oscillator_circuit(band, vctrl) + f"""
 {wrap(conditions, ".ic") if conditions else ""}
+{fit.nodeset(start) if start else ""}
 * the largest step of the ten transistor cycles, whose frequency this run must predict
 .tran 10p {stop:.6g} 0 {CHECK_STEP:.6g}
 .control
@@ -238,26 +250,31 @@ def count_frequency(time, wave, level, start=COUNT_START, periods=COUNT_PERIODS)
     return periods / (edges[periods] - edges[0])
 
 
-def vco_frequency(band, vctrl, netlist, where, runs=None, levels=None):
-    """Frequency of phase 0 at BAND and a held VCTRL; RUNS and LEVELS, if given, keep results by vctrl."""
-    key = (band, round(vctrl, 6))
+def vco_frequency(band, vctrl, netlist, where, runs=None, levels=None, periods=COUNT_PERIODS):
+    """Frequency of phase 0 over PERIODS at BAND and a held VCTRL; RUNS and LEVELS, if given, keep results
+    and forced states by vctrl."""
+    key = (band, round(vctrl, 6), periods)
     if runs is not None and key in runs:
         return runs[key]
     vdd = sim.corner()["vdd"]
     if levels is None:
         levels = {}
-    conditions = []
+    conditions, start = [], None
     if floating(netlist):
         if key[1] not in levels:
-            levels[key[1]] = forced_levels(oscillator_circuit(band, vctrl), [], "xvco", netlist, where)
-        conditions = ring_state(band, "xvco", levels[key[1]])
-    stop = COUNT_START + (COUNT_PERIODS + 1.5) / SLOWEST
+            nearest = min(levels, key=lambda known: abs(known - key[1]), default=None)
+            levels[key[1]] = forced_levels(oscillator_circuit(band, vctrl), [], "xvco", netlist, where,
+                                           levels[nearest][1] if nearest is not None else None)
+        forced, start = levels[key[1]]
+        conditions = ring_state(band, "xvco", forced)
+    stop = COUNT_START + (periods + 1.5) / SLOWEST
     for attempt in range(2):
-        sim.run("vco", oscillator_deck(band, vctrl, stop, conditions), title="oscillator at a held control voltage", where=where, netlist=netlist)
+        sim.run("vco", oscillator_deck(band, vctrl, stop, conditions, start), title="oscillator at a held control voltage",
+                where=where, netlist=netlist)
         data = sim.table(where / "oscillator.txt", ["ph0"] + (["held"] if conditions else []))
         check_start(data, conditions, "an oscillator run")
         try:
-            frequency = count_frequency(data["time"], data["ph0"], vdd / 2)
+            frequency = count_frequency(data["time"], data["ph0"], vdd / 2, periods=periods)
             break
         except measure.MeasureError:
             if attempt:
@@ -279,24 +296,52 @@ def secant(points, target):
     return v_last + (target - f_last) * (v_last - v_other) / (f_last - f_other)
 
 
+def search(frequency, target=TARGET):
+    """The band search at vmid on FREQUENCY(code), and its margin.
+
+    Successive approximation keeps a bit if the trial is at most TARGET, then the final code or the
+    next faster one, whichever is nearer. The margin is the least relative distance of a trial from
+    TARGET or of the final two codes' distances from each other."""
+    measured = {}
+
+    def at(code):
+        if code not in measured:
+            value = frequency(code)
+            if not (math.isfinite(value) and value > 0):
+                raise measure.MeasureError(f"band {code}: frequency {value!r} is not positive")
+            measured[code] = value
+        return measured[code]
+
+    band, margins = 0, []
+    for bit in (3, 2, 1, 0):
+        trial = band | 1 << bit
+        margins.append(abs(at(trial) / target - 1))
+        if at(trial) <= target:
+            band = trial
+    candidates = [band] + ([band + 1] if band < 15 else [])
+    distances = [abs(at(code) - target) for code in candidates]
+    band = candidates[int(numpy.argmin(distances))]
+    if len(candidates) == 2:
+        margins.append(abs(distances[0] - distances[1]) / target)
+    return band, min(margins)
+
+
 def preset(netlist, where):
     """Band by successive approximation at VMID, as the search makes it, then the control voltage for TARGET.
 
+    The band's runs count TRIAL_PERIODS, and whole counts when a decision lies within SEARCH_MARGIN.
     The line through runs 0.1 V either side gives a first answer, a third run there a secant step."""
     runs, levels = {}, {}
-    band = 0
-    for bit in (3, 2, 1, 0):
-        trial = band | 1 << bit
-        if vco_frequency(trial, VMID, netlist, where, runs, levels) <= TARGET:
-            band = trial
-    candidates = [band] + ([band + 1] if band < 15 else [])
-    band = min(candidates, key=lambda code: abs(vco_frequency(code, VMID, netlist, where, runs, levels) - TARGET))
+    for periods in (TRIAL_PERIODS, COUNT_PERIODS):
+        band, margin = search(lambda code: vco_frequency(code, VMID, netlist, where, runs, levels, periods))
+        if margin >= SEARCH_MARGIN:
+            break
     points = [(VMID - 0.1, vco_frequency(band, VMID - 0.1, netlist, where, runs, levels)),
               (VMID + 0.1, vco_frequency(band, VMID + 0.1, netlist, where, runs, levels))]
     first = secant(points, TARGET)
     points.append((first, vco_frequency(band, first, netlist, where, runs, levels)))
     vctrl = float(numpy.clip(secant(points, TARGET), 0.55, 1.15))
-    return band, vctrl, sorted(points), len(runs)
+    return band, vctrl, sorted(points), len(runs), margin
 
 
 # pieces of the core
@@ -442,7 +487,7 @@ def filter_start(vctrl, internal):
 def loop_circuit(band, reference_delay, enable, options=SHUNT):
     """The core at N = 16 with the pump enabled and the detector released at ENABLE."""
     return f"""
-.options method=trap {options}
+.options {SOLVER} method=trap {options}
 vsup vdd 0 {{vdd}}
 vref ref_src 0 pulse(0 {{vdd}} {reference_delay:.6g} 100p 100p 9.9n 20n)
 rref ref_src ref 50
@@ -467,13 +512,14 @@ xcore ref en fast en_ring cp_en pfd_en preset div_rst band0 band1 band2 band3 b0
 
 
 def core_levels(band, vctrl, netlist, where):
-    """The ring nodes of the core in their forced state, with the filter held at VCTRL."""
+    """The ring nodes of the core in their forced state, with the filter held at VCTRL, and the node voltages."""
     _, internal = filter_capacitors(netlist)
     return forced_levels(loop_circuit(band, 0.0, NEVER), filter_start(vctrl, internal), "xcore.xvco", netlist, where)
 
 
-def loop_deck(band, vctrl, netlist, stop, reference_delay, enable, step, extra=(), levels=None, options=SHUNT):
-    """The core deck; LEVELS, the ring's forced state, start the floating band capacitors (none: fitted ring)."""
+def loop_deck(band, vctrl, netlist, stop, reference_delay, enable, step, extra=(), levels=None, options=SHUNT, start=None):
+    """The core deck; LEVELS, the ring's forced state, start the floating band capacitors (none: fitted ring),
+    and START, the node voltages of the forced-state run, its operating point."""
     probes, internal = filter_capacitors(netlist)
     conditions = ring_state(band, "xcore.xvco", levels) if levels is not None else []
     held = conditions + filter_start(vctrl, internal)
@@ -482,6 +528,7 @@ def loop_deck(band, vctrl, netlist, stop, reference_delay, enable, step, extra=(
     saved += [probe for probe, _ in probes] + list(extra) + [item.split("=")[0] for item in conditions[:1]]
     body = loop_circuit(band, reference_delay, enable, options) + f"""
 {wrap(held, ".ic")}
+{fit.nodeset(start) if start else ""}
 .tran 10p {stop:.6g} 0 {step:.6g}
 .control
 set num_threads=1
@@ -495,8 +542,8 @@ wrdata loop.txt {" ".join(saved)}
     return body, names, [sign for _, sign in probes], conditions
 
 
-def simulate(band, vctrl, netlist, where, stop, reference_delay, enable, name, step, extra=(), levels=None, options=SHUNT):
-    body, names, signs, conditions = loop_deck(band, vctrl, netlist, stop, reference_delay, enable, step, extra, levels, options)
+def simulate(band, vctrl, netlist, where, stop, reference_delay, enable, name, step, extra=(), levels=None, options=SHUNT, start=None):
+    body, names, signs, conditions = loop_deck(band, vctrl, netlist, stop, reference_delay, enable, step, extra, levels, options, start)
     before = sim.cpu_seconds()
     sim.run(name, body, title="closed loop at N = 16", where=where, netlist=netlist)
     cpu = sim.cpu_seconds() - before
@@ -523,7 +570,7 @@ def zero_deck(vctrl, edges, offsets, netlist):
     stop = first + (len(offsets) - 0.5) / FREF + 1e-9
     stage, _ = output_stage(netlist)
     body = f"""
-.options method=trap {TIGHT}
+.options {SOLVER} method=trap {TIGHT}
 vsup vdd 0 {{vdd}}
 {logic("en", "en", "{vdd}")}
 {logic("fast", "fast", "0")}
@@ -741,10 +788,12 @@ def save_traces(where, data, error, nearest):
 
 
 def control_pole(netlist, band, vctrl, where, given):
-    """The control path's dominant pole (Hz) from bench/control_path.py at this corner, unless GIVEN."""
+    """The control path's dominant pole (Hz) from bench/control_path.py at this corner, unless GIVEN, and the
+    node voltages of that run's operating point (the tuning bench's ring deck in BAND), which start the fit's."""
     if given is not None:
-        return given if given > 0 else None
-    return control_path.pole(netlist, band, vctrl, where / "control_path")
+        return (given if given > 0 else None), None
+    pole = control_path.pole(netlist, band, vctrl, where / "control_path")
+    return pole, fit.operating_point((where / "control_path" / "control_path.log").read_text())
 
 
 def main():
@@ -768,9 +817,9 @@ def main():
     # band and control voltage
     before = sim.cpu_seconds()
     if args.band is None:
-        band, vctrl, points, runs = preset(netlist, where)
+        band, vctrl, points, runs, margin = preset(netlist, where)
     else:
-        band, runs = args.band, 0
+        band, runs, margin = args.band, 0, None
         points = [(args.vctrl + delta, vco_frequency(band, args.vctrl + delta, netlist, where)) for delta in (-0.1, 0.1)]
         points.append((args.vctrl, vco_frequency(band, args.vctrl, netlist, where)))
         points.sort()
@@ -780,16 +829,16 @@ def main():
     expected = float(numpy.interp(vctrl, *zip(*points)))
 
     before = sim.cpu_seconds()
-    pole = control_pole(netlist, band, vctrl, where, args.pole)
+    pole, ring_point = control_pole(netlist, band, vctrl, where, args.pole)
     cpu["control_path"] = sim.cpu_seconds() - before
 
     # open-loop probe of the whole core: where the feedback edges fall, and their shape
     _, drive = output_stage(netlist)
     probe_stop = DIVIDER_RELEASE + (DIVIDE + 6 + 5) / TARGET + 2e-9
     before = sim.cpu_seconds()
-    levels = core_levels(band, vctrl, netlist, where) if floating(netlist) else None
+    levels, start = core_levels(band, vctrl, netlist, where) if floating(netlist) else (None, None)
     probe, _ = simulate(band, vctrl, netlist, where, probe_stop, 0.0, NEVER, "probe", CHECK_STEP,
-                        extra=[f"v(xcore.xdiv.xcount.{drive})"], levels=levels)
+                        extra=[f"v(xcore.xdiv.xcount.{drive})"], levels=levels, start=start)
     cpu["probe"] = sim.cpu_seconds() - before
     probe["drive"] = probe["extra0"]
     edges = feedback_edges(probe, vdd)
@@ -825,7 +874,8 @@ def main():
     check_enable = first - 0.5 / FREF
     check_delay = (first - (zero + CHECK_START) - 50e-12) % (1 / FREF)
     check_stop = first + (CHECK_CYCLES - 0.5) / FREF + 1e-9
-    check, cpu["check"] = simulate(band, vctrl, netlist, where, check_stop, check_delay, check_enable, "in_lock", CHECK_STEP, levels=levels)
+    check, cpu["check"] = simulate(band, vctrl, netlist, where, check_stop, check_delay, check_enable, "in_lock", CHECK_STEP,
+                                   levels=levels, start=start)
     checked, check_error, check_nearest, check_charge = in_lock(check, check_enable, vdd, zero, slope / expected, pole)
     found |= checked
     states["in_lock"] = start_state(check, check_nearest, check_error, nodes)
@@ -839,7 +889,7 @@ def main():
     compared, failure = {}, None
     try:
         before = sim.cpu_seconds()
-        params, _ = fit.fit_band(where / "fit", band, vctrl, pole, frequency_hz=expected)
+        params, _ = fit.fit_band(where / "fit", band, vctrl, pole, frequency_hz=expected, point=ring_point)
         cpu["fit"] = sim.cpu_seconds() - before
         (where / "model_params.json").write_text(json.dumps(params, indent=1) + "\n")
         before = sim.cpu_seconds()
@@ -858,6 +908,8 @@ def main():
     print(f"preset_error_pct = {(expected / TARGET - 1) * 100:.4f}")
     print(f"krel_per_v = {slope / expected:.4f}")
     print(f"oscillator_runs = {runs}")
+    if margin is not None:
+        print(f"search_margin_pct = {margin * 100:.3f}")
     print(f"probe_error_pct = {(probe_hz / TARGET - 1) * 100:.4f}")
     print(f"pole_mhz = {pole / 1e6 if pole else 0:.4g}")
     print(f"divider_latency_ns = {(first - DIVIDER_RELEASE - DIVIDE / expected) * 1e9:.4f}")

@@ -5,6 +5,7 @@ For every N the logic and the models start from power-up with the filter at 0 V.
 control voltage where that run locks give the bandwidth and phase margin, and the same band held
 at the other temperature and supply extremes of the range gives them again.
 """
+import concurrent.futures
 import json
 import os
 import pathlib
@@ -32,8 +33,9 @@ WINDOW = (0.55, 1.15)
 EXTREMES = ((-40.0, 1.71), (-40.0, 1.89), (105.0, 1.71), (105.0, 1.89))
 HELD_LEVELS = [0.55, 0.75, 0.95, 1.15]
 
-# ring shifted so that the target lies 4 % inside the band at the end of the range
-EDGE_CASES = {"ss": (16, 15, 1.04), "ff": (12, 0, 0.96)}
+# ring shifted so that the target lies 4 % beyond the extreme band at vmid, reached only
+# through vctrl: the fastest band slow at ss, the slowest band fast at ff
+EDGE_CASES = {"ss": (16, 15, 0.96), "ff": (12, 0, 1.04)}
 
 
 class BenchError(RuntimeError):
@@ -48,6 +50,7 @@ def held_rows(bands, temp, vdd, params, where):
     """Frequency of each of BANDS at HELD_LEVELS, at TEMP and VDD, one transient a level."""
     ring = params["ring"]
     slowest = {band: 1.4 / numpy.interp(HELD_LEVELS[0], ring["vctrl_v"], ring["frequency_hz"][band]) for band in bands}
+    where.mkdir(parents=True, exist_ok=True)
     mhz, _ = tuning.sweep(HELD_LEVELS, sorted(bands), "held", where, slowest, sim.moved_models(temp, vdd))
     return {band: [mhz[(band, level)] * 1e6 for level in HELD_LEVELS] for band in bands}
 
@@ -104,7 +107,8 @@ def main():
     here = sim.corner()
     where = sim.folder("model")
     try:
-        params, extra = fit.fit_details(where / "fit", int(os.environ.get("FIT_JOBS", "1")))
+        jobs = int(os.environ.get("FIT_JOBS", "1"))
+        params, _ = fit.fit_details(where / "fit", jobs)
         loop.check_fitted(params)
         (where / "params.json").write_text(json.dumps(params, indent=2) + "\n")
         fit_cpu = sim.cpu_seconds() - start
@@ -119,12 +123,13 @@ def main():
             edge = (n, band, over, scale, sv_run.lock_time(params, n, where / "lock", ring_scale=scale))
         model_cpu = sim.cpu_seconds() - start - fit_cpu
 
-        held = {}
+        # one folder and one ngspice thread for each condition, JOBS of them at once
         bands = {locks[n]["band"] for n in DIVIDES}
-        for temp, vdd in held_conditions(here["temp"], here["vdd"]):
-            folder = where / f"held_{temp:+.0f}C_{vdd:.2f}V"
-            folder.mkdir(parents=True, exist_ok=True)
-            held[(temp, vdd)] = held_rows(bands, temp, vdd, params, folder)
+        conditions = held_conditions(here["temp"], here["vdd"])
+        with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+            futures = {(temp, vdd): pool.submit(held_rows, bands, temp, vdd, params, where / f"held_{temp:+.0f}C_{vdd:.2f}V")
+                       for temp, vdd in conditions}
+            held = {condition: future.result() for condition, future in futures.items()}
         held_cpu = sim.cpu_seconds() - start - fit_cpu - model_cpu
 
         estimate = area.estimate(leaf_text(), "pll_core", logic_cells_um2(where / "synth"))

@@ -173,9 +173,9 @@ exists.
      - high
      - The final code and the next faster code are counted over 256 reference cycles each,
        and cal_fail is judged on that count (more than 16 counts, 6.25 %, from 256).
-     - Model bench edge cases: at ss, N = 16, with band 15 at 1.04 times the target at
-       vmid, and at ff, N = 12, with band 0 at 0.96 times: no cal_fail, lock in 26.2 and
-       25.7 us.
+     - Model bench edge cases: at ss, N = 16, with band 15 at 0.96 times the target at
+       vmid, and at ff, N = 12, with band 0 at 1.04 times, so that only vctrl reaches the
+       target: no cal_fail, lock in 19.6 and 25.5 us (model bench at ss and ff).
    * - R15
      - If the preset starts with the search, the empty filter holds vctrl near 0.6 V
        through the first count and its bit is wrong.

@@ -8,6 +8,7 @@ side, each in its own folder with one thread.
 import argparse
 import concurrent.futures
 import json
+import math
 import os
 import pathlib
 import sys
@@ -70,6 +71,54 @@ class FitError(RuntimeError):
     pass
 
 
+# operating points
+
+def operating_point(output):
+    """Node voltages (name: volts) of the first initial transient solution in an ngspice run's output."""
+    head = "Initial Transient Solution"
+    if head not in output:
+        raise FitError("the run printed no operating point")
+    found, started = {}, False
+    for line in output.split(head, 1)[1].splitlines():
+        words = line.split()
+        if not started:
+            started = words[:1] == ["----"]
+            continue
+        if not words:
+            if found:
+                break
+            continue
+        try:
+            name, value = words
+            number = float(value)
+        except ValueError:
+            raise FitError(f"unreadable line in the operating point: {line.strip()}") from None
+        if not math.isfinite(number):
+            raise FitError(f"non-finite value in the operating point: {line.strip()}")
+        # branch currents carry a '#'
+        if "#" not in name:
+            found[name.lower()] = number
+    if not found:
+        raise FitError("the operating point holds no node voltage")
+    return found
+
+
+def nodeset(point, width=100):
+    """.nodeset lines that start an operating point's iteration from POINT (node: volts).
+
+    The iteration is released from them once it converges, so the answer is the circuit's own;
+    they save the gmin stepping that a start from nothing needs at ff."""
+    lines, line = [], ".nodeset"
+    for node, value in point.items():
+        word = f"v({node})={value:.6g}"
+        if len(line) + len(word) + 1 > width:
+            lines.append(line)
+            line = "+"
+        line += " " + word
+    lines.append(line)
+    return "\n".join(lines)
+
+
 def netlist_text():
     """The leaf cells' netlist as simulated."""
     path = os.environ.get("SIGNOFF_NETLIST")
@@ -125,10 +174,13 @@ def band_points(starts, bands=BANDS):
     return waves
 
 
-def ring_deck(levels, reference, bands=BANDS):
-    """One ngspice process stepping through BANDS at each of LEVELS; returns the deck and the schedules."""
+def ring_deck(levels, reference, bands=BANDS, point=None):
+    """One ngspice process stepping through BANDS at each of LEVELS; returns the deck and the schedules.
+
+    POINT, node voltages of the same ring deck, starts every level's operating point."""
     schedules = [ring_schedule(level, reference, bands) for level in levels]
-    body = [tuning.ring_deck(levels[0], bands, schedules[0][0]), ".options method=trap", ".control", "set num_threads=1"]
+    body = [tuning.ring_deck(levels[0], bands, schedules[0][0])] + ([nodeset(point)] if point else [])
+    body += [".options method=trap", ".control", "set num_threads=1"]
     saved = " ".join(f"v(ph{k})" for k in range(8)) + " v(en)"
     for index, (level, (starts, stop, step)) in enumerate(zip(levels, schedules)):
         body.append(f"alter vvc dc={level:.6g}")
@@ -164,10 +216,10 @@ def first_edge(wave):
     return float(edges[0] - enabled[0])
 
 
-def ring_levels(levels, reference, where, bands=BANDS):
+def ring_levels(levels, reference, where, bands=BANDS, point=None):
     """Frequency of each of BANDS at each of LEVELS (Hz), and the start time of the first band at the first level."""
     where.mkdir(parents=True, exist_ok=True)
-    body, schedules = ring_deck(levels, reference, bands)
+    body, schedules = ring_deck(levels, reference, bands, point)
     sim.run("ring", body, title="ring bands at fixed control levels", where=where)
     names = [f"ph{k}" for k in range(8)] + ["en"]
     table, start = {}, None
@@ -767,14 +819,15 @@ def fit_details(where, jobs=1):
         "lock_band": band, "lock_vctrl_v": vctrl, "control_krel_per_v": path["pole"]["krel_per_v"], **side_figures(found)}
 
 
-def fit_band(where, band, vctrl, pole_hz=None, jobs=1, frequency_hz=None):
+def fit_band(where, band, vctrl, pole_hz=None, jobs=1, frequency_hz=None, point=None):
     """Parameters for a loop held in BAND near VCTRL: the ring table of that band alone, every other row None.
 
     The other block runs are those of the full fit, but the detector's window comes from its coarse
     pass, because a phase step never reads pe. POLE_HZ, the control path's pole measured at BAND and
     VCTRL, is taken as given, or measured here when None. FREQUENCY_HZ, the ring's frequency measured
     at BAND and VCTRL, sizes the ring's slots in place of the guess. The ring's start comes from BAND
-    at vmid, the first level of its run."""
+    at vmid, the first level of its run. POINT, node voltages of the tuning bench's ring deck in BAND
+    (the control path's run), starts each level's operating point."""
     if not isinstance(band, int) or not 0 <= band < len(BANDS):
         raise FitError(f"band must be 0 to {len(BANDS) - 1}, not {band!r}")
     reference = None
@@ -788,7 +841,7 @@ def fit_band(where, band, vctrl, pole_hz=None, jobs=1, frequency_hz=None):
     netlist = netlist_text()
     core = (ROOT / "spice" / "pll_core.spice").read_text()
     levels = [VMID] + [level for level in VCTRL if level != VMID]
-    tasks = {"ring": lambda: ring_levels(levels, reference, where / "ring_band", [band]), **block_tasks(where),
+    tasks = {"ring": lambda: ring_levels(levels, reference, where / "ring_band", [band], point), **block_tasks(where),
              "detector": lambda: detector(where / "detector", fine=False),
              "port": lambda: port_capacitance(where / "port", vctrl)}
     if pole_hz is None:

@@ -256,3 +256,62 @@ def test_check_start_refuses_a_dropped_initial_condition():
     closed_loop.check_start({}, [], "run")
     with pytest.raises(SystemExit):
         closed_loop.check_start({"held": numpy.array([0.0, 0.3])}, conditions, "run")
+
+
+# band search
+
+def bands(at_vmid_10=790e6, step=1.1):
+    """Sixteen bands STEP apart at vmid, band 10 at AT_VMID_10."""
+    return {code: at_vmid_10 * step ** (code - 10) for code in range(16)}
+
+
+def test_search_known_answer_and_margin():
+    table = bands()
+    asked = []
+    band, margin = closed_loop.search(lambda code: asked.append(code) or table[code])
+    # trials 8, 12, 10, 11 keep 8 and 10; band 11 runs 869 MHz, farther than band 10's 790 MHz
+    assert band == 10 and asked == [8, 12, 10, 11]
+    assert margin == pytest.approx(min(abs(table[code] / 800e6 - 1) for code in (8, 12, 10, 11)))
+
+
+@pytest.mark.parametrize("at_vmid_10, expected", [(780e6, 10), (760e6, 11)])
+def test_search_takes_the_nearer_of_the_final_two_either_side(at_vmid_10, expected):
+    table = bands(at_vmid_10)
+    band, margin = closed_loop.search(table.get)
+    assert band == expected
+    distances = [abs(table[code] - 800e6) for code in (10, 11)]
+    assert margin <= abs(distances[0] - distances[1]) / 800e6 + 1e-12
+
+
+def test_search_margin_reads_a_trial_near_the_target():
+    table = bands(799.2e6)
+    assert closed_loop.search(table.get)[1] == pytest.approx(1e-3, rel=1e-6)
+
+
+@pytest.mark.parametrize("value", [0.0, -1.0, float("nan")])
+def test_search_refuses_a_dead_trial(value):
+    table = bands()
+    table[12] = value
+    with pytest.raises(MeasureError):
+        closed_loop.search(table.get)
+
+
+def test_preset_counts_again_when_a_decision_is_close(monkeypatch, tmp_path):
+    table = bands(799.5e6)
+    calls = []
+
+    def frequency(band, vctrl, netlist, where, runs=None, levels=None, periods=closed_loop.COUNT_PERIODS):
+        calls.append((band, round(vctrl, 3), periods))
+        return table[band] * (1 + 0.6 * (vctrl - closed_loop.VMID))
+
+    monkeypatch.setattr(closed_loop, "vco_frequency", frequency)
+    band, vctrl, points, _, margin = closed_loop.preset("", tmp_path)
+    trials = [call for call in calls if call[1] == closed_loop.VMID]
+    assert {call[2] for call in trials} == {closed_loop.TRIAL_PERIODS, closed_loop.COUNT_PERIODS}
+    assert band == 10 and margin < closed_loop.SEARCH_MARGIN
+    assert vctrl == pytest.approx(closed_loop.VMID + (800 / 799.5 - 1) / 0.6, abs=1e-6)
+    # far from every threshold, the short trials decide alone
+    calls.clear()
+    table.update(bands(790e6))
+    closed_loop.preset("", tmp_path)
+    assert {call[2] for call in calls if call[1] == closed_loop.VMID} == {closed_loop.TRIAL_PERIODS}

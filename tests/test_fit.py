@@ -417,8 +417,9 @@ def test_band_row_on_the_grid():
 def stub_blocks(monkeypatch, rows, measured):
     waves = pump_waves()
 
-    def ring(levels, reference, where, bands=fit.BANDS):
+    def ring(levels, reference, where, bands=fit.BANDS, point=None):
         measured.append(("ring", reference, tuple(bands)))
+        measured.extend([("point", point)] if point else [])
         return {(band, level): rows[band][GRID.index(level)] for band in bands for level in levels}, 0.3e-9
 
     def path(netlist, band, vctrl, where):
@@ -521,3 +522,73 @@ def test_detector_without_its_fine_pass(monkeypatch, tmp_path):
     assert found["delay_s"] == pytest.approx(120e-12, abs=2e-12)
     assert found["window_resolution_s"] == pytest.approx(100e-12, abs=1e-12)
     assert abs(found["window_s"] - 1.23e-9) <= 50e-12
+
+
+# operating points
+
+LOG = """
+Circuit: ring at a held control voltage
+
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                       1.89
+vctrl                                 0.872497
+XRING.BK01                               1.278
+xring.sn                           1.33393e-08
+vsup#branch                        -0.00277135
+
+No. of Data Rows : 2364
+
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                        1.8
+"""
+
+
+def test_operating_point_reads_the_first_table():
+    point = fit.operating_point(LOG)
+    assert point == {"vdd": 1.89, "vctrl": 0.872497, "xring.bk01": 1.278, "xring.sn": 1.33393e-08}
+
+
+@pytest.mark.parametrize("text", [
+    "no table here",
+    LOG.replace("0.872497", "0.87x"),
+    LOG.replace("0.872497", "0.872497 V"),
+    LOG.replace("0.872497", "nan"),
+    LOG.split("vdd   ")[0] + "\n\n",
+])
+def test_garbled_operating_point_fails(text):
+    with pytest.raises(FitError):
+        fit.operating_point(text)
+
+
+def test_nodeset_lines_hold_every_node():
+    point = {f"xring.n{index}": 0.1 * index + 1e-9 for index in range(40)}
+    lines = fit.nodeset(point).splitlines()
+    assert lines[0].startswith(".nodeset v(xring.n0)=1e-09")
+    assert all(line.startswith("+ ") for line in lines[1:]) and all(len(line) <= 100 for line in lines)
+    words = " ".join(line.lstrip(".nodeset+ ") for line in lines).split()
+    assert len(words) == 40
+    again = {word[2:word.index(")")]: float(word.split("=")[1]) for word in words}
+    assert again == pytest.approx(point, rel=1e-5)
+
+
+def test_ring_deck_starts_each_level_from_the_given_point(monkeypatch):
+    monkeypatch.setattr(fit.tuning, "netlist_text", lambda: "")
+    deck, _ = fit.ring_deck([0.85, 0.45], None, [11], {"vdd": 1.8, "xring.sn": 0.25})
+    lines = deck.splitlines()
+    assert lines.index(".nodeset v(vdd)=1.8 v(xring.sn)=0.25") < lines.index(".control")
+    assert ".nodeset" not in fit.ring_deck([0.85, 0.45], None, [11])[0]
+
+
+def test_fit_of_one_band_passes_the_point_to_its_ring(monkeypatch, tmp_path):
+    measured = []
+    stub_blocks(monkeypatch, table(), measured)
+    fit.fit_band(tmp_path, 11, 0.81, 75e6, point={"vdd": 1.8})
+    assert ("point", {"vdd": 1.8}) in measured

@@ -26,10 +26,10 @@ def test_held_conditions_leave_out_the_corner_itself():
 def test_edge_scale_puts_the_band_where_asked():
     vmid = NOMINAL["bias"]["vmid_v"]
     base = numpy.interp(vmid, NOMINAL["ring"]["vctrl_v"], NOMINAL["ring"]["frequency_hz"][15])
-    scale = model.edge_scale(NOMINAL, 15, 1.04, 16)
-    assert scale * base == pytest.approx(1.04 * 800e6)
-    assert model.edge_scale(NOMINAL, 0, 0.96, 12) * numpy.interp(vmid, NOMINAL["ring"]["vctrl_v"], NOMINAL["ring"]["frequency_hz"][0]) \
-        == pytest.approx(0.96 * 600e6)
+    scale = model.edge_scale(NOMINAL, 15, 0.96, 16)
+    assert scale * base == pytest.approx(0.96 * 800e6)
+    assert model.edge_scale(NOMINAL, 0, 1.04, 12) * numpy.interp(vmid, NOMINAL["ring"]["vctrl_v"], NOMINAL["ring"]["frequency_hz"][0]) \
+        == pytest.approx(1.04 * 600e6)
 
 
 def row_through(frequency, slope):

@@ -16,7 +16,7 @@ The model runs in Icarus through the step harness of model/sv_run.py: pll_analog
 | first offset | the model's static offset plus the run's first deviation (its first offset less its static offset) |
 | ring trim | secant steps on four-cycle model runs until the frequency over the first three feedback periods (3N over the span of the first four feedback edges) matches the run's within 1e-7 |
 
-The nodes are taken at the reference edge because the step harness sets its filter there. At the first feedback edge of the 1 ns step the pump has already run for a nanosecond (cpout is 19 mV above vctrl at tt), and the model would deliver that charge a second time. The trim takes up the fitted tuning curve's error (design review R9). The fitted rows run 1.3 to 1.5 % faster than the core's ring at the same band and control voltage, so every trim lies near -1.4 %. The fit's ring deck is the tuning bench's, with a tap dummy on every phase where the core's tap drives the prescaler, and the difference was not traced further.
+The nodes are taken at the reference edge because the step harness sets its filter there. At the first feedback edge of the 1 ns step the pump has already run for a nanosecond (cpout is 19 mV above vctrl at tt), and the model would deliver that charge a second time. The trim takes up the fitted tuning curve's error (design review R9). The fit's ring deck is the tuning bench's, which loads tap 0 with the prescaler and every phase with the core's wire estimates, so the trims lie between +0.1 and +0.44 %. With a tap dummy on every phase in place of the prescaler the fitted rows ran 1.3 to 1.5 % faster than the core's ring and every trim lay near -1.4 %.
 
 ## Static offsets
 
@@ -57,23 +57,23 @@ The model against itself: tt parameters of `fit_band` in band 11, started at the
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| band, control voltage (V) | 11, 0.8122 | 13, 0.9167 | 6, 0.8705 |
-| settling run: step (ps) | 1033.7 | 1045.3 | 1022.5 |
-| settling run: transistor / model static offset (ps) | -32.90 / -0.14 | -45.64 / -0.22 | -22.94 / -0.13 |
-| settling run: ring trim (%) | -1.440 | -1.513 | -1.342 |
-| settling run: deepest undershoot, transistor / model (ps) | -294.9 / -270.1 | -295.4 / -298.9 | -306.5 / -301.8 |
-| settling run: model_error_pct (worst cycle) | 3.245 (15) | 1.409 (8) | 0.468 (1) |
-| ten cycles: step (ps) | 49.18 | 49.70 | 49.18 |
-| ten cycles: transistor / model static offset (ps) | -32.59 / -0.14 | -44.95 / -0.22 | -22.62 / -0.13 |
-| ten cycles: ring trim (%) | -1.383 | -1.503 | -1.325 |
-| ten cycles: last deviation, transistor / model (ps) | -10.56 / -14.55 | -10.06 / -13.61 | -9.97 / -13.53 |
-| ten cycles: model_error_pct (worst cycle) | 8.120 (9) | 7.140 (9) | 7.244 (9) |
-| CPU of the fit / the model runs (s) | 121.0 / 9.3 | 105.9 / 10.2 | 134.7 / 8.9 |
-| CPU of the bench, cpu_s (s) | 867.6 | 740.2 | 1174.3 |
+| band, control voltage (V) | 11, 0.8122 | 13, 0.9167 | 6, 0.8706 |
+| settling run: step (ps) | 1032.6 | 1045.2 | 1022.5 |
+| settling run: transistor / model static offset (ps) | -32.88 / -0.14 | -45.70 / -0.22 | -22.93 / -0.13 |
+| settling run: ring trim (%) | +0.333 | +0.429 | +0.095 |
+| settling run: deepest undershoot, transistor / model (ps) | -294.7 / -269.5 | -295.5 / -298.6 | -306.3 / -302.8 |
+| settling run: model_error_pct (worst cycle) | 3.294 (15) | 1.424 (8) | 0.453 (1) |
+| ten cycles: step (ps) | 49.72 | 51.10 | 48.76 |
+| ten cycles: transistor / model static offset (ps) | -32.62 / -0.14 | -44.91 / -0.22 | -22.58 / -0.13 |
+| ten cycles: ring trim (%) | +0.390 | +0.437 | +0.115 |
+| ten cycles: last deviation, transistor / model (ps) | -9.35 / -13.66 | -8.53 / -11.77 | -13.00 / -15.89 |
+| ten cycles: model_error_pct (worst cycle) | 8.664 (9) | 6.328 (9) | 6.615 (7) |
+| CPU of the fit / the model runs (s) | 100.6 / 7.7 | 99.2 / 9.0 | 100.4 / 7.1 |
+| CPU of the bench, cpu_s (s) | 655.7 | 519.7 | 811.6 |
 
-model_agreement is met with both values at every corner. An earlier run of the same bench, with the detector's fine pass in the fit and the ring's slots sized by the guess, gave the same figures within 0.03 points.
+model_agreement is met with both values at every corner. The run before the ring decks moved to the KLU solver and the search's shorter trials (Closed-loop run time and the two runs, CPU) gave the same settling figures within 0.06 points and ten-cycle figures of 8.08, 7.15 and 7.24 %.
 
-In the ten cycles the model's offset falls 3.5 to 4 ps further than the transistor run's by the tenth cycle at every corner, so their worst cycle is the last. No single part of the fit explains it: in design runs from the tt bench's saved state and parameters, a model with 10 % more loop gain (pump current or the ring's slope) brings the ten cycles to 5.5 % but the settling run to 8.8 %, and one with 10 % less takes the ten cycles to 11.2 %. The difference lies within what the ten transistor cycles carry of their own, a drift of up to 15 ps against their control voltage (Ten-cycle run off frequency) and 2 ps between the zero-charge offset at the ten cycles' numerics and at the run's own (Sign of the pump's correction at ss and ff).
+In the ten cycles the model's offset falls 2.9 to 4.3 ps further than the transistor run's by the tenth cycle at every corner, so their worst cycle is at or near the last. No single part of the fit explains it: in design runs from the tt bench's saved state and parameters, a model with 10 % more loop gain (pump current or the ring's slope) brings the ten cycles to 5.5 % but the settling run to 8.8 %, and one with 10 % less takes the ten cycles to 11.2 %. The difference lies within what the ten transistor cycles carry of their own, a drift of up to 15 ps against their control voltage (Ten-cycle run off frequency) and 2 ps between the zero-charge offset at the ten cycles' numerics and at the run's own (Sign of the pump's correction at ss and ff).
 
 ## Not run
 

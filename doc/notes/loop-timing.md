@@ -11,7 +11,7 @@ The whole transistor loop is no longer a mode of the bench.
 
 | Part | Runs | Length |
 |---|---|---|
-| search | forced-state runs, then 7 oscillator runs (four search trials, the next faster code, 0.1 V either side, one at the straight line's answer) and one secant step | 16 periods from 6 ns at a 25 ps largest step |
+| search | forced-state runs, then 7 oscillator runs (four search trials, the next faster code, 0.1 V either side, one at the straight line's answer) and one secant step | the search's trials and the next faster code 8 periods, the control-voltage runs 16 periods, from 6 ns at a 25 ps largest step |
 | control path | bench/control_path.py: a 10 mV step on the ring at the control voltage, and the same run without it | 59 ns each |
 | probe | the whole core, detector held reset, to the fall of the first feedback pulse | about 56 ns at 25 ps |
 | zero charge | bias, detector and pump on transistors, eleven reference cycles | 226 ns, tight truncation error |
@@ -36,23 +36,26 @@ The settling run lies within 5 ps of its settled offset after 0.7 us at tt, 0.98
 
 ## CPU
 
-`signoff sim signoff/pll.toml loop --corner c`, the three corners side by side on the shared machine. The figures are the bench's own `*_cpu_s`. CPU on the loaded machine runs up to a third above that of quieter design runs of the same bench (621, 526 and 823 s at tt, ss and ff before the model was added), most of it in the ten cycles.
+`signoff sim signoff/pll.toml loop --corner c`, the three corners side by side on the shared machine. The figures are the bench's own `*_cpu_s`.
 
 | Part (s) | tt | ss | ff |
 |---|---|---|---|
-| search | 129.0 | 142.1 | 200.9 |
-| control path | 58.3 | 61.2 | 56.1 |
-| probe | 93.2 | 60.1 | 145.3 |
-| zero charge | 29.4 | 26.2 | 26.0 |
-| settling, with its probe | 148.6 | 135.6 | 157.5 |
-| check | 278.8 | 198.8 | 444.8 |
-| fit | 121.0 | 105.9 | 134.7 |
-| model | 9.3 | 10.2 | 8.9 |
-| total (cpu_s) | 867.6 | 740.2 | 1174.3 |
-| wall time (s) | 872 | 744 | 1178 |
+| search | 66.8 | 49.9 | 112.9 |
+| control path | 58.8 | 50.8 | 67.7 |
+| probe | 72.8 | 43.7 | 85.9 |
+| zero charge | 21.7 | 23.2 | 22.4 |
+| settling, with its probe | 123.4 | 109.6 | 142.2 |
+| check | 203.9 | 134.2 | 273.0 |
+| fit | 100.6 | 99.2 | 100.4 |
+| model | 7.7 | 9.0 | 7.1 |
+| total (cpu_s) | 655.7 | 519.7 | 811.6 |
 
-Of the fit, the ring takes 37 to 64 s and the detector's coarse pass 36 s. At ff each of the ring's seven operating points converges only through true gmin stepping. The full fit (450 to 550 s) would have brought ff to about 1550 s, so the bench fits the loop's band alone, takes the control path's pole from its own run and the detector's window from the coarse pass (Fitted parameters of the real-number models, One band). The ff total lies 26 s under the 1200 s allowed on this loaded run, and the transistor parts alone varied by 100 s at ff between loaded runs.
+Three changes took ff from 1174 to 1306 s on loaded runs down to 812 s:
+
+- Every ring deck and core deck uses the KLU solver, which takes about 40 % less CPU than ngspice's default sparse solver on these decks. The settling run's lock error moved by under 0.04 ps (32.95 to 32.92 ps at tt), the zero-charge offsets by under 0.05 ps, and the ten cycles' drift, which depends on the run's numerics, from 0.96, -4.78 and 14.70 ps to 5.04, -0.18 and 4.13 ps at tt, ss and ff.
+- At ff each operating point of a ring deck converges only through gmin stepping and took about 20 s (Ring decks without an operating point at ff). The operating point of one run now starts the next like run's iteration through .nodeset lines: each forced-state run starts from the one nearest in control voltage, each oscillator run from its own forced-state run, the probe and the ten cycles from the core's forced-state run, and the fit's ring deck from the control path's run in the same band. A nodeset only starts the iteration; the operating point found is the circuit's own.
+- The band search's trials and the next faster code count 8 periods instead of 16, since they only decide a band. The bench prints search_margin_pct, the least distance of a trial from the target or between the final two codes' distances to it, and counts every trial again over 16 periods when it is under 0.2 %. It read 2.01, 2.20 and 1.32 % at tt, ss and ff. The three runs that set the control voltage still count 16 periods.
+
+The ff total lies 388 s under the 1200 s allowed. Of the fit, the ring takes 37 to 43 s and the detector's coarse pass 29 to 34 s. The full fit (450 to 550 s) would bring ff to about 1250 s, so the bench fits the loop's band alone, takes the control path's pole from its own run and the detector's window from the coarse pass (Fitted parameters of the real-number models, One band).
 
 The first bench spent 696 s in oscillator runs, 236 s in the open-loop probe, 588 s settling and 438 s in the ten cycles at tt, about 50 minutes a corner.
-
-At ff each operating point of a ring deck converges only through gmin stepping and takes about 20 s (Ring decks without an operating point at ff), which is most of the extra search and probe time there.

@@ -6,7 +6,7 @@ model/fit.py makes the block runs that the real-number models are fitted to, at 
 
 | Key | Run | Definition |
 |---|---|---|
-| ring.frequency_hz | ring with the bias cell, phase buffers, lane loads and tap dummies, as in the tuning bench; one transient for each control level, stepping through the 16 bands | mean frequency of the four differential pairs, both edges, over three periods after 2.5 periods of settling in each band slot, on the grid 0.45, 0.55, 0.70, 0.85, 1.00, 1.15, 1.25 V |
+| ring.frequency_hz | ring with the bias cell, phase buffers, lane loads, wire estimates, the prescaler on tap 0 and tap dummies on the others, as in the tuning bench; one transient for each control level, stepping through the 16 bands | mean frequency of the four differential pairs, both edges, over three periods after 2.5 periods of settling in each band slot, on the grid 0.45, 0.55, 0.70, 0.85, 1.00, 1.15, 1.25 V |
 | ring.pole_hz | bench/control_path.py at the lock point | first-order lag of vctrl to frequency with the measured path's delay at low frequency (ring control path note) |
 | ring.start_s | the 0.85 V ring run, band 0 | en at mid-swing to the first zero crossing of ph0 - ph4 |
 | bias.vmid_v | bias operating point, en high, fast low | vmid |

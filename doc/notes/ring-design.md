@@ -61,6 +61,8 @@ All figures are from the schematic (build/cells/ring.spice) with junction areas,
 
 At tt, 800 MHz lies between band 10 (774.9 MHz at 0.85 V, 800 MHz at about 0.90 V) and band 11 (831.7 MHz, 800 MHz at about 0.78 V). At ss band 15 reaches 800 MHz at about 0.58 V, and at ff band 0 reaches 600 MHz at about 0.81 V. power_mw counts the ring's vdd pin and the current entering ib_ring, not the bias block's own 0.24 mW.
 
+The table is from the design-time bench, whose every tap drove an inverter of its own size. The tuning bench that signoff runs now loads each phase as the core does: tap 0 drives the prescaler, the other taps their dummies, and every node carries the core's wire estimates. Its figures are a little lower: low_mhz 361.6, 275.3 and 480.6, high_mhz 1339.4, 1093.8 and 1651.4, and the smallest overlap 28.4, 25.9 and 30.4 % at tt, ss and ff (`signoff sim signoff/pll.toml tuning --corner c`, in the clean-clone run of the README's Results). The fitted ring rows of the models come from the same deck.
+
 K_rel at 0.85 V by band at tt:
 
 | Band | 0 | 5 | 10 | 15 |
