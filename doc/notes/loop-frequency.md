@@ -32,9 +32,11 @@ The band search's runs at vmid choose the band. Runs 0.1 V either side of vmid g
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | band | 11 | 13 | 6 |
-| vctrl_preset_v | 0.8122 | 0.9167 | 0.8705 |
-| probe_error_pct | 0.0054 | 0.0066 | -0.0010 |
-| check_drift_ps | 0.96 | -4.78 | 14.70 |
-| check_offset_change_ps | -59.7 | -59.8 | -59.1 |
+| vctrl_preset_v | 0.8122 | 0.9167 | 0.8706 |
+| probe_error_pct | 0.0028 | 0.0077 | 0.0054 |
+| check_drift_ps | 5.04 | -0.18 | 4.13 |
+| check_offset_change_ps | -59.1 | -59.6 | -61.8 |
+
+These are from the clean-clone run of the README's Results, with the KLU solver and the search's shorter trials (Closed-loop run time and the two runs, CPU). The run before those changes gave check_drift_ps 0.96, -4.78 and 14.70 ps, so on the same circuit the drift moved by up to 10.6 ps with the solver (and the preset's control voltage, 0.1 mV higher at ff).
 
 The drift limit is 50 ps at every corner. A drift of 50 ps over the nine feedback periods between the first and last judged edge is a frequency error of 0.028 %.

@@ -25,7 +25,7 @@ The nodes are taken at the reference edge because the step harness sets its filt
 | settling run | its settled offset, the mean of its last 20 cycles | mean of the last 20 cycles of a 200-cycle model run from the same state and trim, which must lie within 1 % of the step |
 | ten cycles | the zero-charge offset of the bench's detector and pump run at the ten cycles' control voltage | the same |
 
-The ten cycles are too short to settle, so the zero-charge offset stands for their static offset. It lies within 0.7 ps of the settling run's settled offset at every corner (Sign of the pump's correction at ss and ff). The model's static offset, -0.13 to -0.22 ps, is that of its pump mismatch. The transistor offsets of -22 to -46 ps come from the detector's and the feedback edge's asymmetry, which the models do not carry, so each response is taken from its own static offset and only the dynamics are compared. The model's static offset is found with the trim of a first match made with a static offset of zero, and the compared run is then matched again from the found offset.
+The ten cycles are too short to settle, so the zero-charge offset stands for their static offset. It lies within 0.8 ps of the settling run's settled offset at every corner (Sign of the pump's correction at ss and ff). The model's static offset, -0.13 to -0.22 ps, is that of its pump mismatch. The transistor offsets of -22 to -46 ps come from the detector's and the feedback edge's asymmetry, which the models do not carry, so each response is taken from its own static offset and only the dynamics are compared. The model's static offset is found with the trim of a first match made with a static offset of zero, and the compared run is then matched again from the found offset.
 
 ## Figure
 

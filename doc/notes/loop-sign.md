@@ -32,13 +32,15 @@ pll_core now has the detector's enable (pfd_en) apart from the pump's (cp_en), a
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| zero_charge_offset_ps | -32.59 | -44.95 | -22.62 |
-| settled_error_ps (settling run) | -32.90 | -45.64 | -22.94 |
-| offset_difference_ps | -0.31 | -0.69 | -0.32 |
-| feedback_rise_ps, transistor / fitted | 153.4 / 152.8 | 183.3 / 181.9 | 131.6 / 131.8 |
-| check_initial_ps (ten cycles) | 16.6 | 4.8 | 26.6 |
-| check_final_ps | -43.1 | -55.0 | -32.6 |
-| judged_cycles | 6 | 7 | 5 |
+| zero_charge_offset_ps | -32.62 | -44.91 | -22.58 |
+| settled_error_ps (settling run) | -32.88 | -45.70 | -22.93 |
+| offset_difference_ps | -0.26 | -0.79 | -0.34 |
+| feedback_rise_ps, transistor / fitted | 153.4 / 153.2 | 183.0 / 180.8 | 131.5 / 131.7 |
+| check_initial_ps (ten cycles) | 17.1 | 6.2 | 26.2 |
+| check_final_ps | -42.0 | -53.4 | -35.6 |
+| judged_cycles | 5 | 6 | 6 |
 | sign_errors | 0 | 0 | 0 |
+
+These are from the clean-clone run of the README's Results. The run before the ring decks moved to the KLU solver (Closed-loop run time and the two runs, CPU) gave offsets within 0.1 ps of these and judged 6, 7 and 5 cycles, all with the right sign.
 
 Every judged cycle had the right sign. The cycles within 10 ps of the zero-charge offset were not judged. The offset falls from 50 ps late to about 10 ps early over the ten cycles, because the loop pulls it in and overshoots.
