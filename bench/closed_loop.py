@@ -95,10 +95,6 @@ def subcircuits(text):
     return found
 
 
-def core_text():
-    return "\n".join((sim.ROOT / "spice" / name).read_text() for name in ("vco.spice", "divider.spice", "pll_core.spice"))
-
-
 def leaf_netlist(standins=(), needed=LEAVES):
     """The leaf cells as simulated: signoff's netlist or build/cells, with any stand-ins swapped in."""
     path = os.environ.get("SIGNOFF_NETLIST")
@@ -117,7 +113,7 @@ def leaf_netlist(standins=(), needed=LEAVES):
         spare = (sim.ROOT / "bench" / "standins.spice").read_text()
         models = re.findall(r"(?im)^\.model\b.*$", spare)
         parts += models + [body for name, body in subcircuits(spare).items() if name in standins]
-    parts.append(core_text())
+    parts.append(sim.core_text())
     return "\n".join(parts) + "\n"
 
 
@@ -165,7 +161,7 @@ def forced_levels(circuit, conditions, vco, netlist, where, start=None):
     node voltages of that operating point. START, node voltages of a like circuit, begins its iteration."""
     lets = "\n".join(f"let level{node} = v({vco}.n{node})[0]" for node in range(8))
     body = f"""{circuit}
-{wrap(conditions, ".ic") if conditions else ""}
+{sim.wrap(conditions, ".ic") if conditions else ""}
 {fit.nodeset(start) if start else ""}
 .tran 10p 10p
 .control
@@ -187,18 +183,6 @@ def check_start(data, conditions, name):
     """Refuse a run whose operating point dropped its initial conditions (the first one is saved as held)."""
     if conditions and abs(data["held"][0] - float(conditions[0].split("=")[1])) > 0.01:
         raise SystemExit(f"loop: {name} did not start from its initial conditions ({conditions[0]})")
-
-
-def wrap(words, first, width=100):
-    """SPICE lines of WORDS after FIRST, continued with +."""
-    lines, line = [], first
-    for word in words:
-        if len(line) + len(word) + 1 > width:
-            lines.append(line)
-            line = "+"
-        line += " " + word
-    lines.append(line)
-    return "\n".join(lines)
 
 
 # oscillator runs
@@ -228,7 +212,7 @@ xcountinn countin prescaled 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 a
 def oscillator_deck(band, vctrl, stop, conditions, start=None):
     saved = "v(ph0)" + (f" {conditions[0].split('=')[0]}" if conditions else "")
     return oscillator_circuit(band, vctrl) + f"""
-{wrap(conditions, ".ic") if conditions else ""}
+{sim.wrap(conditions, ".ic") if conditions else ""}
 {fit.nodeset(start) if start else ""}
 * the largest step of the ten transistor cycles, whose frequency this run must predict
 .tran 10p {stop:.6g} 0 {CHECK_STEP:.6g}
@@ -371,7 +355,7 @@ def output_stage(netlist):
         raise SystemExit(f"loop: the counters' output stage has inputs {sorted(inputs)}, not rst and one more")
     drive = (inputs - {"rst"}).pop()
     rename = {drive: "drive"}
-    text = [wrap([rename.get(word.lower(), word) for word in words[1:]], words[0]) for words in stage]
+    text = [sim.wrap([rename.get(word.lower(), word) for word in words[1:]], words[0]) for words in stage]
     return "\n".join([".subckt fb_stage drive rst fb vdd vss", *text, ".ends fb_stage"]), drive
 
 
@@ -527,7 +511,7 @@ def loop_deck(band, vctrl, netlist, stop, reference_delay, enable, step, extra=(
     saved = ["v(ref)", "v(xcore.fb)", "v(ph0)", "v(vctrl)", "i(vsup)", "v(xcore.cpout)"] + [f"v(xcore.{node})" for node in nodes]
     saved += [probe for probe, _ in probes] + list(extra) + [item.split("=")[0] for item in conditions[:1]]
     body = loop_circuit(band, reference_delay, enable, options) + f"""
-{wrap(held, ".ic")}
+{sim.wrap(held, ".ic")}
 {fit.nodeset(start) if start else ""}
 .tran 10p {stop:.6g} 0 {step:.6g}
 .control
@@ -580,7 +564,7 @@ vsup vdd 0 {{vdd}}
 vref ref_src 0 pulse(0 {{vdd}} {first:.6g} 100p 100p 9.9n 20n)
 rref ref_src ref 50
 * feedback: the counters' output stage, driven with their measured edge, one offset a cycle
-{wrap(schedule, "voffset offset 0 pwl(")} )
+{sim.wrap(schedule, "voffset offset 0 pwl(")} )
 bdrive drive 0 v = {drive_wave(phase, edges["drive_fall"], edges["drive_rise"])}
 xout drive 0 fb vdd 0 fb_stage
 xbias en fast ib_cp ib_ring vmid vdd 0 bias

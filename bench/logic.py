@@ -11,7 +11,6 @@ import concurrent.futures
 import os
 import pathlib
 import re
-import resource
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -50,11 +49,6 @@ def folder():
     path = pathlib.Path(base) / "logic" if base else ROOT / "build" / "run" / "logic"
     path.mkdir(parents=True, exist_ok=True)
     return path
-
-
-def cpu_seconds():
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    return sum(item.ru_utime + item.ru_stime for item in usage)
 
 
 def logic_binary(where, sync_bit=None):
@@ -147,7 +141,7 @@ def main():
     print(f"reset_unknowns = {unknowns}")
     for line in lines:
         print(line)
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"cpu_s = {reset_test.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

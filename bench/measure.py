@@ -34,6 +34,18 @@ def crossings(time, value, level, edge="rise"):
     return t0 + (level - v0) * (t1 - t0) / span
 
 
+def pulses(time, value, level):
+    """(rise, fall) of every whole pulse of VALUE above LEVEL; a pulse cut off by either end is left out."""
+    rises = crossings(time, value, level, "rise")
+    falls = crossings(time, value, level, "fall")
+    pairs = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size:
+            pairs.append((float(rise), float(later[0])))
+    return pairs
+
+
 def frequency(time, value, level, start=0.0, edge="rise", least=3):
     """Mean frequency from the first to the last edge after START; needs LEAST periods."""
     edges = crossings(time, value, level, edge)

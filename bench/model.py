@@ -88,10 +88,8 @@ def edge_scale(params, band, over, n):
 
 
 def leaf_text():
-    path = os.environ.get("SIGNOFF_NETLIST")
-    text = pathlib.Path(path).read_text() if path else "\n".join(
-        leaf.read_text() for leaf in sorted((ROOT / "build" / "cells").glob("*.spice")))
-    return text + "\n" + "\n".join((ROOT / "spice" / name).read_text() for name in ("vco.spice", "divider.spice", "pll_core.spice"))
+    """The leaf cells as simulated, then the hand-written levels above them."""
+    return fit.netlist_text() + "\n" + sim.core_text()
 
 
 def logic_cells_um2(where):

@@ -71,18 +71,6 @@ def load(path, count):
     return data
 
 
-def pulses(time, value, level):
-    """(rise, fall) pairs of every whole pulse above LEVEL."""
-    rises = measure.crossings(time, value, level, "rise")
-    falls = measure.crossings(time, value, level, "fall")
-    pairs = []
-    for rise in rises:
-        later = falls[falls > rise]
-        if later.size:
-            pairs.append((rise, later[0]))
-    return pairs
-
-
 def per_cycle(pairs):
     """Pulse width in each settled reference cycle, 0 where none started."""
     widths = []
@@ -133,7 +121,7 @@ def main():
     results = {}
     widths = {}
     for case in CASES:
-        widths[case] = {side: per_cycle(pulses(wave[case]["time"], signal(side, case), level)) for side in ("up", "dn")}
+        widths[case] = {side: per_cycle(measure.pulses(wave[case]["time"], signal(side, case), level)) for side in ("up", "dn")}
 
     # aligned inputs
     up_edges = measure.crossings(wave["aligned"]["time"], signal("up", "aligned"), level, "rise")
@@ -195,8 +183,8 @@ def main():
     results["pe_threshold_ns"] = threshold * 1e9
 
     # frequency difference, fb slower
-    up_total = sum(fall - rise for rise, fall in pulses(wave["slow"]["time"], signal("up", "slow"), level))
-    dn_total = sum(fall - rise for rise, fall in pulses(wave["slow"]["time"], signal("dn", "slow"), level))
+    up_total = sum(fall - rise for rise, fall in measure.pulses(wave["slow"]["time"], signal("up", "slow"), level))
+    dn_total = sum(fall - rise for rise, fall in measure.pulses(wave["slow"]["time"], signal("dn", "slow"), level))
     results["slow_up_ns"] = up_total * 1e9
     results["slow_dn_ns"] = dn_total * 1e9
 

@@ -71,6 +71,23 @@ def cells(extra=()):
     return "\n".join(lines) + "\n"
 
 
+def wrap(words, first, width=100):
+    """SPICE lines of WORDS after FIRST, continued with +."""
+    lines, line = [], first
+    for word in words:
+        if len(line) + len(word) + 1 > width:
+            lines.append(line)
+            line = "+"
+        line += " " + word
+    lines.append(line)
+    return "\n".join(lines)
+
+
+def core_text():
+    """The hand-written levels above the leaf cells: oscillator, divider and core."""
+    return "\n".join((ROOT / "spice" / name).read_text() for name in ("vco.spice", "divider.spice", "pll_core.spice"))
+
+
 def cpu_seconds():
     """CPU time of every finished child process so far."""
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -108,15 +108,7 @@ def nodeset(point, width=100):
 
     The iteration is released from them once it converges, so the answer is the circuit's own;
     they save the gmin stepping that a start from nothing needs at ff."""
-    lines, line = [], ".nodeset"
-    for node, value in point.items():
-        word = f"v({node})={value:.6g}"
-        if len(line) + len(word) + 1 > width:
-            lines.append(line)
-            line = "+"
-        line += " " + word
-    lines.append(line)
-    return "\n".join(lines)
+    return sim.wrap([f"v({node})={value:.6g}" for node, value in point.items()], ".nodeset", width)
 
 
 def netlist_text():
@@ -433,23 +425,11 @@ quit
 """
 
 
-def pulses(time, value, level):
-    """(rise, fall) of every whole pulse above LEVEL."""
-    rises = measure.crossings(time, value, level, "rise")
-    falls = measure.crossings(time, value, level, "fall")
-    pairs = []
-    for rise in rises:
-        later = falls[falls > rise]
-        if later.size:
-            pairs.append((float(rise), float(later[0])))
-    return pairs
-
-
 def detector_cycles(wave, cycles, supply):
     """For each judged cycle: up width, dn width, ref-to-up and fb-to-dn delays, and pe before the next edge."""
     level = supply / 2
     time = wave["time"]
-    ups, downs = pulses(time, wave["up"], level), pulses(time, wave["dn"], level)
+    ups, downs = measure.pulses(time, wave["up"], level), measure.pulses(time, wave["dn"], level)
     refs = measure.crossings(time, wave["ref"], level, "rise")
     fbs = measure.crossings(time, wave["fb"], level, "rise")
     rows = []

@@ -23,7 +23,7 @@ import sv_params  # noqa: E402
 
 MODELS = ["pll_model_pkg.sv", "bias_model.sv", "pfd_model.sv", "cp_model.sv", "loop_filter_model.sv",
           "ring_model.sv", "divider_model.sv", "pll_analog.sv"]
-INCLUDES = ["timescale.svh", "apb_tasks.svh"]
+INCLUDES = ["timescale.svh", "model_time.svh", "apb_tasks.svh", "pll_system.svh"]
 PRECISIONS = {"1fs": "1.0e-15", "1ps": "1.0e-12"}
 
 HOLD_CYCLES = 500

@@ -8,9 +8,7 @@ module bias_model (
 );
   import pll_model_pkg::*;
 
-  function real now_s();
-    return $realtime / NS;
-  endfunction
+  `include "model_time.svh"
 
   // bench hook: start with the currents already settled
   bit settled = 1'b0;

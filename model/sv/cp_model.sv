@@ -13,9 +13,7 @@ module cp_model (
 );
   import pll_model_pkg::*;
 
-  function real now_s();
-    return $realtime / NS;
-  endfunction
+  `include "model_time.svh"
 
   real pulse_charge = 0.0;
   real last_s = 0.0;

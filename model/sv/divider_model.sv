@@ -9,14 +9,7 @@ module divider_model (
 );
   import pll_model_pkg::*;
 
-  function real now_s();
-    return $realtime / NS;
-  endfunction
-
-  // time to a pending event, at least one precision step so that every wait advances
-  function real later(real due_s);
-    return due_s - now_s() > PRECISION_S ? due_s - now_s() : PRECISION_S;
-  endfunction
+  `include "model_time.svh"
 
   int prescale = 0;
   bit held = 1'b1;

@@ -3,48 +3,11 @@
 module lock_harness;
   import pll_model_pkg::*;
 
-  function automatic real now_s();
-    return $realtime / NS;
-  endfunction
+  `include "model_time.svh"
 
   localparam real PCLK_PERIOD_NS = 33.0;
 
-  logic pclk = 1'b0;
-  logic presetn = 1'b0;
-  logic psel = 1'b0;
-  logic penable = 1'b0;
-  logic pwrite = 1'b0;
-  logic [5:0] paddr = '0;
-  logic [31:0] pwdata = '0;
-  logic [31:0] prdata;
-  logic pready;
-  logic pslverr;
-  logic clk_ref = 1'b0;
-  logic rst_n = 1'b0;
-  logic fb;
-  logic pe;
-  logic [3:0] band;
-  logic [2:0] b;
-  logic [1:0] a;
-  logic bias_en;
-  logic fast;
-  logic en_ring;
-  logic cp_en;
-  logic pfd_en;
-  logic preset;
-  logic div_rst;
-  logic locked;
-  logic ph0;
-  real vctrl;
-
-  pll_ctrl control (.*);
-
-  pll_analog analog (
-    .clk_ref, .bias_en, .fast, .en_ring, .cp_en, .pfd_en, .preset, .div_rst,
-    .band, .b, .a, .fb, .pe, .ph0, .vctrl
-  );
-
-  `include "apb_tasks.svh"
+  `include "pll_system.svh"
 
   int n;
   int hold_cycles;
@@ -84,13 +47,13 @@ module lock_harness;
     #40.0;
     presetn = 1'b1;
     rst_n = 1'b1;
-    apb_write(6'h04, 32'(n), error);
+    apb_write(DIV, 32'(n), error);
     if (error)
       $fatal(1, "lock harness: DIV refused %0d", n);
-    apb_write(6'h00, 32'h1, error);
+    apb_write(CTRL, 32'h1, error);
     forever begin
       #500.0;
-      apb_read(6'h0C, status, ok);
+      apb_read(STATUS, status, ok);
       if (!ok)
         failed_reads = failed_reads + 1;
     end
@@ -127,13 +90,13 @@ module lock_harness;
 
   // the search or the lock wait gave up; the loop is left as the logic leaves it
   always @(posedge clk_ref)
-    if (status[2] === 1'b1 || status[3] === 1'b1)
+    if (status[CAL_FAIL_BIT] === 1'b1 || status[LOCK_FAIL_BIT] === 1'b1)
       finish("failed");
 
   task automatic finish(input string reason);
     $display("lock summary reason %s time_s %.9e lock_time_s %.9e streak %0d frequency_hz %.3f band %0d cal_fail %0d lock_fail %0d locked %0d vctrl_v %.6f assertions %0d window %0d band_unknown %0d divide %0d overlap %0d apb_errors %0d",
              reason, now_s(), outside_until_s, streak, frequency, band,
-             status[2], status[3], locked, vctrl,
+             status[CAL_FAIL_BIT], status[LOCK_FAIL_BIT], locked, vctrl,
              assertion_count(), window_count, band_count, divide_count, overlap_count,
              apb_hangs + failed_reads);
     $finish;

@@ -12,9 +12,7 @@ module loop_filter_model (
 );
   import pll_model_pkg::*;
 
-  function real now_s();
-    return $realtime / NS;
-  endfunction
+  `include "model_time.svh"
 
   // node voltages: in (C1), the zero (R2 to C2), vctrl (C3 and the ring's port)
   real v1 = 0.0;

@@ -10,14 +10,7 @@ module pfd_model (
 );
   import pll_model_pkg::*;
 
-  function real now_s();
-    return $realtime / NS;
-  endfunction
-
-  // time to a pending event, at least one precision step so that every wait advances
-  function real later(real due_s);
-    return due_s - now_s() > PRECISION_S ? due_s - now_s() : PRECISION_S;
-  endfunction
+  `include "model_time.svh"
 
   // pending output events, -1 when none, at most one of each kind a cycle and in time order
   real up_due = -1.0;

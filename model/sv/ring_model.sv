@@ -11,9 +11,7 @@ module ring_model (
 );
   import pll_model_pkg::*;
 
-  function real now_s();
-    return $realtime / NS;
-  endfunction
+  `include "model_time.svh"
 
   // bench hooks, never driven by the product
   real scale = 1.0;

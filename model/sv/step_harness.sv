@@ -3,9 +3,7 @@
 module step_harness;
   import pll_model_pkg::*;
 
-  function real now_s();
-    return $realtime / NS;
-  endfunction
+  `include "model_time.svh"
 
   logic clk_ref = 1'b0;
   logic bias_en = 1'b0;

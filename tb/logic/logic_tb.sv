@@ -3,62 +3,13 @@
 module logic_tb;
   import pll_model_pkg::*;
 
-  function automatic real now_s();
-    return $realtime / NS;
-  endfunction
+  `include "model_time.svh"
 
   localparam real PCLK_PERIOD_NS = 33.0;
   localparam real LOCK_LIMIT_S = 40.0e-6;
   localparam real TOLERANCE_HZ = 1.0e3;
 
-  localparam logic [5:0] CTRL = 6'h00;
-  localparam logic [5:0] DIV = 6'h04;
-  localparam logic [5:0] STATUS = 6'h0C;
-  localparam logic [5:0] COUNT = 6'h10;
-
-  localparam int LOCKED_BIT = 0;
-  localparam int CAL_DONE_BIT = 1;
-  localparam int CAL_FAIL_BIT = 2;
-  localparam int LOCK_FAIL_BIT = 3;
-  localparam int LOST_BIT = 4;
-  localparam int REF_LOST_BIT = 5;
-
-  logic pclk = 1'b0;
-  logic presetn = 1'b0;
-  logic psel = 1'b0;
-  logic penable = 1'b0;
-  logic pwrite = 1'b0;
-  logic [5:0] paddr = '0;
-  logic [31:0] pwdata = '0;
-  logic [31:0] prdata;
-  logic pready;
-  logic pslverr;
-  logic clk_ref = 1'b0;
-  logic rst_n = 1'b0;
-  logic fb;
-  logic pe;
-  logic [3:0] band;
-  logic [2:0] b;
-  logic [1:0] a;
-  logic bias_en;
-  logic fast;
-  logic en_ring;
-  logic cp_en;
-  logic pfd_en;
-  logic preset;
-  logic div_rst;
-  logic locked;
-  logic ph0;
-  real vctrl;
-
-  pll_ctrl control (.*);
-
-  pll_analog analog (
-    .clk_ref, .bias_en, .fast, .en_ring, .cp_en, .pfd_en, .preset, .div_rst,
-    .band, .b, .a, .fb, .pe, .ph0, .vctrl
-  );
-
-  `include "apb_tasks.svh"
+  `include "pll_system.svh"
 
   // clocks; the reference keeps its grid while it is stopped
   real period_s;

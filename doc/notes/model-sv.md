@@ -1,6 +1,6 @@
 # Real-number models
 
-Every analog block has a real-number SystemVerilog model in model/sv/, and pll_analog joins them with the ports of the controller. The models run in Icarus 13 (`iverilog -g2012`) and in Verilator 5 (`--binary --timing`). Their time unit is 1 ns and their precision 1 fs, set in model/sv/timescale.svh. The define MODEL_PRECISION (with MODEL_PRECISION_S in seconds) builds them at another precision, which only the hold case at 1 ps uses.
+Every analog block has a real-number SystemVerilog model in model/sv/, and pll_analog joins them with the ports of the controller. The models run in Icarus 13 (`iverilog -g2012`) and in Verilator 5 (`--binary --timing`). Their time unit is 1 ns and their precision 1 fs, set in model/sv/timescale.svh. The define MODEL_PRECISION (with MODEL_PRECISION_S in seconds) builds them at another precision, which only the hold case at 1 ps uses. Every model and bench includes model/sv/model_time.svh for its time in seconds and the wait to a pending event; a package function would serve too, but Icarus reads $realtime inside a package in the precision's unit. The lock harness and the logic bench include model/sv/pll_system.svh, which joins pll_ctrl to pll_analog and holds the register addresses, the STATUS bits and the APB tasks.
 
 The parameters of one corner come from the JSON file that model/fit.py writes. model/sv_params.py checks it (every key present and finite, grids increasing, 16 ring rows of the grid's length, positive parts; a row may be null for a band that was not fitted, as in the loop bench's one-band fit, and at least one band must be fitted) and writes a data file of `name value` lines in the order the models read them. The models read that file at time 0 from `+model_params=FILE`, so one build runs any corner.
 
