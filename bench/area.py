@@ -82,6 +82,10 @@ def device_area(model, values):
         # xschem writes MF again as m, which is the multiplier ngspice applies
         return (values["w"] + 2 * MIM_SPACING) * (values["l"] + 2 * MIM_SPACING) * _count(values)
     if model.startswith("sky130_fd_pr__res"):
+        # an extracted resistor of fixed width carries it in its name (res_high_po_0p35)
+        fixed = re.fullmatch(r"sky130_fd_pr__res_\w+_(\d+)p(\d+)", model)
+        if fixed and "w" not in values:
+            values = {**values, "w": float(f"{fixed.group(1)}.{fixed.group(2)}")}
         if "w" not in values or "l" not in values:
             raise AreaError(f"{model} without W or L")
         return (values["w"] + 2 * RESISTOR_SIDES) * (values["l"] + 2 * RESISTOR_HEADS) * _count(values)

@@ -33,10 +33,12 @@ class FitError(ValueError):
     pass
 
 
-def deck(band, vctrl, netlist=None):
-    """Ring at BAND with the control source stepped at STEP_AT, then the same run without the step."""
+def deck(band, vctrl, netlist=None, start=""):
+    """Ring at BAND with the control source stepped at STEP_AT, then the same run without the step.
+
+    START holds lines (a .nodeset from a like run) that begin the operating point's iteration."""
     stop = STEP_AT + AFTER
-    lines = tuning.ring_deck(vctrl, [band], [0.0]).splitlines()
+    lines = tuning.ring_deck(vctrl, [band], [0.0]).splitlines() + ([start] if start else [])
     if netlist is not None and ".subckt sky130_fd_sc_hd__clkbuf_4" in netlist.lower():
         lines = [line for line in lines if not (line.startswith(".include") and "sky130_fd_sc_hd.spice" in line)]
     stepped = f"0 {vctrl:.6g} {STEP_AT:.6g} {vctrl:.6g} {STEP_AT + EDGE:.6g} {vctrl + STEP_SIZE:.6g}"
@@ -185,12 +187,15 @@ def fit_runs(held, stepped):
     return found
 
 
-def measure_path(netlist, band, vctrl, where):
-    """Run the two transients at BAND and VCTRL and fit them; NETLIST None takes the corner's cells."""
+def measure_path(netlist, band, vctrl, where, start=""):
+    """Run the two transients at BAND and VCTRL and fit them; NETLIST None takes the corner's cells.
+
+    Without a START at ff the operating point needed gmin stepping and the ring then ran 13 % slow
+    for the whole run (band 8, 0.851 V, 697 against 799 MHz)."""
     where = pathlib.Path(where)
     where.mkdir(parents=True, exist_ok=True)
     names = [f"ph{k}" for k in range(8)] + ["vctrl"]
-    sim.run("control_path", deck(band, vctrl, netlist), title="ring control path, 10 mV step", where=where,
+    sim.run("control_path", deck(band, vctrl, netlist, start), title="ring control path, 10 mV step", where=where,
             netlist=netlist)
     held = sim.table(where / "held.txt", names)
     stepped = sim.table(where / "stepped.txt", names)

@@ -252,6 +252,7 @@ def main():
         best = fmax(vdd, freq, where)
         if best:
             print(f"fmax_mhz = {best / 1e6:g}")
+    print(f"cpu_s = {sim.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -86,6 +86,7 @@ def main():
     for key, number in results.items():
         print(f"{key} = {number:.3f}")
     print(f"start_ns_worst = {max(results.values()):.3f}")
+    print(f"cpu_s = {sim.cpu_seconds():.1f}")
     return 0
 
 

@@ -211,6 +211,7 @@ def main():
     print(f"# power_mw: ring with its fixed current, band {nearest} at {WINDOW[1]} V ({freq[(nearest, WINDOW[1])]:.1f} MHz)")
     for key, number in result.items():
         print(f"{key} = {number:.3f}")
+    print(f"cpu_s = {sim.cpu_seconds():.1f}")
     return 0
 
 

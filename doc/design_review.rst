@@ -75,8 +75,12 @@ exists.
      - high
      - The ring's mirror in the bias has long devices and an RC filter on its gate with
        the pole at 50 kHz or below.
-     - bench/bias.py prints the filter pole. The jitter bench and the planted fault that
-       removes the filter capacitor: pending.
+     - The jitter bench (``python3 bench/jitter.py``, rows random_jitter and
+       random_jitter_stretch) at tt, ss and ff prints the bias and V-to-I share
+       (jitter.bias_ps) beside the other sources. The filter is the resistors R4 and R5
+       against the mirror's gate capacitance, so the planted fault fault_ring_filter
+       bypasses them, tying the mirror's gate to its diode node, and the jitter row must
+       then fail. bench/bias.py prints the filter pole.
    * - R8
      - The closed transistor loop can take an hour a corner on one thread.
      - high
@@ -117,16 +121,21 @@ exists.
      - medium (hazard)
      - Amplifier-forced V-to-I across res_high_po; complementary input pairs in the
        pump's amplifiers.
-     - ``make headroom`` sweeps the pump over 0.55 to 1.15 V and the V-to-I gain at ss,
-       ff and the slow-cold crossing. Results in doc/notes/headroom.md.
+     - At tt, ss and ff: the pump bench (``python3 bench/pump.py``, static phase error
+       with the pump's output held from 0.55 to 1.15 V, schematic), the pump's own
+       configuration signoff/cp.toml (current_match from 0.55
+       to 1.15 V on the extracted pump) and the tuning bench (the ring over the whole
+       window). ``make headroom`` adds the V-to-I gain and the slow-cold crossing, and
+       doc/notes/crossings.md the four crossings.
    * - R13
      - Eight inverters in one path allow a static latched state, so a noiseless start
        may never oscillate.
      - medium (hazard)
      - The ring's nodes are forced to a differential state while en is low. Keepers are
        sized against the stages at ff and -40 C.
-     - ``make ring-start``: from the latched state and from an en ramp, every corner,
-       both extreme bands, oscillation within 20 ns.
+     - The ring_start bench (``python3 bench/ring_start.py``) at tt, ss and ff, the
+       project's own row ring_start: from the forced and both latched states and from
+       the bias's power-up, bands 0 and 15, steady oscillation within 20 ns.
    * - S1
      - The band search starts while the ring's filtered bias (time constant at least
        3.2 us) is still about a third short, so early trials count a slow ring and keep

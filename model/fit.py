@@ -30,6 +30,8 @@ import sv_params  # noqa: E402
 REFERENCE = 50e6
 TARGET = 800e6
 VCTRL = [0.45, 0.55, 0.70, 0.85, 1.00, 1.15, 1.25]
+# the ring may flatten or fall beyond the window's top (4 % from 1.15 to 1.25 V at ff)
+CONTROL = (0.55, 1.15)
 PUMP_VCTRL = [round(0.45 + 0.05 * index, 2) for index in range(17)]
 BANDS = list(range(16))
 VMID = 0.85
@@ -139,7 +141,8 @@ def period_guess(band, level, reference=None):
         base = GUESS[0] * (GUESS[15] / GUESS[0]) ** (band / 15)
     else:
         base = 1.05 * reference[band]
-    return base * (1 + 1.2 * max(0.0, VMID - level))
+    # band 0 at ff runs 1.77 times slower at 0.45 V than at vmid
+    return base * (1 + 2.0 * max(0.0, VMID - level))
 
 
 def ring_schedule(level, reference=None, bands=BANDS):
@@ -238,10 +241,11 @@ def lock_point(grid, rows, vmid, target=TARGET):
             band = trial
     candidates = [band] + ([band + 1] if band < len(rows) - 1 else [])
     band = min(candidates, key=lambda code: abs(at(code, vmid) - target))
-    row = numpy.asarray(rows[band])
+    inside = [index for index, level in enumerate(grid) if CONTROL[0] <= level <= CONTROL[1]]
+    row = numpy.asarray(rows[band])[inside]
     if numpy.any(numpy.diff(row) <= 0):
-        raise FitError(f"band {band} does not rise with vctrl")
-    return band, float(numpy.clip(numpy.interp(target, row, grid), 0.55, 1.15))
+        raise FitError(f"band {band} does not rise with vctrl inside the control window")
+    return band, float(numpy.clip(numpy.interp(target, row, numpy.asarray(grid)[inside]), *CONTROL))
 
 
 # pump
@@ -791,7 +795,9 @@ def fit_details(where, jobs=1):
 
     vmid = found["bias"]["vmid_v"]
     band, vctrl = lock_point(VCTRL, rows, vmid)
-    path = run_all({"pole": lambda: control_path.measure_path(None, band, vctrl, where / "control_path"),
+    # the first ring run starts in band 0, every band switch closed
+    point = operating_point((where / "ring_vmid" / "ring.log").read_text())
+    path = run_all({"pole": lambda: control_path.measure_path(None, band, vctrl, where / "control_path", nodeset(point)),
                     "port": lambda: port_capacitance(where / "port", vctrl)}, jobs)
     parts, _ = filter_parts(netlist, header_text(), core)
     parts["port_f"] = path["port"]
@@ -825,7 +831,7 @@ def fit_band(where, band, vctrl, pole_hz=None, jobs=1, frequency_hz=None, point=
              "detector": lambda: detector(where / "detector", fine=False),
              "port": lambda: port_capacitance(where / "port", vctrl)}
     if pole_hz is None:
-        tasks["pole"] = lambda: control_path.measure_path(None, band, vctrl, where / "control_path")
+        tasks["pole"] = lambda: control_path.measure_path(None, band, vctrl, where / "control_path", nodeset(point) if point else "")
     elif not pole_hz > 0:
         raise FitError(f"control path pole {pole_hz!r} is not positive")
     found = run_all(tasks, jobs)
@@ -844,8 +850,9 @@ def band_row(table, band):
     if missing:
         raise FitError(f"band {band} was not run at {missing} V")
     row = [float(table[(band, level)]) for level in VCTRL]
-    if not all(value > 0 for value in row) or any(later <= earlier for earlier, later in zip(row, row[1:])):
-        raise FitError(f"band {band} does not rise with vctrl")
+    inside = [value for level, value in zip(VCTRL, row) if CONTROL[0] <= level <= CONTROL[1]]
+    if not all(value > 0 for value in row) or any(later <= earlier for earlier, later in zip(inside, inside[1:])):
+        raise FitError(f"band {band} does not rise with vctrl inside the control window")
     return row
 
 

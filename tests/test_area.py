@@ -71,3 +71,11 @@ def test_estimate_adds_wiring_and_utilisation():
     assert found["analog_um2"] == pytest.approx(area.ANALOG_FACTOR * (MOS + MIM + RES))
     assert found["logic_um2"] == pytest.approx(600.0 / area.LOGIC_UTILISATION)
     assert found["area_estimate_um2"] == pytest.approx(found["analog_um2"] + found["logic_um2"])
+
+
+def test_extracted_resistor_takes_its_width_from_its_name():
+    named = area.device_area("sky130_fd_pr__res_high_po_0p35", {"l": 28.0})
+    assert named == pytest.approx(area.device_area("sky130_fd_pr__res_high_po", {"w": 0.35, "l": 28.0}))
+    assert named < area.device_area("sky130_fd_pr__res_high_po_0p69", {"l": 28.0})
+    with pytest.raises(area.AreaError):
+        area.device_area("sky130_fd_pr__res_high_po", {"l": 28.0})

@@ -52,6 +52,28 @@ def test_lock_point_refuses_a_falling_band():
         fit.lock_point(GRID, rows, 0.85)
 
 
+def test_lock_point_takes_a_band_that_falls_only_beyond_the_window():
+    rows = table(centre=790e6)
+    rows[10][GRID.index(1.25)] = rows[10][GRID.index(1.15)] * 0.96
+    band, vctrl = fit.lock_point(GRID, rows, 0.85)
+    assert band == 10
+    assert vctrl == pytest.approx(0.85 + (800 / 790 - 1) / 0.6, abs=1e-9)
+    rows[10][GRID.index(1.15)] = rows[10][GRID.index(1.00)] * 0.99
+    with pytest.raises(FitError):
+        fit.lock_point(GRID, rows, 0.85)
+
+
+def test_band_row_checks_the_window_only():
+    rows = table(centre=790e6)
+    found = {(band, level): rows[band][index] for band in range(16) for index, level in enumerate(GRID)}
+    found[(10, 1.25)] = found[(10, 1.15)] * 0.96
+    found[(10, 0.45)] = found[(10, 0.55)] * 1.01
+    assert fit.band_row(found, 10)[-1] == pytest.approx(found[(10, 1.15)] * 0.96)
+    found[(10, 0.70)] = found[(10, 0.55)] * 0.99
+    with pytest.raises(FitError):
+        fit.band_row(found, 10)
+
+
 def test_worst_keeps_the_sign_in_both_orders():
     assert fit.worst([0.01, -0.03, 0.02]) == -0.03
     assert fit.worst([0.02, -0.03, 0.01][::-1]) == -0.03
@@ -329,6 +351,8 @@ def test_fit_writes_exactly_the_parameter_keys(monkeypatch, tmp_path):
     rows = table(centre=790e6)
 
     def ring(levels, reference, where):
+        where.mkdir(parents=True, exist_ok=True)
+        (where / "ring.log").write_text(LOG)
         return {(band, level): rows[band][GRID.index(level)] for band in range(16) for level in levels}, 0.3e-9
 
     waves = pump_waves()
@@ -343,8 +367,11 @@ def test_fit_writes_exactly_the_parameter_keys(monkeypatch, tmp_path):
     monkeypatch.setattr(fit, "divider", lambda where: {"latency_s": 0.63e-9})
     monkeypatch.setattr(fit, "bias", lambda where: {"vmid_v": 0.85, "start_s": 0.75e-6, "fast_error": 5e-4, "slow_tau_s": 5.5e-6})
     monkeypatch.setattr(fit, "port_capacitance", lambda where, vctrl: 19e-15)
-    monkeypatch.setattr(fit.control_path, "measure_path", lambda netlist, band, vctrl, where: {"pole_hz": 82e6, "krel_per_v": 0.58})
+    starts = []
+    monkeypatch.setattr(fit.control_path, "measure_path",
+                        lambda netlist, band, vctrl, where, start: starts.append(start) or {"pole_hz": 82e6, "krel_per_v": 0.58})
     found = fit.fit(tmp_path)
+    assert starts[0].startswith(".nodeset") and "v(vctrl)=0.872497" in starts[0]
     loop.check_fitted(found)
     assert set(found) == {"reference_hz", *loop.FITTED}
     for block, keys in loop.FITTED.items():
@@ -420,10 +447,13 @@ def stub_blocks(monkeypatch, rows, measured):
     def ring(levels, reference, where, bands=fit.BANDS, point=None):
         measured.append(("ring", reference, tuple(bands)))
         measured.extend([("point", point)] if point else [])
+        where.mkdir(parents=True, exist_ok=True)
+        (where / "ring.log").write_text(LOG)
         return {(band, level): rows[band][GRID.index(level)] for band in bands for level in levels}, 0.3e-9
 
-    def path(netlist, band, vctrl, where):
+    def path(netlist, band, vctrl, where, start=""):
         measured.append((band, vctrl))
+        measured.extend([("start", start)] if start else [])
         return {"pole_hz": 82e6, "krel_per_v": 0.58}
 
     monkeypatch.setattr(fit, "netlist_text", lambda: FILTER)

@@ -1,0 +1,154 @@
+import numpy
+import pytest
+
+from measure import MeasureError
+from phases import SPACING, filter_offset, spacing_errors
+
+PERIOD = 8 * SPACING
+STEP = 1e-12
+HIGH = 1.8
+
+
+def phase_waves(period=PERIOD, shifts=None, fall_shifts=None, duty=0.5, cycles=26, invert=()):
+    """Eight square waves with 20 ps linear edges, ph_k delayed by k/8 of PERIOD plus its shift in seconds.
+
+    SHIFTS moves both edges of a phase, FALL_SHIFTS its falling edges only; either maps phase to a shift or
+    to {cycle: shift} for one cycle alone."""
+    time = numpy.arange(0.0, cycles * period, STEP)
+    waves = []
+    for k in range(8):
+        value = numpy.zeros_like(time)
+        for cycle in range(-1, cycles + 1):
+            rise = cycle * period + k * period / 8
+            fall = rise + duty * period
+            for extra, moved in ((shifts, "both"), (fall_shifts, "fall")):
+                shift = (extra or {}).get(k, 0.0)
+                if isinstance(shift, dict):
+                    shift = shift.get(cycle, 0.0)
+                fall += shift
+                rise += shift if moved == "both" else 0.0
+            value += numpy.clip((time - rise) / 20e-12 + 0.5, 0, 1) - numpy.clip((time - fall) / 20e-12 + 0.5, 0, 1)
+        waves.append(HIGH * (1 - value if k in invert else value))
+    return time, waves
+
+
+def judged(time, waves, start=1e-9, cycles=20):
+    return spacing_errors(time, waves, HIGH / 2, start, cycles)
+
+
+def test_ideal_phases_give_zero():
+    found = judged(*phase_waves())
+    for edge in ("rise", "fall"):
+        assert found[edge][0] == pytest.approx(0.0, abs=1e-15)
+
+
+@pytest.mark.parametrize("shift", [2e-12, -3e-12])
+def test_one_shifted_phase_gives_its_shift(shift):
+    found = judged(*phase_waves(shifts={3: shift}))
+    for edge in ("rise", "fall"):
+        error, signed, _, k = found[edge]
+        assert error == pytest.approx(abs(shift), abs=1e-15)
+        # the gap into ph3 grows with a late ph3, the gap out of it shrinks
+        assert (k, signed) in ((2, pytest.approx(shift, abs=1e-15)), (3, pytest.approx(-shift, abs=1e-15)))
+
+
+def test_a_shift_in_one_cycle_is_found():
+    found = judged(*phase_waves(shifts={6: {9: 2.5e-12}}))
+    assert found["rise"][0] == pytest.approx(2.5e-12, abs=1e-15)
+    # the first judged cycle starts at ph0's second rise, after 1 ns
+    assert found["rise"][2] == 8
+
+
+def test_worst_is_picked_in_both_orders():
+    first = judged(*phase_waves(shifts={2: 1e-12, 6: -4e-12}))
+    second = judged(*phase_waves(shifts={2: -4e-12, 6: 1e-12}))
+    assert first["rise"][0] == pytest.approx(4e-12, abs=1e-15)
+    assert second["rise"][0] == pytest.approx(4e-12, abs=1e-15)
+    assert first["rise"][3] in (5, 6) and second["rise"][3] in (1, 2)
+
+
+def test_rising_and_falling_edges_are_judged_apart():
+    fall_late = judged(*phase_waves(fall_shifts={4: 3e-12}))
+    assert fall_late["rise"][0] == pytest.approx(0.0, abs=1e-15)
+    assert fall_late["fall"][0] == pytest.approx(3e-12, abs=1e-15)
+    both = judged(*phase_waves(shifts={1: 1.5e-12}, fall_shifts={1: -1e-12}))
+    assert both["rise"][0] == pytest.approx(1.5e-12, abs=1e-15)
+    assert both["fall"][0] == pytest.approx(0.5e-12, abs=1e-15)
+
+
+def test_a_wrong_period_is_caught():
+    found = judged(*phase_waves(period=1.3e-9))
+    for edge in ("rise", "fall"):
+        assert found[edge][0] == pytest.approx(1.3e-9 / 8 - SPACING, abs=1e-15)
+
+
+def test_swapped_phases_are_caught():
+    time, waves = phase_waves()
+    waves[3], waves[4] = waves[4], waves[3]
+    found = judged(time, waves)
+    # ph3 comes a spacing after ph4, so the gap from ph3 to ph4 is minus one spacing
+    assert found["rise"][0] == pytest.approx(2 * SPACING, abs=1e-15)
+    assert found["rise"][1] < 0 and found["rise"][3] == 3
+
+
+def test_a_swapped_edge_is_caught():
+    # ph5 inverted: its rising edge stands 0.4 of a period from its place
+    found = judged(*phase_waves(duty=0.4, invert=(5,)))
+    assert found["rise"][0] == pytest.approx(0.4 * PERIOD, abs=1e-15)
+
+
+def test_the_ring_order_ph7_to_ph0_is_judged():
+    found = judged(*phase_waves(shifts={0: 2e-12}))
+    assert found["rise"][0] == pytest.approx(2e-12, abs=1e-15)
+    assert found["rise"][3] in (0, 7)
+
+
+def test_too_few_cycles_raise():
+    time, waves = phase_waves(cycles=15)
+    with pytest.raises(MeasureError):
+        judged(time, waves)
+
+
+def test_a_missing_wave_raises():
+    time, waves = phase_waves()
+    with pytest.raises(MeasureError):
+        judged(time, waves[:7])
+
+
+def test_a_flat_wave_raises():
+    time, waves = phase_waves()
+    waves[2] = numpy.zeros_like(time)
+    with pytest.raises(MeasureError):
+        judged(time, waves)
+
+
+def test_a_wave_that_stops_raises():
+    time, waves = phase_waves()
+    waves[6] = numpy.where(time > 12e-9, 0.0, waves[6])
+    with pytest.raises(MeasureError):
+        judged(time, waves)
+
+
+@pytest.mark.parametrize("damage", ["nan", "short", "backwards"])
+def test_a_garbled_wave_raises(damage):
+    time, waves = phase_waves()
+    if damage == "nan":
+        waves[1] = waves[1].copy()
+        waves[1][500] = numpy.nan
+    elif damage == "short":
+        waves[1] = waves[1][:-3]
+    else:
+        time = time.copy()
+        time[[100, 101]] = time[[101, 100]]
+    with pytest.raises(MeasureError):
+        judged(time, waves)
+
+
+def test_filter_offset_takes_the_worst_operating_point():
+    def point(pr, prf):
+        return f"Initial Transient Solution\n----\nxbias.pr {pr}\nxbias.prm {pr}\nxbias.prf {prf}\nph0 0\n\n"
+
+    assert filter_offset(point(0.5336, 0.5336) + point(0.5340, 0.5706)) == pytest.approx(0.0366)
+    assert filter_offset(point(0.5340, 0.5706) + point(0.5336, 0.5336)) == pytest.approx(0.0366)
+    assert filter_offset(point(0.5336, 0.5330)) == pytest.approx(0.0006)
+    assert filter_offset("Initial Transient Solution\n----\nph0 0\n") == 0.0

@@ -67,13 +67,13 @@ Two commands from a fresh clone do the setup and the checks:
 | Command | What it does |
 |---|---|
 | `make sim` | netlists the cells and runs the closed loop on transistors at the typical corner, printing its figures |
-| `make test` | runs the project's tests, then `signoff run signoff/pll.toml` over every corner |
+| `make test` | runs the project's tests, then `signoff run` on signoff/cp.toml and signoff/pll.toml, over every corner |
 
-The project needs these tools on the path: ngspice, xschem, Icarus Verilog, Verilator, Yosys (with read_slang), and `signoff`, the sign-off tool that holds every figure to the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason. Python 3 with numpy and pytest runs the benches and tests, PeakRDL (rtl/requirements.txt) regenerates the register block and header, and `make plots` also needs matplotlib. .ci/run installs the Python packages, then runs `make all` and `make test`.
+The project needs these tools on the path: ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, Verilator, Yosys (with read_slang), and `signoff`, the sign-off tool that holds every figure to the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason. Python 3 with numpy and pytest runs the benches and tests, PeakRDL (rtl/requirements.txt) regenerates the register block and header, and `make plots` also needs matplotlib. .ci/run installs the Python packages, then runs `make all` and `make test`.
 
 | Target | Contents |
 |---|---|
-| `make all` | netlists the cells, lints the logic (`make lint`, Verilator -Wall), synthesises it to sky130_fd_sc_hd and fails on any latch (`make synth`), and lints the models and benches (`make models-lint`) |
+| `make all` | netlists the cells, draws the pump from its Magic script (`make layout`), lints the logic (`make lint`, Verilator -Wall), synthesises it to sky130_fd_sc_hd and fails on any latch (`make synth`), and lints the models and benches (`make models-lint`) |
 | `make regs` | regenerates rtl/generated/ and sw/pll_regs.h from rtl/pll_regs.rdl; tests/test_generated.py checks that the committed files are what it makes |
 | `make logic` | the logic bench and the reset test, as signoff runs them |
 
@@ -85,6 +85,10 @@ Further targets record design sweeps that CI does not run:
 | `make headroom` | pump currents over the control window and the ring's V-to-I gain at the corners and crossings |
 | `make ring-start` | ring start-up from the latched state and from an enable ramp |
 | `make band-drift` | the band chosen at one temperature and supply extreme, held at the others, 72 cases |
+| `make crossings` | every block's shortest bench at the four crossings of supply, temperature and passives (doc/notes/crossings.md); `make crossings-report` prints the table again |
+| `make pump-skew` | skew of the detector's outputs at the pump's switch gates, every corner |
+| `make jitter-plot` | phase noise by source at tt (doc/jitter_tt.png), an estimate |
+| `make layout-cp-plot` | the pump's layout picture in doc/, through KLayout ($PYTHON_EXE) |
 | `make plots` | the plots in doc/ |
 
 The benches preset (bench/preset.sp, vctrl from 0 V through the pump's preset), cp_settle (bench/cp_settle.sp, the pump's enable and the charge after a pulse) and the block benches in bench/ serve the design and the notes. `signoff run` runs only the benches that carry a row, so these run with `signoff sim signoff/pll.toml BENCH --corner CORNER`.
@@ -94,12 +98,13 @@ The benches preset (bench/preset.sp, vctrl from 0 V through the pump's preset), 
 | Folder | Contents |
 |---|---|
 | cells/ | xschem leaf cells, one block a file |
+| layout/ | the Magic Tcl script of the drawn pump, and the picture script |
 | spice/ | hand-written SPICE above the leaves (vco, divider, pll_core) |
 | rtl/ | the controller, its SystemRDL register map and the generated register block |
 | sw/ | the generated C header |
-| model/ | loop filter sizing, the loop model, the fit, and sv/ for the real-number models |
+| model/ | loop filter sizing, the loop model, the fit, the noise budget, and sv/ for the real-number models |
 | tb/ | the logic bench and the reset test |
 | bench/ | benches and the measurement code |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations (pll, and cp for the drawn pump), the locked limits and the pending list |
 | doc/ | design review, design notes and plots |
 | tests/ | the project's own tests, their inputs in cases/ and planted faults in faults/ |
