@@ -92,16 +92,6 @@ def kick_source(times, signs):
     return sim.wrap(points, f"ikick 0 ph{KICK_NODE} pwl(") + ")"
 
 
-def edge_series(wave):
-    """Zero crossings of the four differential pairs, both directions."""
-    found = []
-    for k in range(4):
-        difference = wave[f"ph{k}"] - wave[f"ph{k + 4}"]
-        for edge in ("rise", "fall"):
-            found.append(measure.crossings(wave["time"], difference, 0.0, edge))
-    return found
-
-
 def kick_steps(series, kicks, start=FIT_FROM, settle=KICK_SETTLE):
     """Time step of the edges at each kick (s, positive = later), one least-squares fit over all series.
 
@@ -210,7 +200,7 @@ def kick_run(band, vctrl, period, point, where):
 
 def isf(wave, times, signs):
     """Phases (cycles after ph2's rising crossing) and time steps per injected charge (s/C) of the kicks."""
-    series = edge_series(wave)
+    series = control_path.edges(wave)
     steps, period, residual = kick_steps(series, times + KICK_WIDTH / 2)
     reference = series[2 * KICK_NODE]
     phases = kick_phases(reference, times + KICK_WIDTH / 2, period)

@@ -20,7 +20,7 @@ Every analog block also has a real-number SystemVerilog model (model/sv/), whose
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/pll.toml` of .ci/run on a clean clone (`signoff sim signoff/pll.toml BENCH --corner CORNER` reproduces one). The transistor rows are from the schematics, simulated in ngspice with junction areas and estimated wire loads; nothing is extracted yet. The model rows are from the real-number models fitted to the schematics at that corner. The corners are tt (1.8 V, 27 C), ss (1.71 V, 105 C, passives high) and ff (1.89 V, -40 C, passives low).
+Every figure below comes from the `signoff run signoff/pll.toml` of one .ci/run on a clean clone of commit 584ff99 (`signoff sim signoff/pll.toml BENCH --corner CORNER` reproduces one). The transistor rows are from the schematics, simulated in ngspice with junction areas and estimated wire loads. The pump is also drawn (below), and its own configuration judges the extracted pump, but the loop and the benches of this table still use its schematic. The model rows are from the real-number models fitted to the schematics at that corner. The jitter row is an estimate from simulated sensitivities and device noise. The corners are tt (1.8 V, 27 C), ss (1.71 V, 105 C, passives high) and ff (1.89 V, -40 C, passives low).
 
 | Figure | Limit | tt | ss | ff | Bench and source |
 |---|---|---|---|---|---|
@@ -28,21 +28,28 @@ Every figure below comes from one `signoff run signoff/pll.toml` of .ci/run on a
 | Highest frequency that the bands reach in the control window (MHz) | at least 800 | 1339.4 | 1093.8 | 1651.4 | tuning, schematic |
 | Smallest overlap of adjacent bands (%) | at least 5 | 28.4 | 25.9 | 30.4 | tuning, schematic |
 | Wrong divided periods, N = 12 to 16, at 1.1 times the fastest ring (periods) | 0 | 0 | 0 | 0 | divider, schematic |
+| Ring start from en, both latched states and the bias's power-up, bands 0 and 15 (ns), the project's own row | at most 20 | 1.29 | 1.71 | 0.97 | ring_start, schematic |
 | Open-loop unity-gain frequency, every N, at lock and with the band held at the extremes (MHz) | 1.2 to 3 | 1.58 to 2.26 | 1.69 to 2.47 | 1.46 to 2.22 | model, models fitted at the corner |
 | Phase margin, same cases (deg) | 42 to 56 | 48.1 to 48.8 | 43.7 to 47.8 | 45.8 to 48.6 | model, models fitted at the corner |
-| Power-up to within 1 kHz, band search included, every N and the edge case (us) | at most 40 | 25.5 to 25.6 | 19.6 to 26.3 | 25.5 to 25.7 | model, models fitted at the corner |
-| Edge offset over the last 20 reference cycles (ps) | at most 100 | 32.9 | 46.2 | 23.1 | loop, settling run: transistors around the fitted oscillator and divider |
+| Power-up to within 1 kHz, band search included, every N and the edge case (us) | at most 40 | 25.5 to 25.6 | 19.6 to 26.2 | 25.5 to 25.7 | model, models fitted at the corner |
+| Random jitter estimate at 800 MHz, 10 kHz to 25 MHz (ps rms) | at most 10 (stretch 8) | 7.00 | 8.34 | 5.42 | jitter, estimate from .noise and impulse sensitivity of the schematics |
+| Reference spur, every N, with the gain of the band kept (dBc) | at most -35 | -95.8 to -93.8 | -99.2 to -95.6 | -92.2 to -89.1 | pump, schematic |
+| Static phase error over 0.55 to 1.15 V, untrimmed (ps) | at most 60 | 8.2 | 6.2 | 9.5 | pump, schematic |
+| Static phase error, eight fixed-seed mismatch samples (ps) | at most 60 | 2.8 to 31.9 | 4.3 to 35.9 | 2.0 to 29.2 | pump, schematic |
+| Adjacent-phase spacing error at 800 MHz, both edges (ps) | at most 6 | 0.15 | 0.25 | 0.13 | phases, schematic |
+| Adjacent-phase spacing error, eight fixed-seed mismatch samples (ps) | at most 6 | 3.25 to 6.84 | 3.48 to 7.36 | 3.27 to 6.16 | phases, schematic |
+| Edge offset over the last 20 reference cycles (ps) | at most 100 | 29.4 | 45.8 | 19.7 | loop, settling run: transistors around the fitted oscillator and divider |
 | Feedback periods in lock that are not N ring periods | 0 | 0 | 0 | 0 | loop, ten cycles on transistors |
 | Cycles whose pump correction has the wrong sign | 0 | 0 | 0 | 0 | loop, ten cycles on transistors |
-| Model against transistor phase-step response, settling run and ten cycles (% of the step) | at most 20 | 3.29 to 8.66 | 1.42 to 6.33 | 0.45 to 6.62 | loop, schematic against the models fitted at the corner |
-| Supply power locked at 800 MHz, eight phases into lane loads (mW) | at most 20 (tt) | 9.95 | - | - | loop, ten cycles on transistors |
+| Model against transistor phase-step response, settling run and ten cycles (% of the step) | at most 20 | 3.84 to 26.07 | 1.93 to 10.12 | 1.49 to 26.69 | loop, schematic against the models fitted at the corner |
+| Supply power locked at 800 MHz, eight phases into lane loads (mW) | at most 20 (tt) | 9.95 | 8.89 | 11.80 | loop, ten cycles on transistors |
 | Failed checks of the logic bench | 0 | 0 | - | - | logic, RTL with the nominal models (tt only) |
 | Outputs unknown after reset in Icarus | 0 | 0 | - | - | logic, reset test (tt only) |
-| Area estimate (um2), reported only | none | 111358 | 111358 | 111358 | model bench: schematic devices and resistors plus the synthesised logic |
+| Area estimate (um2), reported only | none | 111412 | 111412 | 111412 | model bench: schematic devices and resistors plus the synthesised logic |
 
-Power is judged at tt only; the same run printed 8.88 mW at ss and 11.80 mW at ff. The ten transistor cycles judged the sign in 5, 6 and 6 cycles at tt, ss and ff (the others lie inside the 10 ps deadband), and their offset drifted by 5.0, -0.2 and 4.1 ps against the 50 ps allowed. The model's lock times include R14's edge cases, 19.6 us at ss and 25.5 us at ff, both without cal_fail. The area is an estimate from the schematic's devices and the synthesised logic (90695 um2 analog, 20664 um2 logic), not from a layout.
+Power is judged at tt only. The ten transistor cycles drifted by 4.8, -2.6 and 4.2 ps at tt, ss and ff against the 50 ps allowed. The model's lock times include R14's edge cases. The area is an estimate from the schematic's devices and the synthesised logic, not from a layout.
 
-The clean-clone run of .ci/run that made these figures (commit 88bfc49) took 1923 s (32 minutes) of wall time on 8 cores (1197 s for the specification's benches, 679 s for the two planted faults), against an aim of 30 minutes. The command benches printed their CPU seconds, each on one thread a run: loop 707, 541 and 905 s at tt, ss and ff, model 934, 881 and 936 s (its fit runs two block runs at a time), logic 175 s.
+The model agreement row missed in this run: the ten transistor cycles at tt and ff settled with less overshoot than the model (26.1 and 26.7 % of the step at their ninth cycle, against 8.7 and 6.6 % in the previous clean-clone run, commit 88bfc49). The run was stopped after the specification's benches, before the planted faults, so it gives no wall time and no fault verdicts. The phase spacing with mismatch missed as listed in signoff/pending. The command benches printed their CPU seconds, each on one thread a run: tuning 193 to 234 s, divider 151 to 184 s, ring_start 152 to 206 s, jitter 279 to 322 s, pump 424 to 568 s (nominal), phases 32 to 40 s (nominal), model 982 to 1140 s, loop 470 to 789 s.
 
 The closed loop runs at N = 16. A full transistor run would take over an hour a corner (doc/notes/loop-timing.md), so the loop bench makes the specification's two runs. The settling run keeps the bias, detector, pump and loop filter as transistors around an oscillator and a divider fitted at that corner (the oscillator with the control path's pole, the divider driving a copy of the counters' own output stage), starts with the feedback edge 1 ns late and gives the lock error. The second run has every block on transistors for ten reference cycles. It starts in lock, at a control voltage corrected by a secant step on a third oscillator run, with the pump enabled and settled, 50 ps later than the zero-charge offset that a short run of the transistor detector and pump finds at that corner. It gives the count, the sign of each correction against that offset, and the power.
 
@@ -50,7 +57,29 @@ The first loop bench judged the ten cycles against the settling run's settled of
 
 The model bench runs the controller and the fitted models from power-up with the loop filter at 0 V for every N, and judges the bandwidth and phase margin at the band and control voltage where each run locks, and again with that band held at the other temperature and supply extremes of the range. At ss (N = 16) and ff (N = 12) it also shifts the ring so that the target lies 4 % beyond the extreme band's frequency at vmid, where only the control voltage reaches it (design review R14). The loop model alone (`make loop-model`, model/loop.py, with the sized filter values and the control path's 82 MHz pole) gives 1.33 to 2.60 MHz and 45.9 to 49.2 deg over N, K_rel at +-20 %, the corner passives and the gain budget of 0.65 to 1.45.
 
-Every figure of the specification not listed here (jitter, reference spur, static phase error, phase spacing, bring-up code, the logic's flow, layout) is not built yet and stands in signoff/pending with its reason.
+The pump bench (bench/pump.py) runs the bias, detector and pump as in the core with the filter. The static phase error is the feedback offset at which one cycle's net charge is zero, with the pump's output held at seven levels from 0.55 to 1.15 V, the largest magnitude; nothing is trimmed. For the spur the bench finds, for every N, the band that the band search keeps and the ring's gain at that N's lock point from ring runs at the corner, runs the detector, pump and filter in lock at that point until the ripple on vctrl repeats, and turns the ripple's 50 MHz amplitude A1 into the sideband by narrowband FM, 20 log10(Kvco A1 / (2 fref)) (doc/notes/cp-spur-phase-error.md). A mismatch sample measures the static phase error only. The pump's up switches loaded the detector about 5.6 times as much as its down switches, which skewed up against dn by 17 ps at tt; four gate dummies in the pump now give each of up, upb, dn and dnb the same switch gates (doc/notes/cp-switch-load.md). With the pump disabled the up source leaks up to 365 nA into the filter at ff, 1.71 V, 105 C, but the pump's enable is low only while the whole loop is off, and the preset brings the filter back to vmid before the first count (doc/notes/cp-disabled-leakage.md).
+
+The phases bench (bench/phases.py) finds the band and control voltage for 800 MHz at the corner, then runs the ring and its eight buffers with their lane loads and the prescaler on phase 0's tap for 20 cycles, and takes the largest error of the eight adjacent spacings from 156.25 ps, rising and falling edges.
+
+The jitter bench (bench/jitter.py, model/noise_budget.py) gives an estimate, not a simulation of noise in time: ngspice has no periodic noise analysis. It takes the ring's impulse sensitivity from 24 charge kicks of 4 fC in one transient at 800 MHz, the ring devices' noise from .noise at 16 points of the cycle with the nodes held there, the noise of the bias and V-to-I current, of the pump and of the filter's resistors from .noise of those blocks, an assumed reference floor of -150 dBc/Hz, and an assumed detector and divider noise. Each source is shaped by the loop's gain at the corner (model/loop.py with the pump current, the ring's gain, the control pole and the filter measured in the same run) and integrated from 10 kHz to 25 MHz (doc/notes/jitter-budget.md).
+
+## Drawn pump
+
+layout/cp.tcl draws the pump in Magic from the kit's devices: one row of devices with a gate channel below and a drain channel above, each net on its own metal2 track, and the MIM capacitors above the channel (doc/notes/cp-layout.md). signoff/cp.toml judges it alone. In the clean-clone run it passed with zero DRC errors (the kit's KLayout deck and Magic's full rules) and an LVS match, an area of 24780 um2 (314.4 x 78.8 um) and 1098 fF of extracted wiring (capacitance only). Its row, the largest difference of the up and down currents over 0.55 to 1.15 V as a share of their mean (bench/cp_match.sp, at most 5 %), was met at tt, ss and ff on the extracted pump: 0.094, 0.126 and 0.105 % in the same clean-clone run (`signoff run signoff/cp.toml`), against 0.089, 0.109 and 0.105 % on the schematic. The planted fault fault_layout draws one down switch at twice its width, and LVS catches it.
+
+![pump layout](doc/cp_layout.png)
+
+The pump's layout from `make layout-cp-plot`.
+
+## Open items
+
+signoff/pending lists what is not met or not built, each with its reason. The detector's layout is not part of the design yet. A drawn detector with a shortened reset path met its own overlap row on the extracted cell, but its gain near lock read 12 to 25 % high, and the loop's model comparison then missed, so the loop, pump, model and jitter benches still use the schematics of the detector and the pump. The phase spacing with mismatch misses at every corner (worst samples 6.84, 7.36 and 6.16 ps at tt, ss and ff against 6 ps). The C bring-up code, the logic's OpenROAD flow and the datasheet are not built.
+
+The crossings of supply, temperature and passives (`make crossings`, doc/notes/crossings.md) were run once on a tree that carried revised detector, phase buffer and counters cells, which are not part of the design yet. They have not been rerun on the cells as they now stand.
+
+![phase noise by source at tt](doc/jitter_tt.png)
+
+Phase noise by source at tt, an estimate, from `make jitter-plot`. The plot was made on a design tree whose detector and pump were extracted (rj 6.84 ps there); the table's figures are those of the design.
 
 ![ring tuning curves at tt](doc/tuning_tt.png)
 
