@@ -1,28 +1,22 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
-PYTHON_EXE ?= python3
-MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORNER ?= tt
 
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist layout sim test clean loop-model headroom ring-start plots band-drift
+.PHONY: all netlist sim test clean loop-model headroom ring-start plots band-drift
 
-all: netlist layout lint synth models-lint
+all: netlist lint synth models-lint
 
 include rtl/rules.mk
 include model/sv/rules.mk
-include layout/cp.mk
 include bench/pump.mk
 include bench/jitter.mk
 include bench/crossings.mk
 
 netlist: $(NETLISTS)
-
-# drawn pump, from its Magic script
-layout: layout-cp
 
 # leaf cells, netlisted as subcircuits with the kit's symbols
 build/cells/%.spice: cells/%.sch cells/%.sym
@@ -40,9 +34,8 @@ LEAVES := bias pfd cp loop_filter ring phase_buffer prescaler counters
 sim: netlist
 	signoff sim signoff/pll.toml loop --corner $(CORNER)
 
-test: netlist layout
+test: netlist
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/cp.toml
 	signoff run signoff/pll.toml
 
 # loop model over N, window, passives and budget (design review R5, R6)

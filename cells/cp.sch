@@ -366,33 +366,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 2400 0 0 {name=C3 model=cap_mim_m3_1 W=22
 C {lab_pin.sym} 1200 2370 0 0 {name=l223 lab=buffer}
 C {lab_pin.sym} 1200 2430 0 0 {name=l224 lab=vss}
 T {holds the dump node through switching} 1160 2460 0 0 0.15 0.15 {}
-T {switch gate dummies} -60 2610 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2700 0 0 {name=M54 L=0.15 W=0.42 nf=1 mult=4 model=nfet_01v8 spiceprefix=X
-ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 2670 0 1 {name=l225 lab=down_drain}
-C {lab_pin.sym} -20 2700 0 0 {name=l226 lab=up}
-C {lab_pin.sym} 20 2730 0 1 {name=l227 lab=down_drain}
-C {lab_pin.sym} 20 2700 0 1 {name=l228 lab=vss}
-T {down switch gate on up, shorted} -40 2760 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 2700 0 0 {name=M55 L=0.15 W=0.42 nf=1 mult=4 model=nfet_01v8 spiceprefix=X
-ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 320 2670 0 1 {name=l229 lab=down_drain}
-C {lab_pin.sym} 280 2700 0 0 {name=l230 lab=upb}
-C {lab_pin.sym} 320 2730 0 1 {name=l231 lab=down_drain}
-C {lab_pin.sym} 320 2700 0 1 {name=l232 lab=vss}
-T {down switch gate on upb, shorted} 260 2760 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 2700 0 0 {name=M56 L=0.35 W=1 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 620 2730 0 1 {name=l233 lab=up_drain}
-C {lab_pin.sym} 580 2700 0 0 {name=l234 lab=dn}
-C {lab_pin.sym} 620 2670 0 1 {name=l235 lab=up_drain}
-C {lab_pin.sym} 620 2700 0 1 {name=l236 lab=vdd}
-T {up switch gate on dn, shorted} 560 2760 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 2700 0 0 {name=M57 L=0.35 W=1 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 920 2730 0 1 {name=l237 lab=up_drain}
-C {lab_pin.sym} 880 2700 0 0 {name=l238 lab=dnb}
-C {lab_pin.sym} 920 2670 0 1 {name=l239 lab=up_drain}
-C {lab_pin.sym} 920 2700 0 1 {name=l240 lab=vdd}
-T {up switch gate on dnb, shorted} 860 2760 0 0 0.15 0.15 {}
-T {four units, not five: a shorted dummy stays in triode and holds more charge than a switch that saturates as it turns off} -40 2800 0 0 0.15 0.15 {}

@@ -122,11 +122,9 @@ exists.
      - Amplifier-forced V-to-I across res_high_po; complementary input pairs in the
        pump's amplifiers.
      - At tt, ss and ff: the pump bench (``python3 bench/pump.py``, static phase error
-       with the pump's output held from 0.55 to 1.15 V, schematic), the pump's own
-       configuration signoff/cp.toml (current_match from 0.55
-       to 1.15 V on the extracted pump) and the tuning bench (the ring over the whole
-       window). ``make headroom`` adds the V-to-I gain and the slow-cold crossing, and
-       doc/notes/crossings.md the four crossings.
+       with the pump's output held from 0.55 to 1.15 V, schematic) and the tuning bench
+       (the ring over the whole window). ``make headroom`` adds the V-to-I gain and the
+       slow-cold crossing, and doc/notes/crossings.md the four crossings.
    * - R13
      - Eight inverters in one path allow a static latched state, so a noiseless start
        may never oscillate.

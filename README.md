@@ -20,7 +20,7 @@ Every analog block also has a real-number SystemVerilog model (model/sv/), whose
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/pll.toml` of one .ci/run on a clean clone of commit 584ff99 (`signoff sim signoff/pll.toml BENCH --corner CORNER` reproduces one). The transistor rows are from the schematics, simulated in ngspice with junction areas and estimated wire loads. The pump is also drawn (below), and its own configuration judges the extracted pump, but the loop and the benches of this table still use its schematic. The model rows are from the real-number models fitted to the schematics at that corner. The jitter row is an estimate from simulated sensitivities and device noise. The corners are tt (1.8 V, 27 C), ss (1.71 V, 105 C, passives high) and ff (1.89 V, -40 C, passives low).
+Every figure below comes from the `signoff run signoff/pll.toml` of one .ci/run on a clean clone of commit 584ff99 (`signoff sim signoff/pll.toml BENCH --corner CORNER` reproduces one). The transistor rows are from the schematics, simulated in ngspice with junction areas and estimated wire loads. Nothing is drawn yet. The model rows are from the real-number models fitted to the schematics at that corner. The jitter row is an estimate from simulated sensitivities and device noise. The corners are tt (1.8 V, 27 C), ss (1.71 V, 105 C, passives high) and ff (1.89 V, -40 C, passives low).
 
 | Figure | Limit | tt | ss | ff | Bench and source |
 |---|---|---|---|---|---|
@@ -49,7 +49,7 @@ Every figure below comes from the `signoff run signoff/pll.toml` of one .ci/run 
 
 Power is judged at tt only. The ten transistor cycles drifted by 4.8, -2.6 and 4.2 ps at tt, ss and ff against the 50 ps allowed. The model's lock times include R14's edge cases. The area is an estimate from the schematic's devices and the synthesised logic, not from a layout.
 
-The model agreement row missed in this run: the ten transistor cycles at tt and ff settled with less overshoot than the model (26.1 and 26.7 % of the step at their ninth cycle, against 8.7 and 6.6 % in the previous clean-clone run, commit 88bfc49). The run was stopped after the specification's benches, before the planted faults, so it gives no wall time and no fault verdicts. The phase spacing with mismatch missed as listed in signoff/pending. The command benches printed their CPU seconds, each on one thread a run: tuning 193 to 234 s, divider 151 to 184 s, ring_start 152 to 206 s, jitter 279 to 322 s, pump 424 to 568 s (nominal), phases 32 to 40 s (nominal), model 982 to 1140 s, loop 470 to 789 s.
+The model agreement row missed in this run: the ten transistor cycles at tt and ff settled with less overshoot than the model (26.1 and 26.7 % of the step at their ninth cycle, against 8.7 and 6.6 % in the previous clean-clone run, commit 88bfc49). That run's pump carried the gate dummies. Without them the loop bench at tt gave 3.29 to 8.67 % again (`signoff sim signoff/pll.toml loop --corner tt`), so they were taken out, and the pump's rows above were measured with them. The run was stopped after the specification's benches, before the planted faults, so it gives no wall time and no fault verdicts. The phase spacing with mismatch missed as listed in signoff/pending. The command benches printed their CPU seconds, each on one thread a run: tuning 193 to 234 s, divider 151 to 184 s, ring_start 152 to 206 s, jitter 279 to 322 s, pump 424 to 568 s (nominal), phases 32 to 40 s (nominal), model 982 to 1140 s, loop 470 to 789 s.
 
 The closed loop runs at N = 16. A full transistor run would take over an hour a corner (doc/notes/loop-timing.md), so the loop bench makes the specification's two runs. The settling run keeps the bias, detector, pump and loop filter as transistors around an oscillator and a divider fitted at that corner (the oscillator with the control path's pole, the divider driving a copy of the counters' own output stage), starts with the feedback edge 1 ns late and gives the lock error. The second run has every block on transistors for ten reference cycles. It starts in lock, at a control voltage corrected by a secant step on a third oscillator run, with the pump enabled and settled, 50 ps later than the zero-charge offset that a short run of the transistor detector and pump finds at that corner. It gives the count, the sign of each correction against that offset, and the power.
 
@@ -57,23 +57,15 @@ The first loop bench judged the ten cycles against the settling run's settled of
 
 The model bench runs the controller and the fitted models from power-up with the loop filter at 0 V for every N, and judges the bandwidth and phase margin at the band and control voltage where each run locks, and again with that band held at the other temperature and supply extremes of the range. At ss (N = 16) and ff (N = 12) it also shifts the ring so that the target lies 4 % beyond the extreme band's frequency at vmid, where only the control voltage reaches it (design review R14). The loop model alone (`make loop-model`, model/loop.py, with the sized filter values and the control path's 82 MHz pole) gives 1.33 to 2.60 MHz and 45.9 to 49.2 deg over N, K_rel at +-20 %, the corner passives and the gain budget of 0.65 to 1.45.
 
-The pump bench (bench/pump.py) runs the bias, detector and pump as in the core with the filter. The static phase error is the feedback offset at which one cycle's net charge is zero, with the pump's output held at seven levels from 0.55 to 1.15 V, the largest magnitude; nothing is trimmed. For the spur the bench finds, for every N, the band that the band search keeps and the ring's gain at that N's lock point from ring runs at the corner, runs the detector, pump and filter in lock at that point until the ripple on vctrl repeats, and turns the ripple's 50 MHz amplitude A1 into the sideband by narrowband FM, 20 log10(Kvco A1 / (2 fref)) (doc/notes/cp-spur-phase-error.md). A mismatch sample measures the static phase error only. The pump's up switches loaded the detector about 5.6 times as much as its down switches, which skewed up against dn by 17 ps at tt; four gate dummies in the pump now give each of up, upb, dn and dnb the same switch gates (doc/notes/cp-switch-load.md). With the pump disabled the up source leaks up to 365 nA into the filter at ff, 1.71 V, 105 C, but the pump's enable is low only while the whole loop is off, and the preset brings the filter back to vmid before the first count (doc/notes/cp-disabled-leakage.md).
+The pump bench (bench/pump.py) runs the bias, detector and pump as in the core with the filter. The static phase error is the feedback offset at which one cycle's net charge is zero, with the pump's output held at seven levels from 0.55 to 1.15 V, the largest magnitude; nothing is trimmed. For the spur the bench finds, for every N, the band that the band search keeps and the ring's gain at that N's lock point from ring runs at the corner, runs the detector, pump and filter in lock at that point until the ripple on vctrl repeats, and turns the ripple's 50 MHz amplitude A1 into the sideband by narrowband FM, 20 log10(Kvco A1 / (2 fref)) (doc/notes/cp-spur-phase-error.md). A mismatch sample measures the static phase error only. The pump's up switches loaded the detector about 5.6 times as much as its down switches, which skewed up against dn by 17 ps at tt; Four gate dummies in the pump that give each of up, upb, dn and dnb the same switch gates brought that under 1.1 ps from 0.55 to 0.85 V, but they are not part of the design yet (doc/notes/cp-switch-load.md, signoff/pending). With the pump disabled the up source leaks up to 365 nA into the filter at ff, 1.71 V, 105 C, but the pump's enable is low only while the whole loop is off, and the preset brings the filter back to vmid before the first count (doc/notes/cp-disabled-leakage.md).
 
 The phases bench (bench/phases.py) finds the band and control voltage for 800 MHz at the corner, then runs the ring and its eight buffers with their lane loads and the prescaler on phase 0's tap for 20 cycles, and takes the largest error of the eight adjacent spacings from 156.25 ps, rising and falling edges.
 
 The jitter bench (bench/jitter.py, model/noise_budget.py) gives an estimate, not a simulation of noise in time: ngspice has no periodic noise analysis. It takes the ring's impulse sensitivity from 24 charge kicks of 4 fC in one transient at 800 MHz, the ring devices' noise from .noise at 16 points of the cycle with the nodes held there, the noise of the bias and V-to-I current, of the pump and of the filter's resistors from .noise of those blocks, an assumed reference floor of -150 dBc/Hz, and an assumed detector and divider noise. Each source is shaped by the loop's gain at the corner (model/loop.py with the pump current, the ring's gain, the control pole and the filter measured in the same run) and integrated from 10 kHz to 25 MHz (doc/notes/jitter-budget.md).
 
-## Drawn pump
-
-layout/cp.tcl draws the pump in Magic from the kit's devices: one row of devices with a gate channel below and a drain channel above, each net on its own metal2 track, and the MIM capacitors above the channel (doc/notes/cp-layout.md). signoff/cp.toml judges it alone. In the clean-clone run it passed with zero DRC errors (the kit's KLayout deck and Magic's full rules) and an LVS match, an area of 24780 um2 (314.4 x 78.8 um) and 1098 fF of extracted wiring (capacitance only). Its row, the largest difference of the up and down currents over 0.55 to 1.15 V as a share of their mean (bench/cp_match.sp, at most 5 %), was met at tt, ss and ff on the extracted pump: 0.094, 0.126 and 0.105 % in the same clean-clone run (`signoff run signoff/cp.toml`), against 0.089, 0.109 and 0.105 % on the schematic. The planted fault fault_layout draws one down switch at twice its width, and LVS catches it.
-
-![pump layout](doc/cp_layout.png)
-
-The pump's layout from `make layout-cp-plot`.
-
 ## Open items
 
-signoff/pending lists what is not met or not built, each with its reason. The detector's layout is not part of the design yet. A drawn detector with a shortened reset path met its own overlap row on the extracted cell, but its gain near lock read 12 to 25 % high, and the loop's model comparison then missed, so the loop, pump, model and jitter benches still use the schematics of the detector and the pump. The phase spacing with mismatch misses at every corner (worst samples 6.84, 7.36 and 6.16 ps at tt, ss and ff against 6 ps). The C bring-up code, the logic's OpenROAD flow and the datasheet are not built.
+signoff/pending lists what is not met or not built, each with its reason. The detector and the pump are not drawn in the design yet. A drawn pump passed its own configuration, but it carried gate dummies that balance the detector's loads, and with them the loop's ten transistor cycles missed the model comparison at tt and ff. A drawn detector with a shortened reset path met its own overlap row on the extracted cell, but its gain near lock read 12 to 25 % high. The phase spacing with mismatch misses at every corner (worst samples 6.84, 7.36 and 6.16 ps at tt, ss and ff against 6 ps). The C bring-up code, the logic's OpenROAD flow and the datasheet are not built.
 
 The crossings of supply, temperature and passives (`make crossings`, doc/notes/crossings.md) were run once on a tree that carried revised detector, phase buffer and counters cells, which are not part of the design yet. They have not been rerun on the cells as they now stand.
 
@@ -96,13 +88,13 @@ Two commands from a fresh clone do the setup and the checks:
 | Command | What it does |
 |---|---|
 | `make sim` | netlists the cells and runs the closed loop on transistors at the typical corner, printing its figures |
-| `make test` | runs the project's tests, then `signoff run` on signoff/cp.toml and signoff/pll.toml, over every corner |
+| `make test` | runs the project's tests, then `signoff run signoff/pll.toml` over every corner |
 
-The project needs these tools on the path: ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, Verilator, Yosys (with read_slang), and `signoff`, the sign-off tool that holds every figure to the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason. Python 3 with numpy and pytest runs the benches and tests, PeakRDL (rtl/requirements.txt) regenerates the register block and header, and `make plots` also needs matplotlib. .ci/run installs the Python packages, then runs `make all` and `make test`.
+The project needs these tools on the path: ngspice, xschem, Icarus Verilog, Verilator, Yosys (with read_slang), and `signoff`, the sign-off tool that holds every figure to the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason. Python 3 with numpy and pytest runs the benches and tests, PeakRDL (rtl/requirements.txt) regenerates the register block and header, and `make plots` also needs matplotlib. .ci/run installs the Python packages, then runs `make all` and `make test`.
 
 | Target | Contents |
 |---|---|
-| `make all` | netlists the cells, draws the pump from its Magic script (`make layout`), lints the logic (`make lint`, Verilator -Wall), synthesises it to sky130_fd_sc_hd and fails on any latch (`make synth`), and lints the models and benches (`make models-lint`) |
+| `make all` | netlists the cells, lints the logic (`make lint`, Verilator -Wall), synthesises it to sky130_fd_sc_hd and fails on any latch (`make synth`), and lints the models and benches (`make models-lint`) |
 | `make regs` | regenerates rtl/generated/ and sw/pll_regs.h from rtl/pll_regs.rdl; tests/test_generated.py checks that the committed files are what it makes |
 | `make logic` | the logic bench and the reset test, as signoff runs them |
 
@@ -117,7 +109,6 @@ Further targets record design sweeps that CI does not run:
 | `make crossings` | every block's shortest bench at the four crossings of supply, temperature and passives (doc/notes/crossings.md); `make crossings-report` prints the table again |
 | `make pump-skew` | skew of the detector's outputs at the pump's switch gates, every corner |
 | `make jitter-plot` | phase noise by source at tt (doc/jitter_tt.png), an estimate |
-| `make layout-cp-plot` | the pump's layout picture in doc/, through KLayout ($PYTHON_EXE) |
 | `make plots` | the plots in doc/ |
 
 The benches preset (bench/preset.sp, vctrl from 0 V through the pump's preset), cp_settle (bench/cp_settle.sp, the pump's enable and the charge after a pulse) and the block benches in bench/ serve the design and the notes. `signoff run` runs only the benches that carry a row, so these run with `signoff sim signoff/pll.toml BENCH --corner CORNER`.
@@ -127,13 +118,12 @@ The benches preset (bench/preset.sp, vctrl from 0 V through the pump's preset), 
 | Folder | Contents |
 |---|---|
 | cells/ | xschem leaf cells, one block a file |
-| layout/ | the Magic Tcl script of the drawn pump, and the picture script |
 | spice/ | hand-written SPICE above the leaves (vco, divider, pll_core) |
 | rtl/ | the controller, its SystemRDL register map and the generated register block |
 | sw/ | the generated C header |
 | model/ | loop filter sizing, the loop model, the fit, the noise budget, and sv/ for the real-number models |
 | tb/ | the logic bench and the reset test |
 | bench/ | benches and the measurement code |
-| signoff/ | the sign-off configurations (pll, and cp for the drawn pump), the locked limits and the pending list |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review, design notes and plots |
 | tests/ | the project's own tests, their inputs in cases/ and planted faults in faults/ |

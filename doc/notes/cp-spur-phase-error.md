@@ -1,5 +1,7 @@
 # Static phase error and reference spur
 
+The tables below were measured with the pump's gate dummies (doc/notes/cp-switch-load.md), which are not part of the design yet; the README gives the clean-clone run's figures, also with them.
+
 The pump bench (`python3 bench/pump.py`, signoff bench pump) runs the detector, the pump and the loop filter on transistors with the bias cell, as in pll_core and with its wire estimates. It prints the static phase error over the control window (phase_error_ps) and the reference spur for every N (spur_dbc, one value each for N = 12 to 16). Nothing is trimmed.
 
 ## Static phase error

@@ -1,5 +1,7 @@
 # Switch gate load on the detector's outputs
 
+The dummies below are not part of the design yet: with them the loop bench's ten transistor cycles missed the model comparison at tt and ff (26 % of the step, against 8.7 % without them at tt), which is not yet understood, so cells/cp.sch is as it was (signoff/pending, layout_cp).
+
 The detector drives the pump's switches directly: up and upb the two up switches (M16, M15), dn and dnb the two down switches (M17, M18). With the detector driving the pump, up reached mid-swing later than dn, and upb later than dnb.
 
 ## Seen
