@@ -586,24 +586,11 @@ wrdata zero.txt v(ref) v(fb) i(vhold)
 
 
 def zero_crossing(offsets, charges):
-    """Offset where the charge per cycle crosses zero, interpolated between the two cycles either side.
-
-    The cycles may come in any order; where the sign changes more than once, the pair with the
-    least charge is used."""
-    offsets = numpy.asarray(offsets, dtype=float)
-    charges = numpy.asarray(charges, dtype=float)
-    if offsets.shape != charges.shape or offsets.size < 2 or not numpy.all(numpy.isfinite(charges)) or not numpy.all(numpy.isfinite(offsets)):
-        raise measure.MeasureError("offsets and charges must be equal finite arrays of two or more cycles")
-    order = numpy.argsort(offsets)
-    offsets, charges = offsets[order], charges[order]
-    if numpy.any(numpy.diff(offsets) <= 0):
-        raise measure.MeasureError("two cycles have the same offset")
-    sides = numpy.nonzero((charges[:-1] > 0) != (charges[1:] > 0))[0]
-    if sides.size == 0:
+    """Offset where the charge per cycle crosses zero (measure.zero_crossing); a run without a sign change fails."""
+    zero = measure.zero_crossing(offsets, charges)
+    if zero is None:
         raise measure.MeasureError("the charge does not change sign over the stepped offsets")
-    index = sides[numpy.argmin(numpy.abs(charges[sides]) + numpy.abs(charges[sides + 1]))]
-    low, high = charges[index], charges[index + 1]
-    return float(offsets[index] + (0 - low) * (offsets[index + 1] - offsets[index]) / (high - low))
+    return zero
 
 
 def zero_charge(vctrl, edges, netlist, where):

@@ -53,3 +53,26 @@ def frequency(time, value, level, start=0.0, edge="rise", least=3):
     if edges.size < least + 1:
         raise MeasureError(f"{edges.size} edges after {start:g} s, fewer than {least + 1}")
     return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def zero_crossing(offsets, charges):
+    """Offset at which the charge per cycle crosses zero, interpolated between the two cycles either side.
+
+    The cycles may come in any order. Where the sign changes more than once, the pair with the least
+    charge is used. No sign change gives None."""
+    offsets = numpy.asarray(offsets, dtype=float)
+    charges = numpy.asarray(charges, dtype=float)
+    if offsets.ndim != 1 or offsets.shape != charges.shape or offsets.size < 2:
+        raise MeasureError("offsets and charges must be equal 1-D arrays of two or more cycles")
+    if not (numpy.all(numpy.isfinite(offsets)) and numpy.all(numpy.isfinite(charges))):
+        raise MeasureError("an offset or a charge is not finite")
+    order = numpy.argsort(offsets)
+    offsets, charges = offsets[order], charges[order]
+    if numpy.any(numpy.diff(offsets) <= 0):
+        raise MeasureError("two cycles have the same offset")
+    sides = numpy.nonzero(numpy.sign(charges[:-1]) != numpy.sign(charges[1:]))[0]
+    if sides.size == 0:
+        return None
+    index = sides[numpy.argmin(numpy.abs(charges[sides]) + numpy.abs(charges[sides + 1]))]
+    low, high = charges[index], charges[index + 1]
+    return float(offsets[index] - low * (offsets[index + 1] - offsets[index]) / (high - low))

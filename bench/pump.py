@@ -57,29 +57,6 @@ RIPPLE_TOLERANCE = "trtol=1 reltol=1e-5"
 
 # measurements
 
-def zero_offset(offsets, charges):
-    """Offset at which the charge per cycle crosses zero, interpolated between the two cycles either side.
-
-    The cycles may come in any order. Where the sign changes more than once, the pair with the least
-    charge is used. No sign change gives None."""
-    offsets = numpy.asarray(offsets, dtype=float)
-    charges = numpy.asarray(charges, dtype=float)
-    if offsets.ndim != 1 or offsets.shape != charges.shape or offsets.size < 2:
-        raise measure.MeasureError("offsets and charges must be equal 1-D arrays of two or more cycles")
-    if not (numpy.all(numpy.isfinite(offsets)) and numpy.all(numpy.isfinite(charges))):
-        raise measure.MeasureError("an offset or a charge is not finite")
-    order = numpy.argsort(offsets)
-    offsets, charges = offsets[order], charges[order]
-    if numpy.any(numpy.diff(offsets) <= 0):
-        raise measure.MeasureError("two cycles have the same offset")
-    sides = numpy.nonzero(numpy.sign(charges[:-1]) != numpy.sign(charges[1:]))[0]
-    if sides.size == 0:
-        return None
-    index = sides[numpy.argmin(numpy.abs(charges[sides]) + numpy.abs(charges[sides + 1]))]
-    low, high = charges[index], charges[index + 1]
-    return float(offsets[index] - low * (offsets[index + 1] - offsets[index]) / (high - low))
-
-
 def line_zero(offsets, charges):
     """Zero of the least-squares line through the charge per cycle, for the next run's offsets."""
     offsets = numpy.asarray(offsets, dtype=float)
@@ -246,7 +223,7 @@ def phase_error(netlist, where):
             measured(folder, levels)
             for level in levels:
                 error, charge = zip(*points[level])
-                zero = zero_offset(error, charge)
+                zero = measure.zero_crossing(error, charge)
                 if zero is not None:
                     found[level] = zero
                 else:
@@ -265,7 +242,7 @@ def phase_error(netlist, where):
     measured(folder, WINDOW)
     for level in WINDOW:
         error, charge = zip(*points[level])
-        found[level] = zero_offset(error, charge)
+        found[level] = measure.zero_crossing(error, charge)
         if found[level] is None:
             raise measure.MeasureError(f"the charge at {level} V lost its sign change")
     return found, points

@@ -3,6 +3,7 @@ import math
 import numpy
 import pytest
 
+import measure
 import pump
 from measure import MeasureError
 
@@ -13,14 +14,14 @@ from measure import MeasureError
 def test_zero_offset_of_a_line_either_sign(slope):
     offsets = numpy.array([-60e-12, -20e-12, 20e-12, 60e-12])
     charges = slope * (offsets - (-12e-12))
-    assert pump.zero_offset(offsets, charges) == pytest.approx(-12e-12, abs=1e-15)
+    assert measure.zero_crossing(offsets, charges) == pytest.approx(-12e-12, abs=1e-15)
 
 
 def test_zero_offset_in_any_order():
     offsets = numpy.array([20e-12, -60e-12, 60e-12, -20e-12])
     charges = 0.1e-3 * (offsets - 7e-12)
-    assert pump.zero_offset(offsets, charges) == pytest.approx(7e-12, abs=1e-15)
-    assert pump.zero_offset(offsets[::-1], charges[::-1]) == pytest.approx(7e-12, abs=1e-15)
+    assert measure.zero_crossing(offsets, charges) == pytest.approx(7e-12, abs=1e-15)
+    assert measure.zero_crossing(offsets[::-1], charges[::-1]) == pytest.approx(7e-12, abs=1e-15)
 
 
 def test_zero_offset_takes_the_secant_pair():
@@ -28,11 +29,11 @@ def test_zero_offset_takes_the_secant_pair():
     offsets = [-60e-12, -20e-12, 20e-12, -4.1e-12]
     charges = [-6.8e-15, -2.1e-15, 3.6e-15, -0.05e-15]
     expected = -4.1e-12 + 0.05 * (24.1e-12) / 3.65
-    assert pump.zero_offset(offsets, charges) == pytest.approx(expected, abs=1e-16)
+    assert measure.zero_crossing(offsets, charges) == pytest.approx(expected, abs=1e-16)
 
 
 def test_zero_offset_without_a_sign_change_is_none():
-    assert pump.zero_offset([-60e-12, -20e-12, 20e-12], [1e-15, 2e-15, 3e-15]) is None
+    assert measure.zero_crossing([-60e-12, -20e-12, 20e-12], [1e-15, 2e-15, 3e-15]) is None
 
 
 @pytest.mark.parametrize("offsets, charges", [
@@ -43,7 +44,7 @@ def test_zero_offset_without_a_sign_change_is_none():
 ])
 def test_zero_offset_refuses_garbled_cycles(offsets, charges):
     with pytest.raises(MeasureError):
-        pump.zero_offset(offsets, charges)
+        measure.zero_crossing(offsets, charges)
 
 
 def test_line_zero_and_a_falling_line():
