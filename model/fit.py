@@ -25,6 +25,8 @@ import tuning  # noqa: E402
 
 import loop  # noqa: E402
 import loop_filter  # noqa: E402
+import pump_charge  # noqa: E402
+import sv_run  # noqa: E402
 import sv_params  # noqa: E402
 
 REFERENCE = 50e6
@@ -482,6 +484,7 @@ def detector(where, fine=True):
     near = [row for row, offset in zip(coarse, offsets[PFD_SETTLE:]) if offset <= 0.5e-9]
     found = {"reset_s": float(numpy.mean([row["dn_width"] for row in near])),
              "delay_s": float(numpy.mean([row[key] for row in coarse for key in ("up_delay", "dn_delay")])),
+             "skew_s": float(numpy.mean([row["dn_delay"] - row["up_delay"] for row in coarse])),
              "window_s": centre, "window_resolution_s": resolution}
     if not fine:
         return found
@@ -570,7 +573,21 @@ def divider(where):
     value, spread = latency(wave["time"], wave["clk"], wave["out"], wave["fb"], vdd() / 2, release)
     if spread > 5e-12:
         raise FitError(f"divider latency spreads by {spread * 1e12:.1f} ps between feedback edges")
-    return {"latency_s": value}
+    return {"latency_s": value, "fb_rise_s": rise_time(wave["time"], wave["fb"], vdd(), release)}
+
+
+def rise_time(time, wave, supply, after):
+    """Mean 20 to 80 % time of the rising edges of WAVE (swing 0 to SUPPLY) after AFTER."""
+    low = measure.crossings(time, wave, 0.2 * supply, "rise")
+    high = measure.crossings(time, wave, 0.8 * supply, "rise")
+    low = low[low > after]
+    high = high[high > after]
+    rises = [float(high[high > start][0] - start) for start in low if numpy.any(high > start)]
+    if not rises:
+        raise FitError("no rising edge to time")
+    if max(rises) > 1.0e-9:
+        raise FitError("a rising edge takes over 1 ns from 20 to 80 %")
+    return float(numpy.mean(rises))
 
 
 # bias
@@ -751,8 +768,27 @@ def block_tasks(where):
     }
 
 
-def assemble(rows, start, pole, found, parts):
-    """The parameter file's contents from the ring rows, start and pole, the other block runs and the filter."""
+def charge_tasks(where, run_levels, fbrise, jobs):
+    """The detector and pump's charge curves at RUN_LEVELS, in up to JOBS runs of their own."""
+    groups = [run_levels[index::jobs] for index in range(max(1, min(jobs, len(run_levels))))]
+    return {f"charge{index}": (lambda group=group, index=index: pump_charge.measure_levels(where / f"charge_{index}", group, fbrise))
+            for index, group in enumerate(groups)}
+
+
+def charges(found):
+    """Every level's measured cycles from the charge tasks' results in FOUND."""
+    measured = {}
+    for name, result in found.items():
+        if name.startswith("charge"):
+            measured.update(result)
+    if not measured:
+        raise FitError("no charge curve was measured")
+    return dict(sorted(measured.items()))
+
+
+def assemble(rows, start, pole, found, parts, measured):
+    """The parameter file's contents from the ring rows, start and pole, the other block runs, the filter and
+    the detector and pump's measured charge."""
     here = sim.corner()
     pump = found["pump"]
     return {
@@ -761,17 +797,24 @@ def assemble(rows, start, pole, found, parts):
         "ring": {"vctrl_v": list(VCTRL), "frequency_hz": rows, "pole_hz": pole, "start_s": start},
         "bias": dict(found["bias"]),
         "pump": {"vctrl_v": pump["vctrl_v"], "up_a": pump["up_a"], "down_a": pump["down_a"],
-                 "tail_fraction": abs(worst(found["tail"].values())), "preset_ohm": pump["preset_ohm"], "leak_a": pump["leak_a"]},
-        "pfd": {key: found["detector"][key] for key in ("reset_s", "delay_s", "window_s")},
-        "divider": found["divider"],
+                 "tail_fraction": abs(worst(found["tail"].values())), "preset_ohm": pump["preset_ohm"], "leak_a": pump["leak_a"],
+                 "charge": pump_charge.parameters(measured, found["detector"]["skew_s"])},
+        "pfd": {key: found["detector"][key] for key in ("reset_s", "delay_s", "skew_s", "window_s")},
+        "divider": {"latency_s": found["divider"]["latency_s"]},
         "filter": parts,
     }
 
 
-def side_figures(found):
-    """Figures of the block runs that the parameter file does not carry."""
+def side_figures(found, params, measured, where):
+    """Figures of the block runs that the parameter file does not carry, and the models' charge against the
+    transistors' over the swept offsets."""
+    checked = pump_charge.check(params, measured, where / "charge_model")
     return {"pump_vmid_v": found["pump"]["vmid_v"], "window_resolution_s": found["detector"]["window_resolution_s"],
-            **{f"tail_{name}_{level:.2f}": value for (name, level), value in found["tail"].items()}}
+            "fb_rise_s": found["divider"]["fb_rise_s"],
+            **{f"tail_{name}_{level:.2f}": value for (name, level), value in found["tail"].items()},
+            **{f"zero_charge_s_{level:.4f}": pump_charge.zero(item) for level, item in measured.items()},
+            "charge_error_c": checked["error_c"], "charge_error_pct": checked["error_pct"],
+            "charge_reference_c": checked["reference_c"]}
 
 
 def fit_details(where, jobs=1):
@@ -798,11 +841,14 @@ def fit_details(where, jobs=1):
     # the first ring run starts in band 0, every band switch closed
     point = operating_point((where / "ring_vmid" / "ring.log").read_text())
     path = run_all({"pole": lambda: control_path.measure_path(None, band, vctrl, where / "control_path", nodeset(point)),
-                    "port": lambda: port_capacitance(where / "port", vctrl)}, jobs)
+                    "port": lambda: port_capacitance(where / "port", vctrl),
+                    **charge_tasks(where, pump_charge.levels(vctrl), found["divider"]["fb_rise_s"], jobs)}, jobs)
     parts, _ = filter_parts(netlist, header_text(), core)
     parts["port_f"] = path["port"]
-    return assemble(rows, start, path["pole"]["pole_hz"], found, parts), {
-        "lock_band": band, "lock_vctrl_v": vctrl, "control_krel_per_v": path["pole"]["krel_per_v"], **side_figures(found)}
+    measured = charges(path)
+    params = assemble(rows, start, path["pole"]["pole_hz"], found, parts, measured)
+    return params, {"lock_band": band, "lock_vctrl_v": vctrl, "control_krel_per_v": path["pole"]["krel_per_v"],
+                    **side_figures(found, params, measured, where)}
 
 
 def fit_band(where, band, vctrl, pole_hz=None, jobs=1, frequency_hz=None, point=None):
@@ -835,13 +881,16 @@ def fit_band(where, band, vctrl, pole_hz=None, jobs=1, frequency_hz=None, point=
     elif not pole_hz > 0:
         raise FitError(f"control path pole {pole_hz!r} is not positive")
     found = run_all(tasks, jobs)
+    # the charge curves use the counters' feedback edge from the divider run
+    measured = charges(run_all(charge_tasks(where, pump_charge.levels(vctrl), found["divider"]["fb_rise_s"], jobs), jobs))
     table, start = found["ring"]
     row = band_row(table, band)
     rows = [row if code == band else None for code in BANDS]
     parts, _ = filter_parts(netlist, header_text(), core)
     parts["port_f"] = found["port"]
     pole = found["pole"]["pole_hz"] if pole_hz is None else float(pole_hz)
-    return assemble(rows, start, pole, found, parts), {"band": band, "vctrl_v": vctrl, **side_figures(found)}
+    params = assemble(rows, start, pole, found, parts, measured)
+    return params, {"band": band, "vctrl_v": vctrl, **side_figures(found, params, measured, where)}
 
 
 def band_row(table, band):
@@ -880,7 +929,8 @@ def main():
             result, extra = fit_band(where, args.band, args.vctrl, args.pole, args.jobs, args.frequency)
             sv_params.validate(result)
             head = {"band": args.band, "vctrl_v": args.vctrl}
-    except (sim.SimulationError, measure.MeasureError, control_path.FitError, FitError, ValueError, OSError) as error:
+    except (sim.SimulationError, sv_run.SimulationError, measure.MeasureError, control_path.FitError, pump_charge.ChargeError,
+            FitError, ValueError, OSError) as error:
         print(f"fit failed: {error}", file=sys.stderr)
         return 1
     out = pathlib.Path(args.out) if args.out else where / f"fit_{result['corner']['name']}.json"
@@ -896,7 +946,11 @@ def main():
         "tail_signed_pct": worst(value for key, value in extra.items() if key.startswith("tail_")) * 100,
         "preset_kohm": pump["preset_ohm"] / 1e3,
         "leak_na": pump["leak_a"] * 1e9, "pfd_reset_ps": result["pfd"]["reset_s"] * 1e12,
-        "pfd_delay_ps": result["pfd"]["delay_s"] * 1e12, "pfd_window_ps": result["pfd"]["window_s"] * 1e12,
+        "pfd_delay_ps": result["pfd"]["delay_s"] * 1e12, "pfd_skew_ps": result["pfd"]["skew_s"] * 1e12,
+        "pfd_window_ps": result["pfd"]["window_s"] * 1e12, "fb_rise_ps": extra["fb_rise_s"] * 1e12,
+        **{key.replace("zero_charge_s_", "zero_charge_ps_").replace(".", "v"): value * 1e12
+           for key, value in extra.items() if key.startswith("zero_charge_s_")},
+        "charge_error_fc": extra["charge_error_c"] * 1e15, "charge_error_pct": extra["charge_error_pct"],
         "divider_latency_ps": result["divider"]["latency_s"] * 1e12,
         **{key: value * 1e12 for key, value in result["filter"].items() if key.endswith("_f")},
         "r2_kohm": result["filter"]["r2_ohm"] / 1e3, "r3_kohm": result["filter"]["r3_ohm"] / 1e3,

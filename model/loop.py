@@ -30,8 +30,8 @@ FITTED = {
     "corner": ("name", "process", "vdd", "temp"),
     "ring": ("vctrl_v", "frequency_hz", "pole_hz", "start_s"),
     "bias": ("vmid_v", "start_s", "fast_error", "slow_tau_s"),
-    "pump": ("vctrl_v", "up_a", "down_a", "tail_fraction", "preset_ohm", "leak_a"),
-    "pfd": ("reset_s", "delay_s", "window_s"),
+    "pump": ("vctrl_v", "up_a", "down_a", "tail_fraction", "preset_ohm", "leak_a", "charge"),
+    "pfd": ("reset_s", "delay_s", "skew_s", "window_s"),
     "divider": ("latency_s",),
     "filter": ("c1_f", "c2_f", "c3_f", "r2_ohm", "r3_ohm", "port_f"),
 }
@@ -517,8 +517,11 @@ def check_fitted(data):
         if block in ("corner",):
             continue
         for key in keys:
-            if not isinstance(data[block][key], list):
+            if not isinstance(data[block][key], (list, dict)):
                 _number(data[block][key], f"{block}.{key}")
+    charge = pump["charge"]
+    if not isinstance(charge, dict) or any(not isinstance(charge.get(key), list) for key in ("vctrl_v", "width_s", "charge_c")):
+        raise ValueError("fitted pump.charge must hold vctrl_v, width_s and charge_c")
     for key in ("pole_hz",):
         if ring[key] <= 0:
             raise ValueError(f"fitted ring.{key} must be positive")
@@ -545,6 +548,27 @@ def ring_point(grid, row, vctrl):
     return float(frequency), float(slope)
 
 
+def lock_gain(pump, vctrl, span=50e-12):
+    """The pump's charge per second of offset near lock at VCTRL: at each level of pump.charge the
+    least-squares slope of its points within SPAN of the zero-charge width, then linear in vctrl."""
+    charge = pump["charge"]
+    slopes = []
+    for widths, charges in zip(charge["width_s"], charge["charge_c"]):
+        widths, charges = numpy.asarray(widths, dtype=float), numpy.asarray(charges, dtype=float)
+        crossing = numpy.nonzero((charges[:-1] < 0) & (charges[1:] >= 0))[0]
+        if crossing.size != 1:
+            raise ValueError("a level of pump.charge does not cross zero once")
+        k = int(crossing[0])
+        zero = widths[k] - charges[k] * (widths[k + 1] - widths[k]) / (charges[k + 1] - charges[k])
+        near = numpy.abs(widths - zero) <= span
+        if near.sum() < 3:
+            raise ValueError(f"a level of pump.charge has fewer than three points within {span * 1e12:g} ps of its zero")
+        slopes.append(float(numpy.polyfit(widths[near], charges[near], 1)[0]))
+    if any(slope <= 0 for slope in slopes):
+        raise ValueError("the pump's charge falls with the offset near lock")
+    return float(numpy.interp(vctrl, charge["vctrl_v"], slopes))
+
+
 def fitted_parts(data):
     """Filter parts of the fitted parameters, the ring's port capacitance added to C3."""
     parts = data["filter"]
@@ -554,8 +578,8 @@ def fitted_parts(data):
 def fitted_loop(fitted, n, band, vctrl, terms=ALIAS_TERMS, pole=True):
     """Bandwidth and phase margin at N, BAND and VCTRL from the parameters fitted at a corner.
 
-    Kvco is the ring table's slope at VCTRL in BAND, the pump current the mean of the up and down
-    currents there, and the loop's delay that of the detector and the divider."""
+    Kvco is the ring table's slope at VCTRL in BAND, the pump current its charge per second of offset
+    near lock there (lock_gain), and the loop's delay that of the detector and the divider."""
     data = check_fitted(fitted)
     if not isinstance(n, int) or n <= 0:
         raise ValueError(f"N must be a positive whole number, not {n!r}")
@@ -567,9 +591,7 @@ def fitted_loop(fitted, n, band, vctrl, terms=ALIAS_TERMS, pole=True):
         raise ValueError(f"the fitted ring falls with vctrl in band {band} at {vctrl} V")
     if not pump["vctrl_v"][0] <= vctrl <= pump["vctrl_v"][-1]:
         raise ValueError(f"vctrl {vctrl} V lies outside the fitted pump grid")
-    up = numpy.interp(vctrl, pump["vctrl_v"], pump["up_a"])
-    down = numpy.interp(vctrl, pump["vctrl_v"], pump["down_a"])
-    current = float(up + down) / 2
+    current = lock_gain(pump, vctrl)
     delay = data["pfd"]["delay_s"] + data["divider"]["latency_s"]
     pole_hz = ring["pole_hz"] if pole else None
     bandwidth, phase = margin(fitted_parts(data), current * kvco / n, data["reference_hz"], delay, terms, pole_hz)

@@ -7,7 +7,8 @@ import pathlib
 
 BANDS = 16
 GRID_MAX = 32
-FORMAT = 1
+FORMAT = 2
+CHARGE_LEVELS_MAX = 8
 
 # frequency written for every point of a band that was not fitted; the ring model refuses it
 UNFITTED = 0.0
@@ -16,7 +17,7 @@ SCALARS = {
     "ring": ["pole_hz", "start_s"],
     "bias": ["vmid_v", "start_s", "fast_error", "slow_tau_s"],
     "pump": ["tail_fraction", "preset_ohm", "leak_a"],
-    "pfd": ["reset_s", "delay_s", "window_s"],
+    "pfd": ["reset_s", "delay_s", "skew_s", "window_s"],
     "divider": ["latency_s"],
     "filter": ["c1_f", "c2_f", "c3_f", "r2_ohm", "r3_ohm", "port_f"],
 }
@@ -123,6 +124,7 @@ def validate(data):
     result["pump"]["vctrl_v"] = grid
     for key in ("up_a", "down_a"):
         result["pump"][key] = _row(pump[key], len(grid), f"pump.{key}")
+    result["pump"]["charge"] = _charge(pump.get("charge"))
 
     for key in POSITIVE:
         if _lookup(result, key) <= 0:
@@ -136,7 +138,34 @@ def validate(data):
         raise ParameterError("bias.fast_error: must lie within -1 and 1")
     if result["pfd"]["window_s"] <= result["pfd"]["reset_s"]:
         raise ParameterError("pfd.window_s: must exceed the reset pulse")
+    if abs(result["pfd"]["skew_s"]) > 2 * result["pfd"]["delay_s"]:
+        raise ParameterError("pfd.skew_s: either delay would be negative")
     return result
+
+
+def _charge(charge):
+    """The pump's measured charge per pulse pair: levels, and at each the width differences and charges."""
+    if not isinstance(charge, dict):
+        raise ParameterError("missing key pump.charge")
+    for key in ("vctrl_v", "width_s", "charge_c"):
+        if key not in charge:
+            raise ParameterError(f"missing key pump.charge.{key}")
+    levels = _grid(charge["vctrl_v"], "pump.charge.vctrl_v")
+    if len(levels) > CHARGE_LEVELS_MAX:
+        raise ParameterError(f"pump.charge.vctrl_v: at most {CHARGE_LEVELS_MAX} levels")
+    widths, charges = charge["width_s"], charge["charge_c"]
+    if not isinstance(widths, list) or not isinstance(charges, list) or len(widths) != len(levels) or len(charges) != len(levels):
+        raise ParameterError("pump.charge: width_s and charge_c need one row a level")
+    width_rows = [_grid(row, f"pump.charge.width_s[{index}]") for index, row in enumerate(widths)]
+    charge_rows = []
+    for index, row in enumerate(charges):
+        if not isinstance(row, list) or len(row) != len(width_rows[index]):
+            raise ParameterError(f"pump.charge.charge_c[{index}]: needs one value a width")
+        values = [_number(value, f"pump.charge.charge_c[{index}][{point}]") for point, value in enumerate(row)]
+        if not values[0] < 0 < values[-1]:
+            raise ParameterError(f"pump.charge.charge_c[{index}]: must run from negative to positive")
+        charge_rows.append(values)
+    return {"vctrl_v": levels, "width_s": width_rows, "charge_c": charge_rows}
 
 
 def load(source):
@@ -176,6 +205,13 @@ def lines(params):
     for key in ("vctrl_v", "up_a", "down_a"):
         out += [(f"pump.{key}.{index}", value) for index, value in enumerate(pump[key])]
     out += [(f"pump.{key}", pump[key]) for key in SCALARS["pump"]]
+    charge = pump["charge"]
+    out.append(("pump.charge.levels", len(charge["vctrl_v"])))
+    out += [(f"pump.charge.points.{level}", len(row)) for level, row in enumerate(charge["width_s"])]
+    out += [(f"pump.charge.vctrl_v.{level}", value) for level, value in enumerate(charge["vctrl_v"])]
+    for key in ("width_s", "charge_c"):
+        out += [(f"pump.charge.{key}.{level}.{point}", value)
+                for level, row in enumerate(charge[key]) for point, value in enumerate(row)]
     out += [(f"pfd.{key}", params["pfd"][key]) for key in SCALARS["pfd"]]
     out += [(f"divider.{key}", params["divider"][key]) for key in SCALARS["divider"]]
     out += [(f"filter.{key}", params["filter"][key]) for key in SCALARS["filter"]]

@@ -35,6 +35,8 @@ LOCK_SUMMARY = re.compile(
     r"cal_fail (\d) lock_fail (\d) locked (\d) vctrl_v (\S+) assertions (\d+) window (\d+) "
     r"band_unknown (\d+) divide (\d+) overlap (\d+) apb_errors (\d+)")
 STEP_LINE = re.compile(r"cycle (\d+) offset_s (\S+) frequency_hz (\S+)")
+CHARGE_LINE = re.compile(r"charge cycle (\d+) offset_s (\S+) width_s (\S+) charge_c (\S+)")
+CHARGE_SUMMARY = re.compile(r"charge summary cycles (\d+) assertions (\d+)")
 STEP_SUMMARY = re.compile(
     r"step summary cycles (\d+) feedback (\d+) assertions (\d+) window (\d+) band (\d+) divide (\d+) overlap (\d+)")
 
@@ -295,3 +297,44 @@ def step(params, state, cycles, where, simulator="icarus"):
     and N from STATE: band, n, the filter's node voltages vin_v (C1), zero_v (C2) and vctrl_v, the
     first cycle's offset_s, and either the ring's relative trim or its frequency ring_hz at vctrl_v."""
     return step_run(params, state, cycles, where, simulator)["offsets_s"]
+
+
+def charge_run(params, vout, offsets, where, simulator="icarus"):
+    """The detector and pump models with the output held at VOUT, one feedback offset a reference cycle
+    (OFFSETS, s): each cycle's width difference of the pulse pair (s) and charge (C)."""
+    offsets = [float(offset) for offset in offsets]
+    if len(offsets) < 2 or not all(math.isfinite(offset) for offset in offsets + [float(vout)]):
+        raise ValueError("need two or more finite offsets and a finite level")
+    where = pathlib.Path(where).resolve()
+    where.mkdir(parents=True, exist_ok=True)
+    _, path = write_params(params, where)
+    listed = where / "offsets.txt"
+    listed.write_text("".join(f"{offset:.17g}\n" for offset in offsets))
+    sources = [SV / name for name in ("pll_model_pkg.sv", "pfd_model.sv", "cp_model.sv", "charge_harness.sv")]
+    command = build(where, "charge_harness", sources, simulator)
+    output = _run(command + [f"+model_params={path}", f"+offsets={listed}", f"+vout={float(vout):.17g}"], where, "charge run")
+    (where / "charge.log").write_text(output)
+    return parse_charge(output, len(offsets))
+
+
+def parse_charge(output, cycles):
+    """Width differences and charges of a charge run's cycles; a run that raised an assertion is refused."""
+    summaries = [CHARGE_SUMMARY.fullmatch(line.strip()) for line in output.splitlines() if line.startswith("charge summary")]
+    if len(summaries) != 1 or summaries[0] is None:
+        raise SimulationError("charge run: no summary line")
+    run, assertions = (int(value) for value in summaries[0].groups())
+    if run != cycles:
+        raise SimulationError(f"charge run: {run} cycles run, {cycles} asked")
+    if assertions:
+        raise SimulationError(f"charge run: the models raised {assertions} assertions")
+    widths, charges = [], []
+    for line in output.splitlines():
+        if line.startswith("charge cycle"):
+            match = CHARGE_LINE.fullmatch(line.strip())
+            if match is None or int(match.group(1)) != len(charges):
+                raise SimulationError(f"charge run: unreadable or out of order: {line}")
+            widths.append(_number(match.group(3), "width"))
+            charges.append(_number(match.group(4), "charge"))
+    if len(charges) != cycles:
+        raise SimulationError(f"charge run: {len(charges)} cycles printed, {cycles} asked")
+    return {"width_s": numpy.array(widths), "charge_c": numpy.array(charges)}

@@ -264,6 +264,28 @@ def test_latency_known_answer_and_missing_edges():
         fit.latency(time, clock, prescaled, square(time, feedback[:1], 2 * period), 0.9, 5e-9)
 
 
+def ramps(time, starts, rise, high=1.8, width=5e-9):
+    """Trapezoid pulses from each of STARTS with linear edges of RISE (0 to 100 %)."""
+    wave = numpy.zeros_like(time)
+    for start in starts:
+        up = numpy.clip((time - start) / rise, 0, 1)
+        down = numpy.clip((time - start - width) / rise, 0, 1)
+        wave += high * (up - down)
+    return wave
+
+
+def test_rise_time_known_answer_and_missing_edges():
+    time = numpy.arange(0, 40e-9, 1e-12)
+    # 20 to 80 % of a 250 ps linear edge is 150 ps; the edge before AFTER is left out
+    wave = ramps(time, [2e-9, 12e-9, 22e-9], 250e-12) + ramps(time, [32e-9], 500e-12)
+    assert fit.rise_time(time, wave, 1.8, 10e-9) == pytest.approx((150e-12 * 2 + 300e-12) / 3, abs=1e-12)
+    assert fit.rise_time(time, ramps(time, [12e-9], 250e-12), 1.8, 10e-9) == pytest.approx(150e-12, abs=1e-12)
+    with pytest.raises(FitError):
+        fit.rise_time(time, wave, 1.8, 38e-9)
+    with pytest.raises(FitError):
+        fit.rise_time(time, ramps(time, [12e-9], 2e-9), 1.8, 10e-9)
+
+
 # bias
 
 def bias_current(error, tau, final=1e-3):
@@ -362,9 +384,11 @@ def test_fit_writes_exactly_the_parameter_keys(monkeypatch, tmp_path):
     monkeypatch.setattr(fit, "ring_levels", ring)
     monkeypatch.setattr(fit, "pump_static", lambda where: fit.pump_figures(waves))
     monkeypatch.setattr(fit, "pump_tail", lambda where: {("up", 0.85): -1e-3, ("down", 0.85): 5e-4})
-    monkeypatch.setattr(fit, "detector", lambda where: {"reset_s": 250e-12, "delay_s": 300e-12, "window_s": 1.15e-9,
-                                                        "window_resolution_s": 12.5e-12})
-    monkeypatch.setattr(fit, "divider", lambda where: {"latency_s": 0.63e-9})
+    monkeypatch.setattr(fit, "detector", lambda where: {"reset_s": 250e-12, "delay_s": 300e-12, "skew_s": -15e-12,
+                                                        "window_s": 1.15e-9, "window_resolution_s": 12.5e-12})
+    monkeypatch.setattr(fit, "divider", lambda where: {"latency_s": 0.63e-9, "fb_rise_s": 150e-12})
+    charged = []
+    stub_charge(monkeypatch, charged)
     monkeypatch.setattr(fit, "bias", lambda where: {"vmid_v": 0.85, "start_s": 0.75e-6, "fast_error": 5e-4, "slow_tau_s": 5.5e-6})
     monkeypatch.setattr(fit, "port_capacitance", lambda where, vctrl: 19e-15)
     starts = []
@@ -381,6 +405,11 @@ def test_fit_writes_exactly_the_parameter_keys(monkeypatch, tmp_path):
     assert found["pump"]["tail_fraction"] == pytest.approx(1e-3)
     assert found["filter"]["port_f"] == pytest.approx(19e-15)
     assert found["ring"]["pole_hz"] == 82e6
+    # the charge at the fixed levels and the lock point, with the divider's feedback edge
+    assert charged == [("charge", [0.55, 0.85, 0.8711, 1.15], 150e-12)]
+    assert found["pfd"]["skew_s"] == -15e-12
+    assert found["pump"]["charge"]["vctrl_v"] == [0.55, 0.85, 0.8711, 1.15]
+    assert found["pump"]["charge"]["width_s"][0][0] == pytest.approx(-300e-12 - 15e-12)
 
 
 # the ring of one band alone
@@ -441,6 +470,19 @@ def test_band_row_on_the_grid():
         fit.band_row(falling, 11)
 
 
+def stub_charge(monkeypatch, runs):
+    """The charge runs replaced by a straight 0.1 fC/ps curve through -30 ps; RUNS records each run's levels and edge."""
+    import test_pump_charge
+
+    def measure_levels(where, levels, fbrise, jobs=1, dense=True):
+        runs.append(("charge", list(levels), fbrise))
+        return {level: test_pump_charge.synthetic(-30e-12, 0.1e-15 / 1e-12) for level in levels}
+
+    monkeypatch.setattr(fit.pump_charge, "measure_levels", measure_levels)
+    monkeypatch.setattr(fit.pump_charge, "check", lambda params, measured, where: {
+        "error_c": 0.01e-15, "error_pct": 0.1, "reference_c": 10e-15, "worst_level_v": 0.85, "worst_offset_s": 0.0})
+
+
 def stub_blocks(monkeypatch, rows, measured):
     waves = pump_waves()
 
@@ -464,11 +506,12 @@ def stub_blocks(monkeypatch, rows, measured):
     monkeypatch.setattr(fit, "pump_tail", lambda where: {("up", 0.85): -1e-3, ("down", 0.85): 5e-4})
     def detector(where, fine=True):
         measured.append(("detector", fine))
-        return {"reset_s": 250e-12, "delay_s": 300e-12, "window_s": 1.15e-9 if fine else 1.2e-9,
+        return {"reset_s": 250e-12, "delay_s": 300e-12, "skew_s": 10e-12, "window_s": 1.15e-9 if fine else 1.2e-9,
                 "window_resolution_s": 12.5e-12 if fine else 100e-12}
 
     monkeypatch.setattr(fit, "detector", detector)
-    monkeypatch.setattr(fit, "divider", lambda where: {"latency_s": 0.63e-9})
+    monkeypatch.setattr(fit, "divider", lambda where: {"latency_s": 0.63e-9, "fb_rise_s": 140e-12})
+    stub_charge(monkeypatch, measured)
     monkeypatch.setattr(fit, "bias", lambda where: {"vmid_v": 0.85, "start_s": 0.75e-6, "fast_error": 5e-4, "slow_tau_s": 5.5e-6})
     monkeypatch.setattr(fit, "port_capacitance", lambda where, vctrl: 19e-15)
     monkeypatch.setattr(fit.control_path, "measure_path", path)
@@ -486,7 +529,7 @@ def test_fit_of_one_band_leaves_the_other_rows_null(monkeypatch, tmp_path):
     assert found["ring"]["frequency_hz"][11] == pytest.approx(rows[11])
     assert found["ring"]["pole_hz"] == 75e6
     # one band, periods guessed; the detector's coarse pass alone; no pole run
-    assert sorted(measured, key=str) == [("detector", False), ("ring", None, (11,))]
+    assert sorted(measured, key=str) == [("charge", [0.55, 0.81, 0.85, 1.15], 140e-12), ("detector", False), ("ring", None, (11,))]
     assert found["pfd"]["window_s"] == 1.2e-9 and found["pfd"]["reset_s"] == 250e-12
     assert found["filter"]["port_f"] == pytest.approx(19e-15)
     assert found["pump"]["tail_fraction"] == pytest.approx(1e-3)
@@ -538,7 +581,7 @@ def test_detector_without_its_fine_pass(monkeypatch, tmp_path):
         ups = [(ref + 120e-12, fb + 330e-12 - ref - 120e-12) for ref, fb in zip(refs, fbs)]
         found = {"time": time, "ref": square(time, refs, 10e-9), "fb": square(time, fbs, 10e-9),
                  "up": sum(square(time, [begin], width) for begin, width in ups),
-                 "dn": square(time, [fb + 120e-12 for fb in fbs], 210e-12), "pe": numpy.zeros_like(time)}
+                 "dn": square(time, [fb + 135e-12 for fb in fbs], 195e-12), "pe": numpy.zeros_like(time)}
         for (begin, width), ref in zip(ups, refs):
             if width > 1.23e-9:
                 found["pe"] = numpy.where((time > begin + width) & (time < ref + fit.PERIOD - 1e-9), 1.8, found["pe"])
@@ -548,8 +591,10 @@ def test_detector_without_its_fine_pass(monkeypatch, tmp_path):
     monkeypatch.setattr(fit.sim, "table", wave)
     found = fit.detector(tmp_path, fine=False)
     assert calls == ["detector_coarse"]
-    assert found["reset_s"] == pytest.approx(210e-12, abs=2e-12)
-    assert found["delay_s"] == pytest.approx(120e-12, abs=2e-12)
+    # dn lags its edge 15 ps more than up
+    assert found["reset_s"] == pytest.approx(195e-12, abs=2e-12)
+    assert found["delay_s"] == pytest.approx(127.5e-12, abs=2e-12)
+    assert found["skew_s"] == pytest.approx(15e-12, abs=1e-12)
     assert found["window_resolution_s"] == pytest.approx(100e-12, abs=1e-12)
     assert abs(found["window_s"] - 1.23e-9) <= 50e-12
 

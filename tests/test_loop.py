@@ -220,7 +220,14 @@ def test_pole_lowers_the_margin_by_its_phase(parts):
 
 # the loop from fitted parameters
 
-def fitted(parts, krel=0.62, current=100e-6, pole=1e13):
+def pair_charge(gain, zero=-30e-12, levels=(0.55, 0.85, 1.15)):
+    """pump.charge of a pump that delivers GAIN coulombs a second of offset from ZERO at every level."""
+    widths = [1e-12 * width for width in (-300, -150, -75, -60, -45, -30, -15, 0, 15, 60, 150, 300)]
+    return {"vctrl_v": list(levels), "width_s": [widths] * len(levels),
+            "charge_c": [[gain * (width - zero) for width in widths]] * len(levels)}
+
+
+def fitted(parts, krel=0.62, current=100e-6, pole=1e13, gain=None):
     """Fitted parameters whose band 8 has Kvco = K_rel x 800 MHz at 0.85 V and 800 MHz there."""
     grid = [0.45, 0.55, 0.70, 0.85, 1.00, 1.15, 1.25]
     rows = [[800e6 * 1.1 ** (band - 8) * (1 + krel * (level - 0.85)) for level in grid] for band in range(16)]
@@ -231,8 +238,8 @@ def fitted(parts, krel=0.62, current=100e-6, pole=1e13):
         "ring": {"vctrl_v": grid, "frequency_hz": rows, "pole_hz": pole, "start_s": 0.1e-9},
         "bias": {"vmid_v": 0.85, "start_s": 0.7e-6, "fast_error": -1e-4, "slow_tau_s": 5.4e-6},
         "pump": {"vctrl_v": pump_grid, "up_a": [current] * 17, "down_a": [current] * 17, "tail_fraction": 0.01,
-                 "preset_ohm": 7e3, "leak_a": 1e-12},
-        "pfd": {"reset_s": 250e-12, "delay_s": 0.6e-9, "window_s": 1.2e-9},
+                 "preset_ohm": 7e3, "leak_a": 1e-12, "charge": pair_charge(current if gain is None else gain)},
+        "pfd": {"reset_s": 250e-12, "delay_s": 0.6e-9, "skew_s": -20e-12, "window_s": 1.2e-9},
         "divider": {"latency_s": 0.4e-9},
         "filter": {"c1_f": parts.c1, "c2_f": parts.c2, "c3_f": parts.c3 - 30e-15, "r2_ohm": parts.r2,
                    "r3_ohm": parts.r3, "port_f": 30e-15},
@@ -254,6 +261,44 @@ def test_fitted_loop_sees_pump_gain_and_pole(parts):
     lagged = loop.fitted_loop(fitted(parts, pole=30e6), 16, 8, 0.85)
     assert base["margin_deg"] - lagged["margin_deg"] == pytest.approx(math.degrees(math.atan(1.9 / 30)), abs=0.3)
     assert loop.fitted_loop(fitted(parts, pole=30e6), 16, 8, 0.85, pole=False)["margin_deg"] == pytest.approx(base["margin_deg"])
+
+
+def test_fitted_loop_takes_the_gain_near_lock_not_the_currents(parts):
+    base = loop.fitted_loop(fitted(parts), 16, 8, 0.85)
+    steeper = loop.fitted_loop(fitted(parts, gain=200e-6), 16, 8, 0.85)
+    assert steeper["current_a"] == pytest.approx(200e-6, rel=1e-9)
+    assert steeper["bandwidth_hz"] > 1.3 * base["bandwidth_hz"]
+
+
+def test_lock_gain_known_answer_between_levels():
+    charge = pair_charge(100e-6)
+    charge["charge_c"] = [charge["charge_c"][0], [2 * value for value in charge["charge_c"][1]], charge["charge_c"][2]]
+    pump = {"charge": charge}
+    assert loop.lock_gain(pump, 0.85) == pytest.approx(200e-6, rel=1e-9)
+    assert loop.lock_gain(pump, 0.70) == pytest.approx(150e-6, rel=1e-9)
+    assert loop.lock_gain(pump, 1.00) == pytest.approx(150e-6, rel=1e-9)
+
+
+def test_lock_gain_uses_the_points_near_the_zero():
+    # steeper beyond 50 ps of the zero: only the near points count
+    charge = pair_charge(100e-6)
+    charge["charge_c"] = [[value * (1 if abs(width + 30e-12) <= 50e-12 else 1.5) for width, value in zip(widths, row)]
+                          for widths, row in zip(charge["width_s"], charge["charge_c"])]
+    assert loop.lock_gain({"charge": charge}, 0.85) == pytest.approx(100e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("damage", ["no_crossing", "falling", "sparse"])
+def test_lock_gain_refuses_a_bad_curve(damage):
+    charge = pair_charge(100e-6)
+    if damage == "no_crossing":
+        charge["charge_c"] = [[abs(value) + 1e-18 for value in row] for row in charge["charge_c"]]
+    elif damage == "falling":
+        charge = pair_charge(-100e-6)
+    else:
+        charge["width_s"] = [[-300e-12, -150e-12, 0.0, 150e-12, 300e-12]] * 3
+        charge["charge_c"] = [[100e-6 * (width + 30e-12) for width in charge["width_s"][0]]] * 3
+    with pytest.raises(ValueError):
+        loop.lock_gain({"charge": charge}, 0.85)
 
 
 def test_fitted_slope_is_the_table_curve():

@@ -13,6 +13,8 @@ import sv_run  # noqa: E402
 from sv_params import ParameterError  # noqa: E402
 
 NOMINAL = pathlib.Path(__file__).resolve().parent / "cases" / "model_nominal.json"
+# the nominal pump's charge: its level count, a point count and a level a level, and 12 widths and charges each
+CHARGE_LINES = 1 + 3 + 3 + 2 * 3 * 12
 
 
 @pytest.fixture
@@ -42,7 +44,7 @@ def test_data_file_lists_values_in_reading_order(data, tmp_path):
     assert values["ring.frequency_hz.0.0"] == pytest.approx(331.35e6)
     assert values["pump.down_a.2"] == pytest.approx(99.911e-6)
     assert values["filter.r3_ohm"] == 16530.0
-    assert len(names) == len(set(names)) == 3 + 1 + 7 + 16 * 7 + 2 + 4 + 1 + 3 * 3 + 3 + 3 + 1 + 6 + 1
+    assert len(names) == len(set(names)) == 3 + 1 + 7 + 16 * 7 + 2 + 4 + 1 + 3 * 3 + 3 + CHARGE_LINES + 4 + 1 + 6 + 1
 
 
 def test_garbled_json_is_refused(tmp_path):
@@ -112,7 +114,33 @@ def test_unfitted_rows_are_kept_and_written_as_zero(data, tmp_path):
     values = {name: float(value) for name, value in (line.split() for line in lines if not line.startswith("#"))}
     assert values["ring.frequency_hz.9.0"] == 0.0 and values["ring.frequency_hz.11.6"] == 0.0
     assert values["ring.frequency_hz.10.3"] == pytest.approx(774.95e6)
-    assert len(values) == 3 + 1 + 7 + 16 * 7 + 2 + 4 + 1 + 3 * 3 + 3 + 3 + 1 + 6 + 1
+    assert len(values) == 3 + 1 + 7 + 16 * 7 + 2 + 4 + 1 + 3 * 3 + 3 + CHARGE_LINES + 4 + 1 + 6 + 1
+
+
+@pytest.mark.parametrize("change", [
+    lambda d: d["pump"].pop("charge"),
+    lambda d: d["pump"]["charge"]["vctrl_v"].pop(),
+    lambda d: d["pump"]["charge"]["width_s"][1].reverse(),
+    lambda d: d["pump"]["charge"]["charge_c"][2].pop(),
+    lambda d: d["pump"]["charge"]["charge_c"][0].__setitem__(0, 1e-15),
+    lambda d: d["pump"]["charge"]["charge_c"][0].__setitem__(4, float("nan")),
+    lambda d: d["pfd"].pop("skew_s"),
+    lambda d: d["pfd"].__setitem__("skew_s", 400e-12),
+])
+def test_garbled_charge_or_skew_is_refused(data, change):
+    change(data)
+    with pytest.raises(ParameterError):
+        sv_params.load(data)
+
+
+def test_charge_lines_in_reading_order(data, tmp_path):
+    lines = sv_params.write(sv_params.load(data), tmp_path / "model.params", "a test").read_text().splitlines()
+    names = [line.split()[0] for line in lines if not line.startswith("#")]
+    start = names.index("pump.charge.levels")
+    assert names[start - 1] == "pump.leak_a"
+    assert names[start + 1:start + 4] == [f"pump.charge.points.{level}" for level in range(3)]
+    assert names[start + 7] == "pump.charge.width_s.0.0" and names[start + 7 + 36] == "pump.charge.charge_c.0.0"
+    assert names[names.index("pfd.delay_s") + 1] == "pfd.skew_s"
 
 
 @pytest.mark.parametrize("change", [

@@ -103,6 +103,11 @@ def test_step_follows_the_sampled_loop_model(nominal, tmp_path):
     params = copy.deepcopy(nominal)
     params["pump"]["tail_fraction"] = 0.0
     params["ring"]["pole_hz"] = 1e12
+    # a pump whose pair charge is its up current times the width difference: no static offset
+    widths = [-300e-12, -100e-12, 0.0, 100e-12, 300e-12]
+    params["pump"]["charge"] = {"vctrl_v": [0.55, 1.15], "width_s": [widths] * 2,
+                                "charge_c": [[params["pump"]["up_a"][0] * width for width in widths]] * 2}
+    params["pfd"]["skew_s"] = 0.0
     step_s = 200e-12
     vctrl = sv_run.lock_vctrl(params, 10, 800e6)
     state = {"band": 10, "n": 16, "vin_v": vctrl, "zero_v": vctrl, "vctrl_v": vctrl, "offset_s": step_s}
@@ -122,12 +127,35 @@ def test_step_follows_the_sampled_loop_model(nominal, tmp_path):
     assert error[1] < error[0] and error.min() < -0.2
 
 
+def table_zero(params, vctrl):
+    """Offset at which the pump's measured pair charge, interpolated to VCTRL as the models do, is zero."""
+    charge = params["pump"]["charge"]
+    levels = charge["vctrl_v"]
+    upper = int(numpy.clip(numpy.searchsorted(levels, vctrl), 1, len(levels) - 1))
+    share = (vctrl - levels[upper - 1]) / (levels[upper] - levels[upper - 1])
+    widths = numpy.union1d(charge["width_s"][upper - 1], charge["width_s"][upper])
+    values = [(1 - share) * numpy.interp(widths, charge["width_s"][level], charge["charge_c"][level]) if level == upper - 1
+              else share * numpy.interp(widths, charge["width_s"][level], charge["charge_c"][level]) for level in (upper - 1, upper)]
+    total = values[0] + values[1]
+    k = int(numpy.nonzero((total[:-1] < 0) & (total[1:] >= 0))[0][0])
+    zero = widths[k] - total[k] * (widths[k + 1] - widths[k]) / (total[k + 1] - total[k])
+    return zero - params["pfd"]["skew_s"]
+
+
 def test_model_holds_its_frequency_in_lock(nominal, tmp_path):
     vctrl = sv_run.lock_vctrl(nominal, 10, 800e6)
-    state = {"band": 10, "n": 16, "vin_v": vctrl, "zero_v": vctrl, "vctrl_v": vctrl, "offset_s": -0.226e-12}
-    run = sv_run.step_run(nominal, state, 200, tmp_path)
-    assert numpy.max(numpy.abs(run["frequencies_hz"] - 800e6)) < 50
-    assert numpy.max(numpy.abs(run["offsets_s"] + 0.226e-12)) < 2e-15
+    state = {"band": 10, "n": 16, "vin_v": vctrl, "zero_v": vctrl, "vctrl_v": vctrl}
+    # the models' own static offset is the measured curve's zero, less the detector's skew
+    expected = table_zero(nominal, vctrl)
+    assert -40e-12 < expected < -15e-12
+    settling = sv_run.step_run(nominal, dict(state, offset_s=expected + 20e-12), 300, tmp_path / "settle")
+    static = float(numpy.mean(settling["offsets_s"][-20:]))
+    assert static == pytest.approx(expected, abs=0.1e-12)
+    # the filter starts at rest, without the ripple of the pump's pulses and their correction
+    # charge, and takes about 50 cycles to settle into it
+    run = sv_run.step_run(nominal, dict(state, offset_s=static), 200, tmp_path / "hold")
+    assert numpy.max(numpy.abs(run["frequencies_hz"][50:] - 800e6)) < 50
+    assert numpy.max(numpy.abs(run["offsets_s"][50:] - static)) < 2e-15
     assert run["assertions"] == 0
 
 

@@ -54,13 +54,13 @@ module pfd_model (
   always @(posedge reference)
     if (en === 1'b1 && !up_set) begin
       up_set = 1'b1;
-      up_due = now_s() + pfd_delay_s;
+      up_due = now_s() + pfd_delay_s - 0.5 * pfd_skew_s;
     end
 
   always @(posedge fb)
     if (en === 1'b1 && !dn_set) begin
       dn_set = 1'b1;
-      dn_due = now_s() + pfd_delay_s;
+      dn_due = now_s() + pfd_delay_s + 0.5 * pfd_skew_s;
     end
 
   always begin

@@ -4,6 +4,7 @@ package pll_model_pkg;
 
   localparam int GRID_MAX = 32;
   localparam int BANDS = 16;
+  localparam int CHARGE_LEVELS_MAX = 8;
   localparam real PRECISION_S = `MODEL_PRECISION_S;
 
   // delays are written in ns, the time unit of every model
@@ -16,6 +17,9 @@ package pll_model_pkg;
 
   // pump tail decay; the fitted share sets its size
   localparam real TAIL_TAU_S = 8.0e-9;
+
+  // a pulse pair's charge correction is delivered over this time after the pair
+  localparam real CORRECTION_S = 100.0e-12;
 
   localparam real WINDOW_LOW_V = 0.55;
   localparam real WINDOW_HIGH_V = 1.15;
@@ -39,8 +43,14 @@ package pll_model_pkg;
   real pump_tail_fraction;
   real pump_preset_ohm;
   real pump_leak_a;
+  int charge_levels;
+  int charge_points[CHARGE_LEVELS_MAX];
+  real charge_vctrl_v[CHARGE_LEVELS_MAX];
+  real charge_width_s[CHARGE_LEVELS_MAX][GRID_MAX];
+  real charge_c[CHARGE_LEVELS_MAX][GRID_MAX];
   real pfd_reset_s;
   real pfd_delay_s;
+  real pfd_skew_s;
   real pfd_window_s;
   real divider_latency_s;
   real filter_c1_f;
@@ -115,8 +125,8 @@ package pll_model_pkg;
     if (fd == 0)
       $fatal(1, "model parameters: cannot open %s", path);
     format = read_value(fd, "format");
-    if (format != 1.0)
-      $fatal(1, "model parameters: format %g, expected 1", format);
+    if (format != 2.0)
+      $fatal(1, "model parameters: format %g, expected 2", format);
     reference_hz = read_value(fd, "reference_hz");
     vdd_v = read_value(fd, "vdd_v");
     ring_points = read_count(fd, "ring.points");
@@ -141,8 +151,22 @@ package pll_model_pkg;
     pump_tail_fraction = read_value(fd, "pump.tail_fraction");
     pump_preset_ohm = read_value(fd, "pump.preset_ohm");
     pump_leak_a = read_value(fd, "pump.leak_a");
+    charge_levels = read_count(fd, "pump.charge.levels");
+    if (charge_levels > CHARGE_LEVELS_MAX)
+      $fatal(1, "model parameters: %0d charge levels, at most %0d", charge_levels, CHARGE_LEVELS_MAX);
+    for (int j = 0; j < charge_levels; j++)
+      charge_points[j] = read_count(fd, $sformatf("pump.charge.points.%0d", j));
+    for (int j = 0; j < charge_levels; j++)
+      charge_vctrl_v[j] = read_value(fd, $sformatf("pump.charge.vctrl_v.%0d", j));
+    for (int j = 0; j < charge_levels; j++)
+      for (int k = 0; k < charge_points[j]; k++)
+        charge_width_s[j][k] = read_value(fd, $sformatf("pump.charge.width_s.%0d.%0d", j, k));
+    for (int j = 0; j < charge_levels; j++)
+      for (int k = 0; k < charge_points[j]; k++)
+        charge_c[j][k] = read_value(fd, $sformatf("pump.charge.charge_c.%0d.%0d", j, k));
     pfd_reset_s = read_value(fd, "pfd.reset_s");
     pfd_delay_s = read_value(fd, "pfd.delay_s");
+    pfd_skew_s = read_value(fd, "pfd.skew_s");
     pfd_window_s = read_value(fd, "pfd.window_s");
     divider_latency_s = read_value(fd, "divider.latency_s");
     filter_c1_f = read_value(fd, "filter.c1_f");
@@ -214,6 +238,39 @@ package pll_model_pkg;
     low = side == 0 ? pump_up_a[i] : pump_down_a[i];
     high = side == 0 ? pump_up_a[i + 1] : pump_down_a[i + 1];
     return low + share * (high - low);
+  endfunction
+
+  // measured charge of a pulse pair at one level, against up's width less dn's; beyond the measured
+  // widths the longer pulse's current carries the rest
+  function automatic real level_charge(int level, real width);
+    int i;
+    int last;
+    real share;
+    last = charge_points[level] - 1;
+    if (width <= charge_width_s[level][0])
+      return charge_c[level][0] - pump_table(1, charge_vctrl_v[level]) * (charge_width_s[level][0] - width);
+    if (width >= charge_width_s[level][last])
+      return charge_c[level][last] + pump_table(0, charge_vctrl_v[level]) * (width - charge_width_s[level][last]);
+    i = 0;
+    while (width > charge_width_s[level][i + 1])
+      i = i + 1;
+    share = (width - charge_width_s[level][i]) / (charge_width_s[level][i + 1] - charge_width_s[level][i]);
+    return charge_c[level][i] + share * (charge_c[level][i + 1] - charge_c[level][i]);
+  endfunction
+
+  // the same between levels, linear in vout and held beyond the outer levels
+  function automatic real pair_charge(real width, real vout);
+    int j;
+    real share;
+    if (vout <= charge_vctrl_v[0])
+      return level_charge(0, width);
+    if (vout >= charge_vctrl_v[charge_levels - 1])
+      return level_charge(charge_levels - 1, width);
+    j = 0;
+    while (vout > charge_vctrl_v[j + 1])
+      j = j + 1;
+    share = (vout - charge_vctrl_v[j]) / (charge_vctrl_v[j + 1] - charge_vctrl_v[j]);
+    return level_charge(j, width) + share * (level_charge(j + 1, width) - level_charge(j, width));
   endfunction
 
 endpackage

@@ -16,6 +16,7 @@ model_nominal.json holds typical-corner values, not a fit:
 | pump.up_a, pump.down_a | 100 uA and 99.911 uA | the nominal pump current, with the largest up and down mismatch at tt (0.089 %) from the pump design note |
 | pump.tail_fraction | 0.02 | the pump's bound on the charge 5 to 20 ns after a pulse, not a measurement |
 | pump.preset_ohm, pump.leak_a | 1.65 kohm, 0 | preset switch at tt and idle leakage below 0.03 nA, pump design note |
-| pfd | reset 254 ps, delay 150 ps, window 1.254 ns | reset pulse at tt and pe threshold (1.0 ns) plus the reset pulse, detector design note; the delay is an estimate |
+| pump.charge | charge per reference cycle against the pulse pair's width difference at 0.55, 0.85 and 1.15 V | model/pump_charge.py's run of bench/pump_charge.sp at tt (schematic, feedback rise 142.8 ps from the fit's divider run), with the detector's skew of -17.82 ps added to each offset, rounded to four or five figures |
+| pfd | reset 254 ps, delay 150 ps, skew -17.82 ps, window 1.254 ns | reset pulse at tt and pe threshold (1.0 ns) plus the reset pulse, detector design note; the delay is an estimate; the skew (fb to dn less ref to up) from the fit's coarse detector run at tt |
 | divider.latency_s | 0.4 ns | fixed delay from the prescaler's input edge to fb at tt, divider design note |
 | filter | C1 3.34 pF, C2 55.8 pF, C3 0.727 pF, R2 3.99 kohm, R3 16.53 kohm, port 19.4 fF | cells/loop_filter.sch; the ring's control port at tt from the model fit note |
