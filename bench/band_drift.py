@@ -8,7 +8,7 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import closed_loop  # noqa: E402
+import oscillator  # noqa: E402
 import sim  # noqa: E402
 
 FREF = 50e6
@@ -42,8 +42,8 @@ def frequency(point):
     where.mkdir(parents=True, exist_ok=True)
     # vco_frequency ends a run without a frequency by SystemExit, which must not stop the pool
     try:
-        netlist = closed_loop.leaf_netlist(needed=("bias", "ring", "phase_buffer"))
-        return closed_loop.vco_frequency(band, vctrl, netlist, where), None
+        netlist = oscillator.leaf_netlist(needed=("bias", "ring", "phase_buffer"))
+        return oscillator.vco_frequency(band, vctrl, netlist, where), None
     except BaseException as error:
         return None, f"{where}: {type(error).__name__}: {error}"
 

@@ -27,43 +27,18 @@ import fit  # noqa: E402
 import lock  # noqa: E402
 import measure  # noqa: E402
 import sim  # noqa: E402
+from oscillator import (NEVER, RING_START, SHUNT, SOLVER, STEP, band_inputs, check_start, count_frequency,  # noqa: E402
+                        floating, forced_levels, lane_loads, leaf_netlist, logic, preset, ring_state, subcircuits,
+                        vco_frequency)
 import sv_run  # noqa: E402
 
 FREF = 50e6
 DIVIDE = 16
 TARGET = DIVIDE * FREF
-VMID = 0.85
-LEAVES = ("bias", "pfd", "cp", "loop_filter", "ring", "phase_buffer", "prescaler", "counters")
-LANE_CELL = "sky130_fd_sc_hd__clkbuf_4"
-KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-NEVER = float("inf")
 PORT_CAPACITANCE = 20e-15  # ring control port, 19 to 22 fF over the corners (bench/vtoi.py)
 
-# ring start and the counters' reset, which must last three prescaler cycles of a running ring
-RING_START = 1e-9
+# the counters' reset, which must last three prescaler cycles of a running ring
 DIVIDER_RELEASE = 20e-9
-
-# oscillator runs: frequency over a whole number of prescaler cycles once the start has settled.
-# The band search's trials only decide a band, so they count half as long; a search with a decision
-# closer than SEARCH_MARGIN to its threshold is made again with whole counts
-COUNT_START = 6e-9
-COUNT_PERIODS = 16
-TRIAL_PERIODS = 8
-SEARCH_MARGIN = 2e-3
-SLOWEST = 0.75 * TARGET
-
-# band capacitors whose switch is open float; in lock their lowest swing has risen to about
-# 0.1 V below vss (some tens of microseconds of running), so every run starts them there
-FLOATING_LOW = -0.1
-FLOATING_COUPLING = 0.96
-
-# the operating point of a ring deck fails at ff without a path from every node; 1 Tohm to vss
-# gives one, and draws under 1 pA from the filter
-SHUNT = "rshunt=1e12"
-
-# KLU takes about 40 % less CPU than the default sparse solver on the ring decks (same results to
-# round-off); every ring deck's operating point starts from that of its forced-state run (.nodeset)
-SOLVER = "klu"
 
 # settling run: within 5 ps of its settled offset by 0.7 us at tt and 1 us at ss, then the
 # judged cycles. It has no ring, so its step follows the detector's and pump's edges under a tight
@@ -77,7 +52,7 @@ START_LATE = 1e-9
 
 # ten cycles on transistors
 CHECK_CYCLES = 10
-CHECK_STEP = 25e-12
+CHECK_STEP = STEP
 CHECK_START = 50e-12
 DEADBAND = 10e-12
 
@@ -85,247 +60,6 @@ DEADBAND = 10e-12
 ZERO_OFFSETS = tuple(1e-12 * offset for offset in range(-100, 61, 20))
 ZERO_WARMUP = 2
 ZERO_STEP = 25e-12
-
-
-def subcircuits(text):
-    """Each .subckt of a netlist by name, with its text."""
-    found = {}
-    for match in re.finditer(r"(?ims)^\.subckt\s+(\S+).*?^\.ends\b[^\n]*", text):
-        found[match.group(1).lower()] = match.group(0)
-    return found
-
-
-def leaf_netlist(standins=(), needed=LEAVES):
-    """The leaf cells as simulated: signoff's netlist or build/cells, with any stand-ins swapped in."""
-    path = os.environ.get("SIGNOFF_NETLIST")
-    if path:
-        text = pathlib.Path(path).read_text()
-    else:
-        text = "\n".join(leaf.read_text() for leaf in sorted((sim.ROOT / "build" / "cells").glob("*.spice")))
-    cells = subcircuits(text)
-    missing = [name for name in needed if name not in cells and name not in standins]
-    if missing:
-        raise SystemExit(f"loop: no netlist for {', '.join(missing)}")
-    if LANE_CELL not in cells:
-        cells[LANE_CELL] = subcircuits(KIT_CELLS.read_text())[LANE_CELL]
-    parts = [body for name, body in cells.items() if name not in standins]
-    if standins:
-        spare = (sim.ROOT / "bench" / "standins.spice").read_text()
-        models = re.findall(r"(?im)^\.model\b.*$", spare)
-        parts += models + [body for name, body in subcircuits(spare).items() if name in standins]
-    parts.append(sim.core_text())
-    return "\n".join(parts) + "\n"
-
-
-def logic(name, node, level, rise=None):
-    """A logic input from the bench: a source with 1 kohm and 100 ps edges."""
-    if rise is None:
-        wave = f"dc {level}"
-    elif rise == NEVER:
-        wave = "dc 0" if level else "dc {vdd}"
-    else:
-        start, stop = ("0", "{vdd}") if level else ("{vdd}", "0")
-        wave = f"pwl(0 {start} {rise:.9g} {start} {rise + 100e-12:.9g} {stop})"
-    return f"v{name} {node}_src 0 {wave}\nr{name} {node}_src {node} 1k"
-
-
-def lane_loads():
-    lines = ["* lane loads: wire estimate and the first repeater, on their own supply"]
-    for phase in range(8):
-        lines.append(f"cl{phase} ph{phase} 0 150f")
-        lines.append(f"xl{phase} ph{phase} 0 0 vlane vlane lane{phase} {LANE_CELL}")
-    lines.append("vlane vlane 0 {vdd}")
-    return "\n".join(lines)
-
-
-def band_inputs(band):
-    return "\n".join(logic(f"band{bit}", f"band{bit}", "{vdd}" if band >> bit & 1 else "0") for bit in range(4))
-
-
-def ring_state(band, vco, levels):
-    """Initial conditions of the floating band capacitors of BAND under instance VCO.
-
-    LEVELS are the ring nodes in the forced state (en low). A capacitor whose switch is open starts
-    with the charge that puts its floating node FLOATING_LOW below vss at the bottom of the swing."""
-    return [f"v({vco}.xring.bk{node}{bit})={FLOATING_LOW + FLOATING_COUPLING * level:.4g}"
-            for node, level in enumerate(levels) for bit in range(4) if band >> bit & 1]
-
-
-def floating(netlist):
-    """Whether the ring cell has switched band capacitors whose nodes float (not a stand-in)."""
-    return "bk00" in subcircuits(netlist).get("ring", "").lower()
-
-
-def forced_levels(circuit, conditions, vco, netlist, where, start=None):
-    """The ring nodes under instance VCO at the start of CIRCUIT's transient, with initial CONDITIONS, and the
-    node voltages of that operating point. START, node voltages of a like circuit, begins its iteration."""
-    lets = "\n".join(f"let level{node} = v({vco}.n{node})[0]" for node in range(8))
-    body = f"""{circuit}
-{sim.wrap(conditions, ".ic") if conditions else ""}
-{fit.nodeset(start) if start else ""}
-.tran 10p 10p
-.control
-set num_threads=1
-run
-{lets}
-print {" ".join(f"level{node}" for node in range(8))}
-.endc
-"""
-    output = sim.run("forced", body, title="ring in its forced state", where=where, netlist=netlist)
-    found = sim.values(output)
-    levels = [found.get(f"level{node}") for node in range(8)]
-    if any(level is None for level in levels):
-        raise SystemExit("loop: no forced state of the ring")
-    return levels, fit.operating_point(output)
-
-
-def check_start(data, conditions, name):
-    """Refuse a run whose operating point dropped its initial conditions (the first one is saved as held)."""
-    if conditions and abs(data["held"][0] - float(conditions[0].split("=")[1])) > 0.01:
-        raise SystemExit(f"loop: {name} did not start from its initial conditions ({conditions[0]})")
-
-
-# oscillator runs
-
-def oscillator_circuit(band, vctrl):
-    """Phase 0 at BAND and a held VCTRL, with the real bias, the prescaler on the tap and the lane loads."""
-    return f"""
-.options {SOLVER} method=trap {SHUNT}
-vsup vdd 0 {{vdd}}
-vctrl vctrl 0 {vctrl:.6g}
-{logic("en", "en", "{vdd}")}
-{logic("fast", "fast", "0")}
-{logic("ring", "en_ring", 1, RING_START)}
-{band_inputs(band)}
-xbias en fast ib_cp ib_ring vmid vdd 0 bias
-xcpin ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xvco vctrl band0 band1 band2 band3 ib_ring en_ring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 tap vdd 0 vco
-* the tap drives the prescaler, dividing by 4 as at N = 16, into the counters' clock input
-xpre tap 0 prescaled vdd 0 prescaler
-cpre prescaled 0 5f
-xcountin prescaled countin vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xcountinn countin prescaled 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-{lane_loads()}
-"""
-
-
-def oscillator_deck(band, vctrl, stop, conditions, start=None):
-    saved = "v(ph0)" + (f" {conditions[0].split('=')[0]}" if conditions else "")
-    return oscillator_circuit(band, vctrl) + f"""
-{sim.wrap(conditions, ".ic") if conditions else ""}
-{fit.nodeset(start) if start else ""}
-* the largest step of the ten transistor cycles, whose frequency this run must predict
-.tran 10p {stop:.6g} 0 {CHECK_STEP:.6g}
-.control
-set num_threads=1
-save {saved}
-run
-wrdata oscillator.txt {saved}
-.endc
-"""
-
-
-def count_frequency(time, wave, level, start=COUNT_START, periods=COUNT_PERIODS):
-    """Frequency over PERIODS whole periods of WAVE from its first rising edge after START."""
-    edges = measure.crossings(time, wave, level)
-    edges = edges[edges >= start]
-    if edges.size < periods + 1:
-        raise measure.MeasureError(f"{edges.size} edges after {start:g} s, fewer than {periods + 1}")
-    return periods / (edges[periods] - edges[0])
-
-
-def vco_frequency(band, vctrl, netlist, where, runs=None, levels=None, periods=COUNT_PERIODS):
-    """Frequency of phase 0 over PERIODS at BAND and a held VCTRL; RUNS and LEVELS, if given, keep results
-    and forced states by vctrl."""
-    key = (band, round(vctrl, 6), periods)
-    if runs is not None and key in runs:
-        return runs[key]
-    vdd = sim.corner()["vdd"]
-    if levels is None:
-        levels = {}
-    conditions, start = [], None
-    if floating(netlist):
-        if key[1] not in levels:
-            nearest = min(levels, key=lambda known: abs(known - key[1]), default=None)
-            levels[key[1]] = forced_levels(oscillator_circuit(band, vctrl), [], "xvco", netlist, where,
-                                           levels[nearest][1] if nearest is not None else None)
-        forced, start = levels[key[1]]
-        conditions = ring_state(band, "xvco", forced)
-    stop = COUNT_START + (periods + 1.5) / SLOWEST
-    for attempt in range(2):
-        sim.run("vco", oscillator_deck(band, vctrl, stop, conditions, start), title="oscillator at a held control voltage",
-                where=where, netlist=netlist)
-        data = sim.table(where / "oscillator.txt", ["ph0"] + (["held"] if conditions else []))
-        check_start(data, conditions, "an oscillator run")
-        try:
-            frequency = count_frequency(data["time"], data["ph0"], vdd / 2, periods=periods)
-            break
-        except measure.MeasureError:
-            if attempt:
-                raise SystemExit(f"loop: no frequency at band {band}, {vctrl} V")
-            stop *= 2
-    if runs is not None:
-        runs[key] = frequency
-    return frequency
-
-
-def secant(points, target):
-    """Control voltage for TARGET from the last point and the earlier one on the other side of it (or the nearer)."""
-    (v_last, f_last) = points[-1]
-    others = points[:-1]
-    across = [point for point in others if (point[1] - target) * (f_last - target) < 0]
-    v_other, f_other = min(across or others, key=lambda point: abs(point[0] - v_last))
-    if f_last == f_other:
-        raise measure.MeasureError("two oscillator runs give the same frequency")
-    return v_last + (target - f_last) * (v_last - v_other) / (f_last - f_other)
-
-
-def search(frequency, target=TARGET):
-    """The band search at vmid on FREQUENCY(code), and its margin.
-
-    Successive approximation keeps a bit if the trial is at most TARGET, then the final code or the
-    next faster one, whichever is nearer. The margin is the least relative distance of a trial from
-    TARGET or of the final two codes' distances from each other."""
-    measured = {}
-
-    def at(code):
-        if code not in measured:
-            value = frequency(code)
-            if not (math.isfinite(value) and value > 0):
-                raise measure.MeasureError(f"band {code}: frequency {value!r} is not positive")
-            measured[code] = value
-        return measured[code]
-
-    band, margins = 0, []
-    for bit in (3, 2, 1, 0):
-        trial = band | 1 << bit
-        margins.append(abs(at(trial) / target - 1))
-        if at(trial) <= target:
-            band = trial
-    candidates = [band] + ([band + 1] if band < 15 else [])
-    distances = [abs(at(code) - target) for code in candidates]
-    band = candidates[int(numpy.argmin(distances))]
-    if len(candidates) == 2:
-        margins.append(abs(distances[0] - distances[1]) / target)
-    return band, min(margins)
-
-
-def preset(netlist, where):
-    """Band by successive approximation at VMID, as the search makes it, then the control voltage for TARGET.
-
-    The band's runs count TRIAL_PERIODS, and whole counts when a decision lies within SEARCH_MARGIN.
-    The line through runs 0.1 V either side gives a first answer, a third run there a secant step."""
-    runs, levels = {}, {}
-    for periods in (TRIAL_PERIODS, COUNT_PERIODS):
-        band, margin = search(lambda code: vco_frequency(code, VMID, netlist, where, runs, levels, periods))
-        if margin >= SEARCH_MARGIN:
-            break
-    points = [(VMID - 0.1, vco_frequency(band, VMID - 0.1, netlist, where, runs, levels)),
-              (VMID + 0.1, vco_frequency(band, VMID + 0.1, netlist, where, runs, levels))]
-    first = secant(points, TARGET)
-    points.append((first, vco_frequency(band, first, netlist, where, runs, levels)))
-    vctrl = float(numpy.clip(secant(points, TARGET), 0.55, 1.15))
-    return band, vctrl, sorted(points), len(runs), margin
 
 
 # pieces of the core

@@ -7,8 +7,8 @@ import sys
 import numpy
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import closed_loop  # noqa: E402
 import measure  # noqa: E402
+import oscillator  # noqa: E402
 import sim  # noqa: E402
 
 # the test runs 10 % above the fastest band at the top of the control window
@@ -200,8 +200,8 @@ def main():
     if chosen:
         freq = 1e6 * float(chosen)
     else:
-        netlist = closed_loop.leaf_netlist(needed=("bias", "ring", "phase_buffer"))
-        fastest = closed_loop.vco_frequency(15, TOP, netlist, where)
+        netlist = oscillator.leaf_netlist(needed=("bias", "ring", "phase_buffer"))
+        fastest = oscillator.vco_frequency(15, TOP, netlist, where)
         print(f"ring_fastest_mhz = {fastest / 1e6:.2f}")
         freq = MARGIN * fastest
     period = 1 / freq

@@ -10,15 +10,15 @@ import numpy
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "model"))
-import closed_loop  # noqa: E402
 import fit  # noqa: E402
 import measure  # noqa: E402
+import oscillator  # noqa: E402
 import sim  # noqa: E402
 
 TARGET = 800e6
 SPACING = 1 / (8 * TARGET)
 PHASES = [f"ph{k}" for k in range(8)]
-VMID = closed_loop.VMID
+VMID = oscillator.VMID
 LEAVES = ("bias", "ring", "phase_buffer", "prescaler")
 
 # band survey at vmid: the end codes, one slot each. The period is close to a straight line in the
@@ -26,7 +26,7 @@ LEAVES = ("bias", "ring", "phase_buffer", "prescaler")
 SURVEY = (0, 15)
 SURVEY_SETTLE = 2.5e-9
 SURVEY_SLOTS = (7.0e-9, 4.1e-9)
-SURVEY_STEP = closed_loop.CHECK_STEP
+SURVEY_STEP = oscillator.STEP
 
 # judged run: 200 points a cycle, twenty cycles once the start has settled
 CYCLES = 20
@@ -113,7 +113,7 @@ def checked(name, output):
 
 def survey_deck(guess=None):
     """The oscillator at vmid, the band code stepping through SURVEY; prints the ring's forced state."""
-    circuit = closed_loop.oscillator_circuit(SURVEY[0], VMID) + (fit.nodeset(guess) if guess else "")
+    circuit = oscillator.oscillator_circuit(SURVEY[0], VMID) + (fit.nodeset(guess) if guess else "")
     switch = SURVEY_SLOTS[0]
     for bit in range(4):
         first, second = (f"{{{code >> bit & 1}*vdd}}" for code in SURVEY)
@@ -163,7 +163,7 @@ def survey(netlist, where):
     if any(level is None for level in levels):
         raise SystemExit("phases: no forced state of the ring")
     wave = sim.table(where / "survey.txt", PHASES)
-    starts = [closed_loop.RING_START, SURVEY_SLOTS[0]]
+    starts = [oscillator.RING_START, SURVEY_SLOTS[0]]
     ends = [SURVEY_SLOTS[0], sum(SURVEY_SLOTS)]
     frequencies = {code: slot_frequency(wave, begin + SURVEY_SETTLE, end) for code, begin, end in zip(SURVEY, starts, ends)}
     return frequencies, levels, fit.operating_point(output)
@@ -179,7 +179,7 @@ def predicted(frequencies):
 # control voltage
 
 def control_deck(band, levels, conditions, start):
-    lines = [closed_loop.oscillator_circuit(band, levels[0]), sim.wrap(conditions, ".ic") if conditions else "",
+    lines = [oscillator.oscillator_circuit(band, levels[0]), sim.wrap(conditions, ".ic") if conditions else "",
              fit.nodeset(start), ".control", "set num_threads=1"]
     saved = "v(ph0)" + (f" {conditions[0].split('=')[0]}" if conditions else "")
     stop = CONTROL_START + (CONTROL_PERIODS + 1.5) / (0.9 * TARGET)
@@ -198,10 +198,10 @@ def control(band, estimate, conditions, start, netlist, where):
     points = []
     for index, vctrl in enumerate(levels):
         data = sim.table(where / f"control{index}.txt", ["ph0"] + (["held"] if conditions else []))
-        closed_loop.check_start(data, conditions, "a control run")
-        points.append((vctrl, closed_loop.count_frequency(data["time"], data["ph0"], sim.corner()["vdd"] / 2,
+        oscillator.check_start(data, conditions, "a control run")
+        points.append((vctrl, oscillator.count_frequency(data["time"], data["ph0"], sim.corner()["vdd"] / 2,
                                                           start=CONTROL_START, periods=CONTROL_PERIODS)))
-    return closed_loop.secant(points, TARGET), points
+    return oscillator.secant(points, TARGET), points
 
 
 # judged run
@@ -209,7 +209,7 @@ def control(band, estimate, conditions, start, netlist, where):
 def phases_deck(band, vctrl, conditions, start):
     saved = " ".join(f"v({name})" for name in PHASES) + (f" {conditions[0].split('=')[0]}" if conditions else "")
     stop = JUDGE_START + (CYCLES + 1.5) / TARGET
-    return closed_loop.oscillator_circuit(band, vctrl) + f"""
+    return oscillator.oscillator_circuit(band, vctrl) + f"""
 {sim.wrap(conditions, ".ic") if conditions else ""}
 {fit.nodeset(start)}
 * 200 points a cycle
@@ -227,15 +227,15 @@ def main():
     here = sim.corner()
     vdd = here["vdd"]
     where = sim.folder("phases")
-    netlist = closed_loop.leaf_netlist(needed=LEAVES)
+    netlist = oscillator.leaf_netlist(needed=LEAVES)
     cpu = {}
     try:
         before = sim.cpu_seconds()
         frequencies, levels, start = survey(netlist, where)
         line = predicted(frequencies)
-        band, _ = closed_loop.search(line, TARGET)
+        band, _ = oscillator.search(line, TARGET)
         estimate = VMID + (TARGET / line(band) - 1) / KREL_GUESS
-        conditions = closed_loop.ring_state(band, "xvco", levels) if closed_loop.floating(netlist) else []
+        conditions = oscillator.ring_state(band, "xvco", levels) if oscillator.floating(netlist) else []
         vctrl, points = control(band, estimate, conditions, start, netlist, where)
         cpu["search"] = sim.cpu_seconds() - before
         if not 0.55 <= vctrl <= 1.15:
@@ -246,7 +246,7 @@ def main():
                                   where=where, netlist=netlist))
         data = sim.table(where / "phases.txt", PHASES + (["held"] if conditions else []))
         cpu["judged"] = sim.cpu_seconds() - before
-        closed_loop.check_start(data, conditions, "the judged run")
+        oscillator.check_start(data, conditions, "the judged run")
         waves = [data[name] for name in PHASES]
         errors = spacing_errors(data["time"], waves, vdd / 2, JUDGE_START, CYCLES)
         edges = {edge: phase_edges(data["time"], waves, vdd / 2, JUDGE_START, CYCLES, edge) for edge in ("rise", "fall")}

@@ -20,6 +20,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "model")
 import closed_loop  # noqa: E402
 import lock  # noqa: E402
 import measure  # noqa: E402
+import oscillator  # noqa: E402
 import sim  # noqa: E402
 
 FREF = 50e6
@@ -125,7 +126,7 @@ def tuning(points, target):
 # circuits
 
 def leaf_netlist():
-    return closed_loop.leaf_netlist(needed=LEAVES)
+    return oscillator.leaf_netlist(needed=LEAVES)
 
 
 def detector_and_pump(first_enable, nets):
@@ -133,11 +134,11 @@ def detector_and_pump(first_enable, nets):
     FIRST_ENABLE, with the core's wire estimates on NETS."""
     return f"""
 vsup vdd 0 {{vdd}}
-{closed_loop.logic("en", "en", "{vdd}")}
-{closed_loop.logic("fast", "fast", "0")}
-{closed_loop.logic("cpen", "cp_en", "{vdd}")}
-{closed_loop.logic("pfden", "pfd_en", 1, first_enable)}
-{closed_loop.logic("preset", "preset", "0")}
+{oscillator.logic("en", "en", "{vdd}")}
+{oscillator.logic("fast", "fast", "0")}
+{oscillator.logic("cpen", "cp_en", "{vdd}")}
+{oscillator.logic("pfden", "pfd_en", 1, first_enable)}
+{oscillator.logic("preset", "preset", "0")}
 vref ref_src 0 pulse(0 {{vdd}} {FIRST:.6g} 100p 100p 9.9n {PERIOD:.6g})
 rref ref_src ref 50
 rfb fb_src fb 50
@@ -255,13 +256,13 @@ def oscillators(netlist, where):
     folder.mkdir(exist_ok=True)
 
     def frequency(band, level, periods=COUNT_PERIODS):
-        return closed_loop.vco_frequency(band, level, netlist, folder, runs, levels, periods)
+        return oscillator.vco_frequency(band, level, netlist, folder, runs, levels, periods)
 
     found = {}
     for divide in DIVIDES:
         target = divide * FREF
         for periods in (TRIAL_PERIODS, COUNT_PERIODS):
-            band, margin = closed_loop.search(lambda code: frequency(code, VMID, periods), target)
+            band, margin = oscillator.search(lambda code: frequency(code, VMID, periods), target)
             if margin >= SEARCH_MARGIN:
                 break
         points = [(level, frequency(band, level)) for level in GAIN_LEVELS]

@@ -1,0 +1,103 @@
+import numpy
+import pytest
+
+import oscillator
+from measure import MeasureError
+
+
+def test_count_frequency_over_whole_periods():
+    time = numpy.arange(0, 60e-9, 2e-12)
+    wave = 0.9 + 0.9 * numpy.sin(2 * numpy.pi * 800e6 * time)
+    assert oscillator.count_frequency(time, wave, 0.9) == pytest.approx(800e6, rel=1e-5)
+    slow = 0.9 + 0.9 * numpy.sin(2 * numpy.pi * 400e6 * time)
+    assert oscillator.count_frequency(time, slow, 0.9) == pytest.approx(400e6, rel=1e-5)
+    with pytest.raises(MeasureError):
+        oscillator.count_frequency(time[:5000], wave[:5000], 0.9)
+
+
+def test_secant_step_on_either_side():
+    line = [(0.75, 760e6), (0.95, 840e6)]
+    assert oscillator.secant(line, 800e6) == pytest.approx(0.85)
+    assert oscillator.secant(line[::-1], 800e6) == pytest.approx(0.85)
+    # the third run lies high; the step uses the run below the target
+    points = line + [(0.85, 804e6)]
+    assert oscillator.secant(points, 800e6) == pytest.approx(0.85 - 4e6 * 0.1 / 44e6)
+    with pytest.raises(MeasureError):
+        oscillator.secant([(0.75, 800e6), (0.95, 800e6)], 790e6)
+
+
+def test_ring_state_starts_only_the_open_band_capacitors():
+    levels = [1.3, 1.3, 1.3, 1.3, 0.4, 0.0, 0.0, 0.0]
+    conditions = oscillator.ring_state(0b0101, "xvco", levels)
+    assert len(conditions) == 16
+    assert {item.split(".bk")[1][1] for item in conditions} == {"0", "2"}
+    assert "v(xvco.xring.bk00)=1.148" in conditions and "v(xvco.xring.bk52)=-0.1" in conditions
+    assert "v(xvco.xring.bk40)=0.284" in conditions
+    assert oscillator.ring_state(0, "xvco", levels) == []
+
+
+def test_check_start_refuses_a_dropped_initial_condition():
+    conditions = ["v(xvco.xring.bk00)=1.148"]
+    oscillator.check_start({"held": numpy.array([1.15, 0.3])}, conditions, "run")
+    oscillator.check_start({}, [], "run")
+    with pytest.raises(SystemExit):
+        oscillator.check_start({"held": numpy.array([0.0, 0.3])}, conditions, "run")
+
+
+# band search
+
+def bands(at_vmid_10=790e6, step=1.1):
+    """Sixteen bands STEP apart at vmid, band 10 at AT_VMID_10."""
+    return {code: at_vmid_10 * step ** (code - 10) for code in range(16)}
+
+
+def test_search_known_answer_and_margin():
+    table = bands()
+    asked = []
+    band, margin = oscillator.search(lambda code: asked.append(code) or table[code])
+    # trials 8, 12, 10, 11 keep 8 and 10; band 11 runs 869 MHz, farther than band 10's 790 MHz
+    assert band == 10 and asked == [8, 12, 10, 11]
+    assert margin == pytest.approx(min(abs(table[code] / 800e6 - 1) for code in (8, 12, 10, 11)))
+
+
+@pytest.mark.parametrize("at_vmid_10, expected", [(780e6, 10), (760e6, 11)])
+def test_search_takes_the_nearer_of_the_final_two_either_side(at_vmid_10, expected):
+    table = bands(at_vmid_10)
+    band, margin = oscillator.search(table.get)
+    assert band == expected
+    distances = [abs(table[code] - 800e6) for code in (10, 11)]
+    assert margin <= abs(distances[0] - distances[1]) / 800e6 + 1e-12
+
+
+def test_search_margin_reads_a_trial_near_the_target():
+    table = bands(799.2e6)
+    assert oscillator.search(table.get)[1] == pytest.approx(1e-3, rel=1e-6)
+
+
+@pytest.mark.parametrize("value", [0.0, -1.0, float("nan")])
+def test_search_refuses_a_dead_trial(value):
+    table = bands()
+    table[12] = value
+    with pytest.raises(MeasureError):
+        oscillator.search(table.get)
+
+
+def test_preset_counts_again_when_a_decision_is_close(monkeypatch, tmp_path):
+    table = bands(799.5e6)
+    calls = []
+
+    def frequency(band, vctrl, netlist, where, runs=None, levels=None, periods=oscillator.COUNT_PERIODS):
+        calls.append((band, round(vctrl, 3), periods))
+        return table[band] * (1 + 0.6 * (vctrl - oscillator.VMID))
+
+    monkeypatch.setattr(oscillator, "vco_frequency", frequency)
+    band, vctrl, points, _, margin = oscillator.preset("", tmp_path)
+    trials = [call for call in calls if call[1] == oscillator.VMID]
+    assert {call[2] for call in trials} == {oscillator.TRIAL_PERIODS, oscillator.COUNT_PERIODS}
+    assert band == 10 and margin < oscillator.SEARCH_MARGIN
+    assert vctrl == pytest.approx(oscillator.VMID + (800 / 799.5 - 1) / 0.6, abs=1e-6)
+    # far from every threshold, the short trials decide alone
+    calls.clear()
+    table.update(bands(790e6))
+    oscillator.preset("", tmp_path)
+    assert {call[2] for call in calls if call[1] == oscillator.VMID} == {oscillator.TRIAL_PERIODS}

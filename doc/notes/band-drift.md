@@ -4,7 +4,7 @@ The band search runs once, at power-up, with vctrl held at vmid (0.85 V). The ba
 
 ## Run
 
-`make netlist`, then `python3 bench/band_drift.py`. It made 168 oscillator runs, four at a time with one ngspice thread each, in about 52 minutes. Every figure here comes from the schematic (build/cells/bias.spice, ring.spice and phase_buffer.spice) through `vco_frequency` in bench/closed_loop.py: the real bias, the ring, the eight phase buffers and the lane loads, with the frequency taken from ten periods of ph0 after 15 ns.
+`make netlist`, then `python3 bench/band_drift.py`. It made 168 oscillator runs, four at a time with one ngspice thread each, in about 52 minutes. Every figure here comes from the schematic (build/cells/bias.spice, ring.spice and phase_buffer.spice) through `vco_frequency` in bench/oscillator.py: the real bias, the ring, the eight phase buffers and the lane loads, with the frequency taken from ten periods of ph0 after 15 ns.
 
 The sweep covers tt with nominal passives, ss with res/cap high and ff with res/cap low, each at the four extremes of -40 C or 105 C and 1.71 V or 1.89 V, for 600 MHz (N = 12) and 800 MHz (N = 16). At each extreme the band is chosen as the sequencer does: a successive approximation at vmid that keeps a bit when the frequency is at most the target, then the nearer of the final code and the next faster code. With that band held, vctrl for the target is found at each of the other three extremes from a run at vmid, a first step with K_rel = 0.6 /V and two secant steps. A last secant from the two final runs gives the reported vctrl. It lies within 0.7 mV of the last run, whose frequency is within 0.04 % of the target. The margin is the distance to the nearer window edge, and as a share of frequency it uses the local slope of the last two runs. Runs and their decks are kept in build/run/drift, and the full 72-row table in build/run/drift/band_drift.out.
 
