@@ -1,11 +1,11 @@
-"""The model's phase-step response against a transistor run's, cycle by cycle.
+"""The model's phase-step response against a transistor run's, cycle by cycle, offsets as they are.
 
 The model starts from the state that the transistor run shows at the reference edge of its first
-judged cycle: the filter's node voltages, the offset from the static offset, and the ring frequency
-that the first three feedback periods show. The last is matched by trimming the model's ring, so
-that an error of the fitted tuning curve is not read as an error of the dynamics. Each response is
-taken from its own static offset: the transistor run's is given, the model's is where a longer
-model run from the same state settles.
+judged cycle: the filter's node voltages, the offset, and the ring frequency that the first three
+feedback periods show. The last is matched by trimming the model's ring, so that an error of the
+fitted tuning curve is not read as an error of the dynamics. The detector and pump models carry the
+transistors' measured charge, so the model settles at its own static offset, and the two runs'
+offsets are compared as they are; the model's static offset is reported beside them.
 """
 import numpy
 
@@ -53,19 +53,26 @@ def node_voltages(time, nodes, at):
     return found
 
 
-def response_error_pct(transistor, model, transistor_static, model_static):
-    """Largest difference of two phase-step responses, each taken from its own static offset,
-    as a share of the transistor run's first deviation."""
-    transistor = numpy.asarray(transistor, dtype=float) - transistor_static
-    model = numpy.asarray(model, dtype=float) - model_static
+def response_error_pct(transistor, model, step):
+    """Largest difference of two phase-step responses, offsets as they are, as a share of STEP."""
+    transistor = numpy.asarray(transistor, dtype=float)
+    model = numpy.asarray(model, dtype=float)
     if transistor.ndim != 1 or transistor.shape != model.shape or transistor.size < PERIODS:
         raise MeasureError("the two responses differ in length or are too short")
     if not (numpy.all(numpy.isfinite(transistor)) and numpy.all(numpy.isfinite(model))):
         raise MeasureError("a response holds a non-finite offset")
-    step = abs(transistor[0])
-    if step == 0:
-        raise MeasureError("the transistor run starts at its static offset: no step to compare")
-    return float(100 * numpy.max(numpy.abs(model - transistor)) / step)
+    if not (numpy.isfinite(step) and step != 0):
+        raise MeasureError("no step to compare: the run starts at its static offset")
+    return float(100 * numpy.max(numpy.abs(model - transistor)) / abs(step))
+
+
+def floor_pct(drift, spread, step):
+    """The comparison's own floor as a share of STEP: the transistor run's drift that its control voltage does
+    not explain and the spread of its static offset with the numerics, both of which the model cannot follow."""
+    values = [drift, spread, step]
+    if not all(isinstance(value, (int, float)) and numpy.isfinite(value) for value in values) or step == 0:
+        raise MeasureError("the floor needs a finite drift, spread and step")
+    return float(100 * (abs(drift) + abs(spread)) / abs(step))
 
 
 def matched_run(run, state, cycles, target_hz, divide, period, trim=0.0, tolerance=TRIM_TOLERANCE, runs=TRIM_RUNS):
@@ -114,12 +121,12 @@ def settled_offset(offsets, step, judged=JUDGED, spread=STATIC_SPREAD):
 
 
 def compare(run, state, transistor, transistor_static, target_hz, divide, period, static_cycles=STATIC_CYCLES):
-    """The model against a transistor run's offsets TRANSISTOR (one a cycle) from TRANSISTOR_STATIC.
+    """The model against a transistor run's offsets TRANSISTOR (one a cycle), both as they are.
 
-    STATE holds the model's band, n and filter nodes. The model is started at its own static offset
-    plus the transistor run's first deviation, with the trim that matches TARGET_HZ, and runs as
-    many cycles as the transistor run. Its static offset comes from a run of STATIC_CYCLES (at least
-    twice the compared cycles) from the same state and trim."""
+    STATE holds the model's band, n and filter nodes. The model starts at the transistor run's first
+    offset with the trim that matches TARGET_HZ and runs as many cycles. The step is that offset's
+    distance from TRANSISTOR_STATIC. The model's own static offset comes from a run of STATIC_CYCLES
+    (at least twice the compared cycles) from the same state and trim."""
     transistor = numpy.asarray(transistor, dtype=float)
     if transistor.ndim != 1 or transistor.size < PERIODS + 1 or not numpy.all(numpy.isfinite(transistor)):
         raise MeasureError("the transistor run needs four or more finite offsets")
@@ -128,15 +135,14 @@ def compare(run, state, transistor, transistor_static, target_hz, divide, period
         raise MeasureError("the transistor run starts at its static offset: no step to compare")
     cycles = int(transistor.size)
 
-    # the model's static offset is taken as zero for a first trim, then from a long run with it
-    _, trim = matched_run(run, dict(state, offset_s=step), cycles, target_hz, divide, period)
-    settling = run(dict(state, offset_s=step, trim=trim), max(static_cycles, 2 * cycles))
+    start = dict(state, offset_s=float(transistor[0]))
+    found, trim = matched_run(run, start, cycles, target_hz, divide, period)
+    settling = run(dict(start, trim=trim), max(static_cycles, 2 * cycles))
     model_static = settled_offset(settling["offsets_s"], step)
-    found, trim = matched_run(run, dict(state, offset_s=model_static + step), cycles, target_hz, divide, period, trim)
 
     model = numpy.asarray(found["offsets_s"], dtype=float)
-    difference = (model - model_static) - (transistor - transistor_static)
-    return {"error_pct": response_error_pct(transistor, model, transistor_static, model_static),
+    difference = model - transistor
+    return {"error_pct": response_error_pct(transistor, model, step),
             "worst_cycle": int(numpy.argmax(numpy.abs(difference))), "step_s": step, "cycles": cycles,
             "model_static_s": model_static, "transistor_static_s": float(transistor_static), "trim": trim,
             "model_offsets_s": model, "difference_s": difference}

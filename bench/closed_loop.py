@@ -10,6 +10,7 @@ model, fitted in the loop's band at this corner, is then started from each run's
 with it cycle by cycle.
 """
 import argparse
+import concurrent.futures
 import json
 import math
 import os
@@ -50,10 +51,14 @@ SETTLING_STEP = 1e-9
 TIGHT = "trtol=1 reltol=1e-4"
 START_LATE = 1e-9
 
-# ten cycles on transistors
+# ten cycles on transistors, started CHECK_START late of the zero-charge offset. The comparison's
+# own floor, the run's drift that vctrl does not explain and its zero-charge offset's spread with
+# the numerics, is about 9 ps at tt; it must stay under a quarter of the 20 % row, so the step is
+# the 200 ps that the comparison allows at most (150 ps read 6.0 % at tt)
 CHECK_CYCLES = 10
 CHECK_STEP = STEP
-CHECK_START = 50e-12
+CHECK_START = 200e-12
+FLOOR_LIMIT = 5.0
 DEADBAND = 10e-12
 
 # zero-charge run: detector and pump on transistors, offsets stepped one a cycle
@@ -262,6 +267,7 @@ wrdata loop.txt {" ".join(saved)}
 
 def simulate(band, vctrl, netlist, where, stop, reference_delay, enable, name, step, extra=(), levels=None, options=SHUNT, start=None):
     body, names, signs, conditions = loop_deck(band, vctrl, netlist, stop, reference_delay, enable, step, extra, levels, options, start)
+    where.mkdir(parents=True, exist_ok=True)
     before = sim.cpu_seconds()
     sim.run(name, body, title="closed loop at N = 16", where=where, netlist=netlist)
     cpu = sim.cpu_seconds() - before
@@ -276,7 +282,7 @@ def simulate(band, vctrl, netlist, where, stop, reference_delay, enable, name, s
 
 # zero-charge offset of the transistor detector and pump
 
-def zero_deck(vctrl, edges, offsets, netlist):
+def zero_deck(vctrl, edges, offsets, netlist, options=TIGHT):
     """Bias, detector and pump on transistors with out held at VCTRL, one feedback offset a cycle."""
     first = 15e-9
     times = [first + 1 / FREF * (index + 0.5) for index in range(len(offsets))]
@@ -288,7 +294,7 @@ def zero_deck(vctrl, edges, offsets, netlist):
     stop = first + (len(offsets) - 0.5) / FREF + 1e-9
     stage, _ = output_stage(netlist)
     body = f"""
-.options {SOLVER} method=trap {TIGHT}
+.options {SOLVER} method=trap {options}
 vsup vdd 0 {{vdd}}
 {logic("en", "en", "{vdd}")}
 {logic("fast", "fast", "0")}
@@ -327,14 +333,14 @@ def zero_crossing(offsets, charges):
     return zero
 
 
-def zero_charge(vctrl, edges, netlist, where):
-    """The transistor detector and pump's zero-charge offset at VCTRL, with the counters' feedback edge."""
+def zero_charge(vctrl, edges, netlist, where, options=TIGHT):
+    """The transistor detector and pump's zero-charge offset at VCTRL, with the counters' feedback edge, at the
+    numerics of OPTIONS; the stepped offsets and their charges beside it."""
     offsets = [ZERO_OFFSETS[0]] * ZERO_WARMUP + list(ZERO_OFFSETS)
     vdd = sim.corner()["vdd"]
-    before = sim.cpu_seconds()
-    sim.run("zero_charge", zero_deck(vctrl, edges, offsets, netlist), title="detector and pump charge against the feedback offset",
+    where.mkdir(parents=True, exist_ok=True)
+    sim.run("zero_charge", zero_deck(vctrl, edges, offsets, netlist, options), title="detector and pump charge against the feedback offset",
             where=where, netlist=netlist)
-    cpu = sim.cpu_seconds() - before
     data = sim.table(where / "zero.txt", ["ref", "fb", "pump"])
     reference = measure.crossings(data["time"], data["ref"], vdd / 2)
     feedback = measure.crossings(data["time"], data["fb"], vdd / 2)
@@ -342,7 +348,7 @@ def zero_charge(vctrl, edges, netlist, where):
     if error.size != len(offsets):
         raise measure.MeasureError(f"zero-charge run: {error.size} feedback edges for {len(offsets)} cycles")
     charge = lock.charges(data["time"], data["pump"], nearest, 1 / FREF)
-    return zero_crossing(error[ZERO_WARMUP:], charge[ZERO_WARMUP:]), error[ZERO_WARMUP:], charge[ZERO_WARMUP:], cpu
+    return zero_crossing(error[ZERO_WARMUP:], charge[ZERO_WARMUP:]), error[ZERO_WARMUP:], charge[ZERO_WARMUP:]
 
 
 # measurements
@@ -481,8 +487,8 @@ def model_agreement(run, states, nearest, error, static, band):
 
 def save_agreement(path, found):
     cycles = numpy.arange(found["cycles"])
-    transistor = found["model_offsets_s"] - found["model_static_s"] - found["difference_s"]
-    numpy.savetxt(path, numpy.column_stack([cycles, transistor, found["model_offsets_s"] - found["model_static_s"]]), delimiter=",",
+    transistor = found["model_offsets_s"] - found["difference_s"]
+    numpy.savetxt(path, numpy.column_stack([cycles, transistor, found["model_offsets_s"]]), delimiter=",",
                   header="cycle,transistor_s,model_s", comments="")
 
 
@@ -501,6 +507,19 @@ def control_pole(netlist, band, vctrl, where, given):
     return pole, fit.operating_point((where / "control_path" / "control_path.log").read_text())
 
 
+def in_parallel(parts):
+    """Run PARTS (name: callable) in threads of their own; their results and the CPU of each one's ngspice runs."""
+    def counted(task):
+        with sim.ledger() as runs:
+            result = task()
+        return result, sum(runs)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(parts)) as pool:
+        futures = {name: pool.submit(counted, task) for name, task in parts.items()}
+        done = {name: future.result() for name, future in futures.items()}
+    return {name: result for name, (result, _) in done.items()}, {name: cpu for name, (_, cpu) in done.items()}
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--standin", default=os.environ.get("LOOP_STANDIN", ""), help="blocks replaced by bench/standins.spice")
@@ -509,6 +528,7 @@ def main():
     parser.add_argument("--pole", type=float, help="control path pole in Hz instead of its measurement (0: none)")
     parser.add_argument("--settling-step", type=float, default=SETTLING_STEP, help="settling run's largest time step, s")
     parser.add_argument("--settle", type=float, default=SETTLE, help="settling run's time before the judged cycles, s")
+    parser.add_argument("--check-start", type=float, default=CHECK_START, help="ten cycles' first offset from the zero-charge offset, s")
     args = parser.parse_args()
     if (args.band is None) != (args.vctrl is None):
         parser.error("--band and --vctrl go together")
@@ -518,101 +538,136 @@ def main():
     netlist = leaf_netlist(standins)
     cpu = {}
     found = {}
+    begin = sim.cpu_seconds()
 
     # band and control voltage
-    before = sim.cpu_seconds()
-    if args.band is None:
-        band, vctrl, points, runs, margin = preset(netlist, where)
-    else:
-        band, runs, margin = args.band, 0, None
-        points = [(args.vctrl + delta, vco_frequency(band, args.vctrl + delta, netlist, where)) for delta in (-0.1, 0.1)]
-        points.append((args.vctrl, vco_frequency(band, args.vctrl, netlist, where)))
-        points.sort()
-        vctrl = args.vctrl
-    cpu["search"] = sim.cpu_seconds() - before
+    with sim.ledger() as runs:
+        if args.band is None:
+            band, vctrl, points, count, margin = preset(netlist, where)
+        else:
+            band, count, margin = args.band, 0, None
+            points = [(args.vctrl + delta, vco_frequency(band, args.vctrl + delta, netlist, where)) for delta in (-0.1, 0.1)]
+            points.append((args.vctrl, vco_frequency(band, args.vctrl, netlist, where)))
+            points.sort()
+            vctrl = args.vctrl
+    cpu["search"] = sum(runs)
     slope = numpy.polyfit(*zip(*points), 1)[0]
     expected = float(numpy.interp(vctrl, *zip(*points)))
 
-    before = sim.cpu_seconds()
-    pole, ring_point = control_pole(netlist, band, vctrl, where, args.pole)
-    cpu["control_path"] = sim.cpu_seconds() - before
-
-    # open-loop probe of the whole core: where the feedback edges fall, and their shape
+    # the control path's pole, and an open-loop probe of the whole core: where the feedback edges
+    # fall, and their shape
     _, drive = output_stage(netlist)
     probe_stop = DIVIDER_RELEASE + (DIVIDE + 6 + 5) / TARGET + 2e-9
-    before = sim.cpu_seconds()
-    levels, start = core_levels(band, vctrl, netlist, where) if floating(netlist) else (None, None)
-    probe, _ = simulate(band, vctrl, netlist, where, probe_stop, 0.0, NEVER, "probe", CHECK_STEP,
-                        extra=[f"v(xcore.xdiv.xcount.{drive})"], levels=levels, start=start)
-    cpu["probe"] = sim.cpu_seconds() - before
+
+    def probe_run():
+        folder = where / "probe"
+        folder.mkdir(parents=True, exist_ok=True)
+        levels, start = core_levels(band, vctrl, netlist, folder) if floating(netlist) else (None, None)
+        probe, _ = simulate(band, vctrl, netlist, folder, probe_stop, 0.0, NEVER, "probe", CHECK_STEP,
+                            extra=[f"v(xcore.xdiv.xcount.{drive})"], levels=levels, start=start)
+        return probe, levels, start
+
+    results, spent = in_parallel({"control_path": lambda: control_pole(netlist, band, vctrl, where, args.pole), "probe": probe_run})
+    cpu |= spent
+    pole, ring_point = results["control_path"]
+    probe, levels, start = results["probe"]
     probe["drive"] = probe["extra0"]
     edges = feedback_edges(probe, vdd)
     probe_hz = count_frequency(probe["time"], probe["ph0"], vdd / 2)
-
-    # zero-charge offset of the transistor detector and pump at the locked vctrl
-    zero, zero_offsets, zero_charges, cpu["zero_charge"] = zero_charge(vctrl, edges, netlist, where)
-
-    # settling run: fitted oscillator and divider, the feedback edge 1 ns late
-    fitted = fitted_netlist(netlist, points, pole, edges)
-    fitted_probe, cpu["settling_probe"] = simulate(band, vctrl, fitted, where, DIVIDER_RELEASE + 0.5 / FREF + 2e-9, 0.0, NEVER,
-                                                   "settling_probe", args.settling_step, options=TIGHT)
-    fitted_edges = measure.crossings(fitted_probe["time"], fitted_probe["fb"], vdd / 2)
-    fitted_edges = fitted_edges[fitted_edges > DIVIDER_RELEASE]
-    if fitted_edges.size < 1:
-        raise SystemExit("loop: the fitted divider gave no feedback edge")
-    settle_first = fitted_edges[0]
-    fitted_rise, _ = edge_times(fitted_probe["time"], fitted_probe["fb"], 0.0, vdd, "rise", settle_first - 1e-9)
-    settle_enable = settle_first - 0.5 / FREF
-    # the source's edge crosses mid-swing half its 100 ps rise after its delay
-    settle_delay = (settle_first - START_LATE - 50e-12) % (1 / FREF)
-    settle_stop = settle_first + args.settle + (JUDGED + 0.5) / FREF
-    data, cpu["settling"] = simulate(band, vctrl, fitted, where, settle_stop, settle_delay, settle_enable, "settling", args.settling_step, options=TIGHT)
-    settling, error, nearest = figures(data, settle_enable, vdd)
-    save_traces(where, data, error, nearest)
-    _, internal = filter_capacitors(netlist)
-    nodes = [f"xfilter.{node}" for node in internal]
-    states = {"settling": start_state(data, nearest, error, nodes)}
-    found |= settling
-
-    # ten reference cycles on transistors, started 50 ps late of the zero-charge offset
     first = edges["first"]
     check_enable = first - 0.5 / FREF
-    check_delay = (first - (zero + CHECK_START) - 50e-12) % (1 / FREF)
-    check_stop = first + (CHECK_CYCLES - 0.5) / FREF + 1e-9
-    check, cpu["check"] = simulate(band, vctrl, netlist, where, check_stop, check_delay, check_enable, "in_lock", CHECK_STEP,
-                                   levels=levels, start=start)
-    checked, check_error, check_nearest, check_charge = in_lock(check, check_enable, vdd, zero, slope / expected, pole)
+    _, internal = filter_capacitors(netlist)
+    nodes = [f"xfilter.{node}" for node in internal]
+
+    def ten_cycles(zero, distance, name):
+        """Ten reference cycles on transistors started DISTANCE late of ZERO, judged against it."""
+        delay = (first - (zero + distance) - 50e-12) % (1 / FREF)
+        stop = first + (CHECK_CYCLES - 0.5) / FREF + 1e-9
+        data, _ = simulate(band, vctrl, netlist, where / name, stop, delay, check_enable, "in_lock", CHECK_STEP,
+                           levels=levels, start=start)
+        return (data, *in_lock(data, check_enable, vdd, zero, slope / expected, pole))
+
+    def check_part():
+        zero, offsets, charges = zero_charge(vctrl, edges, netlist, where / "zero")
+        return zero, offsets, charges, ten_cycles(zero, args.check_start, "check")
+
+    def settling_part():
+        folder = where / "settling"
+        fitted = fitted_netlist(netlist, points, pole, edges)
+        fitted_probe, _ = simulate(band, vctrl, fitted, folder, DIVIDER_RELEASE + 0.5 / FREF + 2e-9, 0.0, NEVER,
+                                   "settling_probe", args.settling_step, options=TIGHT)
+        fitted_edges = measure.crossings(fitted_probe["time"], fitted_probe["fb"], vdd / 2)
+        fitted_edges = fitted_edges[fitted_edges > DIVIDER_RELEASE]
+        if fitted_edges.size < 1:
+            raise SystemExit("loop: the fitted divider gave no feedback edge")
+        settle_first = fitted_edges[0]
+        fitted_rise, _ = edge_times(fitted_probe["time"], fitted_probe["fb"], 0.0, vdd, "rise", settle_first - 1e-9)
+        settle_enable = settle_first - 0.5 / FREF
+        # the source's edge crosses mid-swing half its 100 ps rise after its delay
+        settle_delay = (settle_first - START_LATE - 50e-12) % (1 / FREF)
+        settle_stop = settle_first + args.settle + (JUDGED + 0.5) / FREF
+        data, _ = simulate(band, vctrl, fitted, folder, settle_stop, settle_delay, settle_enable, "settling", args.settling_step, options=TIGHT)
+        settling, error, nearest = figures(data, settle_enable, vdd)
+        save_traces(where, data, error, nearest)
+        # the zero-charge offset at the ten cycles' own numerics, for the spread of their static offset
+        loose, _, _ = zero_charge(vctrl, edges, netlist, where / "zero_loose", options="")
+        return settling, error, nearest, start_state(data, nearest, error, nodes), fitted_rise, loose
+
+    def fit_part():
+        return fit.fit_band(where / "fit", band, vctrl, pole, frequency_hz=expected, point=ring_point, fb_rise_s=edges["fb_rise"])
+
+    # the ten cycles, the settling run and the fit side by side; the fit may fail and is reported
+    def guarded_fit():
+        try:
+            return fit_part(), None
+        except (fit.FitError, control_path.FitError, fit.pump_charge.ChargeError, sim.SimulationError, sv_run.SimulationError,
+                measure.MeasureError, ValueError, OSError) as error_text:
+            return None, error_text
+
+    results, spent = in_parallel({"check": check_part, "settling": settling_part, "fit": guarded_fit})
+    cpu |= spent
+    zero, zero_offsets, zero_charges, (check, checked, check_error, check_nearest, check_charge) = results["check"]
+    settling, error, nearest, settling_state, fitted_rise, zero_loose = results["settling"]
+    fitted_params, fit_failure = results["fit"]
+    found |= settling
+
+    # the comparison's own floor
+    spread = zero_loose - zero
+    floor = agreement.floor_pct(checked["check_drift_ps"] * 1e-12, spread, check_error[0] - zero)
     found |= checked
-    states["in_lock"] = start_state(check, check_nearest, check_error, nodes)
+    states = {"settling": settling_state, "in_lock": start_state(check, check_nearest, check_error, nodes)}
     (where / "start_state.json").write_text(json.dumps(states, indent=1) + "\n")
     numpy.savetxt(where / "in_lock.csv", numpy.column_stack([check_nearest, check_error, check_charge]), delimiter=",",
                   header="reference_s,offset_s,charge_c", comments="")
     numpy.savetxt(where / "zero_charge.csv", numpy.column_stack([zero_offsets, zero_charges]), delimiter=",",
                   header="offset_s,charge_c", comments="")
+    floors = {"settling": agreement.floor_pct(0.0, settling["settled_error_ps"] * 1e-12 - zero, error[0] - settling["settled_error_ps"] * 1e-12),
+              "check": floor}
 
     # the real-number model fitted in this band at this corner, against both runs
     compared, failure = {}, None
-    try:
-        before = sim.cpu_seconds()
-        params, _ = fit.fit_band(where / "fit", band, vctrl, pole, frequency_hz=expected, point=ring_point)
-        cpu["fit"] = sim.cpu_seconds() - before
+    if fit_failure is not None:
+        failure = f"loop: the model comparison failed: {fit_failure}"
+    else:
+        params, fit_figures = fitted_params
         (where / "model_params.json").write_text(json.dumps(params, indent=1) + "\n")
-        before = sim.cpu_seconds()
-        run = model_runner(params, where / "model")
-        compared["settling"] = model_agreement(run, states["settling"], nearest, error, settling["settled_error_ps"] * 1e-12, band)
-        compared["check"] = model_agreement(run, states["in_lock"], check_nearest, check_error, zero, band)
-        cpu["model"] = sim.cpu_seconds() - before
-        for name, result in compared.items():
-            save_agreement(where / f"model_{name}.csv", result)
-    except (fit.FitError, control_path.FitError, sim.SimulationError, sv_run.SimulationError, measure.MeasureError, ValueError, OSError) as error_text:
-        failure = f"loop: the model comparison failed: {error_text}"
+        try:
+            before = sim.cpu_seconds()
+            run = model_runner(params, where / "model")
+            compared["settling"] = model_agreement(run, states["settling"], nearest, error, settling["settled_error_ps"] * 1e-12, band)
+            compared["check"] = model_agreement(run, states["in_lock"], check_nearest, check_error, zero, band)
+            cpu["model"] = sim.cpu_seconds() - before
+            for name, result in compared.items():
+                save_agreement(where / f"model_{name}.csv", result)
+        except (sim.SimulationError, sv_run.SimulationError, measure.MeasureError, ValueError, OSError) as error_text:
+            failure = f"loop: the model comparison failed: {error_text}"
 
     print(f"band = {band}")
     print(f"vctrl_preset_v = {vctrl:.4f}")
     print(f"preset_mhz = {expected / 1e6:.3f}")
     print(f"preset_error_pct = {(expected / TARGET - 1) * 100:.4f}")
     print(f"krel_per_v = {slope / expected:.4f}")
-    print(f"oscillator_runs = {runs}")
+    print(f"oscillator_runs = {count}")
     if margin is not None:
         print(f"search_margin_pct = {margin * 100:.3f}")
     print(f"probe_error_pct = {(probe_hz / TARGET - 1) * 100:.4f}")
@@ -625,16 +680,26 @@ def main():
     for key, value in found.items():
         print(f"{key} = {value:.6g}")
     print(f"zero_charge_offset_ps = {zero * 1e12:.3f}")
+    print(f"zero_charge_loose_ps = {zero_loose * 1e12:.3f}")
     print(f"offset_difference_ps = {settling['settled_error_ps'] - zero * 1e12:.3f}")
+    print(f"check_start_ps = {args.check_start * 1e12:.0f}")
+    if fit_failure is None:
+        print(f"# fit: the models' charge against the transistors' over the swept offsets, {len(params['pump']['charge']['vctrl_v'])} levels")
+        print(f"charge_error_fc = {fit_figures['charge_error_c'] * 1e15:.4f}")
+        print(f"charge_error_pct = {fit_figures['charge_error_pct']:.3f}")
     if compared:
-        print(f"# model: real-number models fitted in band {band} at this corner, Icarus; each response from its own static offset")
-        runs = {"settling": f"settling run (fitted oscillator and divider), {START_LATE * 1e9:g} ns step",
-                "check": f"ten cycles on transistors, {CHECK_START * 1e12:g} ps step from the zero-charge offset"}
+        print(f"# model: real-number models fitted in band {band} at this corner, Icarus; offsets as they are, the floor "
+              "beside each: the run's drift that vctrl does not explain and its static offset's spread with the numerics")
+        names = {"settling": f"settling run (fitted oscillator and divider), {START_LATE * 1e9:g} ns step",
+                 "check": f"ten cycles on transistors, {args.check_start * 1e12:.0f} ps step from the zero-charge offset"}
         for name, result in compared.items():
-            print(f"# model against the {runs[name]}: {result['cycles']} cycles")
+            print(f"# model against the {names[name]}: {result['cycles']} cycles")
             print(f"model_error_pct = {result['error_pct']:.3f}")
+            print(f"model_floor_pct = {floors[name]:.3f}")
+            if floors[name] > FLOOR_LIMIT:
+                print(f"# the {name} comparison's floor lies over {FLOOR_LIMIT:g} % of its step: it cannot resolve the model better")
             print(f"{name}_model_step_ps = {result['step_s'] * 1e12:.3f}")
-            print(f"{name}_model_static_ps = {result['model_static_s'] * 1e12:.4f}")
+            print(f"{name}_model_static_ps = {result['model_static_s'] * 1e12:.3f}")
             print(f"{name}_transistor_static_ps = {result['transistor_static_s'] * 1e12:.3f}")
             print(f"{name}_model_trim_pct = {result['trim'] * 100:.4f}")
             print(f"{name}_model_worst_cycle = {result['worst_cycle']}")
@@ -643,7 +708,7 @@ def main():
     for part, seconds in fit.CPU.items():
         print(f"fit_{part}_cpu_s = {seconds:.1f}")
     print(f"standins = {len(standins)}")
-    print(f"cpu_s = {sum(cpu.values()):.1f}")
+    print(f"cpu_s = {sim.cpu_seconds() - begin:.1f}")
     if failure:
         raise SystemExit(failure)
     if not settled(settling):

@@ -32,8 +32,11 @@ CASES = ["lock_12", "lock_13", "lock_14", "lock_15", "lock_16", "sequence",
          "r3_band0_fast", "r3_band15_slow", "r4_reference_stop", "r10_compliance", "n_change", "r18_dead_ring"]
 RANDOM_CASES = ["r16_random_sync", "r4_reference_stop"]
 
-# the model started in lock at N = 16, its feedback at the static offset of the pump's mismatch
+# the model started in lock at N = 16, its feedback at the models' static offset; the filter starts at
+# rest, without the ripple of the pump's pulses and their correction charge, and is judged once it has
+# settled into it
 HOLD_N = 16
+HOLD_SETTLE = 50
 HOLD_CYCLES = 1000
 HOLD_LIMIT_HZ = 50.0
 
@@ -76,22 +79,19 @@ def parse_case(output, name):
 
 
 def hold_state(params):
-    """Lock point of N = 16 in the band the search keeps, with the offset that balances the pump."""
+    """Lock point of N = 16 in the band the search keeps, with the models' static offset there."""
     target = HOLD_N * params["reference_hz"]
     vmid = params["bias"]["vmid_v"]
     band = min(range(16), key=lambda code: abs(sv_run.ring_frequency(params, code, vmid) - target))
     vctrl = sv_run.lock_vctrl(params, band, target)
-    pump = params["pump"]
-    up = float(sv_run.numpy.interp(vctrl, pump["vctrl_v"], pump["up_a"]))
-    down = float(sv_run.numpy.interp(vctrl, pump["vctrl_v"], pump["down_a"]))
-    offset = params["pfd"]["reset_s"] * (down - up) / up
+    offset = sv_run.static_offset(params, vctrl)
     return {"band": band, "n": HOLD_N, "vin_v": vctrl, "zero_v": vctrl, "vctrl_v": vctrl, "offset_s": offset}
 
 
 def hold_case(params, where, precision):
     state = hold_state(params)
-    run = sv_run.step_run(params, state, HOLD_CYCLES, pathlib.Path(where) / precision, "icarus", precision)
-    worst = float(abs(run["frequencies_hz"] - HOLD_N * params["reference_hz"]).max())
+    run = sv_run.step_run(params, state, HOLD_SETTLE + HOLD_CYCLES, pathlib.Path(where) / precision, "icarus", precision)
+    worst = float(abs(run["frequencies_hz"][HOLD_SETTLE:] - HOLD_N * params["reference_hz"]).max())
     return worst, run["assertions"]
 
 
@@ -131,7 +131,7 @@ def main():
     held = fine_hz <= HOLD_LIMIT_HZ and fine_assertions == 0
     failures += 0 if held else 1
     lines.append(f"case r11_hold: {'pass' if held else 'fail'}, worst {fine_hz:.1f} Hz over "
-                 f"{HOLD_CYCLES} reference cycles at 1 fs (limit {HOLD_LIMIT_HZ:.0f} Hz)")
+                 f"{HOLD_CYCLES} reference cycles after {HOLD_SETTLE} at 1 fs (limit {HOLD_LIMIT_HZ:.0f} Hz)")
     shown = coarse_hz > HOLD_LIMIT_HZ
     failures += 0 if shown else 1
     lines.append(f"case r11_hold_1ps: {'fails as expected' if shown else 'fail, the 1 ps run did not fail'}, "

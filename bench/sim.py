@@ -4,12 +4,15 @@ Inside signoff the corner's models and the leaf cells come from $SIGNOFF_HEADER 
 $SIGNOFF_NETLIST. Outside it (make targets, design runs) they are built from the
 kit and from build/cells, for the corner named by CORNER, VDD and TEMP.
 """
+import contextlib
 import os
 import pathlib
 import re
 import resource
 import subprocess
 import sys
+import tempfile
+import threading
 
 import numpy
 
@@ -94,20 +97,55 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+_ledger = threading.local()
+
+
+@contextlib.contextmanager
+def ledger():
+    """The CPU seconds of every ngspice run that this thread makes inside the block, as a list; an
+    enclosing block counts them too."""
+    runs, before = [], getattr(_ledger, "runs", None)
+    _ledger.runs = runs
+    try:
+        yield runs
+    finally:
+        _ledger.runs = before
+        if before is not None:
+            before.extend(runs)
+
+
+def book(seconds):
+    """Count SECONDS of CPU, spent by runs in threads of this one's making, in this thread's ledger."""
+    if getattr(_ledger, "runs", None) is not None:
+        _ledger.runs.append(seconds)
+
+
+def batch(command, where):
+    """Run COMMAND in WHERE; its exit code, stdout, stderr and CPU seconds (its own, even beside other threads)."""
+    with tempfile.TemporaryFile() as out, tempfile.TemporaryFile() as err:
+        process = subprocess.Popen(command, cwd=where, stdout=out, stderr=err)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        out.seek(0)
+        err.seek(0)
+        return process.returncode, out.read().decode(errors="replace"), err.read().decode(errors="replace"), usage.ru_utime + usage.ru_stime
+
+
 def run(name, body, title=None, levels=(), where=None, netlist=None, model_lines=None):
     """Write NAME.sp from the models, cells and BODY, run it in batch and return its output."""
     where = where or folder(name)
     deck = where / f"{name}.sp"
     text = "\n".join([title or name, model_lines or models(), netlist if netlist is not None else cells(levels), body.strip(), ".end", ""])
     deck.write_text(text)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=where, capture_output=True, text=True)
-    output = done.stdout + done.stderr
+    code, stdout, stderr, seconds = batch(["ngspice", "-b", deck.name], where)
+    book(seconds)
+    output = stdout + stderr
     (where / f"{name}.log").write_text(output)
     problems = [line for line in output.splitlines()
                 if re.match(r"\s*(error|fatal)\b", line, re.I) or "failed!" in line or "simulation(s) aborted" in line
                 or "doAnalyses: TRAN:  Timestep too small" in line]
-    if done.returncode != 0 or problems:
-        raise SimulationError(f"{deck}: " + (problems[0] if problems else f"ngspice exit {done.returncode}"))
+    if code != 0 or problems:
+        raise SimulationError(f"{deck}: " + (problems[0] if problems else f"ngspice exit {code}"))
     return output
 
 

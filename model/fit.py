@@ -732,21 +732,22 @@ def filter_parts(netlist, header, core):
 
 # the fit
 
-# CPU seconds of each block's runs, kept when they run one at a time
+# CPU seconds of each block's ngspice runs
 CPU = {}
 
 
 def run_all(tasks, jobs):
     """Call each of TASKS (name: callable) and return name: result; JOBS at a time."""
+    def counted(name, task):
+        with sim.ledger() as runs:
+            result = task()
+        CPU[name] = CPU.get(name, 0.0) + sum(runs)
+        return result
+
     if jobs <= 1:
-        found = {}
-        for name, task in tasks.items():
-            before = sim.cpu_seconds()
-            found[name] = task()
-            CPU[name] = sim.cpu_seconds() - before
-        return found
+        return {name: counted(name, task) for name, task in tasks.items()}
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {name: pool.submit(task) for name, task in tasks.items()}
+        futures = {name: pool.submit(counted, name, task) for name, task in tasks.items()}
         return {name: future.result() for name, future in futures.items()}
 
 
@@ -851,7 +852,7 @@ def fit_details(where, jobs=1):
                     **side_figures(found, params, measured, where)}
 
 
-def fit_band(where, band, vctrl, pole_hz=None, jobs=1, frequency_hz=None, point=None):
+def fit_band(where, band, vctrl, pole_hz=None, jobs=1, frequency_hz=None, point=None, fb_rise_s=None):
     """Parameters for a loop held in BAND near VCTRL: the ring table of that band alone, every other row None.
 
     The other block runs are those of the full fit, but the detector's window comes from its coarse
@@ -859,7 +860,8 @@ def fit_band(where, band, vctrl, pole_hz=None, jobs=1, frequency_hz=None, point=
     VCTRL, is taken as given, or measured here when None. FREQUENCY_HZ, the ring's frequency measured
     at BAND and VCTRL, sizes the ring's slots in place of the guess. The ring's start comes from BAND
     at vmid, the first level of its run. POINT, node voltages of the tuning bench's ring deck in BAND
-    (the control path's run), starts each level's operating point."""
+    (the control path's run), starts each level's operating point. FB_RISE_S, the feedback's 20 to 80 %
+    rise in the core, sets the charge runs' feedback edge in place of the divider run's."""
     if not isinstance(band, int) or not 0 <= band < len(BANDS):
         raise FitError(f"band must be 0 to {len(BANDS) - 1}, not {band!r}")
     reference = None
@@ -881,8 +883,9 @@ def fit_band(where, band, vctrl, pole_hz=None, jobs=1, frequency_hz=None, point=
     elif not pole_hz > 0:
         raise FitError(f"control path pole {pole_hz!r} is not positive")
     found = run_all(tasks, jobs)
-    # the charge curves use the counters' feedback edge from the divider run
-    measured = charges(run_all(charge_tasks(where, pump_charge.levels(vctrl), found["divider"]["fb_rise_s"], jobs), jobs))
+    # the charge curves use the counters' feedback edge, from the divider run unless given
+    rise = found["divider"]["fb_rise_s"] if fb_rise_s is None else float(fb_rise_s)
+    measured = charges(run_all(charge_tasks(where, pump_charge.levels(vctrl), rise, jobs), jobs))
     table, start = found["ring"]
     row = band_row(table, band)
     rows = [row if code == band else None for code in BANDS]

@@ -108,10 +108,14 @@ def measure_levels(where, run_levels, fbrise, jobs=1, dense=True):
         folder = pathlib.Path(where) / f"charge_{index}"
         folder.mkdir(parents=True, exist_ok=True)
         title, body = deck_body(group, fbrise, dense)
-        return parse(sim.run("pump_charge", body, title=title, where=folder), len(group), dense)
+        with sim.ledger() as runs:
+            output = sim.run("pump_charge", body, title=title, where=folder)
+        return parse(output, len(group), dense), sum(runs)
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, len(groups))) as pool:
-        results = list(pool.map(lambda pair: one(*pair), enumerate(groups)))
+        done = list(pool.map(lambda pair: one(*pair), enumerate(groups)))
+    sim.book(sum(seconds for _, seconds in done))
+    results = [result for result, _ in done]
     found = {}
     for group, result in zip(groups, results):
         for level, item in zip(group, result):

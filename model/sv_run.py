@@ -221,6 +221,24 @@ def ring_frequency(params, band, vctrl):
     return float(numpy.interp(vctrl, ring["vctrl_v"], ring["frequency_hz"][band]))
 
 
+def static_offset(params, vctrl):
+    """The models' static offset at VCTRL: the width difference at which the pump's measured pair charge,
+    interpolated in vctrl as the models do, is zero, less the detector's skew."""
+    charge = params["pump"]["charge"]
+    levels = charge["vctrl_v"]
+    upper = int(numpy.clip(numpy.searchsorted(levels, vctrl), 1, len(levels) - 1))
+    share = float(numpy.clip((vctrl - levels[upper - 1]) / (levels[upper] - levels[upper - 1]), 0.0, 1.0))
+    widths = numpy.union1d(charge["width_s"][upper - 1], charge["width_s"][upper])
+    total = ((1 - share) * numpy.interp(widths, charge["width_s"][upper - 1], charge["charge_c"][upper - 1])
+             + share * numpy.interp(widths, charge["width_s"][upper], charge["charge_c"][upper]))
+    crossing = numpy.nonzero((total[:-1] < 0) & (total[1:] >= 0))[0]
+    if crossing.size != 1:
+        raise ValueError(f"the pump's pair charge does not cross zero once at {vctrl} V")
+    k = int(crossing[0])
+    zero = widths[k] - total[k] * (widths[k + 1] - widths[k]) / (total[k + 1] - total[k])
+    return float(zero - params["pfd"]["skew_s"])
+
+
 def lock_vctrl(params, band, frequency):
     """vctrl at which a band runs at a frequency, from the same table."""
     ring = params["ring"]

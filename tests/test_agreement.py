@@ -46,11 +46,19 @@ def test_node_voltages_refuse_garbled_input(nodes, at):
         agreement.node_voltages(numpy.array([0.0, 1e-9, 2e-9]), nodes, at)
 
 
-def test_response_error_is_a_share_of_the_first_deviation():
+def test_response_error_is_a_share_of_the_step():
     transistor = numpy.array([1010e-12, 610e-12, 210e-12, 10e-12])
-    model = numpy.array([1005e-12, 655e-12, 205e-12, 5e-12])
-    # each response from its own static offset: 10 ps and 5 ps
-    assert agreement.response_error_pct(transistor, model, 10e-12, 5e-12) == pytest.approx(5.0)
+    model = numpy.array([1010e-12, 655e-12, 205e-12, 5e-12])
+    # offsets as they are: 45 ps at the second cycle of a 1 ns step
+    assert agreement.response_error_pct(transistor, model, 1e-9) == pytest.approx(4.5)
+    assert agreement.response_error_pct(transistor, model, -0.5e-9) == pytest.approx(9.0)
+
+
+def test_response_error_counts_a_static_offset_the_model_lacks():
+    transistor = numpy.array([50e-12, 20e-12, 0.0, -10e-12])
+    # the same dynamics settling 5 ps away: the difference grows to 5 ps of a 50 ps step
+    model = transistor + 5e-12 * numpy.array([0.0, 0.6, 0.9, 1.0])
+    assert agreement.response_error_pct(transistor, model, 50e-12) == pytest.approx(10.0)
 
 
 @pytest.mark.parametrize("where", [1, 3])
@@ -59,22 +67,33 @@ def test_response_error_takes_the_worst_cycle_wherever_it_lies(where):
     model = transistor.copy()
     model[where] += 30e-12
     model[4 - where] += 10e-12
-    assert agreement.response_error_pct(transistor, model, 0.0, 0.0) == pytest.approx(30.0)
+    assert agreement.response_error_pct(transistor, model, 100e-12) == pytest.approx(30.0)
 
 
 def test_response_error_keeps_its_sign_convention():
     transistor = numpy.array([-100e-12, -50e-12, -20e-12])
     model = numpy.array([-100e-12, -40e-12, -20e-12])
-    assert agreement.response_error_pct(transistor, model, 0.0, 0.0) == pytest.approx(10.0)
+    assert agreement.response_error_pct(transistor, model, -100e-12) == pytest.approx(10.0)
     # a model that responds the wrong way round is a large error
-    assert agreement.response_error_pct(transistor, -model, 0.0, 0.0) > 100
+    assert agreement.response_error_pct(transistor, -model, -100e-12) > 100
 
 
-@pytest.mark.parametrize("transistor, model", [([1e-9, 0.5e-9, 0.0], [1e-9, 0.5e-9]), ([1e-9, numpy.nan, 0.0], [1e-9, 0.5e-9, 0.0]),
-                                               ([0.0, 0.0, 0.0], [0.0, 0.0, 0.0]), ([1e-9], [1e-9])])
-def test_response_error_refuses_garbled_input(transistor, model):
+@pytest.mark.parametrize("transistor, model, step", [([1e-9, 0.5e-9, 0.0], [1e-9, 0.5e-9], 1e-9),
+                                                     ([1e-9, numpy.nan, 0.0], [1e-9, 0.5e-9, 0.0], 1e-9),
+                                                     ([1e-9, 0.5e-9, 0.0], [1e-9, 0.5e-9, 0.0], 0.0),
+                                                     ([1e-9], [1e-9], 1e-9)])
+def test_response_error_refuses_garbled_input(transistor, model, step):
     with pytest.raises(MeasureError):
-        agreement.response_error_pct(transistor, model, 0.0, 0.0)
+        agreement.response_error_pct(transistor, model, step)
+
+
+def test_floor_is_drift_and_spread_over_the_step():
+    assert agreement.floor_pct(5e-12, -2e-12, 100e-12) == pytest.approx(7.0)
+    assert agreement.floor_pct(-5e-12, 2e-12, -200e-12) == pytest.approx(3.5)
+    with pytest.raises(MeasureError):
+        agreement.floor_pct(5e-12, 2e-12, 0.0)
+    with pytest.raises(MeasureError):
+        agreement.floor_pct(float("nan"), 2e-12, 100e-12)
 
 
 def ring_model(frequency_hz, gain=0.5, period=20e-9, divide=16):
@@ -161,27 +180,36 @@ def transistor_run():
     return offsets, agreement.mean_frequency(agreement.model_feedback(offsets, 20e-9), 16)
 
 
-def test_compare_takes_each_response_from_its_own_static_offset():
-    # the transistor run settles at -32 ps and starts 50 ps late of it; the model settles at -0.2 ps
-    # with the same dynamics and a ring 790 MHz where the transistor ring runs 800 MHz
+def test_compare_takes_the_offsets_as_they_are():
+    # the transistor run settles at -32 ps and starts 50 ps late of it; a model with the same dynamics
+    # and static offset, but a ring at 790 MHz where the transistor ring runs 800 MHz, agrees
     transistor, target = transistor_run()
-    found = agreement.compare(loop_model(-0.2e-12, ring=790e6), {"band": 10}, transistor, -32e-12, target, 16, 20e-9)
+    found = agreement.compare(loop_model(-32e-12, ring=790e6), {"band": 10}, transistor, -32e-12, target, 16, 20e-9)
     assert found["step_s"] == pytest.approx(50e-12)
-    assert found["model_static_s"] == pytest.approx(-0.2e-12, abs=1e-16)
+    assert found["model_static_s"] == pytest.approx(-32e-12, abs=1e-16)
     assert found["trim"] == pytest.approx(800 / 790 - 1, rel=1e-4)
-    assert found["model_offsets_s"][0] == pytest.approx(49.8e-12)
+    assert found["model_offsets_s"][0] == pytest.approx(18e-12)
     assert found["error_pct"] < 0.01
     assert found["cycles"] == 10
+
+
+def test_compare_sees_a_static_offset_that_the_model_lacks():
+    # the same dynamics settling at -0.2 ps: the trim to the first periods' frequency takes up part of
+    # it, and the model still ends 11.7 ps (23 % of the step) away, growing every cycle
+    transistor, target = transistor_run()
+    found = agreement.compare(loop_model(-0.2e-12), {}, transistor, -32e-12, target, 16, 20e-9)
+    assert found["model_static_s"] == pytest.approx(-0.2e-12, abs=1e-16)
+    assert found["error_pct"] == pytest.approx(23.5, abs=0.1)
+    assert found["worst_cycle"] == 9
 
 
 @pytest.mark.parametrize("gain", [0.15, 0.6])
 def test_compare_sees_a_model_slower_or_faster(gain):
     transistor, target = transistor_run()
-    # the trim takes up part of a gain error in the first three periods, so half or twice the gain
-    # reads 17.7 and 12.3 % over ten cycles here
-    found = agreement.compare(loop_model(0.0, gain=gain), {}, transistor, -32e-12, target, 16, 20e-9)
+    # the trim takes up part of a gain error in the first three periods
+    found = agreement.compare(loop_model(-32e-12, gain=gain), {}, transistor, -32e-12, target, 16, 20e-9)
     assert found["error_pct"] > 10
-    close = agreement.compare(loop_model(0.0, gain=0.3 + (gain - 0.3) / 10), {}, transistor, -32e-12, target, 16, 20e-9)
+    close = agreement.compare(loop_model(-32e-12, gain=0.3 + (gain - 0.3) / 10), {}, transistor, -32e-12, target, 16, 20e-9)
     assert 0.5 < close["error_pct"] < found["error_pct"] / 3
 
 
@@ -206,9 +234,9 @@ def test_shifted_tuning_curve_is_not_read_as_a_dynamics_error(tmp_path):
     truth = run(dict(state, trim=0.0025), cycles)
     static = 0.0
     naive = run(dict(state, trim=0.0), cycles)
-    assert agreement.response_error_pct(truth["offsets_s"], naive["offsets_s"], static, static) > 15
+    assert agreement.response_error_pct(truth["offsets_s"], naive["offsets_s"], 1e-9 - static) > 15
 
     target = agreement.mean_frequency(agreement.model_feedback(truth["offsets_s"], 1 / params["reference_hz"]), n)
     matched, trim = agreement.matched_run(run, state, cycles, target, n, 1 / params["reference_hz"])
     assert trim == pytest.approx(0.0025, abs=1e-5)
-    assert agreement.response_error_pct(truth["offsets_s"], matched["offsets_s"], static, static) < 0.1
+    assert agreement.response_error_pct(truth["offsets_s"], matched["offsets_s"], 1e-9 - static) < 0.1

@@ -135,12 +135,13 @@ def test_model_agreement_starts_the_model_from_the_first_state():
     seen = []
 
     def run(state, cycles):
-        # the same loop settling at zero, with a lead from the ring's trim that the loop takes out
+        # the same loop settling at the same static offset, with a lead from the ring's trim that the
+        # loop takes out
         seen.append(state)
         lead = 16 / 800e6 - 16 / (800e6 * (1 + state["trim"]))
         offsets = [state["offset_s"]]
         for cycle in range(cycles - 1):
-            offsets.append(offsets[-1] * 0.7 - lead * 0.9 ** cycle)
+            offsets.append(-0.05e-9 + (offsets[-1] + 0.05e-9) * 0.7 - lead * 0.9 ** cycle)
         return {"offsets_s": numpy.array(offsets)}
 
     found = closed_loop.model_agreement(run, states, nearest, errors, -0.05e-9, 11)
@@ -148,7 +149,8 @@ def test_model_agreement_starts_the_model_from_the_first_state():
     assert (seen[0]["vin_v"], seen[0]["zero_v"], seen[0]["vctrl_v"]) == (0.83, 0.805, 0.81)
     assert found["step_s"] == pytest.approx(1.05e-9)
     assert found["cycles"] == 6 and found["error_pct"] < 0.01
-    assert found["model_offsets_s"][0] == pytest.approx(1.05e-9)
+    assert found["model_offsets_s"][0] == pytest.approx(1.0e-9)
+    assert found["model_static_s"] == pytest.approx(-0.05e-9, abs=1e-15)
     with pytest.raises(MeasureError):
         closed_loop.model_agreement(run, [{"vctrl_v": 0.81, "cpout_v": 0.83}], nearest, errors, 0.0, 11)
 

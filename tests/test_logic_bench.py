@@ -48,12 +48,13 @@ def test_every_case_of_the_bench_is_run():
     assert len(logic.CASES) == len(set(logic.CASES))
 
 
-def test_hold_offset_balances_the_pump_in_either_order():
+def test_hold_offset_is_the_models_static_offset():
     params = sv_params.load(ROOT / "tests" / "cases" / "model_nominal.json")
     state = logic.hold_state(params)
     assert state["band"] == 10 and state["n"] == 16
-    assert state["offset_s"] == pytest.approx(-254e-12 * 0.089e-2, rel=1e-3)
-    swapped = copy.deepcopy(params)
-    swapped["pump"]["up_a"], swapped["pump"]["down_a"] = params["pump"]["down_a"], params["pump"]["up_a"]
-    assert logic.hold_state(swapped)["offset_s"] == pytest.approx(254e-12 * 0.089e-2 / 0.99911, rel=1e-3)
-    assert logic.hold_state(swapped)["vctrl_v"] == pytest.approx(state["vctrl_v"])
+    # the nominal curve's zero near 0.9 V lies near -46 ps of width; the skew of -17.8 ps comes off
+    assert state["offset_s"] == pytest.approx(-28.7e-12, abs=0.2e-12)
+    mirrored = copy.deepcopy(params)
+    mirrored["pfd"]["skew_s"] = -params["pfd"]["skew_s"]
+    assert logic.hold_state(mirrored)["offset_s"] == pytest.approx(state["offset_s"] - 2 * 17.82e-12, abs=1e-15)
+    assert logic.hold_state(mirrored)["vctrl_v"] == pytest.approx(state["vctrl_v"])

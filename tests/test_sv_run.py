@@ -127,26 +127,28 @@ def test_step_follows_the_sampled_loop_model(nominal, tmp_path):
     assert error[1] < error[0] and error.min() < -0.2
 
 
-def table_zero(params, vctrl):
-    """Offset at which the pump's measured pair charge, interpolated to VCTRL as the models do, is zero."""
-    charge = params["pump"]["charge"]
-    levels = charge["vctrl_v"]
-    upper = int(numpy.clip(numpy.searchsorted(levels, vctrl), 1, len(levels) - 1))
-    share = (vctrl - levels[upper - 1]) / (levels[upper] - levels[upper - 1])
-    widths = numpy.union1d(charge["width_s"][upper - 1], charge["width_s"][upper])
-    values = [(1 - share) * numpy.interp(widths, charge["width_s"][level], charge["charge_c"][level]) if level == upper - 1
-              else share * numpy.interp(widths, charge["width_s"][level], charge["charge_c"][level]) for level in (upper - 1, upper)]
-    total = values[0] + values[1]
-    k = int(numpy.nonzero((total[:-1] < 0) & (total[1:] >= 0))[0][0])
-    zero = widths[k] - total[k] * (widths[k + 1] - widths[k]) / (total[k + 1] - total[k])
-    return zero - params["pfd"]["skew_s"]
+def test_static_offset_known_answer():
+    widths = [-300e-12, -60e-12, -20e-12, 20e-12, 300e-12]
+    shifted = [width + 40e-12 for width in widths]
+    params = {"pfd": {"skew_s": -10e-12},
+              "pump": {"charge": {"vctrl_v": [0.55, 1.15], "width_s": [widths, shifted],
+                                  "charge_c": [[1e-4 * (width + 30e-12) for width in widths],
+                                               [1e-4 * (width + 10e-12) for width in shifted]]}}}
+    # zero widths of -30 and -10 ps, the skew taken off
+    assert sv_run.static_offset(params, 0.55) == pytest.approx(-20e-12, abs=1e-18)
+    assert sv_run.static_offset(params, 1.15) == pytest.approx(0.0, abs=1e-18)
+    assert sv_run.static_offset(params, 0.85) == pytest.approx(-10e-12, abs=1e-18)
+    assert sv_run.static_offset(params, 0.40) == pytest.approx(-20e-12, abs=1e-18)
+    params["pump"]["charge"]["charge_c"][0] = [abs(value) + 1e-18 for value in params["pump"]["charge"]["charge_c"][0]]
+    with pytest.raises(ValueError):
+        sv_run.static_offset(params, 0.55)
 
 
 def test_model_holds_its_frequency_in_lock(nominal, tmp_path):
     vctrl = sv_run.lock_vctrl(nominal, 10, 800e6)
     state = {"band": 10, "n": 16, "vin_v": vctrl, "zero_v": vctrl, "vctrl_v": vctrl}
     # the models' own static offset is the measured curve's zero, less the detector's skew
-    expected = table_zero(nominal, vctrl)
+    expected = sv_run.static_offset(nominal, vctrl)
     assert -40e-12 < expected < -15e-12
     settling = sv_run.step_run(nominal, dict(state, offset_s=expected + 20e-12), 300, tmp_path / "settle")
     static = float(numpy.mean(settling["offsets_s"][-20:]))
