@@ -420,11 +420,11 @@ def settled(found):
     return found["settle_us"] <= found["judged_from_us"] + 1e-9 and found["settled_spread_ps"] <= SETTLED_SPREAD * 1e12
 
 
-def in_lock(data, enable, vdd, zero, krel, pole=None):
+def in_lock(data, enable, vdd, zero, pole=None):
     """Count, sign, drift and power over a short transistor run started in lock; signs judged against ZERO.
 
-    The drift is the offset's change that the control voltage does not explain (oscillator gain KREL
-    per volt, control path pole POLE), so the ring's own frequency error."""
+    The drift is the offset's change that the control voltage, through the control path's pole POLE,
+    does not explain (lock.own_drift), so the ring's own frequency error."""
     level = vdd / 2
     reference = measure.crossings(data["time"], data["ref"], level)
     feedback = measure.crossings(data["time"], data["fb"], level)
@@ -438,10 +438,11 @@ def in_lock(data, enable, vdd, zero, krel, pole=None):
     counted, _ = lock.count_errors(feedback, ring, DIVIDE)
     start, stop = nearest[0] - 0.5 / FREF, nearest[0] + (error.size - 0.5) / FREF
     watts = -lock.power(data["time"], data["supply"], vdd, start, stop)
+    drift, gain = lock.own_drift(data["time"], data["vctrl"], nearest + error, DIVIDE, pole)
     return {"count_errors": counted, "sign_errors": wrong, "power_mw": watts * 1e3, "judged_cycles": judged,
             "check_cycles": error.size, "check_initial_ps": error[0] * 1e12, "check_final_ps": error[-1] * 1e12,
             "check_offset_change_ps": lock.drift(error) * 1e12,
-            "check_drift_ps": lock.frequency_drift(data["time"], data["vctrl"], nearest + error, error, krel, pole) * 1e12}, error, nearest, charge
+            "check_drift_ps": drift * 1e12, "check_krel_per_v": gain}, error, nearest, charge
 
 
 def start_state(data, nearest, error, nodes, periods=3):
@@ -585,7 +586,7 @@ def main():
         stop = first + (CHECK_CYCLES - 0.5) / FREF + 1e-9
         data, _ = simulate(band, vctrl, netlist, where / name, stop, delay, check_enable, "in_lock", CHECK_STEP,
                            levels=levels, start=start)
-        return (data, *in_lock(data, check_enable, vdd, zero, slope / expected, pole))
+        return (data, *in_lock(data, check_enable, vdd, zero, pole))
 
     def check_part():
         zero, offsets, charges = zero_charge(vctrl, edges, netlist, where / "zero")

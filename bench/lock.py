@@ -109,24 +109,32 @@ def lagged(time, value, pole):
     return out
 
 
-def frequency_drift(time, vctrl, feedback, error, krel, pole=None):
-    """Offset change from the first feedback edge to the last that the control voltage does not explain.
+def own_drift(time, vctrl, feedback, divide, pole=None):
+    """Offset change from the first feedback edge to the last that the control voltage does not explain, and
+    the ring's gain that explains the rest (per volt, relative).
 
-    The ring's fractional frequency moves by KREL x the change of VCTRL since the first edge, through
-    a lag at POLE (Hz) if given, and a faster ring brings the feedback edge earlier. What is left is
-    the drift that the ring's own frequency error gives; a slow ring drifts late (positive)."""
+    Each feedback period gives the ring's mean frequency (DIVIDE cycles) and the mean of VCTRL through a
+    lag at POLE (Hz), if given. A least-squares fit of frequency = a + b vctrl + c t takes the ring's
+    gain from the run itself, so that an error of a slope measured apart does not read as drift; the
+    term in t is the ring's own drift, and a slow ring drifts late (positive)."""
     time = numpy.asarray(time, dtype=float)
     vctrl = numpy.asarray(vctrl, dtype=float)
-    feedback = _edges("feedback", feedback, least=2)
-    error = numpy.asarray(error, dtype=float)
+    feedback = _edges("feedback", feedback, least=5)
     if time.shape != vctrl.shape or time.size < 2 or not numpy.all(numpy.isfinite(vctrl)) or numpy.any(numpy.diff(time) <= 0):
         raise MeasureError("control voltage waveform is missing or garbled")
-    if error.shape != feedback.shape or not numpy.all(numpy.isfinite(error)):
-        raise MeasureError("offsets and feedback edges differ in number")
-    if feedback[0] < time[0] or feedback[-1] > time[-1] or not krel > 0:
-        raise MeasureError("feedback edges outside the waveform, or no oscillator gain")
-    inside = (time > feedback[0]) & (time < feedback[-1])
-    span = numpy.concatenate([[feedback[0]], time[inside], [feedback[-1]]])
-    change = numpy.interp(span, time, vctrl) - numpy.interp(feedback[0], time, vctrl)
-    explained = -krel * numpy.trapezoid(lagged(span, change, pole), span)
-    return float(error[-1] - error[0] - explained)
+    if feedback[0] < time[0] or feedback[-1] > time[-1]:
+        raise MeasureError("feedback edges outside the waveform")
+    lag = lagged(time, vctrl, pole)
+    level, middle = [], []
+    for begin, end in zip(feedback[:-1], feedback[1:]):
+        inside = (time > begin) & (time < end)
+        span = numpy.concatenate([[begin], time[inside], [end]])
+        level.append(numpy.trapezoid(numpy.interp(span, time, lag), span) / (end - begin))
+        middle.append((begin + end) / 2 - feedback[0])
+    frequency = divide / numpy.diff(feedback)
+    terms = numpy.column_stack([numpy.ones_like(frequency), level, middle])
+    (_, gain, ramp), _, rank, _ = numpy.linalg.lstsq(terms, frequency, rcond=None)
+    if rank < 3:
+        raise MeasureError("the control voltage does not move enough to tell the ring's gain from its drift")
+    mean = float(numpy.mean(frequency))
+    return float(-ramp / mean * (feedback[-1] - feedback[0]) ** 2 / 2), float(gain / mean)

@@ -3,7 +3,8 @@ Design review
 
 The plan was read by reviewers who had only the specification and the plan, and each
 finding below rests on a worked case. A second reading of the plan added S1 to S4, and a
-reading after the first transistor loop added R14 to R18. Findings on parts that are not
+reading after the first transistor loop added R14 to R18, and a reading of the as-built
+netlists after the logic and the corners added R19 to R24. Findings on parts that are not
 built yet name the part that will cover them, and stand in signoff/pending until that part
 exists.
 
@@ -215,3 +216,74 @@ exists.
        count of zero, and a zero count ends the search in cal_fail.
      - Logic bench case r18_dead_ring: cal_fail 2.7 us after the search starts, STATUS
        readable.
+   * - R19
+     - up and upb drive five pfet_01v8_lvt switch units of 1/0.35 um, dn and dnb five
+       nfet units of 0.42/0.15 um, 5.6 times less gate. up rises 17 ps late at tt and
+       23 ps at ss (34 ps at ss, 1.15 V), as much as the static phase error's margin with
+       mismatch. The pump rows were measured with gate dummies that cells/cp.sch did not
+       hold.
+     - high
+     - Each detector output drives the same switch gates, by gate dummies or by drivers
+       sized to their loads. Not built yet (signoff/pending, pump_switch_loads).
+     - ``make pump-skew`` under 2 ps from 0.55 to 1.15 V at every corner, and the pump
+       rows measured again on the committed netlist.
+   * - R20
+     - Up switches carry about 7 to 12 fC of channel charge, down switches about 3 fC,
+       and how it splits into the output moves with vctrl and with the extracted
+       capacitance of up_drain and down_drain. Extracting the drawn pump moved the
+       zero-charge offset at tt, 1.15 V from -5 to -26 ps, and with the drawn detector one
+       ss mismatch sample reached 112 ps. A 4 um2 replica unit gives about 3 % of current
+       sigma, 30 ps at 3 sigma over a 330 ps reset pulse.
+     - high
+     - Equal channel charge on both sides, larger replica and source units, the reset
+       pulse as short as the overlap row allows, so that the static phase error with
+       mismatch stays under 30 ps on the schematic. Not built yet (signoff/pending,
+       pump_matching).
+     - Pump bench mismatch rows on the schematic, then on the extracted detector and
+       pump, at every corner.
+   * - R21
+     - The phase buffer's first stage (2.6/3.0 um at L 0.15) has about 8.3 mV of threshold
+       sigma, so its delay sigma is 1.2 to 1.4 ps, and the worst adjacent spacing of
+       eight samples is 6.84, 7.36 and 6.16 ps at tt, ss and ff.
+     - high
+     - First stages sized for their mismatch (a 5.2/12 um first stage gave 5.12 ps), and
+       the bands re-centred if the ring slows. Not built yet (signoff/pending,
+       phase_spacing_mismatch).
+     - phase_spacing_mismatch at every corner.
+   * - R22
+     - A band plate whose switch is open floats: the ring node's swing pulls it about
+       0.5 V below vss, forward-biasing the switch's junction, and it settles over tens of
+       microseconds. The ring drifts +0.16 % in its first 0.36 us, so the band search's
+       1 us trials count another ring than the one that locks; the benches hide it with
+       initial conditions.
+     - medium-high
+     - Each open plate held at a defined voltage through a high impedance (about
+       0.5 Mohm to vmid). Not built yet (signoff/pending, band_plates).
+     - A row of the project's own: the ring's frequency over 0.5 to 0.7 us and 1.8 to
+       2.0 us after en within 0.02 %, from a plain operating point, bands 0 and 15, every
+       corner.
+   * - R23
+     - The model's detector and pump delivered I times the pulse width with equal delays,
+       so the loop's ten-cycle comparison rested on two static offsets found apart and on
+       a near-lock gain that the model did not have. The pump's gate dummies, the drawn
+       pump and a faster detector reset each took it from 8.7 to 26 % of a 50 ps step,
+       and the ten transistor cycles drift by up to 15 ps of their own.
+     - high
+     - The fit measures the net charge per reference cycle against the feedback offset
+       at 0.55, 0.85 and 1.15 V and the lock point (bench/pump_charge.sp), and the models
+       carry it: separate up and down delays, and each pulse pair brought to the
+       measured charge at its width difference. The comparison takes the offsets as
+       they are and prints its own floor; the ten cycles start 200 ps from the
+       zero-charge offset so that the floor stays under 5 %.
+     - The fit's charge check (charge_error_fc and charge_error_pct, model and loop
+       benches, every corner), and loop.model_error_pct with model_floor_pct beside it
+       (doc/notes/loop-model-agreement.md, which records the design run with the pump's
+       gate dummies).
+   * - R24
+     - The V-to-I amplifier adds about 42 nV/rtHz referred to vctrl, against 8 from the
+       filter's R2: 6.5 of the 7.0 ps estimate at tt and 7.8 of the 8.3 ps at ss, over the
+       8 ps stretch.
+     - medium (limit met, stretch missed)
+     - Lower the amplifier's input-referred noise: more tail current, longer loads and
+       mirrors, a smaller output mirror ratio. Not built yet (signoff/pending, vtoi_noise).
+     - Jitter bench, share by source at every corner.

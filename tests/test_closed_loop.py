@@ -2,6 +2,7 @@ import numpy
 import pytest
 
 import closed_loop
+import measure
 from measure import MeasureError
 
 PERIOD = 20e-9
@@ -77,29 +78,40 @@ def test_too_short_a_settling_run_fails():
         closed_loop.figures(waves(ERRORS[:20]), 0.0, 1.8)
 
 
+def explained(data, errors, krel=0.6):
+    """DATA with vctrl stepping, each feedback period, to the level that KREL gives its ring frequency
+    (periods from the waveform's own crossings, which the 10 ps samples move by up to a picosecond)."""
+    feedback = measure.crossings(data["time"], data["fb"], 0.9)[:len(errors)]
+    levels = 0.8 + (16 / numpy.diff(feedback) / 800e6 - 1) / krel
+    index = numpy.clip(numpy.searchsorted(feedback, data["time"]) - 1, 0, levels.size - 1)
+    return dict(data, vctrl=levels[index])
+
+
 def test_in_lock_figures_against_the_zero_charge_offset():
     errors = list(-30e-12 + 50e-12 * 0.8 ** numpy.arange(12))
-    found, error, _, charge = closed_loop.in_lock(waves(errors, zero=-30e-12), 0.0, 1.8, -30e-12, 0.6, 70e6)
+    found, error, _, charge = closed_loop.in_lock(explained(waves(errors, zero=-30e-12), errors), 0.0, 1.8, -30e-12)
     assert found["count_errors"] == 0 and found["sign_errors"] == 0
     assert found["check_cycles"] == 12
     assert found["judged_cycles"] == int(numpy.count_nonzero(50e-12 * 0.8 ** numpy.arange(12) >= 10e-12))
     assert found["check_initial_ps"] == pytest.approx(20, abs=0.1)
-    # vctrl holds still, so the whole change is drift
+    # vctrl explains every period's frequency, so nothing is drift
     assert found["check_offset_change_ps"] == pytest.approx(50 * (0.8 ** 11 - 1), abs=0.5)
-    assert found["check_drift_ps"] == pytest.approx(found["check_offset_change_ps"], abs=1e-6)
+    assert abs(found["check_drift_ps"]) < 0.05
+    assert found["check_krel_per_v"] == pytest.approx(0.6, rel=0.01)
     assert found["power_mw"] == pytest.approx(9.0, rel=1e-3)
     assert charge[0] == pytest.approx(5e-15, rel=0.05) and numpy.all(charge >= 0)
     # judged against 0 instead, the cycles below 0 ps read wrong
-    wrong = closed_loop.in_lock(waves(errors, zero=-30e-12), 0.0, 1.8, 0.0, 0.6)[0]
+    wrong = closed_loop.in_lock(explained(waves(errors, zero=-30e-12), errors), 0.0, 1.8, 0.0)[0]
     assert wrong["sign_errors"] == int(numpy.count_nonzero(numpy.asarray(errors) <= -10e-12))
 
 
 def test_in_lock_sees_a_lost_ring_edge_and_refuses_a_dead_feedback():
-    data = waves([60e-12] * 12, ring_skip=100)
-    assert closed_loop.in_lock(data, 0.0, 1.8, 0.0, 0.6)[0]["count_errors"] == 1
+    errors = list(60e-12 + 5e-12 * numpy.sin(numpy.arange(12)))
+    data = explained(waves(errors, ring_skip=100), errors)
+    assert closed_loop.in_lock(data, 0.0, 1.8, 0.0)[0]["count_errors"] == 1
     data["fb"] = numpy.zeros_like(data["fb"])
     with pytest.raises(MeasureError):
-        closed_loop.in_lock(data, 0.0, 1.8, 0.0, 0.6)
+        closed_loop.in_lock(data, 0.0, 1.8, 0.0)
 
 
 def test_start_state_of_the_first_three_periods():

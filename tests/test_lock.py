@@ -125,31 +125,46 @@ def test_drift_is_the_last_offset_less_the_first():
         lock.drift([10e-12, numpy.nan])
 
 
-def test_frequency_drift_removes_what_vctrl_explains():
-    time = numpy.linspace(0, 200e-9, 20001)
-    vctrl = numpy.where(time > 100e-9, 0.81, 0.80)
-    slow = -1e-4
-    tau = 2e-9
-    for pole, response in ((None, time - 100e-9), (1 / (2 * numpy.pi * tau), time - 100e-9 - tau * (1 - numpy.exp(-(time - 100e-9) / tau)))):
-        lead = slow * time + 0.6 * 0.01 * numpy.where(time > 100e-9, response, 0.0)
-        feedback = numpy.arange(11) * 20e-9
-        error = -numpy.interp(feedback, time, lead)
-        assert error[-1] - error[0] == pytest.approx(20e-12 - 600e-12 + (12e-12 if pole else 0.0), abs=0.2e-12)
-        assert lock.frequency_drift(time, vctrl, feedback, error, 0.6, pole) == pytest.approx(20e-12, abs=0.2e-12)
-    assert lock.frequency_drift(time, vctrl, feedback, -error, 0.6, pole) == pytest.approx(-20e-12 + 2 * 600e-12 - 24e-12, abs=0.5e-12)
+def ring_run(drift_per_s, krel=0.6, pole=None, f0=800e6, divide=16):
+    """A ring whose relative frequency follows KREL x a moving vctrl (through POLE) plus DRIFT_PER_S x t,
+    and its feedback edges every DIVIDE cycles."""
+    time = numpy.linspace(0, 220e-9, 22001)
+    vctrl = 0.80 + 0.004 * numpy.sin(2 * numpy.pi * time / 90e-9) + 0.002 * (time > 60e-9)
+    lag = lock.lagged(time, vctrl, pole)
+    frequency = f0 * (1 + krel * (lag - 0.80) + drift_per_s * time)
+    phase = numpy.concatenate([[0.0], numpy.cumsum(numpy.diff(time) * (frequency[1:] + frequency[:-1]) / 2)])
+    feedback = numpy.interp(divide * numpy.arange(1, int(phase[-1] / divide)), phase, time)
+    return time, vctrl, feedback, frequency
 
 
-def test_frequency_drift_refuses_garbled_input():
-    time = numpy.linspace(0, 200e-9, 201)
-    vctrl = numpy.full_like(time, 0.8)
-    feedback = numpy.arange(11) * 20e-9
+@pytest.mark.parametrize("pole", [None, 60e6])
+@pytest.mark.parametrize("rate", [2e3, -2e3])
+def test_own_drift_known_answer(pole, rate):
+    # a relative drift of RATE a second over the run: the feedback comes early when the ring speeds up
+    time, vctrl, feedback, _ = ring_run(rate, pole=pole)
+    span = feedback[-1] - feedback[0]
+    drift, gain = lock.own_drift(time, vctrl, feedback, 16, pole)
+    assert drift == pytest.approx(-rate * span ** 2 / 2, rel=0.03)
+    assert gain == pytest.approx(0.6, rel=0.01)
+
+
+def test_own_drift_is_not_fooled_by_the_gain():
+    # twice the ring's gain moves vctrl's share, not the drift
+    time, vctrl, feedback, _ = ring_run(0.0, krel=1.2)
+    drift, gain = lock.own_drift(time, vctrl, feedback, 16)
+    assert abs(drift) < 0.05e-12
+    assert gain == pytest.approx(1.2, rel=0.01)
+
+
+def test_own_drift_refuses_garbled_input():
+    time, vctrl, feedback, _ = ring_run(0.0)
     with pytest.raises(MeasureError):
-        lock.frequency_drift(time, vctrl[:-1], feedback, feedback * 0, 0.6)
+        lock.own_drift(time, vctrl[:-1], feedback, 16)
     with pytest.raises(MeasureError):
-        lock.frequency_drift(time, vctrl, feedback, feedback[:-1] * 0, 0.6)
+        lock.own_drift(time, vctrl, feedback[:4], 16)
     with pytest.raises(MeasureError):
-        lock.frequency_drift(time, vctrl, feedback + 1e-9, feedback * 0, 0.6)
+        lock.own_drift(time, vctrl, feedback + 100e-9, 16)
     with pytest.raises(MeasureError):
-        lock.frequency_drift(time, numpy.where(time > 50e-9, numpy.nan, vctrl), feedback, feedback * 0, 0.6)
+        lock.own_drift(time, numpy.where(time > 50e-9, numpy.nan, vctrl), feedback, 16)
     with pytest.raises(MeasureError):
-        lock.frequency_drift(time, vctrl, feedback, feedback * 0, 0.0)
+        lock.own_drift(time, numpy.full_like(time, 0.8), feedback, 16)

@@ -9,8 +9,22 @@ The parameters of one corner come from the JSON file that model/fit.py writes. m
 | Module | Block | Behaviour |
 |---|---|---|
 | bias_model | bias | Gives the ring-current error, -1 while en is low. After en rises with fast high the error is -exp(-t/tau), tau = start_s / ln 100; with fast low tau is slow_tau_s. When fast falls, fast_error is added and decays with slow_tau_s. vmid is vmid_v while en is high. The error is updated every 1 ns while it changes. |
-| pfd_model | pfd | up and dn rise delay_s after the rising edges of reference and fb. Both fall reset_s after the later of the two rose. pe samples (up or dn) window_s after the first of them rose and holds until the next sample. en low clears everything. |
-| cp_model | cp | With en high the output current is up_a(v) when up is high, less down_a(v) when dn is high, plus leak_a, with v the filter's input node. Outside the grid the source falls linearly to zero at vdd and the sink at 0 V. preset gives a conductance 1 / preset_ohm to vmid. After each pulse a tail decays with 8 ns, sized so that 5 to 20 ns after the pulse it carries tail_fraction of the pulse's net charge (a negative share gives a tail of the opposite sign). |
+| pfd_model | pfd | up rises delay_s - skew_s / 2 after the rising edge of reference, and dn delay_s + skew_s / 2 after that of fb. Both fall reset_s after the later of the two rose. pe samples (up or dn) window_s after the first of them rose and holds until the next sample. en low clears everything. |
+| cp_model | cp | With en high the output current is up_a(v) when up is high, less down_a(v) when dn is high, plus leak_a, with v the filter's input node. Outside the grid the source falls linearly to zero at vdd and the sink at 0 V. preset gives a conductance 1 / preset_ohm to vmid. After each pulse a tail decays with 8 ns, sized so that 5 to 20 ns after the pulse it carries tail_fraction of the pulse's net charge (a negative share gives a tail of the opposite sign). When a pulse pair ends, its charge is brought to the transistors' measured charge at its width difference (below). |
+
+## Charge of a pulse pair
+
+The transistor detector and pump do not deliver I times the pulse width near lock: the skew of the up and dn paths and the charge of the switches move the zero-charge offset by tens of picoseconds and change the gain near lock. model/fit.py therefore measures the net charge per reference cycle against the feedback offset (Fitted parameters of the real-number models, Detector and pump charge), and the models carry that curve.
+
+For a pair of pulses of widths w_up and w_dn at the filter input voltage v, with x = w_up - w_dn:
+
+Q(x, v) = charge_c interpolated linearly in x at each level of pump.charge, then linearly in v between levels
+
+where each level's widths are its measured offsets plus skew_s, the x that the detector model gives at that offset. Beyond a level's widths the longer pulse's current carries the rest (up_a beyond the largest, down_a below the smallest), and beyond the outer levels the nearest level holds. At the pair's end the pump adds, over 100 ps, the charge
+
+Q(x, v) - q - tail_fraction_total - leak_a / reference_hz
+
+where q is what the currents delivered during the pulses and tail_fraction_total the charge that the pair's tail will still deliver, so that one reference cycle carries Q in steady state, as the transistors' cycle does. The models therefore settle at the transistors' zero-charge offset less the detector's skew, and their gain near lock is the curve's slope there; model/loop.py's `lock_gain` takes that slope, fitted over the points within 50 ps of each level's zero, as the pump current of the loop's gain. A pair with one pulse missing (en falling mid-pair) gets no correction.
 | loop_filter_model | loop_filter | Three nodes: in (C1), the zero (R2 to C2) and vctrl (C3 plus port_f). Every change of the pump's current, the preset or the tail first advances the state to that time with the old input, in trapezoidal sub-steps of at most 100 ps and at most a quarter of the fastest time constant, which is bounded by the trace of C^-1 G with the preset's conductance included. The pump's charge enters each sub-step exactly, the tail as its integral. vctrl is refreshed every 100 ps. |
 | ring_model | ring and phase buffer | The frequency is the band's row of the table, interpolated linearly in vctrl and held at the grid's ends, times (1 + the bias's error), reached through a first-order lag at pole_hz. The phase is integrated exactly between updates (a 100 ps grid and every edge) and an edge is placed where the phase reaches the next half cycle; the remainder carries to the next edge. ph0 is high while en is low and falls start_s after en rises. The phase buffer is folded in, and its delay is part of the divider's latency. |
 | divider_model | prescaler and counters | Counts rising edges of ph0. rst holds the counters and fb low at once and is released at a prescaler edge (the prescaler divides by 4 while held). fb rises latency_s after every N-th edge and falls four edges later. N = 4B + A is loaded at the end of each period, as the counters load B and A. |
@@ -48,6 +62,7 @@ Only a bench drives these, by hierarchical assignment. None is a product input.
 | Harness | Used by | Contents |
 |---|---|---|
 | model/sv/step_harness.sv | `sv_run.step`, the logic bench's hold case | pll_analog with the loop closed at a fixed band and N, started from filter node voltages, a ring trim and the first cycle's feedback offset; prints each cycle's offset and the ring's frequency averaged over the cycle from its own phase |
+| model/sv/charge_harness.sv | `sv_run.charge_run`, the fit's charge check | pfd_model and cp_model with the output held at a level, one feedback offset a reference cycle from a file; prints each cycle's width difference and charge over the period centred on its reference edge, the tail integrated exactly |
 | model/sv/lock_harness.sv | `sv_run.lock_time` | pll_ctrl and pll_analog from power-up with the filter at 0 V; DIV and CTRL.enable written over APB; ends when the frequency averaged over each reference cycle has stayed within 1 kHz of N x fref for 500 cycles with locked high, or when STATUS shows cal_fail or lock_fail |
 | tb/logic/logic_tb.sv | bench/logic.py | the self-checking logic bench below |
 
@@ -69,7 +84,7 @@ bench/logic.py (`make -f model/sv/rules.mk logic`, the bench `logic` of signoff/
 | n_change | DIV = 17 and 11 refused with pslverr and DIV unchanged in lock; DIV = 13 in lock: relock at 650 MHz within 1 kHz, lost clear, the divider never set to another N |
 | r16_random_sync | built with tb/logic/sync_bit_random.sv, which gives each synchronizer a random extra cycle (a fixed seed for each instance): DIV written seven times while enabled (15 and 16 back to back); every N driven is one written, in order, and the loop locks at the last |
 | r18_dead_ring | ring stopped after en: cal_fail within 10 us of the search's start (STATUS.state 3), STATUS readable, loop never closed |
-| r11_hold | step harness in Icarus, started in lock at N = 16 (band 10) at the pump mismatch's static offset: the frequency averaged over each of 1000 reference cycles within 50 Hz |
+| r11_hold | step harness in Icarus, started in lock at N = 16 (band 10) at the models' static offset (`sv_run.static_offset`, the measured curve's zero less the skew): after 50 cycles, in which the filter, started at rest, settles into the ripple of the pump's pulses and their correction, the frequency averaged over each of 1000 reference cycles within 50 Hz |
 | r11_hold_1ps | the same run built at 1 ps precision, expected to fail; the bench counts a failure if it does not |
 
 ## Results
@@ -78,12 +93,12 @@ bench/logic.py (`make -f model/sv/rules.mk logic`, the bench `logic` of signoff/
 |---|---|---|
 | logic.failures | 0 | `signoff sim signoff/pll.toml logic --corner tt`, model with nominal parameters |
 | logic.reset_unknowns | 0 | same run |
-| CPU of the logic bench | 170 s (two Verilator builds of about 60 s each) | same run |
-| lock time from enable, N = 12 to 16 | 25.4 to 25.7 us, frequency within 8.3 Hz | logic bench lock cases |
+| CPU of the logic bench | 173 s (two Verilator builds of about 60 s each) | same run |
+| lock time from enable, N = 12 to 16 | 25.4 to 25.7 us, frequency within 7.8 Hz | logic bench lock cases |
 | band and locked vctrl | 6 / 0.829 V, 7 / 0.867 V, 8 / 0.893 V, 9 / 0.904 V, 10 / 0.902 V for N = 12 to 16 | logic bench lock cases |
 | locked low after the reference stops | 137 ns, with rtl/sync_bit.sv and with the random extra cycle | r4_reference_stop, both builds |
 | cal_fail after the search starts, ring stopped | 2.71 us | r18_dead_ring |
-| worst frequency held in lock over 20 us | 6.0 Hz at 1 fs, 5088 Hz at 1 ps | r11_hold and r11_hold_1ps |
+| worst frequency held in lock over 20 us | 2.8 Hz at 1 fs, 4144 Hz at 1 ps | r11_hold and r11_hold_1ps |
 | 200 ps step against model/loop.py's discrete loop | 0.36 % of the step at most over 60 cycles | `python3 -m pytest -q tests/test_sv_run.py -k sampled` (no tail, control pole put far out) |
 | Icarus against Verilator, 1 ns step, 1000 cycles | identical offsets | step harness in both, design run |
 
