@@ -53,8 +53,8 @@ START_LATE = 1e-9
 
 # ten cycles on transistors, started CHECK_START late of the zero-charge offset. The comparison's
 # own floor, the run's drift that vctrl does not explain and its zero-charge offset's spread with
-# the numerics, is about 9 ps at tt; it must stay under a quarter of the 20 % row, so the step is
-# the 200 ps that the comparison allows at most (150 ps read 6.0 % at tt)
+# the numerics, reached 6.5 ps at ff; it must stay under a quarter of the 20 % row, so the step is
+# the 200 ps that the comparison allows at most
 CHECK_CYCLES = 10
 CHECK_STEP = STEP
 CHECK_START = 200e-12

@@ -1,6 +1,6 @@
 # Switch gate load on the detector's outputs
 
-The dummies below are not part of the design yet: with them the loop bench's ten transistor cycles missed the model comparison at tt and ff (26 % of the step, against 8.7 % without them at tt), which is not yet understood, so cells/cp.sch is as it was (signoff/pending, layout_cp).
+The dummies below are not part of the design yet (signoff/pending, pump_switch_loads). With the models of I times the pulse width, the loop bench's ten transistor cycles then missed the model comparison at tt and ff (26 % of a 50 ps step, against 8.7 % without them at tt), because the dummies move the detector and pump's zero-charge offset and gain near lock, which those models did not carry. The models now carry the measured charge, and in a design run with the dummies the comparison read 0.5 to 4.1 % at tt, ss and ff (Model agreement in the loop bench, Design run with the pump's gate dummies), so the dummies can go into the pump with the other held-back repairs.
 
 The detector drives the pump's switches directly: up and upb the two up switches (M16, M15), dn and dnb the two down switches (M17, M18). With the detector driving the pump, up reached mid-swing later than dn, and upb later than dnb.
 

@@ -10,3 +10,14 @@ A real pump is not matched. The nominal parameters now carry the pump design not
 | 1 ps | 5088 | -1 to 0 |
 
 Shown by `python3 bench/logic.py` (cases r11_hold and r11_hold_1ps), model with nominal parameters (control-path pole 82 MHz).
+
+## With the measured charge
+
+Once the models carried the detector and pump's measured charge, the hold case failed at 1 fs (228948 Hz over 1000 cycles): it still started at the 0.226 ps of the pump's current mismatch, while the models now settle at the measured curve's zero less the detector's skew, -28.7 ps with the nominal parameters, so the run began with a 28 ps phase step. The hold case now starts at the models' own static offset (`sv_run.static_offset`). It also judges the 1000 cycles after 50 of settling, because the step harness starts the filter at rest, without the ripple of each pair's pulses and the correction charge that follows them, and the first cycles moved by up to 751 Hz (6 fs) as the filter settled into it.
+
+| Precision | Worst deviation over the 1000 cycles after 50 (Hz) |
+|---|---|
+| 1 fs | 2.8 |
+| 1 ps | 4144 |
+
+Shown by `signoff sim signoff/pll.toml logic --corner tt` (cases r11_hold and r11_hold_1ps), model with nominal parameters.
