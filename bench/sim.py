@@ -103,12 +103,78 @@ def run(name, body, title=None, levels=(), where=None, netlist=None, model_lines
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=where, capture_output=True, text=True)
     output = done.stdout + done.stderr
     (where / f"{name}.log").write_text(output)
-    problems = [line for line in output.splitlines()
-                if re.match(r"\s*(error|fatal)\b", line, re.I) or "failed!" in line or "simulation(s) aborted" in line
-                or "doAnalyses: TRAN:  Timestep too small" in line]
-    if done.returncode != 0 or problems:
-        raise SimulationError(f"{deck}: " + (problems[0] if problems else f"ngspice exit {done.returncode}"))
+    found = problems(output)
+    if done.returncode != 0 or found:
+        raise SimulationError(f"{deck}: " + (found[0] if found else f"ngspice exit {done.returncode}"))
     return output
+
+
+def problems(output):
+    """Lines of an ngspice run's output that show an error or a failed analysis."""
+    return [line for line in output.splitlines()
+            if re.match(r"\s*(error|fatal)\b", line, re.I) or "failed!" in line or "simulation(s) aborted" in line
+            or "doAnalyses: TRAN:  Timestep too small" in line]
+
+
+class Session:
+    """One ngspice process in pipe mode that holds NAME.sp and runs commands on it a batch at a time, so
+    that runs of one circuit share one parse of the models. Its log gathers every batch's output."""
+
+    def __init__(self, name, body, title=None, where=None, netlist=None):
+        where = where or folder(name)
+        self.deck = where / f"{name}.sp"
+        self.deck.write_text("\n".join([title or name, models(), netlist if netlist is not None else cells(), body.strip(), ".end", ""]))
+        self.log = open(where / f"{name}.log", "w")
+        self.batches = 0
+        self.process = subprocess.Popen(["ngspice", "-p", self.deck.name], cwd=where, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        self.command("set num_threads=1")
+
+    def command(self, *lines):
+        """Output of LINES; an error in it, or the process ending first, fails."""
+        self.batches += 1
+        marker = f"batch_{self.batches}_done"
+        try:
+            self.process.stdin.write("\n".join([*lines, f"echo {marker}", ""]))
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise SimulationError(f"{self.deck}: ngspice ended (exit {self.process.wait()})") from None
+        output = []
+        for line in self.process.stdout:
+            # the echo's own line; the prompt line before it carries the command too
+            if line.strip() == marker:
+                break
+            output.append(line)
+        else:
+            raise SimulationError(f"{self.deck}: ngspice ended before batch {self.batches} was done (exit {self.process.wait()})")
+        text = "".join(output)
+        self.log.write(text)
+        self.log.flush()
+        found = problems(text) + [line for line in text.splitlines() if "no such command" in line]
+        if found:
+            raise SimulationError(f"{self.deck}: {found[0]}")
+        return text
+
+    def close(self):
+        """End the process; its CPU time then counts in cpu_seconds."""
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+            except BrokenPipeError:
+                pass
+            self.log.write(self.process.stdout.read())
+        code = self.process.wait()
+        self.log.close()
+        return code
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, error, trace):
+        code = self.close()
+        if kind is None and code != 0:
+            raise SimulationError(f"{self.deck}: ngspice exit {code}")
 
 
 def values(output):
