@@ -290,3 +290,77 @@ def preset(netlist, where):
     points.append((first, vco_frequency(band, first, netlist, where, runs, levels)))
     vctrl = float(numpy.clip(secant(points, TARGET), 0.55, 1.15))
     return band, vctrl, sorted(points), len(runs), margin
+
+
+# runs in one process
+
+def forced_states(vctrls, netlist, where):
+    """The ring nodes in the forced state and the node voltages of its operating point at each of VCTRLS,
+    from one run."""
+    lines = []
+    for index, vctrl in enumerate(vctrls):
+        names = [f"state{index}_{node}" for node in range(8)]
+        lines += [f"alter vctrl dc = {vctrl:.6g}", "tran 10p 10p"]
+        lines += [f"let {name} = v(xvco.n{node})[0]" for node, name in enumerate(names)]
+        lines += [f"print {' '.join(names)}", "destroy all"]
+    body = oscillator_circuit(0, vctrls[0]) + "\n.control\nset num_threads=1\n" + "\n".join(lines) + "\n.endc\n"
+    output = sim.run("forced", body, title="ring in its forced state at each control voltage", where=where, netlist=netlist)
+    found = sim.values(output)
+    points = output.split("Initial Transient Solution")[1:]
+    if len(points) != len(vctrls):
+        raise SystemExit(f"loop: {len(points)} operating points for {len(vctrls)} forced states")
+    states = {}
+    for index, vctrl in enumerate(vctrls):
+        levels = [found.get(f"state{index}_{node}") for node in range(8)]
+        if any(level is None for level in levels):
+            raise SystemExit(f"loop: no forced state of the ring at {vctrl} V")
+        states[vctrl] = (levels, fit.operating_point("Initial Transient Solution" + points[index]))
+    return states
+
+
+class Held:
+    """Oscillator runs at one held control voltage in one ngspice session, the band set by its sources
+    before each run.
+
+    Every floating band capacitor node starts from FORCED, the forced state at that voltage, whatever the
+    band. A node whose switch is closed is discharged through it within a few hundred picoseconds, before
+    the ring starts; that moved a count of four periods by 2.4e-4 and one of sixteen by 7e-5 at tt."""
+
+    def __init__(self, vctrl, forced, netlist, where, name):
+        levels, start = forced
+        self.conditions = ring_state(15, "xvco", levels) if floating(netlist) else []
+        self.saved = "v(ph0)" + (f" {self.conditions[0].split('=')[0]}" if self.conditions else "")
+        self.where, self.name, self.runs = where, name, 0
+        body = "\n".join([oscillator_circuit(0, vctrl), sim.wrap(self.conditions, ".ic") if self.conditions else "",
+                          fit.nodeset(start)])
+        self.session = sim.Session(name, body, title="oscillator at a held control voltage", where=where, netlist=netlist)
+        self.session.command(f"save {self.saved}")
+
+    def frequency(self, band, periods, slowest):
+        """Frequency of phase 0 over PERIODS at BAND, the run long enough for that count at SLOWEST (Hz)."""
+        vdd = sim.corner()["vdd"]
+        inputs = [f"alter vband{bit} dc = {vdd if band >> bit & 1 else 0:g}" for bit in range(4)]
+        stop = COUNT_START + (periods + 1.5) / slowest
+        for attempt in range(2):
+            self.runs += 1
+            path = f"{self.name}_{self.runs}.txt"
+            self.session.command(*inputs, f"tran 10p {stop:.6g} 0 {STEP:.6g}", f"wrdata {path} {self.saved}", "destroy all")
+            data = sim.table(self.where / path, ["ph0"] + (["held"] if self.conditions else []))
+            check_start(data, self.conditions, "an oscillator run")
+            try:
+                return count_frequency(data["time"], data["ph0"], vdd / 2, periods=periods)
+            except measure.MeasureError:
+                if attempt:
+                    raise SystemExit(f"loop: no frequency at band {band} in {self.name}")
+                stop *= 2
+
+    def close(self):
+        return self.session.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, error, trace):
+        code = self.close()
+        if kind is None and code != 0:
+            raise sim.SimulationError(f"{self.name}: ngspice exit {code}")

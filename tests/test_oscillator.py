@@ -101,3 +101,86 @@ def test_preset_counts_again_when_a_decision_is_close(monkeypatch, tmp_path):
     table.update(bands(790e6))
     oscillator.preset("", tmp_path)
     assert {call[2] for call in calls if call[1] == oscillator.VMID} == {oscillator.TRIAL_PERIODS}
+
+
+# runs in one process
+
+def forced_output(states):
+    """ngspice output of forced_states: each run's operating point, then its eight levels."""
+    blocks = []
+    for index, levels in enumerate(states):
+        blocks.append(f"Initial Transient Solution\n------\n\nNode  Voltage\n----  -------\nvctrl  {0.8 + 0.1 * index}\nvdd  1.8\n\n")
+        blocks.append("\n".join(f"state{index}_{node} = {level:e}" for node, level in enumerate(levels)) + "\n")
+    return "".join(blocks)
+
+
+def test_forced_states_reads_each_level_and_its_point(monkeypatch, tmp_path):
+    states = [[1.3] * 4 + [0.4] + [0.0] * 3, [1.4] * 4 + [0.3] + [0.0] * 3]
+    decks = []
+    monkeypatch.setattr(oscillator.sim, "run", lambda name, body, **keys: decks.append(body) or forced_output(states))
+    found = oscillator.forced_states([0.8, 0.9], "", tmp_path)
+    assert found[0.8][0] == pytest.approx(states[0]) and found[0.9][0] == pytest.approx(states[1])
+    assert found[0.8][1]["vctrl"] == pytest.approx(0.8) and found[0.9][1]["vctrl"] == pytest.approx(0.9)
+    assert decks[0].index("alter vctrl dc = 0.8") < decks[0].index("alter vctrl dc = 0.9")
+
+
+def test_forced_states_refuses_a_missing_level(monkeypatch, tmp_path):
+    states = [[1.3] * 8, [1.4] * 8]
+    output = forced_output(states).replace("state1_5 = ", "other = ")
+    monkeypatch.setattr(oscillator.sim, "run", lambda name, body, **keys: output)
+    with pytest.raises(SystemExit):
+        oscillator.forced_states([0.8, 0.9], "", tmp_path)
+    monkeypatch.setattr(oscillator.sim, "run", lambda name, body, **keys: forced_output(states[:1]))
+    with pytest.raises(SystemExit):
+        oscillator.forced_states([0.8, 0.9], "", tmp_path)
+
+
+RING = ".subckt ring ph0 vss\nXCB00 ph0 bk00 sky130_fd_pr__cap_mim_m3_1 W=2 L=2\n.ends\n"
+
+
+class FakeSession:
+    """sim.Session that writes a ring of FREQUENCY (Hz) at band 5 and twice it otherwise, for as long as each tran asks."""
+    commands = []
+
+    def __init__(self, name, body, title=None, where=None, netlist=None):
+        self.where, self.body = where, body
+
+    def command(self, *lines):
+        FakeSession.commands.append(lines)
+        tran = [line for line in lines if line.startswith("tran")]
+        if tran:
+            stop = float(tran[0].split()[2])
+            band = sum(int(float(line.split("=")[1]) > 0) << int(line.split()[1][5:]) for line in lines if line.startswith("alter vband"))
+            frequency = 700e6 if band == 5 else 1.4e9
+            time = numpy.arange(0, stop, 5e-12)
+            wave = 0.9 + 0.9 * numpy.sin(2 * numpy.pi * frequency * time)
+            held = numpy.full_like(time, float(self.body.split(".ic v(xvco.xring.bk00)=")[1].split()[0]))
+            path = [line for line in lines if line.startswith("wrdata")][0].split()[1]
+            numpy.savetxt(self.where / path, numpy.column_stack([time, wave, time, held]))
+        return ""
+
+    def close(self):
+        return 0
+
+
+def test_held_runs_set_the_band_and_size_the_run(monkeypatch, tmp_path):
+    FakeSession.commands = []
+    monkeypatch.setattr(oscillator.sim, "Session", FakeSession)
+    levels = [1.25 / 0.96 + 0.1 / 0.96] * 8
+    with oscillator.Held(0.85, (levels, {"vctrl": 0.85}), RING, tmp_path, "vmid") as held:
+        assert "v(xvco.xring.bk33)=1.25" in held.session.body and ".nodeset v(vctrl)=0.85" in held.session.body
+        assert held.frequency(5, 4, 650e6) == pytest.approx(700e6, rel=1e-4)
+    runs = [lines for lines in FakeSession.commands if any(line.startswith("tran") for line in lines)]
+    assert "alter vband0 dc = 1.8" in runs[0] and "alter vband1 dc = 0" in runs[0] and "alter vband2 dc = 1.8" in runs[0]
+    stop = float([line for line in runs[0] if line.startswith("tran")][0].split()[2])
+    assert stop == pytest.approx(oscillator.COUNT_START + 5.5 / 650e6, rel=1e-5)
+
+
+def test_held_run_too_short_runs_again_longer(monkeypatch, tmp_path):
+    FakeSession.commands = []
+    monkeypatch.setattr(oscillator.sim, "Session", FakeSession)
+    with oscillator.Held(0.85, ([1.3] * 8, {"vctrl": 0.85}), RING, tmp_path, "vmid") as held:
+        # sized for a ring three times as fast as band 5's
+        assert held.frequency(5, 8, 2.1e9) == pytest.approx(700e6, rel=1e-4)
+    stops = [float(line.split()[2]) for lines in FakeSession.commands for line in lines if line.startswith("tran")]
+    assert len(stops) == 2 and stops[1] == pytest.approx(2 * stops[0])
