@@ -2,7 +2,8 @@ detector and pump charge per reference cycle against the feedback offset, pump o
 
 * a coarse pass from -300 to +300 ps finds the zero-charge offset at each held level, and a dense
 * pass then steps 15 ps either side of it; one offset a cycle after a warm-up cycle. The callers set
-* the levels, whether the dense pass runs, and the feedback's rise
+* the levels, whether the coarse pass keeps only its three central offsets (-60, 0 and +60 ps),
+* whether the dense pass runs, and the feedback's rise
 .param fbrise=150p
 .csparam supply={vdd}
 .csparam fbrise={fbrise}
@@ -31,9 +32,10 @@ vcoarse coarse 0 pwl(0 -300p 40.05n -300p 41.05n -150p 60.05n -150p 61.05n -60p 
 + 81.05n 0 100.05n 0 101.05n 60p 120.05n 60p 121.05n 150p 140.05n 150p 141.05n 300p)
 vdense dense 0 pwl(0 -45p 40.05n -45p 41.05n -30p 60.05n -30p 61.05n -15p 80.05n -15p
 + 81.05n 0 100.05n 0 101.05n 15p 120.05n 15p 121.05n 30p 140.05n 30p 141.05n 45p)
+vcentral central 0 pwl(0 -60p 40.05n -60p 41.05n 0 60.05n 0 61.05n 60p)
 vcentre centre 0 0
 vpass pass 0 0
-boffset offset 0 v = v(centre) + (v(pass) > 0.5 ? v(dense) : v(coarse))
+boffset offset 0 v = v(centre) + (v(pass) > 1.5 ? v(central) : (v(pass) > 0.5 ? v(dense) : v(coarse)))
 bfb fb_src 0 v = {vdd} / 2 * (1 + tanh(2 * 0.693147 / (2 * pi * 50meg * fbrise)
 + * sin(2 * pi * 50meg * (time - 15.05n - v(offset)))))
 rfb fb_src fb 50
@@ -53,22 +55,28 @@ cwfb fb 0 10f
 cwcp cpout 0 10f
 
 * tight truncation error holds the edges; the step limit barely matters under it
-.options method=trap trtol=1 reltol=1e-4
+.options klu method=trap trtol=1 reltol=1e-4
 .control
 set num_threads=1
 let half = supply / 2
 save v(ref) v(fb) i(vhold)
 set levels = ( 0.55 0.85 1.15 )
+set central = 0
 set dense = 1
 let index = 0
 foreach level $levels
   alter vhold dc = $level
 
-  * coarse pass: seven offsets after a warm-up cycle
-  alter vpass dc = 0
-  alter vcentre dc = 0
-  tran 10p 166n 0 200p
+  * coarse pass: seven offsets, or the central three, after a warm-up cycle
   let cycles = 7
+  alter vpass dc = 0
+  if $central
+    let cycles = 3
+    alter vpass dc = 2
+  end
+  alter vcentre dc = 0
+  let span = 6n + 20n * (cycles + 1)
+  tran 10p $&span 0 200p
   let offset = vector(cycles)
   let charge = vector(cycles)
   let k = 0
