@@ -18,7 +18,6 @@ import numpy
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "model"))
 import closed_loop  # noqa: E402
-import lock  # noqa: E402
 import measure  # noqa: E402
 import oscillator  # noqa: E402
 import sim  # noqa: E402
@@ -30,43 +29,42 @@ VMID = 0.85
 LEAVES = ("bias", "pfd", "cp", "loop_filter", "ring", "phase_buffer", "prescaler")
 SWITCH_NETS = {"up", "upb", "dn", "dnb", "fb", "cpout"}
 
-# zero-charge runs: the pump's output held at each level, one feedback offset a cycle after a warm-up
-# cycle. The step limit barely matters under the tight tolerance: 25, 100 and 400 ps gave zero-charge
-# offsets within 0.05 ps at tt
+# zero-charge runs: bench/pump_charge.sp, every level of the window in one run, the three central
+# offsets of its coarse pass (-60, 0 and +60 ps) after a warm-up cycle. A level whose charge keeps
+# its sign over them runs again with the whole coarse pass, from -300 to +300 ps
 WINDOW = (0.55, 0.65, 0.75, 0.85, 0.95, 1.05, 1.15)
-OFFSETS = (-60e-12, -20e-12, 20e-12)
-WARMUP = 1
-RETRIES = 2
+CHARGE_DECK = pathlib.Path(__file__).resolve().parent / "pump_charge.sp"
+COARSE_CYCLES = 7
+CENTRAL_CYCLES = 3
+DENSE_CYCLES = 7
 FIRST = 15e-9
 STEP = 200e-12
-TIGHT = "trtol=1 reltol=1e-4"
 
-# ring runs: the band search's trials count 8 periods, the gain points 16; three points of the kept
-# band give its tuning curve, and a lock outside them gets a fourth run there
-GAIN_LEVELS = (0.70, 0.85, 1.00)
-TRIAL_PERIODS = 8
-COUNT_PERIODS = 16
+# feedback edge: the charge deck's tanh, 55 ps from 20 to 80 %, in the ripple runs too, so that they
+# run at their own edge's zero-charge offset. No single rise matches the former linear 100 ps edge at
+# every corner; 55 ps keeps the zero-charge offsets within 1.3 ps of it
+FEEDBACK_RISE = 55e-12
+
+# ring runs at vmid and GAIN_SPAN either side, each level in one ngspice session. The band search's
+# trials count 4 periods, and 8 when a decision lies within SEARCH_MARGIN; the kept band's run at
+# vmid and one on the side of its lock give the gain, and a lock beyond that side gets a third run.
+# Each run lasts long enough for a ring SLACK times as fast as its estimate
+TRIAL_PERIODS = 4
+COUNT_PERIODS = 8
 SEARCH_MARGIN = 2e-3
+GAIN_SPAN = 0.075
+SLACK = 0.85
 
-# locked ripple: the 50 MHz amplitude over the last four cycles must agree with the four before within
-# 5 %. A microvolt ripple needs the tighter tolerance: at reltol 1e-4 single cycles scattered by 30 %
-RIPPLE_CYCLES = (12, 24)
-RIPPLE_WINDOW = 4
+# locked ripple: the 50 MHz amplitude over the last two cycles must agree with the two before within
+# 5 %. A microvolt ripple needs the tighter tolerance: at reltol 1e-4 single cycles scattered by 30 %,
+# at 1e-5 by under 0.2 % once settled, and the fifth cycle lies within 0.3 % of the twelfth
+RIPPLE_CYCLES = (5, 10)
+RIPPLE_WINDOW = 2
 PERIODIC = 0.05
 RIPPLE_TOLERANCE = "trtol=1 reltol=1e-5"
 
 
 # measurements
-
-def line_zero(offsets, charges):
-    """Zero of the least-squares line through the charge per cycle, for the next run's offsets."""
-    offsets = numpy.asarray(offsets, dtype=float)
-    charges = numpy.asarray(charges, dtype=float)
-    slope, intercept = numpy.polyfit(offsets, charges, 1)
-    if not (math.isfinite(slope) and slope > 0):
-        raise measure.MeasureError(f"the charge per cycle does not rise with the feedback offset (slope {slope:.3g} C/s)")
-    return -intercept / slope
-
 
 def largest_magnitude(values):
     """The value of largest magnitude, with its sign."""
@@ -106,21 +104,16 @@ def spur_dbc(gain, amplitude, reference=FREF):
     return 20 * math.log10(gain * amplitude / (2 * reference))
 
 
-def tuning(points, target):
-    """Control voltage for TARGET and the gain there, from a quadratic through three or more (vctrl, Hz) points."""
+def chord(points, target):
+    """Control voltage for TARGET and the gain there, from the line through two (vctrl, Hz) points."""
     points = sorted(points)
-    levels = numpy.array([level for level, _ in points])
-    frequencies = numpy.array([frequency for _, frequency in points])
-    if levels.size < 3 or numpy.any(numpy.diff(levels) <= 0) or numpy.any(numpy.diff(frequencies) <= 0):
-        raise measure.MeasureError("the tuning points must be three or more, at distinct levels, rising in frequency")
-    curve = numpy.polyfit(levels, frequencies, 2)
-    roots = [root.real for root in numpy.roots(curve - numpy.array([0, 0, target])) if abs(root.imag) < 1e-12]
-    slope = numpy.polyder(curve)
-    roots = [root for root in roots if numpy.polyval(slope, root) > 0]
-    if not roots:
-        raise measure.MeasureError(f"the tuning curve does not reach {target:.6g} Hz with a rising slope")
-    level = min(roots, key=lambda root: abs(root - numpy.mean(levels)))
-    return float(level), float(numpy.polyval(slope, level))
+    if len(points) != 2 or not all(math.isfinite(value) for point in points for value in point):
+        raise measure.MeasureError("the lock point needs two finite (vctrl, Hz) points")
+    (low, f_low), (high, f_high) = points
+    if not (high > low and f_high > f_low):
+        raise measure.MeasureError("the tuning points must lie at distinct levels and rise in frequency")
+    gain = (f_high - f_low) / (high - low)
+    return low + (target - f_low) / gain, gain
 
 
 # circuits
@@ -150,129 +143,155 @@ xcp up upb dn dnb cp_en preset vmid ib_cp cpout vdd 0 cp
 """
 
 
-def feedback_wave(offsets):
-    """fb from 50 ohm with 100 ps edges, each cycle's rise OFFSETS[k] after that of ref."""
-    points = ["0 0"]
-    for cycle, offset in enumerate(offsets):
-        rise = FIRST + cycle * PERIOD + offset
-        fall = rise + PERIOD / 2 - 100e-12
-        points.append(f"{rise:.12g} 0 {rise + 100e-12:.12g} {{vdd}} {fall:.12g} {{vdd}} {fall + 100e-12:.12g} 0")
-    return sim.wrap(points, "vfb fb_src 0 pwl(") + " )"
+def charge_deck(levels, central, dense, rise):
+    """bench/pump_charge.sp for LEVELS, with the central three or all seven offsets of its coarse pass,
+    with or without its dense pass, and the feedback's 20 to 80 % rise RISE (s)."""
+    text = CHARGE_DECK.read_text()
+    settings = ((r"^set levels = \(.*\)$", "set levels = ( " + " ".join(f"{level:.6g}" for level in levels) + " )"),
+                (r"^set central = .*$", f"set central = {int(bool(central))}"),
+                (r"^set dense = .*$", f"set dense = {int(bool(dense))}"),
+                (r"^\.param fbrise=.*$", f".param fbrise={rise * 1e12:.6g}p"))
+    for pattern, line in settings:
+        text, count = re.subn(pattern, line, text, flags=re.M)
+        if count != 1:
+            raise measure.MeasureError(f"{CHARGE_DECK.name} holds {count} lines for {line.split('=')[0].strip()}, not one")
+    title, body = text.split("\n", 1)
+    return title, re.sub(r"(?m)^\.end\s*$", "", body)
 
 
-def phase_deck(levels, feedback, cycles, delays=None):
-    """Charge into the held pump output over CYCLES at each of LEVELS, with fb from FEEDBACK (the vfb
-    line), or with that pulse moved to DELAYS[k] after ref at level k."""
-    stop = FIRST + (cycles - 0.5) * PERIOD + 1e-9
-    runs = []
-    for index, level in enumerate(levels):
-        runs.append(f"alter vhold dc = {level:.6g}")
-        if delays is not None:
-            runs.append(f"alter @vfb[pulse] = [ 0 $&supply {FIRST + delays[index]:.12g} 100p 100p 9.9n {PERIOD:.6g} ]")
-        runs += [f"tran 10p {stop:.6g} 0 {STEP:.6g}", f"wrdata phase_{index}.txt v(ref) v(fb) i(vhold)"]
-    return detector_and_pump(FIRST - PERIOD / 2 - 2e-9, SWITCH_NETS) + f"""
-{feedback}
-vhold cpout 0 {VMID}
+def charge_table(output, count, central=False, dense=False):
+    """Coarse cycles (offset, charge), the deck's own zero, and any dense cycles of each of COUNT levels,
+    from the lines that bench/pump_charge.sp prints. A level with a line missing, repeated or out of
+    order fails."""
+    coarse = CENTRAL_CYCLES if central else COARSE_CYCLES
+    names = ("index", "coarse_offset", "coarse_charge", "zero", "dense_offset", "dense_charge")
+    # ngspice prefixes each name with its plot (const.index, tran1.zero)
+    lines = re.findall(r"(?m)^\s*(?:\w+\.)?(" + "|".join(names) + r")\s*=\s*(\S+)\s*$", output)
+    expected = []
+    for index in range(count):
+        expected += [("index", index), ("coarse_offset", None), ("coarse_charge", None)] * coarse
+        expected += [("index", index), ("zero", None)]
+        if dense:
+            expected += [("index", index), ("dense_offset", None), ("dense_charge", None)] * DENSE_CYCLES
+    if len(lines) != len(expected):
+        raise measure.MeasureError(f"the charge deck printed {len(lines)} figures for {count} levels, not {len(expected)}")
+    levels = [{"coarse": [], "zero": None, "dense": []} for _ in range(count)]
+    pair = []
+    for (name, text), (wanted, index) in zip(lines, expected):
+        try:
+            value = float(text)
+        except ValueError:
+            raise measure.MeasureError(f"the charge deck printed {name} = {text}") from None
+        if name != wanted or not math.isfinite(value) or (index is not None and value != index):
+            raise measure.MeasureError(f"the charge deck printed {name} = {text} where {wanted} was due")
+        if name == "index":
+            level = levels[index]
+        elif name == "zero":
+            level["zero"] = value
+        else:
+            pair.append(value)
+            if len(pair) == 2:
+                level[name.split("_")[0]].append(tuple(pair))
+                pair = []
+    return levels
 
-.csparam supply={{vdd}}
-.options method=trap {TIGHT}
-.control
-set num_threads=1
-save v(ref) v(fb) i(vhold)
-{chr(10).join(runs)}
-.endc
-"""
+
+def charge_runs(where, levels, central, rise):
+    """Coarse cycles of every one of LEVELS from one run of bench/pump_charge.sp."""
+    title, body = charge_deck(levels, central, False, rise)
+    output = sim.run("pump_charge", body, title=title, where=where)
+    return [table["coarse"] for table in charge_table(output, len(levels), central)]
 
 
-def cycle_charges(path, vdd, warmup=WARMUP):
-    """Offset and charge of each judged cycle of one level's run."""
-    data = sim.table(path, ["ref", "fb", "pump"])
-    reference = measure.crossings(data["time"], data["ref"], vdd / 2)
-    feedback = measure.crossings(data["time"], data["fb"], vdd / 2)
-    nearest, error = lock.offsets(reference, feedback, PERIOD)
-    charge = lock.charges(data["time"], data["pump"], nearest, PERIOD)
-    return error[warmup:], charge[warmup:]
-
-
-def phase_error(netlist, where):
-    """Zero-charge offset at every level of WINDOW, and the cycles it came from.
-
-    A run steps the offset once a cycle at every level; a level whose charge keeps its sign runs again
-    around its line's zero. A last run at each level's interpolated zero gives the secant step."""
-    vdd = sim.corner()["vdd"]
-    offsets = {level: OFFSETS for level in WINDOW}
-    points = {level: [] for level in WINDOW}
-    found = {}
-
-    def measured(folder, levels):
-        for index, level in enumerate(levels):
-            error, charge = cycle_charges(folder / f"phase_{index}.txt", vdd)
-            points[level] += list(zip(error, charge))
-
-    for attempt in range(RETRIES + 1):
-        pending = [level for level in WINDOW if level not in found]
+def phase_error(where, levels=WINDOW, rise=FEEDBACK_RISE):
+    """Zero-charge offset at every one of LEVELS, interpolated between the coarse cycles either side of
+    it, and those cycles."""
+    found, points = {}, {}
+    for central in (True, False):
+        pending = [level for level in levels if level not in found]
         if not pending:
             break
-        groups = {}
-        for level in pending:
-            groups.setdefault(offsets[level], []).append(level)
-        for number, (steps, levels) in enumerate(groups.items()):
-            folder = where / f"phase_{attempt}_{number}"
-            folder.mkdir(exist_ok=True)
-            sim.run("phase", phase_deck(levels, feedback_wave((steps[0],) * WARMUP + steps), WARMUP + len(steps)),
-                    title="detector and pump charge against the feedback offset, output held", where=folder, netlist=netlist)
-            measured(folder, levels)
-            for level in levels:
-                error, charge = zip(*points[level])
-                zero = measure.zero_crossing(error, charge)
-                if zero is not None:
-                    found[level] = zero
-                else:
-                    centre = line_zero(error, charge)
-                    offsets[level] = tuple(round(centre + step, 13) for step in (-30e-12, 0.0, 30e-12))
-    missing = [level for level in WINDOW if level not in found]
+        folder = where / ("phase_central" if central else "phase_coarse")
+        folder.mkdir(exist_ok=True)
+        for level, cycles in zip(pending, charge_runs(folder, pending, central, rise)):
+            points[level] = cycles
+            zero = measure.zero_crossing(*zip(*cycles))
+            if zero is not None:
+                found[level] = zero
+    missing = [level for level in levels if level not in found]
     if missing:
-        raise measure.MeasureError(f"no zero-charge offset at {missing} V after {RETRIES + 1} runs")
+        raise measure.MeasureError(f"the charge at {missing} V keeps its sign from -300 to +300 ps")
+    return {level: found[level] for level in levels}, points
 
-    # secant step at every level
-    folder = where / "phase_secant"
-    folder.mkdir(exist_ok=True)
-    delays = [found[level] for level in WINDOW]
-    sim.run("phase", phase_deck(WINDOW, f"vfb fb_src 0 pulse(0 {{vdd}} {FIRST:.6g} 100p 100p 9.9n {PERIOD:.6g})", WARMUP + 1, delays),
-            title="detector and pump charge at the interpolated zero-charge offset, output held", where=folder, netlist=netlist)
-    measured(folder, WINDOW)
-    for level in WINDOW:
-        error, charge = zip(*points[level])
-        found[level] = measure.zero_crossing(error, charge)
-        if found[level] is None:
-            raise measure.MeasureError(f"the charge at {level} V lost its sign change")
-    return found, points
+
+def expected(known, code, target):
+    """Frequency of CODE at vmid for sizing its run: the period taken as a line in the code through the
+    two nearest codes of KNOWN (code: Hz), or TARGET while fewer are known."""
+    if len(known) < 2:
+        return target
+    (first, f_first), (second, f_second) = sorted(known.items(), key=lambda item: (abs(item[0] - code), item[0]))[:2]
+    period = 1 / f_first + (code - first) * (1 / f_second - 1 / f_first) / (second - first)
+    return 1 / period if period > 0 else target
 
 
 def oscillators(netlist, where):
-    """Band, control voltage and gain (Hz/V) for every N, from ring runs as the band search makes them."""
-    runs, levels = {}, {}
+    """Band, control voltage and gain (Hz/V) for every N, from ring runs as the band search makes them,
+    and the number of runs."""
     folder = where / "ring"
     folder.mkdir(exist_ok=True)
+    sides = {side: round(VMID + side * GAIN_SPAN, 6) for side in (-1, 1)}
+    states = oscillator.forced_states([VMID, *sides.values()], netlist, folder)
+    found, runs = {}, {}
 
-    def frequency(band, level, periods=COUNT_PERIODS):
-        return oscillator.vco_frequency(band, level, netlist, folder, runs, levels, periods)
+    # band search at vmid, every N in one session
+    with oscillator.Held(VMID, states[VMID], netlist, folder, "vmid") as held:
+        def trial(code, periods, target):
+            known = {key[0]: value for key, value in runs.items() if key[1] == VMID}
+            if (code, VMID, periods) not in runs:
+                slowest = SLACK * min(expected(known, code, target), target)
+                runs[(code, VMID, periods)] = held.frequency(code, periods, slowest)
+            return runs[(code, VMID, periods)]
 
-    found = {}
-    for divide in DIVIDES:
-        target = divide * FREF
-        for periods in (TRIAL_PERIODS, COUNT_PERIODS):
-            band, margin = oscillator.search(lambda code: frequency(code, VMID, periods), target)
-            if margin >= SEARCH_MARGIN:
-                break
-        points = [(level, frequency(band, level)) for level in GAIN_LEVELS]
-        vctrl, gain = tuning(points, target)
-        if not GAIN_LEVELS[0] <= vctrl <= GAIN_LEVELS[-1]:
+        for divide in DIVIDES:
+            target = divide * FREF
+            for periods in (TRIAL_PERIODS, COUNT_PERIODS):
+                band, margin = oscillator.search(lambda code: trial(code, periods, target), target)
+                if margin >= SEARCH_MARGIN:
+                    break
+            found[divide] = {"band": band, "margin": margin, "periods": periods, "target": target,
+                             "points": [(VMID, runs[(band, VMID, periods)])]}
+
+    # the kept band on the side of its lock, each side in one session
+    for side, level in sides.items():
+        wanted = [point for point in found.values() if (point["points"][0][1] < point["target"]) == (side > 0)]
+        if not wanted:
+            continue
+        with oscillator.Held(level, states[level], netlist, folder, f"side_{level:.3f}") as held:
+            for point in wanted:
+                key = (point["band"], level, point["periods"])
+                if key not in runs:
+                    runs[key] = held.frequency(point["band"], point["periods"], SLACK * point["points"][0][1])
+                point["points"].append((level, runs[key]))
+
+    # a lock beyond its side gets a run there
+    for point in found.values():
+        vctrl, gain = chord(point["points"], point["target"])
+        if abs(vctrl - VMID) > GAIN_SPAN:
             level = float(numpy.clip(round(vctrl, 3), 0.55, 1.15))
-            points.append((level, frequency(band, level)))
-            vctrl, gain = tuning(sorted(points, key=lambda point: abs(point[0] - level))[:3], target)
-        found[divide] = {"band": band, "vctrl": vctrl, "gain": gain, "margin": margin}
+            key = (point["band"], level, point["periods"])
+            if key not in runs:
+                runs[key] = oscillator.vco_frequency(point["band"], level, netlist, folder, periods=point["periods"])
+            vctrl, gain = chord([point["points"][1], (level, runs[key])], point["target"])
+        point |= {"vctrl": vctrl, "gain": gain}
     return found, len(runs)
+
+
+def feedback_edge(offset, rise=FEEDBACK_RISE):
+    """fb from 50 ohm as bench/pump_charge.sp drives it: a tanh edge of RISE from 20 to 80 %, crossing
+    mid-swing OFFSET after the reference does."""
+    sharpness = 2 * math.atanh(0.6) / (2 * math.pi * FREF * rise)
+    return (f"bfb fb_src 0 v = {{vdd}} / 2 * (1 + tanh({sharpness:.9g}"
+            f" * sin({2 * math.pi * FREF:.9g} * (time - {FIRST + 50e-12 + offset:.12g}))))")
 
 
 def ripple_deck(vctrl, offset, cycles, internal):
@@ -280,7 +299,7 @@ def ripple_deck(vctrl, offset, cycles, internal):
     held = [f"v(vctrl)={vctrl:.6g}", f"v(cpout)={vctrl:.6g}"] + [f"v(xfilter.{node})={vctrl:.6g}" for node in internal]
     stop = FIRST + (cycles - 0.5) * PERIOD + 1e-9
     return detector_and_pump(FIRST - PERIOD / 2 - 2e-9, SWITCH_NETS | {"vctrl"}) + f"""
-vfb fb_src 0 pulse(0 {{vdd}} {FIRST + offset:.12g} 100p 100p 9.9n {PERIOD:.6g})
+{feedback_edge(offset)}
 xfilter cpout vctrl 0 loop_filter
 cport vctrl 0 {closed_loop.PORT_CAPACITANCE:.6g} $ ring control port
 {sim.wrap(held, ".ic")}
@@ -296,6 +315,15 @@ wrdata ripple.txt v(ref) v(vctrl)
 """
 
 
+def last_windows(data, vdd, window=RIPPLE_WINDOW):
+    """50 MHz amplitude of vctrl over the WINDOW cycles before the last WINDOW, and over the last, each
+    cycle centred on a reference edge."""
+    starts = measure.crossings(data["time"], data["ref"], vdd / 2) - PERIOD / 2
+    if starts.size < 2 * window + 1:
+        raise measure.MeasureError(f"{starts.size} reference edges for two windows of {window} cycles")
+    return [ripple_amplitude(data["time"], data["vctrl"], start, periods=window) for start in (starts[-2 * window], starts[-window])]
+
+
 def ripple(netlist, where, vctrl, offset, name):
     """50 MHz amplitude of vctrl over the last RIPPLE_WINDOW cycles, once it agrees with the window before."""
     _, internal = closed_loop.filter_capacitors(netlist)
@@ -308,11 +336,10 @@ def ripple(netlist, where, vctrl, offset, name):
         data = sim.table(folder / "ripple.txt", ["ref", "vctrl"])
         if abs(data["vctrl"][0] - vctrl) > 1e-3:
             raise measure.MeasureError(f"{name}: the run started at {data['vctrl'][0]:.4f} V, not {vctrl:.4f} V")
-        starts = measure.crossings(data["time"], data["ref"], vdd / 2) - PERIOD / 2
-        if starts.size < 2 * RIPPLE_WINDOW + 1:
-            raise measure.MeasureError(f"{name}: {starts.size} reference edges for two windows of {RIPPLE_WINDOW} cycles")
-        last = [ripple_amplitude(data["time"], data["vctrl"], start, periods=RIPPLE_WINDOW)
-                for start in (starts[-2 * RIPPLE_WINDOW], starts[-RIPPLE_WINDOW])]
+        try:
+            last = last_windows(data, vdd)
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"{name}: {error}") from None
         if abs(last[1] - last[0]) <= PERIODIC * max(last):
             return last[1], last
     raise measure.MeasureError(f"{name}: the ripple is not periodic after {RIPPLE_CYCLES[-1]} cycles ({last[0]:.4g} V, {last[1]:.4g} V)")
@@ -356,7 +383,7 @@ def main():
     netlist = leaf_netlist()
 
     # static phase error over the control window
-    zeros, _ = phase_error(netlist, where)
+    zeros, _ = phase_error(where)
     with open(where / "phase_error.csv", "w") as table:
         table.write("vctrl_v,zero_charge_offset_ps\n")
         for level in WINDOW:
@@ -373,10 +400,13 @@ def main():
     if mismatch_sample():
         print(f"cpu_s = {sim.cpu_seconds() - before:.1f}")
         return
+    ring_before = sim.cpu_seconds()
     locks, ring_runs = oscillators(netlist, where)
+    ring_cpu = sim.cpu_seconds() - ring_before
     print(f"ring_runs = {ring_runs}")
     levels = numpy.array(WINDOW)
     offsets = numpy.array([zeros[level] for level in WINDOW])
+    ripple_before = sim.cpu_seconds()
     for divide, point in locks.items():
         offset = float(numpy.interp(point["vctrl"], levels, offsets))
         amplitude, _ = ripple(netlist, where, point["vctrl"], offset, f"ripple_{divide}")
@@ -387,6 +417,8 @@ def main():
         print(f"n{divide}_offset_ps = {offset * 1e12:.3f}")
         print(f"n{divide}_ripple_uv = {amplitude * 1e6:.4f}")
         print(f"spur_dbc = {spur:.2f}")
+    print(f"ring_cpu_s = {ring_cpu:.1f}")
+    print(f"ripple_cpu_s = {sim.cpu_seconds() - ripple_before:.1f}")
     print(f"cpu_s = {sim.cpu_seconds() - before:.1f}")
 
 

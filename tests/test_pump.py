@@ -47,13 +47,6 @@ def test_zero_offset_refuses_garbled_cycles(offsets, charges):
         measure.zero_crossing(offsets, charges)
 
 
-def test_line_zero_and_a_falling_line():
-    offsets = numpy.array([-60e-12, -20e-12, 20e-12])
-    assert pump.line_zero(offsets, 0.1e-3 * (offsets + 90e-12)) == pytest.approx(-90e-12, abs=1e-15)
-    with pytest.raises(MeasureError):
-        pump.line_zero(offsets, -0.1e-3 * (offsets + 90e-12))
-
-
 # worst of the window
 
 def test_largest_magnitude_either_order_and_sign():
@@ -128,21 +121,32 @@ def test_spur_refuses_a_bad_input(gain, amplitude):
 
 # lock point on the tuning curve
 
-def test_tuning_of_a_known_curve():
-    def curve(level):
-        return 600e6 + 500e6 * (level - 0.85) + 200e6 * (level - 0.85) ** 2
+def test_chord_of_a_known_line_in_either_order():
+    points = [(0.85, 700e6), (0.925, 733.75e6)]
+    level, gain = pump.chord(points, 720e6)
+    assert gain == pytest.approx(450e6, rel=1e-9)
+    assert level == pytest.approx(0.85 + 20e6 / 450e6, abs=1e-9)
+    assert pump.chord(points[::-1], 720e6) == pytest.approx((level, gain))
+    # below both points
+    assert pump.chord(points, 691e6)[0] == pytest.approx(0.83, abs=1e-9)
 
-    points = [(level, curve(level)) for level in (1.0, 0.7, 0.85)]
-    level, gain = pump.tuning(points, 650e6)
-    assert curve(level) == pytest.approx(650e6, rel=1e-9)
-    assert gain == pytest.approx(500e6 + 400e6 * (level - 0.85), rel=1e-9)
 
-
-def test_tuning_refuses_a_falling_curve():
+@pytest.mark.parametrize("points", [
+    [(0.85, 700e6), (0.925, 690e6)],
+    [(0.85, 700e6), (0.85, 720e6)],
+    [(0.85, 700e6)],
+    [(0.85, 700e6), (0.925, math.nan)],
+])
+def test_chord_refuses_a_falling_or_garbled_pair(points):
     with pytest.raises(MeasureError):
-        pump.tuning([(0.7, 700e6), (0.85, 650e6), (1.0, 600e6)], 650e6)
-    with pytest.raises(MeasureError):
-        pump.tuning([(0.7, 600e6), (0.85, 650e6)], 620e6)
+        pump.chord(points, 700e6)
+
+
+def test_expected_frequency_from_the_period_line():
+    known = {8: 1 / 1.5e-9, 12: 1 / 1.3e-9}
+    assert pump.expected(known, 10, 800e6) == pytest.approx(1 / 1.4e-9, rel=1e-9)
+    assert pump.expected(known, 14, 800e6) == pytest.approx(1 / 1.2e-9, rel=1e-9)
+    assert pump.expected({8: 700e6}, 12, 800e6) == 800e6
 
 
 # mismatch samples
@@ -153,3 +157,178 @@ def test_mismatch_sample_from_the_models(tmp_path, monkeypatch, line, expected):
     header.write_text(f"* tt\n{line}\n.temp 27\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     assert pump.mismatch_sample() is expected
+
+
+# charge deck
+
+def deck_lines(levels, zero_prefix="tran1."):
+    """Lines as bench/pump_charge.sp prints them, for LEVELS = [(cycles, zero), ...]."""
+    lines = []
+    for index, (cycles, zero) in enumerate(levels):
+        for offset, charge in cycles:
+            lines += [f"const.index = {index:e}", f"tran1.coarse_offset = {offset:e}", f"tran1.coarse_charge = {charge:e}"]
+        lines += [f"const.index = {index:e}", f"{zero_prefix}zero = {zero:e}"]
+    return lines
+
+
+def line_cycles(zero, offsets=(-60e-12, 0.0, 60e-12), slope=0.1e-3):
+    return [(offset, slope * (offset - zero)) for offset in offsets]
+
+
+def test_charge_table_reads_every_level_in_order():
+    output = "\n".join(["Initial Transient Solution", "vdd  1.8"] + deck_lines([(line_cycles(-7e-12), -7e-12), (line_cycles(12e-12), 12e-12)]))
+    table = pump.charge_table(output, 2, central=True)
+    assert [level["zero"] for level in table] == pytest.approx([-7e-12, 12e-12])
+    assert table[1]["coarse"][0] == pytest.approx((-60e-12, 0.1e-3 * -72e-12))
+    assert measure.zero_crossing(*zip(*table[0]["coarse"])) == pytest.approx(-7e-12, abs=1e-16)
+
+
+@pytest.mark.parametrize("garble", ["drop_level", "drop_line", "swap", "nan", "text", "index"])
+def test_charge_table_refuses_a_garbled_printout(garble):
+    lines = deck_lines([(line_cycles(-7e-12), -7e-12), (line_cycles(12e-12), 12e-12)])
+    if garble == "drop_level":
+        lines = lines[:11]
+    elif garble == "drop_line":
+        del lines[13]
+    elif garble == "swap":
+        lines[1], lines[2] = lines[2], lines[1]
+    elif garble == "nan":
+        lines[2] = "tran1.coarse_charge = nan"
+    elif garble == "text":
+        lines[2] = "tran1.coarse_charge = 1.2e-15x"
+    elif garble == "index":
+        lines[11] = "const.index = 0.000000e+00"
+    with pytest.raises(MeasureError):
+        pump.charge_table("\n".join(lines), 2, central=True)
+
+
+def test_charge_deck_sets_its_lines_and_refuses_a_missing_one(tmp_path, monkeypatch):
+    title, body = pump.charge_deck([0.55, 1.15], True, False, 55e-12)
+    assert title.startswith("detector and pump charge")
+    assert "set levels = ( 0.55 1.15 )" in body and "set central = 1" in body and "set dense = 0" in body
+    assert ".param fbrise=55p" in body and not any(line.strip() == ".end" for line in body.splitlines())
+    deck = tmp_path / "deck.sp"
+    deck.write_text(pump.CHARGE_DECK.read_text().replace("set central = 0\n", ""))
+    monkeypatch.setattr(pump, "CHARGE_DECK", deck)
+    with pytest.raises(MeasureError):
+        pump.charge_deck([0.55], True, False, 55e-12)
+
+
+def fake_charge_runs(zeros, calls):
+    """pump.charge_runs on charges that rise 0.1 fC/ps through ZEROS[level]."""
+    def runs(where, levels, central, rise):
+        calls.append((list(levels), central))
+        offsets = (-60e-12, 0.0, 60e-12) if central else (-300e-12, -150e-12, -60e-12, 0.0, 60e-12, 150e-12, 300e-12)
+        return [line_cycles(zeros[level], offsets) for level in levels]
+    return runs
+
+
+def test_phase_error_known_zeros_and_a_second_run_beyond_the_central_offsets(tmp_path, monkeypatch):
+    zeros = {0.55: -7e-12, 0.85: 90e-12, 1.15: -30e-12}
+    calls = []
+    monkeypatch.setattr(pump, "charge_runs", fake_charge_runs(zeros, calls))
+    found, points = pump.phase_error(tmp_path, levels=tuple(zeros))
+    assert found == pytest.approx(zeros, abs=1e-16)
+    assert calls == [([0.55, 0.85, 1.15], True), ([0.85], False)]
+    assert len(points[0.85]) == 7 and len(points[0.55]) == 3
+
+
+def test_phase_error_fails_without_a_sign_change(tmp_path, monkeypatch):
+    monkeypatch.setattr(pump, "charge_runs", fake_charge_runs({0.55: -7e-12, 0.85: 400e-12}, []))
+    with pytest.raises(MeasureError):
+        pump.phase_error(tmp_path, levels=(0.55, 0.85))
+
+
+# feedback edge
+
+def edge_wave(offset, rise=55e-12):
+    time = numpy.arange(0, 40e-9, 0.1e-12)
+    expression = pump.feedback_edge(offset, rise).split(" v = ", 1)[1].replace("{vdd}", "1.8")
+    return time, eval(expression, {"tanh": numpy.tanh, "sin": numpy.sin, "time": time})
+
+
+@pytest.mark.parametrize("offset", [-20e-12, 7e-12])
+def test_feedback_edge_rise_and_offset(offset):
+    time, wave = edge_wave(offset)
+    rises = [measure.crossings(time, wave, fraction * 1.8)[0] for fraction in (0.2, 0.5, 0.8)]
+    assert rises[2] - rises[0] == pytest.approx(55e-12, rel=1e-3)
+    assert rises[1] == pytest.approx(pump.FIRST + 50e-12 + offset, abs=1e-14)
+    falls = measure.crossings(time, wave, 0.9, "fall")
+    assert falls[falls > rises[1]][0] == pytest.approx(rises[1] + pump.PERIOD / 2, abs=1e-14)
+
+
+# settled ripple
+
+def locked_wave(amplitudes):
+    """ref edges every period from 15 ns, and vctrl with AMPLITUDES[k] of 50 MHz in cycle k."""
+    time = numpy.arange(0, pump.FIRST + (len(amplitudes) - 0.5) * pump.PERIOD + 1e-9, 10e-12)
+    edges = pump.FIRST + 50e-12 + pump.PERIOD * numpy.arange(len(amplitudes))
+    phase = (time - edges[0]) / pump.PERIOD
+    ref = 1.8 * (numpy.mod(phase, 1.0) < 0.5)
+    cycle = numpy.clip(numpy.floor(phase + 0.5).astype(int), 0, len(amplitudes) - 1)
+    vctrl = 0.85 + numpy.asarray(amplitudes)[cycle] * numpy.sin(2 * numpy.pi * phase)
+    return {"time": time, "ref": ref, "vctrl": vctrl}
+
+
+def test_last_windows_of_a_known_ripple():
+    data = locked_wave([9e-6, 6e-6, 5e-6, 5e-6, 4e-6, 4e-6])
+    assert pump.last_windows(data, 1.8) == pytest.approx([5e-6, 4e-6], rel=5e-3)
+    assert pump.last_windows(data, 1.8, window=1) == pytest.approx([4e-6, 4e-6], rel=5e-3)
+    with pytest.raises(MeasureError):
+        pump.last_windows(data, 1.8, window=3)
+
+
+# ring runs
+
+class FakeHeld:
+    """oscillator.Held on a table: band k runs AT_VMID * STEP ** (k - 10) at vmid, with a relative gain of 0.6 /V."""
+    calls = []
+
+    def __init__(self, vctrl, forced, netlist, where, name):
+        self.vctrl = vctrl
+        assert forced == ("state", vctrl)
+
+    def frequency(self, band, periods, slowest):
+        FakeHeld.calls.append((band, self.vctrl, periods, slowest))
+        return tuned(band, self.vctrl)
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        return False
+
+
+def tuned(band, vctrl, at_vmid=660e6, step=1.12):
+    return at_vmid * step ** (band - 10) * (1 + 0.6 * (vctrl - 0.85))
+
+
+def test_oscillators_bands_locks_and_gains_on_a_known_ring(tmp_path, monkeypatch):
+    FakeHeld.calls = []
+    extra = []
+    monkeypatch.setattr(pump.oscillator, "forced_states", lambda levels, netlist, where: {level: ("state", level) for level in levels})
+    monkeypatch.setattr(pump.oscillator, "Held", FakeHeld)
+
+    def third(band, vctrl, netlist, where, runs=None, levels=None, periods=16):
+        extra.append((band, vctrl, periods))
+        return tuned(band, vctrl)
+
+    monkeypatch.setattr(pump.oscillator, "vco_frequency", third)
+    found, runs = pump.oscillators("", tmp_path)
+    for divide, point in found.items():
+        target = divide * pump.FREF
+        band, margin = pump.oscillator.search(lambda code: tuned(code, 0.85), target)
+        assert point["band"] == band
+        # whole counts only where a decision lies close
+        assert point["periods"] == (pump.TRIAL_PERIODS if margin >= pump.SEARCH_MARGIN else pump.COUNT_PERIODS)
+        assert tuned(band, point["vctrl"]) == pytest.approx(target, rel=1e-9)
+        assert point["gain"] == pytest.approx(0.6 * tuned(band, 0.85), rel=1e-9)
+        # the second run lies on the side of the lock
+        assert (point["points"][1][0] - 0.85) * (point["vctrl"] - 0.85) > 0
+    assert {point["periods"] for point in found.values()} == {pump.TRIAL_PERIODS, pump.COUNT_PERIODS}
+    assert runs == len({call[:3] for call in FakeHeld.calls}) + len(extra)
+    # every lock beyond its side, and only those, got a third run
+    beyond = sorted((point["band"], round(point["vctrl"], 3)) for point in found.values() if abs(point["vctrl"] - 0.85) > pump.GAIN_SPAN)
+    assert beyond and sorted((band, round(vctrl, 3)) for band, vctrl, _ in extra) == beyond
+    # no run was sized for a ring faster than it
+    assert all(slowest < tuned(band, vctrl) for band, vctrl, _, slowest in FakeHeld.calls)
