@@ -319,14 +319,16 @@ def forced_states(vctrls, netlist, where):
 
 
 class Held:
-    """Oscillator runs at one held control voltage in one ngspice session, the band set by its sources
-    before each run.
+    """Oscillator runs at held control voltages in one ngspice session, the band and the voltage set by
+    their sources before each run.
 
-    Every floating band capacitor node starts from FORCED, the forced state at that voltage, whatever the
-    band. A node whose switch is closed is discharged through it within a few hundred picoseconds, before
-    the ring starts; that moved a count of four periods by 2.4e-4 and one of sixteen by 7e-5 at tt."""
+    Every floating band capacitor node starts from FORCED, the forced state at VCTRL, whatever the band
+    and the run's own voltage. A node whose switch is closed is discharged through it within a few hundred
+    picoseconds, before the ring starts; that moved a count of four periods by 2.4e-4 and one of sixteen
+    by 7e-5 at tt. A run 0.075 V from VCTRL ran 1.5e-4 from one started from its own forced state."""
 
     def __init__(self, vctrl, forced, netlist, where, name):
+        self.vctrl = vctrl
         levels, start = forced
         self.conditions = ring_state(15, "xvco", levels) if floating(netlist) else []
         self.saved = "v(ph0)" + (f" {self.conditions[0].split('=')[0]}" if self.conditions else "")
@@ -336,10 +338,13 @@ class Held:
         self.session = sim.Session(name, body, title="oscillator at a held control voltage", where=where, netlist=netlist)
         self.session.command(f"save {self.saved}")
 
-    def frequency(self, band, periods, slowest):
-        """Frequency of phase 0 over PERIODS at BAND, the run long enough for that count at SLOWEST (Hz)."""
+    def frequency(self, band, periods, slowest, vctrl=None):
+        """Frequency of phase 0 over PERIODS at BAND and VCTRL (the session's own by default), the run long
+        enough for that count at SLOWEST (Hz)."""
         vdd = sim.corner()["vdd"]
+        vctrl = self.vctrl if vctrl is None else vctrl
         inputs = [f"alter vband{bit} dc = {vdd if band >> bit & 1 else 0:g}" for bit in range(4)]
+        inputs.append(f"alter vctrl dc = {vctrl:.6g}")
         stop = COUNT_START + (periods + 1.5) / slowest
         for attempt in range(2):
             self.runs += 1

@@ -45,21 +45,21 @@ STEP = 200e-12
 # every corner; 55 ps keeps the zero-charge offsets within 1.3 ps of it
 FEEDBACK_RISE = 55e-12
 
-# ring runs at vmid and GAIN_SPAN either side, each level in one ngspice session. The band search's
-# trials count 4 periods, and 8 when a decision lies within SEARCH_MARGIN; the kept band's run at
-# vmid and one on the side of its lock give the gain, and a lock beyond that side gets a third run.
-# Each run lasts long enough for a ring SLACK times as fast as its estimate
+# ring runs, every one in one ngspice session. The band search's trials at vmid count 4 periods, and
+# 8 when a decision lies within SEARCH_MARGIN; the kept band's run at vmid and one GAIN_SPAN away on
+# the side of its lock give the gain, and a lock beyond that gets a third run there. Each run lasts
+# long enough for a ring SLACK times as fast as its estimate
 TRIAL_PERIODS = 4
 COUNT_PERIODS = 8
 SEARCH_MARGIN = 2e-3
 GAIN_SPAN = 0.075
 SLACK = 0.85
 
-# locked ripple: the 50 MHz amplitude over the last two cycles must agree with the two before within
-# 5 %. A microvolt ripple needs the tighter tolerance: at reltol 1e-4 single cycles scattered by 30 %,
-# at 1e-5 by under 0.2 % once settled, and the fifth cycle lies within 0.3 % of the twelfth
-RIPPLE_CYCLES = (5, 10)
-RIPPLE_WINDOW = 2
+# locked ripple: the 50 MHz amplitude of the last cycle must agree with the cycle before within 5 %.
+# A microvolt ripple needs the tighter tolerance: at reltol 1e-4 single cycles scattered by 30 %, at
+# 1e-5 by under 0.2 % once settled, and the fourth cycle lies within 0.5 % of the twelfth
+RIPPLE_CYCLES = (4, 8)
+RIPPLE_WINDOW = 1
 PERIODIC = 0.05
 RIPPLE_TOLERANCE = "trtol=1 reltol=1e-5"
 
@@ -239,50 +239,39 @@ def oscillators(netlist, where):
     and the number of runs."""
     folder = where / "ring"
     folder.mkdir(exist_ok=True)
-    sides = {side: round(VMID + side * GAIN_SPAN, 6) for side in (-1, 1)}
-    states = oscillator.forced_states([VMID, *sides.values()], netlist, folder)
+    states = oscillator.forced_states([VMID], netlist, folder)
     found, runs = {}, {}
+    with oscillator.Held(VMID, states[VMID], netlist, folder, "ring") as held:
+        def frequency(band, level, periods, slowest):
+            if (band, level, periods) not in runs:
+                runs[(band, level, periods)] = held.frequency(band, periods, slowest, level)
+            return runs[(band, level, periods)]
 
-    # band search at vmid, every N in one session
-    with oscillator.Held(VMID, states[VMID], netlist, folder, "vmid") as held:
-        def trial(code, periods, target):
-            known = {key[0]: value for key, value in runs.items() if key[1] == VMID}
-            if (code, VMID, periods) not in runs:
-                slowest = SLACK * min(expected(known, code, target), target)
-                runs[(code, VMID, periods)] = held.frequency(code, periods, slowest)
-            return runs[(code, VMID, periods)]
-
+        # band search at vmid
         for divide in DIVIDES:
             target = divide * FREF
             for periods in (TRIAL_PERIODS, COUNT_PERIODS):
-                band, margin = oscillator.search(lambda code: trial(code, periods, target), target)
+                def trial(code):
+                    known = {key[0]: value for key, value in runs.items() if key[1] == VMID}
+                    return frequency(code, VMID, periods, SLACK * min(expected(known, code, target), target))
+
+                band, margin = oscillator.search(trial, target)
                 if margin >= SEARCH_MARGIN:
                     break
             found[divide] = {"band": band, "margin": margin, "periods": periods, "target": target,
                              "points": [(VMID, runs[(band, VMID, periods)])]}
 
-    # the kept band on the side of its lock, each side in one session
-    for side, level in sides.items():
-        wanted = [point for point in found.values() if (point["points"][0][1] < point["target"]) == (side > 0)]
-        if not wanted:
-            continue
-        with oscillator.Held(level, states[level], netlist, folder, f"side_{level:.3f}") as held:
-            for point in wanted:
-                key = (point["band"], level, point["periods"])
-                if key not in runs:
-                    runs[key] = held.frequency(point["band"], point["periods"], SLACK * point["points"][0][1])
-                point["points"].append((level, runs[key]))
-
-    # a lock beyond its side gets a run there
-    for point in found.values():
-        vctrl, gain = chord(point["points"], point["target"])
-        if abs(vctrl - VMID) > GAIN_SPAN:
-            level = float(numpy.clip(round(vctrl, 3), 0.55, 1.15))
-            key = (point["band"], level, point["periods"])
-            if key not in runs:
-                runs[key] = oscillator.vco_frequency(point["band"], level, netlist, folder, periods=point["periods"])
-            vctrl, gain = chord([point["points"][1], (level, runs[key])], point["target"])
-        point |= {"vctrl": vctrl, "gain": gain}
+        # the kept band on the side of its lock, and beyond that side where the lock lies there
+        for point in found.values():
+            at_vmid = point["points"][0][1]
+            level = round(VMID + (GAIN_SPAN if at_vmid < point["target"] else -GAIN_SPAN), 6)
+            point["points"].append((level, frequency(point["band"], level, point["periods"], SLACK * at_vmid)))
+            vctrl, gain = chord(point["points"], point["target"])
+            if abs(vctrl - VMID) > GAIN_SPAN:
+                beyond = float(numpy.clip(round(vctrl, 3), 0.55, 1.15))
+                point["points"].append((beyond, frequency(point["band"], beyond, point["periods"], SLACK * at_vmid)))
+                vctrl, gain = chord(point["points"][1:], point["target"])
+            point |= {"vctrl": vctrl, "gain": gain}
     return found, len(runs)
 
 
@@ -325,7 +314,8 @@ def last_windows(data, vdd, window=RIPPLE_WINDOW):
 
 
 def ripple(netlist, where, vctrl, offset, name):
-    """50 MHz amplitude of vctrl over the last RIPPLE_WINDOW cycles, once it agrees with the window before."""
+    """50 MHz amplitude of vctrl over the last RIPPLE_WINDOW cycles, once it agrees with the window before,
+    and both windows' amplitudes."""
     _, internal = closed_loop.filter_capacitors(netlist)
     vdd = sim.corner()["vdd"]
     folder = where / name

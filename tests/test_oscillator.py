@@ -170,8 +170,10 @@ def test_held_runs_set_the_band_and_size_the_run(monkeypatch, tmp_path):
     with oscillator.Held(0.85, (levels, {"vctrl": 0.85}), RING, tmp_path, "vmid") as held:
         assert "v(xvco.xring.bk33)=1.25" in held.session.body and ".nodeset v(vctrl)=0.85" in held.session.body
         assert held.frequency(5, 4, 650e6) == pytest.approx(700e6, rel=1e-4)
+        assert held.frequency(6, 4, 650e6, 0.925) == pytest.approx(1.4e9, rel=1e-4)
     runs = [lines for lines in FakeSession.commands if any(line.startswith("tran") for line in lines)]
     assert "alter vband0 dc = 1.8" in runs[0] and "alter vband1 dc = 0" in runs[0] and "alter vband2 dc = 1.8" in runs[0]
+    assert "alter vctrl dc = 0.85" in runs[0] and "alter vctrl dc = 0.925" in runs[1]
     stop = float([line for line in runs[0] if line.startswith("tran")][0].split()[2])
     assert stop == pytest.approx(oscillator.COUNT_START + 5.5 / 650e6, rel=1e-5)
 

@@ -271,9 +271,9 @@ def locked_wave(amplitudes):
 
 
 def test_last_windows_of_a_known_ripple():
-    data = locked_wave([9e-6, 6e-6, 5e-6, 5e-6, 4e-6, 4e-6])
-    assert pump.last_windows(data, 1.8) == pytest.approx([5e-6, 4e-6], rel=5e-3)
-    assert pump.last_windows(data, 1.8, window=1) == pytest.approx([4e-6, 4e-6], rel=5e-3)
+    data = locked_wave([9e-6, 6e-6, 5e-6, 5e-6, 3e-6, 4e-6])
+    assert pump.last_windows(data, 1.8, window=2) == pytest.approx([5e-6, 3.5e-6], rel=5e-3)
+    assert pump.last_windows(data, 1.8, window=1) == pytest.approx([3e-6, 4e-6], rel=5e-3)
     with pytest.raises(MeasureError):
         pump.last_windows(data, 1.8, window=3)
 
@@ -281,16 +281,17 @@ def test_last_windows_of_a_known_ripple():
 # ring runs
 
 class FakeHeld:
-    """oscillator.Held on a table: band k runs AT_VMID * STEP ** (k - 10) at vmid, with a relative gain of 0.6 /V."""
+    """oscillator.Held on a table (tuned)."""
     calls = []
 
     def __init__(self, vctrl, forced, netlist, where, name):
         self.vctrl = vctrl
         assert forced == ("state", vctrl)
 
-    def frequency(self, band, periods, slowest):
-        FakeHeld.calls.append((band, self.vctrl, periods, slowest))
-        return tuned(band, self.vctrl)
+    def frequency(self, band, periods, slowest, vctrl=None):
+        vctrl = self.vctrl if vctrl is None else vctrl
+        FakeHeld.calls.append((band, vctrl, periods, slowest))
+        return tuned(band, vctrl)
 
     def __enter__(self):
         return self
@@ -300,20 +301,14 @@ class FakeHeld:
 
 
 def tuned(band, vctrl, at_vmid=660e6, step=1.12):
+    """Band k runs AT_VMID * STEP ** (k - 10) at vmid, with a relative gain of 0.6 /V."""
     return at_vmid * step ** (band - 10) * (1 + 0.6 * (vctrl - 0.85))
 
 
 def test_oscillators_bands_locks_and_gains_on_a_known_ring(tmp_path, monkeypatch):
     FakeHeld.calls = []
-    extra = []
     monkeypatch.setattr(pump.oscillator, "forced_states", lambda levels, netlist, where: {level: ("state", level) for level in levels})
     monkeypatch.setattr(pump.oscillator, "Held", FakeHeld)
-
-    def third(band, vctrl, netlist, where, runs=None, levels=None, periods=16):
-        extra.append((band, vctrl, periods))
-        return tuned(band, vctrl)
-
-    monkeypatch.setattr(pump.oscillator, "vco_frequency", third)
     found, runs = pump.oscillators("", tmp_path)
     for divide, point in found.items():
         target = divide * pump.FREF
@@ -323,12 +318,45 @@ def test_oscillators_bands_locks_and_gains_on_a_known_ring(tmp_path, monkeypatch
         assert point["periods"] == (pump.TRIAL_PERIODS if margin >= pump.SEARCH_MARGIN else pump.COUNT_PERIODS)
         assert tuned(band, point["vctrl"]) == pytest.approx(target, rel=1e-9)
         assert point["gain"] == pytest.approx(0.6 * tuned(band, 0.85), rel=1e-9)
-        # the second run lies on the side of the lock
+        # the second run lies on the side of the lock, a third only beyond it
         assert (point["points"][1][0] - 0.85) * (point["vctrl"] - 0.85) > 0
+        assert len(point["points"]) == (3 if abs(point["vctrl"] - 0.85) > pump.GAIN_SPAN else 2)
     assert {point["periods"] for point in found.values()} == {pump.TRIAL_PERIODS, pump.COUNT_PERIODS}
-    assert runs == len({call[:3] for call in FakeHeld.calls}) + len(extra)
-    # every lock beyond its side, and only those, got a third run
-    beyond = sorted((point["band"], round(point["vctrl"], 3)) for point in found.values() if abs(point["vctrl"] - 0.85) > pump.GAIN_SPAN)
-    assert beyond and sorted((band, round(vctrl, 3)) for band, vctrl, _ in extra) == beyond
+    assert any(len(point["points"]) == 3 for point in found.values())
+    assert runs == len({call[:3] for call in FakeHeld.calls}) == len(FakeHeld.calls)
     # no run was sized for a ring faster than it
     assert all(slowest < tuned(band, vctrl) for band, vctrl, _, slowest in FakeHeld.calls)
+
+
+@pytest.mark.parametrize("waves, expected", [
+    ({4: [9e-6, 6e-6, 5e-6, 5.1e-6]}, 5.1e-6),
+    ({4: [9e-6, 6e-6, 4e-6, 5e-6], 8: [9e-6, 6e-6, 5e-6, 5e-6, 5e-6, 5e-6, 5e-6, 5.05e-6]}, 5.05e-6),
+    ({4: [9e-6, 6e-6, 4e-6, 5e-6], 8: [9e-6, 6e-6, 5e-6, 5e-6, 5e-6, 5e-6, 4e-6, 5e-6]}, None),
+])
+def test_ripple_runs_again_until_it_repeats(tmp_path, monkeypatch, waves, expected):
+    asked = []
+    monkeypatch.setattr(pump.closed_loop, "filter_capacitors", lambda netlist: ([], ["zero"]))
+    monkeypatch.setattr(pump.sim, "corner", lambda: {"vdd": 1.8})
+    monkeypatch.setattr(pump.sim, "run", lambda name, body, **keys: asked.append(body.count("tran")) or "")
+
+    def table(path, names):
+        cycles = pump.RIPPLE_CYCLES[len(asked) - 1]
+        return locked_wave(waves[cycles])
+
+    monkeypatch.setattr(pump.sim, "table", table)
+    if expected is None:
+        with pytest.raises(MeasureError):
+            pump.ripple("", tmp_path, 0.85, 0.0, "ripple_12")
+    else:
+        amplitude, _ = pump.ripple("", tmp_path, 0.85, 0.0, "ripple_12")
+        assert amplitude == pytest.approx(expected, rel=5e-3)
+    assert len(asked) == len(waves)
+
+
+def test_ripple_refuses_a_run_that_did_not_start_at_its_voltage(tmp_path, monkeypatch):
+    monkeypatch.setattr(pump.closed_loop, "filter_capacitors", lambda netlist: ([], ["zero"]))
+    monkeypatch.setattr(pump.sim, "corner", lambda: {"vdd": 1.8})
+    monkeypatch.setattr(pump.sim, "run", lambda name, body, **keys: "")
+    monkeypatch.setattr(pump.sim, "table", lambda path, names: locked_wave([5e-6] * 4))
+    with pytest.raises(MeasureError):
+        pump.ripple("", tmp_path, 0.80, 0.0, "ripple_12")
