@@ -57,7 +57,7 @@ SLACK = 0.85
 
 # locked ripple: the 50 MHz amplitude of the last cycle must agree with the cycle before within 5 %.
 # A microvolt ripple needs the tighter tolerance: at reltol 1e-4 single cycles scattered by 30 %, at
-# 1e-5 by under 0.2 % once settled, and the fourth cycle lies within 0.5 % of the twelfth
+# 1e-5 by 0.23 % once settled, and the fourth cycle lies 0.1 to 0.5 % below the settled amplitude
 RIPPLE_CYCLES = (4, 8)
 RIPPLE_WINDOW = 1
 PERIODIC = 0.05
@@ -226,7 +226,8 @@ def phase_error(where, levels=WINDOW, rise=FEEDBACK_RISE):
 
 def expected(known, code, target):
     """Frequency of CODE at vmid for sizing its run: the period taken as a line in the code through the
-    two nearest codes of KNOWN (code: Hz), or TARGET while fewer are known."""
+    two nearest codes of KNOWN (code: Hz), or TARGET while fewer are known. The period of the ring
+    grows with the band capacitance that each code leaves switched in, so nearly as a line."""
     if len(known) < 2:
         return target
     (first, f_first), (second, f_second) = sorted(known.items(), key=lambda item: (abs(item[0] - code), item[0]))[:2]
@@ -253,7 +254,7 @@ def oscillators(netlist, where):
             for periods in (TRIAL_PERIODS, COUNT_PERIODS):
                 def trial(code):
                     known = {key[0]: value for key, value in runs.items() if key[1] == VMID}
-                    return frequency(code, VMID, periods, SLACK * min(expected(known, code, target), target))
+                    return frequency(code, VMID, periods, SLACK * expected(known, code, target))
 
                 band, margin = oscillator.search(trial, target)
                 if margin >= SEARCH_MARGIN:

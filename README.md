@@ -57,7 +57,7 @@ The first loop bench judged the ten cycles against the settling run's settled of
 
 The model bench runs the controller and the fitted models from power-up with the loop filter at 0 V for every N, and judges the bandwidth and phase margin at the band and control voltage where each run locks, and again with that band held at the other temperature and supply extremes of the range. At ss (N = 16) and ff (N = 12) it also shifts the ring so that the target lies 4 % beyond the extreme band's frequency at vmid, where only the control voltage reaches it (design review R14). The loop model alone (`make loop-model`, model/loop.py, with the sized filter values and the control path's 82 MHz pole) gives 1.33 to 2.60 MHz and 45.9 to 49.2 deg over N, K_rel at +-20 %, the corner passives and the gain budget of 0.65 to 1.45.
 
-The pump bench (bench/pump.py) runs the bias, detector and pump as in the core with the filter. The static phase error is the feedback offset at which one cycle's net charge is zero, with the pump's output held at seven levels from 0.55 to 1.15 V, the largest magnitude; nothing is trimmed. For the spur the bench finds, for every N, the band that the band search keeps and the ring's gain at that N's lock point from ring runs at the corner, runs the detector, pump and filter in lock at that point until the ripple on vctrl repeats, and turns the ripple's 50 MHz amplitude A1 into the sideband by narrowband FM, 20 log10(Kvco A1 / (2 fref)) (doc/notes/cp-spur-phase-error.md). A mismatch sample measures the static phase error only. The pump's up switches loaded the detector about 5.6 times as much as its down switches, which skewed up against dn by 17 ps at tt; Four gate dummies in the pump that give each of up, upb, dn and dnb the same switch gates brought that under 1.1 ps from 0.55 to 0.85 V, but they are not part of the design yet (doc/notes/cp-switch-load.md, signoff/pending). With the pump disabled the up source leaks up to 365 nA into the filter at ff, 1.71 V, 105 C, but the pump's enable is low only while the whole loop is off, and the preset brings the filter back to vmid before the first count (doc/notes/cp-disabled-leakage.md).
+The pump bench (bench/pump.py) runs the bias, detector and pump as in the core with the filter. The static phase error is the feedback offset at which one cycle's net charge is zero, with the pump's output held at seven levels from 0.55 to 1.15 V (bench/pump_charge.sp, the feedback from 50 ohm with a 55 ps edge), the largest magnitude; nothing is trimmed. For the spur the bench finds, for every N, the band that the band search keeps and the ring's gain at that N's lock point from ring runs at the corner, runs the detector, pump and filter in lock at that point until the ripple on vctrl repeats, and turns the ripple's 50 MHz amplitude A1 into the sideband by narrowband FM, 20 log10(Kvco A1 / (2 fref)) (doc/notes/cp-spur-phase-error.md). A mismatch sample measures the static phase error only. The pump's up switches loaded the detector about 5.6 times as much as its down switches, which skewed up against dn by 17 ps at tt; Four gate dummies in the pump that give each of up, upb, dn and dnb the same switch gates brought that under 1.1 ps from 0.55 to 0.85 V, but they are not part of the design yet (doc/notes/cp-switch-load.md, signoff/pending). With the pump disabled the up source leaks up to 365 nA into the filter at ff, 1.71 V, 105 C, but the pump's enable is low only while the whole loop is off, and the preset brings the filter back to vmid before the first count (doc/notes/cp-disabled-leakage.md).
 
 The phases bench (bench/phases.py) finds the band and control voltage for 800 MHz at the corner, then runs the ring and its eight buffers with their lane loads and the prescaler on phase 0's tap for 20 cycles, and takes the largest error of the eight adjacent spacings from 156.25 ps, rising and falling edges.
 

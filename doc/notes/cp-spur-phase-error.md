@@ -1,76 +1,91 @@
 # Static phase error and reference spur
 
-The tables below were measured with the pump's gate dummies (doc/notes/cp-switch-load.md), which are not part of the design yet; the README gives the clean-clone run's figures, also with them.
-
-The pump bench (`python3 bench/pump.py`, signoff bench pump) runs the detector, the pump and the loop filter on transistors with the bias cell, as in pll_core and with its wire estimates. It prints the static phase error over the control window (phase_error_ps) and the reference spur for every N (spur_dbc, one value each for N = 12 to 16). Nothing is trimmed.
+The pump bench (`python3 bench/pump.py`, signoff bench pump) runs the detector, the pump and the loop filter on transistors with the bias cell, as in pll_core and with its wire estimates. It prints the static phase error over the control window (phase_error_ps) and the reference spur for every N (spur_dbc, one value each for N = 12 to 16), with the CPU seconds of the whole run and of its parts (phase_cpu_s, ring_cpu_s, ripple_cpu_s). Nothing is trimmed. A mismatch sample (its models carry the mismatch switch) measures the static phase error only, because no row judges the spur with samples.
 
 ## Static phase error
 
-The pump's output is held by a source at each level of the control window, 0.55 to 1.15 V in steps of 0.1 V. ref and fb come from 50 ohm with 100 ps edges, the pump is enabled and settled at the operating point, and the detector is released 12 ns before the first ref edge. After one warm-up cycle, fb is 60 ps early, 20 ps early and 20 ps late in turn, one cycle each, and the charge into the held output over each reference period, centred on the ref edge, is integrated. The offset is read at the detector's inputs, at mid-swing. The zero of the charge is interpolated between the two cycles either side of it, and a second run at that offset gives the secant step. A level whose charge keeps its sign over the three cycles is run again around the zero of its least-squares line, twice at most. phase_error_ps is the largest magnitude of the zero-charge offsets over the window, and phase_error_signed_ps the same offset with its sign (positive is fb late).
+The phase error comes from one run of bench/pump_charge.sp, the deck that model/fit.py also uses. The pump's output is held by a source at each level of the control window, 0.55 to 1.15 V in steps of 0.1 V, the pump is enabled and settled at the operating point, and the detector is released 10 ns before the first ref edge. ref comes from 50 ohm with 100 ps edges, fb from 50 ohm with a tanh edge of 55 ps from 20 to 80 % (the deck's fbrise). The bench runs the deck with `set central = 1`: after a warm-up cycle at -60 ps, fb is 60 ps early, on time and 60 ps late, one cycle each, and the deck prints each cycle's offset (read at mid-swing at the detector's inputs) and its charge into the held output over one reference period centred on the ref edge. The zero of the charge is interpolated between the two cycles either side of it (measure.zero_crossing). A level whose charge keeps its sign over the three cycles is run again with the deck's whole coarse pass, -300 to +300 ps. phase_error_ps is the largest magnitude of the zero-charge offsets over the window, and phase_error_signed_ps the same offset with its sign (positive is fb late).
 
-The deck runs under a tight truncation error (trtol 1, reltol 1e-4). Under it, the largest step hardly matters: at tt 25, 100 and 400 ps gave zero-charge offsets within 0.05 ps of each other, so the runs use 200 ps. The secant step moved the offsets by 0.5 to 0.8 ps from the first interpolation, because the charge rises about 0.14 fC/ps near zero and 0.10 fC/ps 60 ps away.
+The deck runs under a tight truncation error (trtol 1, reltol 1e-4) on KLU. KLU gave the same zero-charge offsets to the printed 0.001 ps as the default solver at tt.
+
+Before this deck the bench drove fb through 50 ohm with a linear 100 ps edge (60 ps from 20 to 80 %), stepped it to -60, -20 and +20 ps and made a secant run at the interpolated zero. The zero-charge offset depends on the shape of the fb edge, not only on its rise time, and by a different amount at each corner. On the tanh edge the offsets moved by -0.30 ps for each ps of fbrise at tt, -0.35 to -0.38 ps at ss and -0.21 to -0.24 ps at ff, and the fbrise that met the linear edge's offsets on average over the window was 54.7 ps at tt, 51.8 ps at ss and 60.5 ps at ff (runs of the deck and of the former bench's own search with `CORNER=c`, fbrise 40, 55 and 70 ps, schematic). No single rise matches all three within 0.5 ps. 55 ps keeps every level within 1.3 ps, so the bench takes 55 ps, and the ripple runs below take the same edge. The counters' own edge (about 150 ps) gives offsets of -24.7 to -31.7 ps over the window at tt (the deck as model/fit.py runs it, four levels with the dense pass, `CORNER=tt`, schematic), so the bench's faster edge is not the loop's.
 
 ## Reference spur
 
-For every N the bench finds the band that the band search keeps, as the loop bench does: ring runs at this corner with the real bias, the eight phase buffers and their lane loads and the prescaler on the tap, at vmid (0.85 V), by successive approximation and then the nearer of the last code and the next faster one (the same rule as the fit's lock point). Runs of that band at 0.70, 0.85 and 1.00 V give a quadratic tuning curve, and its crossing of N x 50 MHz gives the lock vctrl and the oscillator's gain there. A lock outside 0.70 to 1.00 V would get a fourth run at its first estimate.
+For every N the bench finds the band that the band search keeps: ring runs at this corner with the real bias, the eight phase buffers and their lane loads and the prescaler on the tap, at vmid (0.85 V), by successive approximation and then the nearer of the last code and the next faster one (oscillator.search). Every ring run of the bench goes to one ngspice session (oscillator.Held), which sets the band and the control voltage by their sources before each run. Every floating band capacitor node starts from the forced state at vmid, whatever the band and the voltage of the run. Against a run that starts only its own band's open nodes, from its own forced state, that moved a count of four periods by 2.4e-4 at vmid, and a run 0.075 V from vmid by 1.5e-4 (tt, band 9).
 
-The ripple run holds the detector, the pump and the filter at that lock vctrl (every filter node starts there), with the ring's control port (20 fF) and the core's wire estimates on vctrl, and fb at the zero-charge offset interpolated at that vctrl from the phase error runs. It runs 12 reference cycles (24 if needed) until the 50 MHz amplitude of vctrl over the last four cycles agrees within 5 % with that over the four before. The amplitude A1 is taken over those four whole periods, each centred on a ref edge, after the chord between the window's ends is taken off, so that a slow drift of the filter does not read as ripple. By narrowband FM, spur_dbc = 20 log10(Kvco A1 / (2 fref)).
+The search's trials count 4 periods from 6 ns, and 8 periods when a decision lies within 0.2 % of its threshold. A four-period count lay within 2.6e-4 of a 32-period one at five control voltages (tt, band 9). Each trial lasts for its count at 0.85 times the frequency expected from the codes already run (the period taken as a line in the code), or the target while fewer than two codes are known, and each run away from vmid at 0.85 times the band's frequency at vmid. The kept band's run at vmid and one more run of that band 0.075 V away on the side of its lock give a straight line, and its crossing of N x 50 MHz gives the lock vctrl and the ring's gain. A lock further than 0.075 V from vmid gets a third run there, and the line through the two outer runs. Against a quadratic through 0.70, 0.85 and 1.00 V counted over 16 periods, the line's gain differs by up to 2.6 % when the lock lies near vmid (ss, N = 12), which moves the spur by 0.23 dB, against a margin of over 50 dB to the limit. The lock vctrl lies within 0.9 mV of the quadratic's.
+
+The ripple run holds the detector, the pump and the filter at that lock vctrl (every filter node starts there), with the ring's control port (20 fF) and the core's wire estimates on vctrl, and fb at the zero-charge offset interpolated at that vctrl from the phase error run. fb has the charge deck's edge, because the ripple follows the offset closely: at tt, N = 12, fb 1.2 ps late of its own edge's zero-charge offset raised the ripple by 24 %, and 1.2 ps early lowered it by 3 %. The run lasts 4 reference cycles (8 if needed), until the 50 MHz amplitude of vctrl in the last cycle agrees within 5 % with that in the cycle before. The amplitude A1 is taken over that last whole period, centred on a ref edge, after the chord between the window's ends is taken off, so that a slow drift of the filter does not read as ripple. By narrowband FM, spur_dbc = 20 log10(Kvco A1 / (2 fref)).
+
+A microvolt ripple needs reltol 1e-5: at 1e-4 single cycles scattered by up to 30 % (ss, N = 13). At 1e-5 the single-cycle amplitudes settle by a factor of about 0.4 a cycle from the start. In the former bench's twelve-cycle runs, the cycles from the fifth on lay within 0.23 % of each other at every corner and N, and the fourth cycle 0.1 to 0.5 % below their settled value.
 
 ## Results
 
-`signoff sim signoff/pll.toml pump --corner c --samples 8 --schematic` (the samples also give the nominal run), schematic of every block. These runs used the revised detectors made for the detector's layout, which are not part of the design yet (signoff/pending, layout_pfd); the README gives the figures on the detector of cells/pfd.sch from the clean-clone run. The detector schematic was being redrawn while these ran: tt and ss ran on its reset path of one OAI21 (attempt 6 of pfd layout: reset overlap too long after extraction) with the first output chain, ff on the same reset path with the wider output chain that followed.
+`signoff sim signoff/pll.toml pump --corner c --samples 0` at each corner, and `--corner tt` for the eight mismatch samples, schematic of every block, on commit bd009c5 of this bench. The former bench's figures in brackets come from the same command on the bench before it (commit 66226d1), with the linear fb edge.
 
 Zero-charge offset over the control window, nominal (ps, positive is fb late):
 
 | vctrl (V) | tt | ss | ff |
 |---|---|---|---|
-| 0.55 | 3.78 | 5.54 | 4.71 |
-| 0.65 | 0.81 | 1.08 | 3.34 |
-| 0.75 | -3.33 | -4.02 | 1.69 |
-| 0.85 | -7.73 | -8.08 | -0.17 |
-| 0.95 | -10.91 | -11.49 | -2.07 |
-| 1.05 | -13.42 | -14.34 | -3.28 |
-| 1.15 | -15.51 | -17.00 | -3.74 |
-| phase_error_ps (limit 60) | 15.51 | 17.00 | 4.71 |
+| 0.55 | -2.290 (-2.207) | -0.283 (0.971) | -2.612 (-3.751) |
+| 0.65 | -3.668 (-3.664) | -1.667 (-0.503) | -3.785 (-4.898) |
+| 0.75 | -5.485 (-5.405) | -3.227 (-2.019) | -5.437 (-6.421) |
+| 0.85 | -7.092 (-7.042) | -4.221 (-3.071) | -7.061 (-8.256) |
+| 0.95 | -8.196 (-8.111) | -4.693 (-3.571) | -8.447 (-9.744) |
+| 1.05 | -8.641 (-8.682) | -4.935 (-3.728) | -9.408 (-10.581) |
+| 1.15 | -9.071 (-9.045) | -4.815 (-3.582) | -9.952 (-11.100) |
+| phase_error_ps (limit 60) | 9.071 (9.045) | 4.935 (3.728) | 9.952 (11.100) |
+
+The two edges agree within 0.09 ps at tt. At ss the tanh edge reads 1.12 to 1.25 ps earlier and at ff 0.98 to 1.30 ps later, the difference that no single fbrise removes.
 
 Reference spur, nominal (limit -35 dBc):
 
 | Corner | N | band | lock vctrl (V) | gain (MHz/V) | zero-charge offset (ps) | ripple A1 (uV) | spur_dbc |
 |---|---|---|---|---|---|---|---|
-| tt | 12 | 7 | 0.879 | 373 | -8.64 | 3.97 | -96.57 |
-| tt | 13 | 9 | 0.832 | 424 | -6.92 | 3.33 | -96.99 |
-| tt | 14 | 10 | 0.853 | 446 | -7.83 | 3.28 | -96.68 |
-| tt | 15 | 11 | 0.861 | 472 | -8.09 | 3.54 | -95.54 |
-| tt | 16 | 12 | 0.856 | 503 | -7.91 | 3.39 | -95.36 |
-| ss | 12 | 11 | 0.867 | 364 | -8.67 | 2.10 | -102.35 |
-| ss | 13 | 12 | 0.875 | 390 | -8.92 | 2.12 | -101.65 |
-| ss | 14 | 13 | 0.862 | 421 | -8.49 | 2.07 | -101.21 |
-| ss | 15 | 14 | 0.830 | 463 | -7.29 | 2.10 | -100.23 |
-| ss | 16 | 15 | 0.780 | 514 | -5.23 | 1.87 | -100.35 |
-| ff | 12 | 1 | 0.866 | 393 | -0.47 | 8.56 | -89.46 |
-| ff | 13 | 3 | 0.871 | 421 | -0.57 | 8.60 | -88.82 |
-| ff | 14 | 5 | 0.857 | 458 | -0.31 | 8.54 | -88.14 |
-| ff | 15 | 7 | 0.825 | 506 | 0.29 | 8.25 | -87.59 |
-| ff | 16 | 8 | 0.849 | 525 | -0.16 | 8.49 | -87.02 |
+| tt | 12 | 6 (6) | 0.8467 (0.8468) | 392 (386) | -7.04 (-6.99) | 5.02 (5.08) | -94.13 (-94.15) |
+| tt | 13 | 7 (7) | 0.8877 (0.8873) | 399 (401) | -7.51 (-7.44) | 5.59 (5.66) | -93.02 (-92.88) |
+| tt | 14 | 9 (9) | 0.8164 (0.8161) | 462 (465) | -6.55 (-6.49) | 4.66 (4.72) | -93.34 (-93.16) |
+| tt | 15 | 10 (10) | 0.8209 (0.8205) | 494 (493) | -6.62 (-6.56) | 4.71 (4.78) | -92.66 (-92.55) |
+| tt | 16 | 11 (11) | 0.8126 (0.8124) | 522 (526) | -6.49 (-6.43) | 4.61 (4.68) | -92.38 (-92.16) |
+| ss | 12 | 10 (10) | 0.8504 (0.8504) | 361 (371) | -4.22 (-3.07) | 4.12 (4.14) | -96.55 (-96.29) |
+| ss | 13 | 11 (11) | 0.8562 (0.8559) | 387 (397) | -4.25 (-3.10) | 4.19 (4.20) | -95.81 (-95.56) |
+| ss | 14 | 12 (12) | 0.8421 (0.8419) | 433 (432) | -4.14 (-2.99) | 4.04 (4.05) | -95.15 (-95.14) |
+| ss | 15 | 13 (13) | 0.8085 (0.8084) | 469 (474) | -3.81 (-2.63) | 3.71 (3.74) | -95.19 (-95.03) |
+| ss | 16 | 13 (13) | 0.9174 (0.9165) | 453 (451) | -4.54 (-3.40) | 4.90 (4.90) | -93.08 (-93.11) |
+| ff | 12 | 0 (0) | 0.8254 (0.8252) | 411 (411) | -6.66 (-7.80) | 6.30 (6.30) | -91.73 (-91.74) |
+| ff | 13 | 2 (2) | 0.8271 (0.8266) | 445 (443) | -6.69 (-7.83) | 6.33 (6.33) | -91.01 (-91.05) |
+| ff | 14 | 3 (3) | 0.8759 (0.8755) | 446 (450) | -7.42 (-8.63) | 7.40 (7.28) | -89.63 (-89.69) |
+| ff | 15 | 5 (5) | 0.8445 (0.8444) | 503 (497) | -6.97 (-8.15) | 6.68 (6.63) | -89.47 (-89.65) |
+| ff | 16 | 6 (6) | 0.8708 (0.8705) | 510 (514) | -7.35 (-8.56) | 7.28 (7.17) | -88.61 (-88.67) |
 
-Static phase error with mismatch, phase_error_signed_ps of each sample (ps, limit 60 in magnitude):
+Every N keeps its band, the lock vctrl moves by 0.9 mV at most, and the spur by 0.26 dB at most (ss, N = 12, mostly the gain's line). The worst spur, -88.6 dBc at ff and N = 16, is 53 dB inside the limit.
 
-| Corner | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | worst |
+Static phase error with mismatch at tt, phase_error_signed_ps of each sample (ps, limit 60 in magnitude):
+
+| | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | worst |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | -19.4 | -25.7 | -12.1 | -23.0 | 13.4 | -14.2 | -15.8 | -16.8 | 25.7 |
-| ss | -25.1 | -30.3 | -11.3 | -26.1 | 19.2 | -17.2 | -18.6 | -19.4 | 30.3 |
-| ff | -6.4 | -9.3 | 3.4 | -8.0 | 8.3 | -7.6 | 5.7 | -3.7 | 9.3 |
+| tanh edge | 1.11 | -18.10 | -16.62 | -34.11 | 14.76 | 11.84 | -14.30 | -15.16 | 34.11 |
+| linear edge | 1.31 | -18.44 | -16.93 | -33.72 | 15.07 | 12.14 | -14.21 | -14.86 | 33.72 |
 
-CPU, each run on one thread: a mismatch sample takes 44 to 77 s (the phase error alone), a nominal run 693 s at tt and 497 s at ss (823 s at ff), of which 45 to 69 s is the phase error and the rest 22 to 26 ring runs and five ripple runs.
+Level by level the samples' zero-charge offsets moved by 0.54 ps at most.
 
-The zero-charge offset falls as the output voltage rises, by 21 to 23 ps over the window at tt and ss and by 8 ps at ff, and it is largest at the top of the window at every corner. The 50 MHz ripple on vctrl is 2 to 9 uV, and the worst spur, -87.0 dBc at ff and N = 16, is 52 dB inside the limit. Its single-cycle value scattered by up to 30 % at reltol 1e-4 (ss, N = 13), so the ripple run uses reltol 1e-5 and a four-cycle window, over which the scatter is under 3 %.
+CPU seconds, each run on one thread, on a machine shared with other simulations (the same run took up to 1.4 times as long when the machine was busier):
 
-With the detector's latest schematic (the wider output chain, as at ff), tt gave phase_error_ps 5.11 ps (zero-charge offset 2.55 ps at 0.55 V to -5.11 ps at 1.15 V) and spur_dbc -95.27 to -93.55 dBc, in 680 s of CPU, so the tt and ss tables above stand for the earlier output chain and are to be run again with the detector's final schematic.
+| Run | tt | ss | ff |
+|---|---|---|---|
+| nominal, this bench | 121.8 to 167.8 | 125.7 | 157.9 |
+| of which phase error, ring runs, ripple runs | 33.5, 79.7, 54.6 | 31.3, 52.9, 41.5 | 29.0, 84.2, 44.7 |
+| nominal, former bench | 456.5 to 516.4 | 398.5 | 619.9 |
+| mismatch sample, this bench | 22.6 to 29.1 | | |
+| mismatch sample, former bench | 43.2 to 60.6 | | |
+
+doc/notes/cp-bench-time.md gives where the time went and why.
 
 ## Extracted detector and pump
 
-With a configuration that gave the drawn detector and pump their layout keys (`signoff sim CONFIG pump --corner c --samples 0`, both extracted, capacitance only), the nominal phase_error_ps was 45.0 ps at tt, with the zero-charge offset falling from -13.1 ps at 0.55 V to -45.0 ps at 1.15 V, and 101.0 ps at ff (-57.3 to -101.0 ps), where two mismatch samples gave 106.1 and 90.9 ps. The spur at tt was -92.7 to -91.3 dBc. These runs were made while both layouts were still being drawn, and the ff figure misses the row. The cause is not found yet. The offset is negative at every level, so the extracted pair delivers less down charge than up charge for equal outputs, or the extracted detector's dn output is late.
+With a configuration that gave the drawn detector and pump their layout keys (`signoff sim CONFIG pump --corner c --samples 0`, both extracted, capacitance only), the nominal phase_error_ps was 45.0 ps at tt, with the zero-charge offset falling from -13.1 ps at 0.55 V to -45.0 ps at 1.15 V, and 101.0 ps at ff (-57.3 to -101.0 ps), where two mismatch samples gave 106.1 and 90.9 ps. The spur at tt was -92.7 to -91.3 dBc. These runs were made with the former bench, while both layouts were still being drawn, and the ff figure misses the row. The cause is not found yet. The offset is negative at every level, so the extracted pair delivers less down charge than up charge for equal outputs, or the extracted detector's dn output is late. An offset beyond 60 ps now takes the bench's second run, over the whole coarse pass.
 
 ## Not run
 
-Judged runs on the extracted detector and pump, the crossings of the specification's ranges, and the spur with mismatch. A mismatch sample (its models carry the mismatch switch) measures the static phase error only, because no row judges the spur with samples.
+Judged runs on the extracted detector and pump, the crossings of the specification's ranges, and the spur with mismatch.
