@@ -19,6 +19,6 @@ doc/notes/cp-spur-phase-error.md gives what each of these costs in accuracy.
 
 ## Result
 
-The same command on commit bd009c5 took 121.8 to 167.8 s at tt, 125.7 s at ss and 157.9 s at ff, of which 29.0 to 33.5 s was the phase error, 52.9 to 84.2 s the ring runs and 41.5 to 54.6 s the ripple runs. A mismatch sample took 22.6 to 29.1 s at tt. The machine was shared with other simulations throughout, and the former bench's tt run took 456.5 to 516.4 s on it, so figures from one run to the next differ by up to 1.4 times.
+The same command on commits bd009c5 and 962dcb1 took 121.8 to 167.8 s at tt, 125.7 s at ss and 157.9 to 208.5 s at ff, of which 29.0 to 38.2 s was the phase error, 52.9 to 113.3 s the ring runs and 41.5 to 54.6 s the ripple runs. A mismatch sample took 22.6 to 29.1 s at tt and 26.3 to 45.2 s at ff. The machine was shared with other simulations throughout, and the former bench took 456.5 to 516.4 s at tt and 607.5 to 619.9 s at ff on it, so figures from one run to the next differ by up to 1.4 times. Side by side on the same machine the bench took a third of the former bench's CPU: 167.8 against 516.4 s at tt, 197.5 against 607.5 s at ff (commit 962dcb1).
 
 The bench runs its simulations one after another. Side by side in threads they would shorten its wall time, but signoff counts a bench as one core and already runs the corners and samples side by side, so threads would only load the machine further in CI.

@@ -8,7 +8,7 @@ The phase error comes from one run of bench/pump_charge.sp, the deck that model/
 
 The deck runs under a tight truncation error (trtol 1, reltol 1e-4) on KLU. KLU gave the same zero-charge offsets to the printed 0.001 ps as the default solver at tt.
 
-Before this deck the bench drove fb through 50 ohm with a linear 100 ps edge (60 ps from 20 to 80 %), stepped it to -60, -20 and +20 ps and made a secant run at the interpolated zero. The zero-charge offset depends on the shape of the fb edge, not only on its rise time, and by a different amount at each corner. On the tanh edge the offsets moved by -0.30 ps for each ps of fbrise at tt, -0.35 to -0.38 ps at ss and -0.21 to -0.24 ps at ff, and the fbrise that met the linear edge's offsets on average over the window was 54.7 ps at tt, 51.8 ps at ss and 60.5 ps at ff (runs of the deck and of the former bench's own search with `CORNER=c`, fbrise 40, 55 and 70 ps, schematic). No single rise matches all three within 0.5 ps. 55 ps keeps every level within 1.3 ps, so the bench takes 55 ps, and the ripple runs below take the same edge. The counters' own edge (about 150 ps) gives offsets of -24.7 to -31.7 ps over the window at tt (the deck as model/fit.py runs it, four levels with the dense pass, `CORNER=tt`, schematic), so the bench's faster edge is not the loop's.
+Before this deck the bench drove fb through 50 ohm with a linear 100 ps edge (60 ps from 20 to 80 %), stepped it to -60, -20 and +20 ps and made a secant run at the interpolated zero. The zero-charge offset depends on the shape of the fb edge, not only on its rise time, and by a different amount at each corner. On the tanh edge the offsets moved by -0.30 ps for each ps of fbrise at tt, -0.35 to -0.38 ps at ss and -0.21 to -0.24 ps at ff, and the fbrise that met the linear edge's offsets on average over the window was 54.7 ps at tt, 51.8 ps at ss and 60.5 ps at ff (runs of the deck with fbrise from 40 to 70 ps and of the former bench's own search, `CORNER=c`, schematic). No single rise matches all three within 0.5 ps. 55 ps keeps every level within 1.3 ps, so the bench takes 55 ps, and the ripple runs below take the same edge. The counters' own edge (about 150 ps) gives offsets of -24.7 to -31.7 ps over the window at tt (the deck as model/fit.py runs it, four levels with the dense pass, `CORNER=tt`, schematic), so the bench's faster edge is not the loop's.
 
 ## Reference spur
 
@@ -22,7 +22,7 @@ A microvolt ripple needs reltol 1e-5: at 1e-4 single cycles scattered by up to 3
 
 ## Results
 
-`signoff sim signoff/pll.toml pump --corner c --samples 0` at each corner, and `--corner tt` for the eight mismatch samples, schematic of every block, on commit bd009c5 of this bench. The former bench's figures in brackets come from the same command on the bench before it (commit 66226d1), with the linear fb edge.
+`signoff sim signoff/pll.toml pump --corner c --samples 0` at each corner, and `--corner tt` and `--corner ff` for the eight mismatch samples, schematic of every block, on commit bd009c5 of this bench (commit 962dcb1 sizes the trials by the codes already run and gave the same figures at ff). The former bench's figures in brackets come from the same command on the bench before it (commit 66226d1), with the linear fb edge.
 
 Zero-charge offset over the control window, nominal (ps, positive is fb late):
 
@@ -68,17 +68,19 @@ Static phase error with mismatch at tt, phase_error_signed_ps of each sample (ps
 | tanh edge | 1.11 | -18.10 | -16.62 | -34.11 | 14.76 | 11.84 | -14.30 | -15.16 | 34.11 |
 | linear edge | 1.31 | -18.44 | -16.93 | -33.72 | 15.07 | 12.14 | -14.21 | -14.86 | 33.72 |
 
-Level by level the samples' zero-charge offsets moved by 0.54 ps at most.
+Level by level the samples' zero-charge offsets moved by 0.54 ps at most. At ff the samples gave 1.92, -17.03, -16.25, -29.48, 8.23, 8.89, -12.94 and -13.27 ps, worst 29.48 ps.
 
 CPU seconds, each run on one thread, on a machine shared with other simulations (the same run took up to 1.4 times as long when the machine was busier):
 
 | Run | tt | ss | ff |
 |---|---|---|---|
-| nominal, this bench | 121.8 to 167.8 | 125.7 | 157.9 |
+| nominal, this bench | 121.8 to 167.8 | 125.7 | 157.9 to 208.5 |
 | of which phase error, ring runs, ripple runs | 33.5, 79.7, 54.6 | 31.3, 52.9, 41.5 | 29.0, 84.2, 44.7 |
-| nominal, former bench | 456.5 to 516.4 | 398.5 | 619.9 |
-| mismatch sample, this bench | 22.6 to 29.1 | | |
+| nominal, former bench | 456.5 to 516.4 | 398.5 | 607.5 to 619.9 |
+| mismatch sample, this bench | 22.6 to 29.1 | | 26.3 to 45.2 |
 | mismatch sample, former bench | 43.2 to 60.6 | | |
+
+Run side by side with the former bench on the same machine, this bench took 167.8 s against 516.4 s at tt and 197.5 s against 607.5 s at ff, about a third.
 
 doc/notes/cp-bench-time.md gives where the time went and why.
 
