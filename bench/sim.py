@@ -10,6 +10,8 @@ import re
 import resource
 import subprocess
 import sys
+import tempfile
+import threading
 
 import numpy
 
@@ -18,6 +20,12 @@ sys.path.insert(0, str(ROOT / "bench"))
 import header as kit  # noqa: E402
 
 CORNERS = {"tt": ("tt", 1.8, 27), "ss": ("ss", 1.71, 105), "ff": ("ff", 1.89, -40)}
+
+
+# CPU seconds of finished ngspice runs, by the part that the thread running them counts under
+PARTS = {}
+_counting = threading.local()
+_parts = threading.Lock()
 
 
 class SimulationError(RuntimeError):
@@ -88,6 +96,32 @@ def core_text():
     return "\n".join((ROOT / "spice" / name).read_text() for name in ("vco.spice", "divider.spice", "pll_core.spice"))
 
 
+def counted(part, task):
+    """TASK's result, with the CPU of every ngspice run that it makes added to PARTS[PART]."""
+    before = getattr(_counting, "part", None)
+    _counting.part = part
+    try:
+        return task()
+    finally:
+        _counting.part = before
+
+
+def ngspice(deck, where):
+    """Exit code and output (stdout, then stderr) of one batch run of DECK in WHERE; its CPU goes to the thread's part."""
+    with tempfile.TemporaryFile(mode="w+") as out, tempfile.TemporaryFile(mode="w+") as err:
+        child = subprocess.Popen(["ngspice", "-b", deck], cwd=where, stdout=out, stderr=err)
+        # wait4 reaps the run and gives its own CPU, which getrusage cannot part from that of runs beside it
+        _, status, usage = os.wait4(child.pid, 0)
+        child.returncode = os.waitstatus_to_exitcode(status)
+        part = getattr(_counting, "part", None)
+        if part is not None:
+            with _parts:
+                PARTS[part] = PARTS.get(part, 0.0) + usage.ru_utime + usage.ru_stime
+        out.seek(0)
+        err.seek(0)
+        return child.returncode, out.read() + err.read()
+
+
 def cpu_seconds():
     """CPU time of every finished child process so far."""
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -100,14 +134,13 @@ def run(name, body, title=None, levels=(), where=None, netlist=None, model_lines
     deck = where / f"{name}.sp"
     text = "\n".join([title or name, model_lines or models(), netlist if netlist is not None else cells(levels), body.strip(), ".end", ""])
     deck.write_text(text)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=where, capture_output=True, text=True)
-    output = done.stdout + done.stderr
+    code, output = ngspice(deck.name, where)
     (where / f"{name}.log").write_text(output)
     problems = [line for line in output.splitlines()
                 if re.match(r"\s*(error|fatal)\b", line, re.I) or "failed!" in line or "simulation(s) aborted" in line
                 or "doAnalyses: TRAN:  Timestep too small" in line]
-    if done.returncode != 0 or problems:
-        raise SimulationError(f"{deck}: " + (problems[0] if problems else f"ngspice exit {done.returncode}"))
+    if code != 0 or problems:
+        raise SimulationError(f"{deck}: " + (problems[0] if problems else f"ngspice exit {code}"))
     return output
 
 
