@@ -503,7 +503,11 @@ def check_fitted(data):
     rows = ring["frequency_hz"]
     if not isinstance(rows, list) or len(rows) != BANDS:
         raise ValueError(f"fitted ring.frequency_hz must hold {BANDS} rows")
-    table = numpy.array([_vector(row, f"ring.frequency_hz[{band}]", grid.size) for band, row in enumerate(rows)])
+    # a band that no run reaches may have its row null
+    table = numpy.array([_vector(row, f"ring.frequency_hz[{band}]", grid.size)
+                         for band, row in enumerate(rows) if row is not None])
+    if table.size == 0:
+        raise ValueError("fitted ring.frequency_hz has no band fitted")
     if numpy.any(table <= 0):
         raise ValueError("fitted ring frequencies must be positive")
     pump = data["pump"]
@@ -562,6 +566,8 @@ def fitted_loop(fitted, n, band, vctrl, terms=ALIAS_TERMS, pole=True):
     if not isinstance(band, int) or not 0 <= band < BANDS:
         raise ValueError(f"band must be 0 to {BANDS - 1}, not {band!r}")
     ring, pump = data["ring"], data["pump"]
+    if ring["frequency_hz"][band] is None:
+        raise ValueError(f"band {band} has no fitted ring row")
     frequency, kvco = ring_point(ring["vctrl_v"], ring["frequency_hz"][band], vctrl)
     if kvco <= 0:
         raise ValueError(f"the fitted ring falls with vctrl in band {band} at {vctrl} V")

@@ -493,9 +493,11 @@ def test_fit_of_one_band_leaves_the_other_rows_null(monkeypatch, tmp_path):
     assert extra["band"] == 11
     checked = sv_params.load(found)
     assert sv_params.fitted_bands(checked) == [11]
-    # the full fit's readers need every band
+    # the loop model reads the fitted band and refuses the others
+    loop.check_fitted(found)
+    assert loop.fitted_loop(found, 16, 11, 0.81)["bandwidth_hz"] > 0
     with pytest.raises(ValueError):
-        loop.check_fitted(found)
+        loop.fitted_loop(found, 16, 10, 0.81)
 
 
 def test_fit_of_one_band_measures_the_pole_when_not_given(monkeypatch, tmp_path):

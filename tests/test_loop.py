@@ -288,6 +288,18 @@ def test_fitted_loop_refuses_garbled_parameters(parts, change, tmp_path):
         loop.fitted_loop(data, 16, band, vctrl)
 
 
+def test_fitted_loop_reads_its_band_when_others_are_null(parts):
+    data = fitted(parts)
+    whole = loop.fitted_loop(data, 16, 8, 0.85)
+    data["ring"]["frequency_hz"] = [row if band == 8 else None for band, row in enumerate(data["ring"]["frequency_hz"])]
+    assert loop.fitted_loop(data, 16, 8, 0.85) == whole
+    with pytest.raises(ValueError):
+        loop.fitted_loop(data, 16, 9, 0.85)
+    data["ring"]["frequency_hz"][8] = None
+    with pytest.raises(ValueError):
+        loop.check_fitted(data)
+
+
 def test_fitted_loop_reads_a_file(parts, tmp_path):
     import json
     path = tmp_path / "fit_tt.json"
