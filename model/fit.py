@@ -7,11 +7,14 @@ side, each in its own folder with one thread.
 """
 import argparse
 import concurrent.futures
+import heapq
+import itertools
 import json
 import math
 import os
 import pathlib
 import sys
+from typing import NamedTuple
 
 import numpy
 
@@ -42,6 +45,48 @@ SETTLE_PERIODS = 2.5
 MEASURE_PERIODS = 3.0
 STEPS_PER_CYCLE = 50
 GUESS = {0: 3.3e-9, 15: 1.2e-9}
+
+
+class Slots(NamedTuple):
+    first: float
+    settle: float
+    measure: float
+    skip: int
+    least: int
+    every: bool
+    below: float
+    above: float
+
+
+# slot timing: first slot's start (s); periods settled, then counted; crossings of each edge series
+# dropped after the settling; whole periods a series must hold, and whether every series must; the
+# period's relative change a volt below and above vmid. In the full table band 0 at ff ran 1.77
+# times slower at 0.45 V than at vmid when it was set.
+FULL = Slots(RING_FIRST, SETTLE_PERIODS, MEASURE_PERIODS, 0, 2, True, 2.0, 0.0)
+# The model bench's slot drops each series' first crossing after the band switch, because the
+# period that it starts is off by up to 11 %, and counts the next period of every series that holds
+# it (four of the eight in 2.4 periods). The period at a level follows the three corners' tables to
+# within 3 % (0.45 V: 1.39 times that at vmid, 1.25 V: 0.83 times).
+SHORT = Slots(3e-9, 0.0, 2.4, 1, 1, False, 1.0, 0.45)
+
+# model bench: two bands at vmid size every slot, because the period is linear in the band code
+# to within 1 % (binary-weighted band capacitors)
+PROBE_BANDS = (0, 15)
+# the search's first trial code
+FIRST_TRIAL = 8
+# The first trial starts while the preset still charges the filter (20 mV under vmid at ss in a
+# traced run); every later trial sees vmid to within 0.5 mV.
+FIRST_TRIAL_DIP = 0.05
+TRIAL_DIP = 0.005
+# A trial or a final choice this close to a tie is followed both ways. A count of 64 or 256 cycles
+# is off by under one edge, so a trial is sure beyond one count and a final choice beyond two; the
+# margins over that cover the preset's and the bias's settling. The probe's estimates at vmid, with
+# the relative gain of every band near vmid at the three corners (0.60 to 0.66 /V), lie within
+# 0.6 % of the tables and get 1 % more.
+TRIAL_SPREAD = 0.025
+FINAL_SPREAD = 2.2 / 256
+ESTIMATE_SPREAD = 0.01
+ESTIMATE_KREL = 0.65
 
 # pump
 TAIL_LEVELS = (0.55, 0.85, 1.15)
@@ -135,23 +180,27 @@ def vdd():
 
 # ring
 
-def period_guess(band, level, reference=None):
+def shape(level, slots=SHORT):
+    """The ring's period at LEVEL relative to that at VMID, as SLOTS size it before their margin."""
+    return 1 + slots.below * max(0.0, VMID - level) - slots.above * max(0.0, level - VMID)
+
+
+def period_guess(band, level, reference=None, slots=FULL):
     """A period at least as long as the ring's at BAND and LEVEL, from REFERENCE (periods at 0.85 V) or GUESS."""
     if reference is None:
         base = GUESS[0] * (GUESS[15] / GUESS[0]) ** (band / 15)
     else:
         base = 1.05 * reference[band]
-    # band 0 at ff runs 1.77 times slower at 0.45 V than at vmid
-    return base * (1 + 2.0 * max(0.0, VMID - level))
+    return base * shape(level, slots)
 
 
-def ring_schedule(level, reference=None, bands=BANDS):
+def ring_schedule(level, reference=None, bands=BANDS, slots=FULL):
     """Slot starts, stop time and time step for one control level, one slot for each of BANDS."""
-    starts, time = [], RING_FIRST
+    starts, time = [], slots.first
     for band in bands:
         starts.append(time)
-        time += (SETTLE_PERIODS + MEASURE_PERIODS) * period_guess(band, level, reference)
-    fastest = min(period_guess(band, level, reference) for band in bands)
+        time += (slots.settle + slots.measure) * period_guess(band, level, reference, slots)
+    fastest = min(period_guess(band, level, reference, slots) for band in bands)
     step = min(20e-12, max(8e-12, fastest / STEPS_PER_CYCLE))
     return starts, time, step
 
@@ -169,32 +218,52 @@ def band_points(starts, bands=BANDS):
     return waves
 
 
-def ring_deck(levels, reference, bands=BANDS, point=None):
+def level_bands(bands, level):
+    """The bands run at LEVEL: BANDS itself, or its entry for LEVEL when it maps levels to bands."""
+    return list(bands[level]) if isinstance(bands, dict) else list(bands)
+
+
+def ring_deck(levels, reference, bands=BANDS, point=None, slots=FULL):
     """One ngspice process stepping through BANDS at each of LEVELS; returns the deck and the schedules.
 
-    POINT, node voltages of the same ring deck, starts every level's operating point."""
-    schedules = [ring_schedule(level, reference, bands) for level in levels]
-    body = [tuning.ring_deck(levels[0], bands, schedules[0][0])] + ([nodeset(point)] if point else [])
-    body += [".options method=trap", ".control", "set num_threads=1"]
+    BANDS may map each level to its own bands. POINT, node voltages of the same ring deck, starts
+    every level's operating point."""
+    schedules = [ring_schedule(level, reference, level_bands(bands, level), slots) for level in levels]
+    first = level_bands(bands, levels[0])
+    body = [tuning.ring_deck(levels[0], first, schedules[0][0])] + ([nodeset(point)] if point else [])
+    # KLU gives the sparse solver's results to round-off in about 40 % less CPU on these decks
+    body += [".options klu method=trap", ".control", "set num_threads=1"]
     saved = " ".join(f"v(ph{k})" for k in range(8)) + " v(en)"
     for index, (level, (starts, stop, step)) in enumerate(zip(levels, schedules)):
+        these = level_bands(bands, level)
         body.append(f"alter vvc dc={level:.6g}")
         # a single band holds its code from the start
-        for bit, points in enumerate(band_points(starts, bands) if len(bands) > 1 else []):
+        for bit, points in enumerate(band_points(starts, these) if len(these) > 1 or these != first else []):
             body.append(f"alter @vband{bit}[pwl] = [ " + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + " ]")
         body += [f"tran {step:.4g} {stop:.6g} 0 {step:.4g}", f"wrdata ring{index}.txt {saved}", "destroy all"]
     body += ["quit", ".endc"]
     return "\n".join(body), schedules
 
 
-def slot_frequency(wave, begin, end, settle):
-    """Mean frequency of the four differential pairs, both edges, from BEGIN + SETTLE to END."""
+def slot_frequency(wave, begin, end, settle, least=2, skip=0, every=True):
+    """Mean frequency of the four differential pairs, both edges, from BEGIN + SETTLE to END.
+
+    SKIP crossings of each series are dropped first. Every series must hold LEAST periods, or with
+    EVERY false the series that do are averaged, one at least."""
     inside = (wave["time"] >= begin) & (wave["time"] <= end)
     found = []
     for k in range(4):
         difference = (wave[f"ph{k}"] - wave[f"ph{k + 4}"])[inside]
         for edge in ("rise", "fall"):
-            found.append(measure.frequency(wave["time"][inside], difference, 0.0, start=begin + settle, edge=edge, least=2))
+            edges = measure.crossings(wave["time"][inside], difference, 0.0, edge)
+            edges = edges[edges >= begin + settle][skip:]
+            if edges.size < least + 1:
+                if every:
+                    raise measure.MeasureError(f"{edges.size} edges after {begin + settle:g} s, fewer than {least + 1}")
+                continue
+            found.append((edges.size - 1) / (edges[-1] - edges[0]))
+    if not found:
+        raise measure.MeasureError(f"no edge series holds {least} periods from {begin + settle:g} to {end:g} s")
     return float(numpy.mean(found))
 
 
@@ -211,41 +280,187 @@ def first_edge(wave):
     return float(edges[0] - enabled[0])
 
 
-def ring_levels(levels, reference, where, bands=BANDS, point=None):
-    """Frequency of each of BANDS at each of LEVELS (Hz), and the start time of the first band at the first level."""
+def ring_levels(levels, reference, where, bands=BANDS, point=None, slots=FULL, model_lines=None):
+    """Frequency of each of BANDS at each of LEVELS (Hz), and the start time of the first band at the first level.
+
+    BANDS may map each level to its own bands. MODEL_LINES, the corner's with another temperature or
+    supply, replace the corner's own."""
     where.mkdir(parents=True, exist_ok=True)
-    body, schedules = ring_deck(levels, reference, bands, point)
-    sim.run("ring", body, title="ring bands at fixed control levels", where=where)
+    body, schedules = ring_deck(levels, reference, bands, point, slots)
+    sim.run("ring", body, title="ring bands at fixed control levels", where=where, model_lines=model_lines)
     names = [f"ph{k}" for k in range(8)] + ["en"]
     table, start = {}, None
     for index, (level, (starts, stop, _)) in enumerate(zip(levels, schedules)):
         wave = sim.table(where / f"ring{index}.txt", names)
         if index == 0:
             start = first_edge(wave)
-        for slot, band in enumerate(bands):
-            end = starts[slot + 1] if slot + 1 < len(bands) else stop
-            settle = SETTLE_PERIODS * period_guess(band, level, reference)
-            table[(band, level)] = slot_frequency(wave, starts[slot], end, settle)
+        these = level_bands(bands, level)
+        for slot, band in enumerate(these):
+            end = starts[slot + 1] if slot + 1 < len(these) else stop
+            settle = slots.settle * period_guess(band, level, reference, slots)
+            table[(band, level)] = slot_frequency(wave, starts[slot], end, settle, slots.least, slots.skip, slots.every)
     return table, start
+
+
+def search_bands(at, target, trial_spread=0.0, final_spread=0.0):
+    """Bands that the band search visits and keeps for TARGET (Hz), AT(band) giving a band's frequency at vmid.
+
+    A trial keeps its bit when the band runs at most at the target, and the final choice takes the
+    nearer of the code found and the next, the code found on a tie. A trial within TRIAL_SPREAD of
+    the target, or a choice whose two distances lie within FINAL_SPREAD of the target, is followed
+    both ways. Returns (visited, kept) as sorted lists."""
+    visited, kept = set(), set()
+
+    def final(code):
+        codes = [code] + ([code + 1] if code < len(BANDS) - 1 else [])
+        visited.update(codes)
+        if len(codes) == 1:
+            kept.add(code)
+            return
+        lower, upper = (abs(at(each) - target) for each in codes)
+        if lower <= upper + final_spread * target:
+            kept.add(code)
+        if upper < lower + final_spread * target:
+            kept.add(code + 1)
+
+    def trial(code, bit):
+        if bit < 0:
+            final(code)
+            return
+        trying = code | 1 << bit
+        visited.add(trying)
+        frequency = at(trying)
+        if frequency <= target * (1 + trial_spread):
+            trial(trying, bit - 1)
+        if frequency > target * (1 - trial_spread):
+            trial(code, bit - 1)
+
+    trial(0, 3)
+    return sorted(visited), sorted(kept)
 
 
 def lock_point(grid, rows, vmid, target=TARGET):
     """Band that the search keeps at VMID, and the control voltage for TARGET in it."""
-    def at(band, level):
-        return float(numpy.interp(level, grid, rows[band]))
+    def at(band):
+        if rows[band] is None:
+            raise FitError(f"the search for {target / 1e6:g} MHz visits band {band}, which has no row")
+        return float(numpy.interp(vmid, grid, rows[band]))
 
-    band = 0
-    for bit in (3, 2, 1, 0):
-        trial = band | 1 << bit
-        if at(trial, vmid) <= target:
-            band = trial
-    candidates = [band] + ([band + 1] if band < len(rows) - 1 else [])
-    band = min(candidates, key=lambda code: abs(at(code, vmid) - target))
+    _, (band,) = search_bands(at, target)
     inside = [index for index, level in enumerate(grid) if CONTROL[0] <= level <= CONTROL[1]]
     row = numpy.asarray(rows[band])[inside]
     if numpy.any(numpy.diff(row) <= 0):
         raise FitError(f"band {band} does not rise with vctrl inside the control window")
     return band, float(numpy.clip(numpy.interp(target, row, numpy.asarray(grid)[inside]), *CONTROL))
+
+
+def window_levels():
+    return [level for level in VCTRL if CONTROL[0] <= level <= CONTROL[1]]
+
+
+def levels_around(low, high):
+    """Grid points of every segment that control voltages from LOW to HIGH interpolate in."""
+    if not VCTRL[0] <= low <= high <= VCTRL[-1]:
+        raise FitError(f"control voltages {low:.4f} to {high:.4f} V lie outside the grid")
+    below = max(level for level in VCTRL if level <= low)
+    above = min(level for level in VCTRL if level >= high)
+    return [level for level in VCTRL if below <= level <= above]
+
+
+def ring_plan(vmid, at, targets, trial_spread, final_spread):
+    """Grid levels to measure in each band (band: levels) for searches at VMID towards each of TARGETS,
+    the bands that a search may keep, and those for each target (target: bands).
+
+    A band that a search may keep gets the control window, and every other band that it may visit
+    the grid points around vmid, those of the first trial from FIRST_TRIAL_DIP under it."""
+    visited, kept, chosen = set(), set(), {}
+    for target in targets:
+        seen, chosen[target] = search_bands(at, target, trial_spread, final_spread)
+        visited.update(seen)
+        kept.update(chosen[target])
+    plan = {}
+    for band in sorted(visited):
+        dip = FIRST_TRIAL_DIP if band == FIRST_TRIAL else TRIAL_DIP
+        levels = set(levels_around(vmid - dip, vmid))
+        if band in kept:
+            levels.update(window_levels())
+        plan[band] = sorted(levels)
+    return plan, sorted(kept), chosen
+
+
+def probe_periods(table, level=VMID):
+    """Period of every band at LEVEL, linear in the band code between the PROBE_BANDS measured in TABLE."""
+    low, high = PROBE_BANDS
+    first, last = (table.get((band, level), 0.0) for band in PROBE_BANDS)
+    if not first > 0 or not last > 0:
+        raise FitError(f"the probe holds no frequency for bands {low} and {high} at {level} V")
+    return {band: 1 / first + (1 / last - 1 / first) * (band - low) / (high - low) for band in BANDS}
+
+
+def plan_runs(plan, measured):
+    """The slots of PLAN (band: levels) not yet in MEASURED, as level: bands."""
+    runs = {}
+    for band, levels in sorted(plan.items()):
+        for level in levels:
+            if (band, level) not in measured:
+                runs.setdefault(level, []).append(band)
+    return dict(sorted(runs.items()))
+
+
+def fill_rows(table, plan, kept):
+    """Rows on VCTRL from the measured TABLE ((band, level): Hz) for every band of PLAN, None for the rest.
+
+    A kept band is measured over the control window; its points beyond the window extend the end
+    segments linearly. Any other band's unmeasured points follow the row of the nearest kept band,
+    scaled at the band's nearest measured level. Returns the rows and a line naming what was written."""
+    if not kept:
+        raise FitError("no band is measured over the control window")
+    window = window_levels()
+    rows = [None] * len(BANDS)
+    for band in kept:
+        missing = [level for level in window if (band, level) not in table]
+        if missing:
+            raise FitError(f"band {band} was not run at {missing} V")
+        inner = [float(table[(band, level)]) for level in window]
+        if not all(value > 0 for value in inner) or any(later <= earlier for earlier, later in zip(inner, inner[1:])):
+            raise FitError(f"band {band} does not rise with vctrl inside the control window")
+        row = []
+        for level in VCTRL:
+            if level < window[0]:
+                row.append(inner[0] + (inner[1] - inner[0]) * (level - window[0]) / (window[1] - window[0]))
+            elif level > window[-1]:
+                row.append(inner[-1] + (inner[-1] - inner[-2]) * (level - window[-1]) / (window[-1] - window[-2]))
+            else:
+                row.append(inner[window.index(level)])
+        rows[band] = row
+    scaled = {}
+    for band in sorted(plan):
+        if band in kept:
+            continue
+        source = min(kept, key=lambda code: (abs(code - band), code))
+        measured = [level for level in VCTRL if (band, level) in table]
+        if not measured:
+            raise FitError(f"band {band} has no measured level")
+        row = []
+        for level in VCTRL:
+            if level in measured:
+                row.append(float(table[(band, level)]))
+                continue
+            anchor = min(measured, key=lambda point: (abs(point - level), point))
+            row.append(rows[source][VCTRL.index(level)] * float(table[(band, anchor)]) / rows[source][VCTRL.index(anchor)])
+        if not all(value > 0 for value in row):
+            raise FitError(f"band {band} has a frequency at or below zero")
+        rows[band] = row
+        scaled[band] = (measured, source)
+    outside = [level for level in VCTRL if not window[0] <= level <= window[-1]]
+    lines = [f"bands {' '.join(map(str, kept))} measured from {window[0]:g} to {window[-1]:g} V, "
+             f"their {' and '.join(f'{level:g}' for level in outside)} V points extended from the window's end segments"]
+    lines += [f"band {band} measured at {' '.join(f'{level:g}' for level in measured)} V only, its other points "
+              f"scaled from band {source} at the nearest of them" for band, (measured, source) in scaled.items()]
+    unmeasured = [band for band in BANDS if rows[band] is None]
+    if unmeasured:
+        lines.append(f"bands {' '.join(map(str, unmeasured))} not run")
+    return rows, "; ".join(lines)
 
 
 # pump
@@ -733,6 +948,53 @@ def run_all(tasks, jobs):
         return {name: future.result() for name, future in futures.items()}
 
 
+class Runs:
+    """Runs on JOBS workers, each started by order of priority (lowest first), then of adding, while a caller waits."""
+
+    def __init__(self, jobs):
+        self.jobs = max(1, int(jobs))
+        self.pool = concurrent.futures.ThreadPoolExecutor(max_workers=self.jobs)
+        self.waiting = []
+        self.running = {}
+        self.results = {}
+        self.order = itertools.count()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *_):
+        self.close()
+
+    def known(self, name):
+        return name in self.results or name in self.running.values() or any(entry[2] == name for entry in self.waiting)
+
+    def add(self, name, task, priority=1, part=None):
+        """Queue TASK under NAME; the CPU of its ngspice runs counts under PART (sim.PARTS)."""
+        if self.known(name):
+            raise ValueError(f"run {name} was added twice")
+        heapq.heappush(self.waiting, (priority, next(self.order), name, lambda: sim.counted(part, task)))
+
+    def wait(self, names):
+        """Results of NAMES (name: result), every worker kept busy meanwhile; a failed run raises its error."""
+        names = list(names)
+        unknown = [name for name in names if not self.known(name)]
+        if unknown:
+            raise ValueError(f"no run named {', '.join(unknown)}")
+        while not all(name in self.results for name in names):
+            while self.waiting and len(self.running) < self.jobs:
+                _, _, name, task = heapq.heappop(self.waiting)
+                self.running[self.pool.submit(task)] = name
+            done, _ = concurrent.futures.wait(self.running, return_when=concurrent.futures.FIRST_COMPLETED)
+            for future in done:
+                self.results[self.running.pop(future)] = future.result()
+        return {name: self.results[name] for name in names}
+
+    def close(self):
+        """Drop the runs not started and wait for those running."""
+        self.waiting.clear()
+        self.pool.shutdown(wait=True)
+
+
 def fit(where, jobs=1):
     """Fitted parameters of the models at the corner being run, as a dict in the form of the parameter file.
 
@@ -774,12 +1036,24 @@ def side_figures(found):
             **{f"tail_{name}_{level:.2f}": value for (name, level), value in found["tail"].items()}}
 
 
-def fit_details(where, jobs=1):
-    """The fitted parameters and, beside them, the lock point and the cases that the fit chose from."""
+def fit_details(where, jobs=1, targets=None, runs=None, measured=None):
+    """The fitted parameters and, beside them, the lock point and the cases that the fit chose from.
+
+    Without TARGETS the ring is run in every band at every level. With them (Hz, or (band, over) for
+    the target that BAND at vmid runs OVER times) it is run only where a band search towards them or
+    towards 800 MHz may go (ring_plan), and the other rows are None. RUNS, a Runs queue shared with
+    the caller, then takes the block runs; MEASURED(rows, chosen, point) is called once the rows of the
+    bands that a search may keep are measured, CHOSEN giving those bands for each target frequency and
+    POINT the node voltages that start the ring's runs."""
     where = pathlib.Path(where)
     where.mkdir(parents=True, exist_ok=True)
     netlist = netlist_text()
     core = (ROOT / "spice" / "pll_core.spice").read_text()
+    if targets is not None:
+        if runs is None:
+            with Runs(jobs) as own:
+                return planned_fit(where, netlist, core, targets, own, measured)
+        return planned_fit(where, netlist, core, targets, runs, measured)
 
     first = [VMID]
     others = [level for level in VCTRL if level != VMID]
@@ -803,6 +1077,90 @@ def fit_details(where, jobs=1):
     parts["port_f"] = path["port"]
     return assemble(rows, start, path["pole"]["pole_hz"], found, parts), {
         "lock_band": band, "lock_vctrl_v": vctrl, "control_krel_per_v": path["pole"]["krel_per_v"], **side_figures(found)}
+
+
+def resolve(targets, at):
+    """Target frequencies (Hz) of TARGETS, a pair (band, over) taken as AT(band) / over."""
+    found = []
+    for target in targets:
+        if isinstance(target, tuple):
+            band, over = target
+            if not over > 0:
+                raise FitError(f"edge target over {over!r} is not positive")
+            found.append(at(band) / over)
+        elif target > 0:
+            found.append(float(target))
+        else:
+            raise FitError(f"target {target!r} is not a positive frequency")
+    return found
+
+
+def planned_fit(where, netlist, core, targets, runs, measured=None):
+    """fit_details with TARGETS: the ring's probe, the levels around vmid, then the window of the kept bands."""
+    tasks = block_tasks(where)
+    runs.add("bias", tasks.pop("bias"), 0, "fit")
+    runs.add("probe", lambda: ring_levels([VMID], None, where / "ring_probe", list(PROBE_BANDS), slots=SHORT), 0, "fit")
+    for name, task in tasks.items():
+        runs.add(name, task, 1, "fit")
+    first = runs.wait(["bias", "probe"])
+    vmid = first["bias"]["vmid_v"]
+    # The probe's slot of band 15 follows a switch of every band bit, which leaves its frequency
+    # up to 1 % off for a few periods, so the probe only sizes and estimates.
+    probe, start = first["probe"]
+    table = {}
+    # the probe starts in band 0, every band switch closed, as the full table's first run
+    point = operating_point((where / "ring_probe" / "ring.log").read_text())
+    periods = probe_periods(probe)
+    targets = list(targets) + [TARGET]
+
+    def measure_slots(plan, stage):
+        pending = plan_runs(plan, table)
+        names = []
+        for level, bands in pending.items():
+            name = f"ring {stage} {level:.2f}"
+            runs.add(name, lambda level=level, bands=bands: ring_levels(
+                [level], periods, where / f"ring_{stage}_{level:.2f}", bands, point, SHORT), 0, "fit")
+            names.append(name)
+        for found, _ in runs.wait(names).values():
+            table.update(found)
+
+    def estimate(band):
+        return (1 + ESTIMATE_KREL * (vmid - VMID)) / periods[band]
+
+    estimated, _, _ = ring_plan(vmid, estimate, resolve(targets, estimate), TRIAL_SPREAD + ESTIMATE_SPREAD,
+                                FINAL_SPREAD + ESTIMATE_SPREAD)
+    measure_slots(estimated, "planned")
+    # a search on measured frequencies may still visit a band that the estimates left out
+    low, high = levels_around(vmid, vmid)[0], levels_around(vmid, vmid)[-1]
+    for stage in itertools.count(1):
+        missing = set()
+
+        def at(band):
+            if (band, low) not in table or (band, high) not in table:
+                missing.add(band)
+                return estimate(band)
+            return float(numpy.interp(vmid, [low, high], [table[(band, low)], table[(band, high)]]))
+
+        plan, kept, chosen = ring_plan(vmid, at, resolve(targets, at), TRIAL_SPREAD, FINAL_SPREAD)
+        if not missing:
+            break
+        if stage > len(BANDS):
+            raise FitError(f"the band search keeps reaching bands {sorted(missing)} that were not run")
+        measure_slots({band: plan[band] for band in missing if band in plan}, f"more{stage}")
+    measure_slots(plan, "window")
+    rows, note = fill_rows(table, plan, kept)
+    if measured is not None:
+        measured(rows, chosen, point)
+
+    band, vctrl = lock_point(VCTRL, rows, vmid)
+    runs.add("pole", lambda: control_path.measure_path(None, band, vctrl, where / "control_path", nodeset(point)), 0, "fit")
+    runs.add("port", lambda: port_capacitance(where / "port", vctrl), 0, "fit")
+    found = runs.wait(["pole", "port", "bias", *tasks])
+    parts, _ = filter_parts(netlist, header_text(), core)
+    parts["port_f"] = found["port"]
+    return assemble(rows, start, found["pole"]["pole_hz"], found, parts), {
+        "lock_band": band, "lock_vctrl_v": vctrl, "control_krel_per_v": found["pole"]["krel_per_v"],
+        "kept_bands": kept, "chosen": chosen, "ring_note": note, "point": point, **side_figures(found)}
 
 
 def fit_band(where, band, vctrl, pole_hz=None, jobs=1, frequency_hz=None, point=None):

@@ -624,3 +624,278 @@ def test_fit_of_one_band_passes_the_point_to_its_ring(monkeypatch, tmp_path):
     stub_blocks(monkeypatch, table(), measured)
     fit.fit_band(tmp_path, 11, 0.81, 75e6, point={"vdd": 1.8})
     assert ("point", {"vdd": 1.8}) in measured
+
+
+# slots of the model bench
+
+def test_short_slots_are_sized_from_the_shape_around_vmid():
+    assert fit.shape(0.85) == 1.0
+    assert fit.shape(0.55) == pytest.approx(1.30)
+    assert fit.shape(1.25) == pytest.approx(0.82)
+    assert fit.shape(0.45, fit.FULL) == pytest.approx(1.80) and fit.shape(1.25, fit.FULL) == 1.0
+    reference = {band: 1.25e-9 for band in range(16)}
+    starts, stop, step = fit.ring_schedule(0.55, reference, [6, 7], fit.SHORT)
+    assert starts[0] == fit.SHORT.first
+    assert stop - starts[1] == pytest.approx(fit.SHORT.measure * 1.05 * 1.25e-9 * 1.30)
+    assert step == 20e-12
+
+
+def switched(frequency, time, switch, early):
+    """Eight phases at FREQUENCY whose first period after SWITCH runs at EARLY instead."""
+    phase = numpy.where(time < switch, frequency * (time - switch),
+                        numpy.minimum(early * (time - switch), 1.0) + numpy.maximum(frequency * (time - switch - 1 / early), 0.0))
+    wave = {"time": time}
+    for k in range(8):
+        wave[f"ph{k}"] = 0.6 + 0.6 * numpy.sin(2 * math.pi * phase - k * math.pi / 4)
+    return wave
+
+
+def test_slot_drops_the_period_after_the_switch():
+    time = numpy.arange(0, 12e-9, 2e-12)
+    wave = switched(800e6, time, 2e-9, 720e6)
+    # 2.4 periods of 800 MHz after the switch, and the first crossing of each series dropped
+    assert fit.slot_frequency(wave, 2e-9, 2e-9 + 2.4 / 800e6, 0.0, 1, 1, False) == pytest.approx(800e6, rel=1e-4)
+    # counted from the switch, the slow period pulls the mean down
+    assert fit.slot_frequency(wave, 2e-9, 2e-9 + 4 / 800e6, 0.0, 1, 0, True) < 790e6
+
+
+def test_slot_without_a_whole_period_in_any_series_fails():
+    time = numpy.arange(0, 12e-9, 2e-12)
+    wave = switched(800e6, time, 2e-9, 800e6)
+    with pytest.raises(fit.measure.MeasureError):
+        fit.slot_frequency(wave, 2e-9, 2e-9 + 1.5 / 800e6, 0.0, 1, 1, False)
+    # every series must hold its period unless told otherwise
+    with pytest.raises(fit.measure.MeasureError):
+        fit.slot_frequency(wave, 2e-9, 2e-9 + 2.4 / 800e6, 0.0, 1, 1, True)
+
+
+def test_deck_gives_each_level_its_own_bands(monkeypatch):
+    monkeypatch.setattr(fit.tuning, "netlist_text", lambda: "")
+    deck, schedules = fit.ring_deck([0.55, 1.15], {band: 1.25e-9 for band in range(16)}, {0.55: [6, 9], 1.15: [7]}, slots=fit.SHORT)
+    assert ".options klu method=trap" in deck
+    assert [len(starts) for starts, _, _ in schedules] == [2, 1]
+    alters = [line for line in deck.splitlines() if line.startswith("alter @vband0")]
+    # band 6 then 9 at 0.55 V (bit 0: 0 then 1), band 7 alone at 1.15 V (bit 0: 1)
+    assert alters[0].split("[ ")[1].split()[:2] == ["0", "0"] and alters[0].rstrip(" ]").endswith("1.8")
+    assert alters[1] == "alter @vband0[pwl] = [ 0 1.8 ]"
+
+
+# band search
+
+def test_search_known_answer():
+    rows = table(centre=790e6)
+
+    def at(band):
+        return rows[band][GRID.index(0.85)]
+
+    # 8 kept, 12 dropped, 10 kept, 11 dropped; then 10 against 11
+    assert fit.search_bands(at, 800e6) == ([8, 10, 11, 12], [10])
+    # a trial within the spread goes both ways: 10 dropped leads through 9 to the choice of 9 and 10
+    visited, kept = fit.search_bands(at, 794e6, 0.025)
+    assert visited == [8, 9, 10, 11, 12] and kept == [10]
+
+
+@pytest.mark.parametrize("lower, upper, nearer", [(780e6, 830e6, 10), (770e6, 820e6, 11)])
+def test_search_final_choice_within_the_spread_keeps_both(lower, upper, nearer):
+    # the search ends at code 10; the two distances to 800 MHz differ by 10 MHz, 1.25 %
+    frequencies = {band: 800e6 * 1.1 ** (band - 10.5) for band in range(16)}
+    frequencies.update({10: lower, 11: upper})
+    assert fit.search_bands(frequencies.get, 800e6) == ([8, 10, 11, 12], [nearer])
+    assert fit.search_bands(frequencies.get, 800e6, 0.0, 0.011)[1] == [nearer]
+    assert fit.search_bands(frequencies.get, 800e6, 0.0, 0.02)[1] == [10, 11]
+
+
+def test_search_keeps_the_code_found_on_a_tie_either_way():
+    frequencies = {band: 100e6 * (band + 1) for band in range(16)}
+    # 750 MHz: code 6 (700 MHz) and 7 (800 MHz) lie 50 MHz away
+    assert fit.search_bands(frequencies.get, 750e6) == ([4, 6, 7, 8], [6])
+    assert fit.search_bands(frequencies.get, 750e6, 0.0, 0.01)[1] == [6, 7]
+
+
+def test_lock_point_refuses_a_visited_band_without_a_row():
+    rows = table(centre=790e6)
+    for band in (0, 1, 2, 3, 15):
+        rows[band] = None
+    assert fit.lock_point(GRID, rows, 0.85)[0] == 10
+    rows[12] = None
+    with pytest.raises(FitError):
+        fit.lock_point(GRID, rows, 0.85)
+
+
+# the plan of the model bench's ring runs
+
+@pytest.mark.parametrize("low, high, levels", [
+    (0.80, 0.8501, [0.70, 0.85, 1.00]), (0.8027, 0.8077, [0.70, 0.85]), (0.8877, 0.8927, [0.85, 1.00]), (0.85, 0.85, [0.85])])
+def test_levels_around_known_answers(low, high, levels):
+    assert fit.levels_around(low, high) == levels
+
+
+@pytest.mark.parametrize("low, high", [(0.40, 0.85), (0.85, 1.30), (0.9, 0.8)])
+def test_levels_around_refuses_voltages_off_the_grid(low, high):
+    with pytest.raises(FitError):
+        fit.levels_around(low, high)
+
+
+def test_plan_gives_kept_bands_the_window_and_visited_ones_vmid():
+    rows = table(centre=790e6)
+
+    def at(band):
+        return float(numpy.interp(0.8077, GRID, rows[band]))
+
+    plan, kept, chosen = fit.ring_plan(0.8077, at, [800e6, 700e6], 0.0, 0.0)
+    assert kept == [9, 10] and chosen == {800e6: [10], 700e6: [9]}
+    assert plan[10] == plan[9] == [0.55, 0.70, 0.85, 1.00, 1.15]
+    # the first trial's code from 50 mV under vmid, the others around vmid alone
+    assert plan[8] == [0.70, 0.85] and plan[12] == [0.70, 0.85]
+    assert set(plan) == {8, 9, 10, 11, 12}
+    plan, _, _ = fit.ring_plan(0.8501, at, [800e6], 0.0, 0.0)
+    assert plan[8] == [0.70, 0.85, 1.00] and plan[12] == [0.70, 0.85, 1.00]
+    plan, _, _ = fit.ring_plan(0.8927, at, [800e6], 0.0, 0.0)
+    assert plan[8] == [0.70, 0.85, 1.00] and plan[12] == [0.85, 1.00]
+
+
+def test_probe_periods_are_linear_in_the_code():
+    periods = fit.probe_periods({(0, 0.85): 500e6, (15, 0.85): 1000e6})
+    assert periods[0] == pytest.approx(2e-9) and periods[15] == pytest.approx(1e-9)
+    assert periods[5] == pytest.approx(2e-9 - 1e-9 / 3)
+    with pytest.raises(FitError):
+        fit.probe_periods({(0, 0.85): 500e6})
+    with pytest.raises(FitError):
+        fit.probe_periods({(0, 0.85): 500e6, (15, 0.85): 0.0})
+
+
+def test_plan_runs_leave_out_what_was_measured():
+    plan = {8: [0.70, 0.85], 10: [0.55, 0.70, 0.85]}
+    assert fit.plan_runs(plan, {(8, 0.85): 1.0}) == {0.55: [10], 0.70: [8, 10], 0.85: [10]}
+    assert fit.plan_runs(plan, {(8, 0.70): 1, (8, 0.85): 1, (10, 0.55): 1, (10, 0.70): 1, (10, 0.85): 1}) == {}
+
+
+def test_fill_rows_known_answer():
+    rows = table(centre=790e6)
+    window = fit.window_levels()
+    measured = {(10, level): rows[10][GRID.index(level)] for level in window}
+    measured.update({(12, 0.85): 960e6, (12, 1.00): 1050e6})
+    filled, note = fit.fill_rows(measured, {10: window, 12: [0.85, 1.00]}, [10])
+    # kept: measured over the window, linear beyond it
+    assert filled[10][1:6] == [rows[10][GRID.index(level)] for level in window]
+    assert filled[10][0] == pytest.approx(rows[10][1] - (rows[10][2] - rows[10][1]) * 0.1 / 0.15)
+    assert filled[10][6] == pytest.approx(rows[10][5] + (rows[10][5] - rows[10][4]) * 0.1 / 0.15)
+    # visited: measured points kept, the others from band 10 scaled at the nearest measured level
+    assert filled[12][3:5] == [960e6, 1050e6]
+    assert filled[12][2] == pytest.approx(filled[10][2] * 960e6 / filled[10][3])
+    assert filled[12][6] == pytest.approx(filled[10][6] * 1050e6 / filled[10][4])
+    assert [band for band, row in enumerate(filled) if row is None] == [0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 11, 13, 14, 15]
+    assert note.startswith("bands 10 measured from 0.55 to 1.15 V")
+    assert "band 12 measured at 0.85 1 V only, its other points scaled from band 10" in note
+    assert note.endswith("bands 0 1 2 3 4 5 6 7 8 9 11 13 14 15 not run")
+
+
+def test_fill_rows_refuses_an_incomplete_or_falling_window():
+    rows = table(centre=790e6)
+    window = fit.window_levels()
+    measured = {(10, level): rows[10][GRID.index(level)] for level in window}
+    with pytest.raises(FitError):
+        fit.fill_rows({key: value for key, value in measured.items() if key[1] != 1.15}, {10: window}, [10])
+    falling = dict(measured)
+    falling[(10, 1.00)] = falling[(10, 0.85)] * 0.99
+    with pytest.raises(FitError):
+        fit.fill_rows(falling, {10: window}, [10])
+    with pytest.raises(FitError):
+        fit.fill_rows(measured, {10: window}, [])
+    with pytest.raises(FitError):
+        fit.fill_rows(measured, {10: window, 12: [0.85]}, [10])
+
+
+def test_resolve_targets():
+    frequencies = {15: 960e6}
+    assert fit.resolve([600e6, (15, 0.96)], frequencies.get) == [600e6, pytest.approx(1000e6)]
+    for bad in (0.0, -1e6, (15, 0.0)):
+        with pytest.raises(FitError):
+            fit.resolve([bad], frequencies.get)
+
+
+# the queue of runs
+
+def test_runs_start_by_priority_then_order():
+    started = []
+    with fit.Runs(1) as runs:
+        for name, priority in (("a", 2), ("b", 0), ("c", 1), ("d", 0)):
+            runs.add(name, lambda name=name: started.append(name) or name.upper(), priority)
+        assert runs.wait(["c"]) == {"c": "C"}
+        assert started == ["b", "d", "c"]
+        assert runs.wait(["a", "b"]) == {"a": "A", "b": "B"}
+    assert started == ["b", "d", "c", "a"]
+
+
+def test_runs_raise_a_failure_and_refuse_unknown_or_twice_added_names():
+    def fail():
+        raise FitError("broken run")
+
+    with fit.Runs(2) as runs:
+        runs.add("good", lambda: 1)
+        runs.add("bad", fail)
+        with pytest.raises(ValueError):
+            runs.add("good", lambda: 2)
+        with pytest.raises(ValueError):
+            runs.wait(["missing"])
+        with pytest.raises(FitError, match="broken run"):
+            runs.wait(["good", "bad"])
+
+
+def test_runs_count_the_part_of_each_run(monkeypatch):
+    parts = []
+    monkeypatch.setattr(fit.sim, "counted", lambda part, task: parts.append(part) or task())
+    with fit.Runs(2) as runs:
+        runs.add("ring", lambda: 1, 0, "fit")
+        runs.add("other", lambda: 2)
+        runs.wait(["ring", "other"])
+    assert sorted(parts, key=str) == [None, "fit"]
+
+
+# the model bench's fit
+
+def linear_table(centre=790e6, krel=0.6):
+    """Sixteen bands with periods linear in the code, as the ring's, band 10 at CENTRE at 0.85 V."""
+    rows = []
+    for band in range(16):
+        at_vmid = 1 / (1 / centre - (band - 10) * 0.09e-9)
+        rows.append([at_vmid * (1 + krel * (level - 0.85)) for level in GRID])
+    return rows
+
+
+def test_planned_fit_runs_only_the_planned_slots(monkeypatch, tmp_path):
+    import loop
+    import sv_params
+
+    rows = linear_table()
+    measured = []
+    stub_blocks(monkeypatch, rows, measured)
+    ran = []
+
+    def ring(levels, reference, where, bands=fit.BANDS, point=None, slots=fit.FULL, model_lines=None):
+        assert slots == fit.SHORT and len(levels) == 1
+        ran.extend((band, levels[0]) for band in bands)
+        where.mkdir(parents=True, exist_ok=True)
+        (where / "ring.log").write_text(LOG)
+        return {(band, level): rows[band][GRID.index(level)] for band in bands for level in levels}, 0.3e-9
+
+    monkeypatch.setattr(fit, "ring_levels", ring)
+    told = []
+    found, extra = fit.fit_details(tmp_path, 2, [700e6, 800e6], measured=lambda *args: told.append(args))
+    # the probe, then every band that the two searches visit: around vmid (0.85 V, so from 0.70 V
+    # up) or, for a band that they may keep, over the window
+    assert ran[:2] == [(0, 0.85), (15, 0.85)]
+    assert len(ran) == len(set(ran))
+    assert extra["kept_bands"] == [8, 10] and extra["lock_band"] == 10
+    assert extra["chosen"] == {700e6: [8], 800e6: [10]}
+    assert {band for band, _ in ran[2:]} == {4, 6, 7, 8, 9, 10, 11, 12}
+    for band in (8, 10):
+        assert {level for code, level in ran[2:] if code == band} == set(fit.window_levels())
+    assert {level for band, level in ran[2:] if band == 12} == {0.70, 0.85}
+    assert [band for band, row in enumerate(found["ring"]["frequency_hz"]) if row is not None] == [4, 6, 7, 8, 9, 10, 11, 12]
+    assert found["ring"]["frequency_hz"][10][1:6] == [rows[10][index] for index in range(1, 6)]
+    assert found["ring"]["frequency_hz"][12][2:4] == [rows[12][2], rows[12][3]]
+    assert told[0][1] == extra["chosen"] and told[0][0] == found["ring"]["frequency_hz"]
+    loop.check_fitted(found)
+    assert sv_params.fitted_bands(sv_params.load(found)) == [4, 6, 7, 8, 9, 10, 11, 12]
+    assert "band 12 measured at 0.7 0.85 V only" in extra["ring_note"]
