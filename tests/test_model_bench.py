@@ -60,3 +60,77 @@ def test_held_loop_outside_the_window_either_way(frequency):
     corner = NOMINAL["corner"]
     found = model.held_loop(NOMINAL, 16, row_through(frequency, 300e6), corner["temp"], corner["vdd"])
     assert not found["inside"]
+
+
+# held runs
+
+@pytest.mark.parametrize("target, ends", [(780e6, [0.55]), (820e6, [1.15]), (800e6, [0.55, 1.15]), (700e6, [0.55]), (900e6, [1.15])])
+def test_held_ends_follow_the_side_of_the_middle(target, ends):
+    # 760 and 840 MHz at 0.75 and 0.95 V: 800 MHz at 0.85 V, the middle
+    assert model.held_ends([760e6, 840e6], target) == ends
+
+
+@pytest.mark.parametrize("inner", [[840e6, 760e6], [800e6, 800e6], [0.0, 800e6]])
+def test_held_ends_refuse_a_band_that_does_not_rise(inner):
+    with pytest.raises(model.BenchError):
+        model.held_ends(inner, 800e6)
+
+
+def curved(frequency, slope, curve):
+    return [frequency + slope * (level - 0.85) + curve * (level - 0.85) ** 2 for level in model.HELD_LEVELS]
+
+
+@pytest.mark.parametrize("frequency, ends", [(830e6, [0.55]), (770e6, [1.15])])
+def test_held_loop_on_three_levels_matches_four(frequency, ends):
+    corner = NOMINAL["corner"]
+    row = curved(frequency, 480e6, -300e6)
+    full = model.held_loop(NOMINAL, 16, row, corner["temp"], corner["vdd"])
+    levels = sorted(model.HELD_INNER + ends)
+    part = model.held_loop(NOMINAL, 16, [row[model.HELD_LEVELS.index(level)] for level in levels], corner["temp"], corner["vdd"],
+                           levels)
+    assert part == full
+    assert model.held_ends(row[1:3], 16 * 50e6) == ends
+
+
+def test_held_loop_refuses_levels_that_its_vctrl_needs_but_were_not_run():
+    corner = NOMINAL["corner"]
+    row = curved(770e6, 480e6, -300e6)
+    # the target lies above 0.85 V, so its nearest levels take 1.15 V, not 0.55 V
+    with pytest.raises(model.BenchError):
+        model.held_loop(NOMINAL, 16, row[:3], corner["temp"], corner["vdd"], model.HELD_LEVELS[:3])
+    # beyond the levels run on the side of the end that was left out
+    with pytest.raises(model.BenchError):
+        model.held_loop(NOMINAL, 16, curved(600e6, 480e6, 0)[:3], corner["temp"], corner["vdd"], model.HELD_LEVELS[:3])
+    assert not model.held_loop(NOMINAL, 16, curved(1000e6, 480e6, 0)[:3], corner["temp"], corner["vdd"],
+                               model.HELD_LEVELS[:3])["inside"]
+
+
+def test_moved_point_scales_with_the_supply(monkeypatch):
+    monkeypatch.setattr(model.sim, "corner", lambda: {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 27.0})
+    assert model.moved_point({"vdd": 1.8, "vctrl": 0.9}, 1.71) == pytest.approx({"vdd": 1.71, "vctrl": 0.855})
+
+
+# lock runs
+
+def lock(band=10, locked=True, assertions=0):
+    return {"lock_time_s": 25e-6 if locked else None, "band": band, "band_assertions": assertions}
+
+
+def test_check_run_passes_a_lock_in_a_measured_band(tmp_path):
+    model.check_run(lock(10), [10, 11], tmp_path, 16)
+    model.check_run(lock(3, locked=False), [10, 11], tmp_path, 16)
+
+
+def test_check_run_refuses_a_lock_in_a_band_not_measured_over_the_window(tmp_path):
+    with pytest.raises(model.BenchError, match="band 9"):
+        model.check_run(lock(9), [10, 11], tmp_path, 16)
+
+
+def test_check_run_names_the_unfitted_band_from_the_log(tmp_path):
+    (tmp_path / "lock_16.log").write_text("model assertion at 4081.000000 ns: band 13 has no fitted ring row\n"
+                                          "lock summary reason failed\n")
+    with pytest.raises(model.BenchError, match="band 13 with no fitted row"):
+        model.check_run(lock(10, assertions=1), [10], tmp_path, 16)
+    assert model.unfitted_bands(tmp_path, 16) == [13]
+    with pytest.raises(OSError):
+        model.unfitted_bands(tmp_path, 12)
