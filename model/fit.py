@@ -82,7 +82,7 @@ TRIAL_DIP = 0.005
 # is off by under one edge, so a trial is sure beyond one count and a final choice beyond two; the
 # margins over that cover the preset's and the bias's settling. The probe's estimates at vmid, with
 # the relative gain of every band near vmid at the three corners (0.60 to 0.66 /V), lie within
-# 0.6 % of the tables and get 1 % more.
+# 0.6 % of the tables, and their trials get 1 % more.
 TRIAL_SPREAD = 0.025
 FINAL_SPREAD = 2.2 / 256
 ESTIMATE_SPREAD = 0.01
@@ -1127,8 +1127,8 @@ def planned_fit(where, netlist, core, targets, runs, measured=None):
     def estimate(band):
         return (1 + ESTIMATE_KREL * (vmid - VMID)) / periods[band]
 
-    estimated, _, _ = ring_plan(vmid, estimate, resolve(targets, estimate), TRIAL_SPREAD + ESTIMATE_SPREAD,
-                                FINAL_SPREAD + ESTIMATE_SPREAD)
+    # a band that the estimates keep only within their own spread gets its window once measured
+    estimated, _, _ = ring_plan(vmid, estimate, resolve(targets, estimate), TRIAL_SPREAD + ESTIMATE_SPREAD, FINAL_SPREAD)
     measure_slots(estimated, "planned")
     # a search on measured frequencies may still visit a band that the estimates left out
     low, high = levels_around(vmid, vmid)[0], levels_around(vmid, vmid)[-1]
