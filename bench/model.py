@@ -33,13 +33,14 @@ WINDOW = (0.55, 1.15)
 EXTREMES = ((-40.0, 1.71), (-40.0, 1.89), (105.0, 1.71), (105.0, 1.89))
 HELD_LEVELS = [0.55, 0.75, 0.95, 1.15]
 # The three levels nearest a held vctrl are the two inner ones and the end on its side of their
-# middle, so the inner ones are run first and an end only where a run's held vctrl needs it. An
-# estimate this close to the middle takes both ends.
+# middle, so the inner ones are run first and an end only where a run's held vctrl needs it. The
+# linear estimate from the inner ones lay within 2.1 mV of the held vctrl wherever that was within
+# 60 mV of the middle, at the three corners; one this close to the middle takes both ends.
 HELD_INNER = [0.75, 0.95]
-HELD_CLOSE = 0.015
+HELD_CLOSE = 0.005
 # Inner slots are sized from the corner's rows. The ring ran up to 9 % slower at 105 C 1.71 V than
-# at ff, and its slots then still held about four edge series' periods.
-HELD_MARGIN = 1.1
+# at ff, and its slots then still held about three edge series' periods.
+HELD_MARGIN = 1.05
 
 # ring shifted so that the target lies 4 % beyond the extreme band at vmid, reached only
 # through vctrl: the fastest band slow at ss, the slowest band fast at ff
@@ -71,7 +72,11 @@ def held_rows(chosen, temp, vdd, rows, where, point):
             ends = held_ends([inner[(band, level)] for level in HELD_INNER], n * REFERENCE)
             needs[band] = sorted(set(needs.get(band, [])) | set(ends))
     needs = {band: ends for band, ends in needs.items() if ends}
-    return {**inner, **(held_outer(inner, needs, temp, vdd, where / "ends", point) if needs else {})}
+    if not needs:
+        return inner
+    # the inner run's own operating point starts the ends' run at this temperature and supply
+    here = fit.operating_point((where / "ring.log").read_text())
+    return {**inner, **held_outer(inner, needs, temp, vdd, where / "ends", here)}
 
 
 def held_inner(bands, temp, vdd, rows, where, point):
@@ -99,12 +104,13 @@ def held_ends(inner, target):
 def held_outer(inner, needs, temp, vdd, where, point):
     """Frequency (Hz) at the end levels that NEEDS (band: levels) names, at TEMP and VDD, as (band, level): Hz.
 
-    The slots are sized from INNER, the same bands' frequencies at HELD_INNER."""
+    The slots are sized from INNER, the same bands' frequencies at HELD_INNER; POINT, node voltages of
+    a ring deck at TEMP and VDD, starts each level's operating point."""
     levels = sorted({level for wanted in needs.values() for level in wanted})
     bands = {level: sorted(band for band, wanted in needs.items() if level in wanted) for level in levels}
     # a period at vmid from the slower inner level, as the slots' shape scales it there
     reference = {band: 1.05 * max(1 / (inner[(band, level)] * fit.shape(level)) for level in HELD_INNER) for band in needs}
-    table, _ = fit.ring_levels(levels, reference, where, bands, moved_point(point, vdd), fit.SHORT, sim.moved_models(temp, vdd))
+    table, _ = fit.ring_levels(levels, reference, where, bands, point, fit.SHORT, sim.moved_models(temp, vdd))
     return table
 
 

@@ -64,7 +64,7 @@ def test_held_loop_outside_the_window_either_way(frequency):
 
 # held runs
 
-@pytest.mark.parametrize("target, ends", [(780e6, [0.55]), (820e6, [1.15]), (800e6, [0.55, 1.15]), (700e6, [0.55]), (900e6, [1.15])])
+@pytest.mark.parametrize("target, ends", [(790e6, [0.55]), (810e6, [1.15]), (801e6, [0.55, 1.15]), (700e6, [0.55]), (900e6, [1.15])])
 def test_held_ends_follow_the_side_of_the_middle(target, ends):
     # 760 and 840 MHz at 0.75 and 0.95 V: 800 MHz at 0.85 V, the middle
     assert model.held_ends([760e6, 840e6], target) == ends
@@ -134,3 +134,28 @@ def test_check_run_names_the_unfitted_band_from_the_log(tmp_path):
     assert model.unfitted_bands(tmp_path, 16) == [13]
     with pytest.raises(OSError):
         model.unfitted_bands(tmp_path, 12)
+
+
+def test_held_rows_run_the_inner_levels_then_the_ends_that_each_n_needs(monkeypatch, tmp_path):
+    # band 10 at 760 and 840 MHz: 750 MHz lies under the middle, 850 MHz above it
+    inner = {(band, level): value for band in (10, 11) for level, value in zip(model.HELD_INNER, (760e6, 840e6))}
+    asked = {}
+
+    def held_inner(bands, temp, vdd, rows, where, point):
+        asked["inner"] = bands
+        (where / "ring.log").write_text("Initial Transient Solution\n---------\n\nNode    Voltage\n----    -------\n"
+                                        "vdd     1.71\nvctrl   0.75\n\n")
+        return inner
+
+    def held_outer(found, needs, temp, vdd, where, point):
+        asked.update(needs=needs, point=point)
+        return {(band, level): 1.0 for band, levels in needs.items() for level in levels}
+
+    monkeypatch.setattr(model, "held_inner", held_inner)
+    monkeypatch.setattr(model, "held_outer", held_outer)
+    table = model.held_rows({15: [10], 17: [10, 11]}, 105.0, 1.71, None, tmp_path, {"vdd": 1.8})
+    assert asked["inner"] == [10, 11]
+    assert asked["needs"] == {10: [0.55, 1.15], 11: [1.15]}
+    # the ends start from the inner run's own operating point at this temperature and supply
+    assert asked["point"] == {"vdd": 1.71, "vctrl": 0.75}
+    assert table[(10, 0.55)] == 1.0 and table[(11, 0.95)] == 840e6
