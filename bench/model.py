@@ -39,8 +39,8 @@ HELD_LEVELS = [0.55, 0.75, 0.95, 1.15]
 HELD_INNER = [0.75, 0.95]
 HELD_CLOSE = 0.005
 # Inner slots are sized from the corner's rows. The ring ran up to 9 % slower at 105 C 1.71 V than
-# at ff, and its slots then still held about three edge series' periods.
-HELD_MARGIN = 1.05
+# at ff, and its slots then still held two or three edge series' periods.
+HELD_MARGIN = 1.1
 
 # ring shifted so that the target lies 4 % beyond the extreme band at vmid, reached only
 # through vctrl: the fastest band slow at ss, the slowest band fast at ff

@@ -65,9 +65,9 @@ class Slots(NamedTuple):
 FULL = Slots(RING_FIRST, SETTLE_PERIODS, MEASURE_PERIODS, 0, 2, True, 2.0, 0.0)
 # The model bench's slot drops each series' first crossing after the band switch, because the
 # period that it starts is off by up to 11 %, and counts the next period of every series that holds
-# it (four of the eight in 2.4 periods). The period at a level follows the three corners' tables to
-# within 3 % (0.45 V: 1.39 times that at vmid, 1.25 V: 0.83 times).
-SHORT = Slots(3e-9, 0.0, 2.4, 1, 1, False, 1.0, 0.45)
+# it (two or three of the eight in 2.2 periods). The period at a level follows the three corners'
+# tables to within 3 % (0.45 V: 1.39 times that at vmid, 1.25 V: 0.83 times).
+SHORT = Slots(3e-9, 0.0, 2.2, 1, 1, False, 1.0, 0.45)
 
 # model bench: two bands at vmid size every slot, because the period is linear in the band code
 # to within 1 % (binary-weighted band capacitors)
@@ -1127,8 +1127,8 @@ def planned_fit(where, netlist, core, targets, runs, measured=None):
     def estimate(band):
         return (1 + ESTIMATE_KREL * (vmid - VMID)) / periods[band]
 
-    # a band that the estimates keep only within their own spread gets its window once measured
-    estimated, _, _ = ring_plan(vmid, estimate, resolve(targets, estimate), TRIAL_SPREAD + ESTIMATE_SPREAD, FINAL_SPREAD)
+    # a band that the estimates do not keep outright gets its window once measured
+    estimated, _, _ = ring_plan(vmid, estimate, resolve(targets, estimate), TRIAL_SPREAD + ESTIMATE_SPREAD, 0.0)
     measure_slots(estimated, "planned")
     # a search on measured frequencies may still visit a band that the estimates left out
     low, high = levels_around(vmid, vmid)[0], levels_around(vmid, vmid)[-1]
