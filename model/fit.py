@@ -378,14 +378,15 @@ def ring_plan(vmid, at, targets, trial_spread, final_spread):
         seen, chosen[target] = search_bands(at, target, trial_spread, final_spread)
         visited.update(seen)
         kept.update(chosen[target])
-    plan = {}
-    for band in sorted(visited):
-        dip = FIRST_TRIAL_DIP if band == FIRST_TRIAL else TRIAL_DIP
-        levels = set(levels_around(vmid - dip, vmid))
-        if band in kept:
-            levels.update(window_levels())
-        plan[band] = sorted(levels)
+    plan = {band: sorted(set(visit_levels(band, vmid)) | (set(window_levels()) if band in kept else set()))
+            for band in sorted(visited)}
     return plan, sorted(kept), chosen
+
+
+def visit_levels(band, vmid):
+    """Grid points that a search visiting BAND at VMID interpolates in, from FIRST_TRIAL_DIP under vmid for
+    the first trial and from TRIAL_DIP under it for any later one."""
+    return levels_around(vmid - (FIRST_TRIAL_DIP if band == FIRST_TRIAL else TRIAL_DIP), vmid)
 
 
 def probe_periods(table, level=VMID):
@@ -1127,9 +1128,12 @@ def planned_fit(where, netlist, core, targets, runs, measured=None):
     def estimate(band):
         return (1 + ESTIMATE_KREL * (vmid - VMID)) / periods[band]
 
-    # a band that the estimates do not keep outright gets its window once measured
-    estimated, _, _ = ring_plan(vmid, estimate, resolve(targets, estimate), TRIAL_SPREAD + ESTIMATE_SPREAD, 0.0)
-    measure_slots(estimated, "planned")
+    # every band that the estimates may visit, and the window of those that they keep outright; any
+    # other band gets its window once its frequency at vmid is measured
+    visits, _, _ = ring_plan(vmid, estimate, resolve(targets, estimate), TRIAL_SPREAD + ESTIMATE_SPREAD, 0.0)
+    _, sure, _ = ring_plan(vmid, estimate, resolve(targets, estimate), 0.0, 0.0)
+    measure_slots({band: sorted(set(visit_levels(band, vmid)) | (set(window_levels()) if band in sure else set()))
+                   for band in visits}, "planned")
     # a search on measured frequencies may still visit a band that the estimates left out
     low, high = levels_around(vmid, vmid)[0], levels_around(vmid, vmid)[-1]
     for stage in itertools.count(1):

@@ -899,3 +899,10 @@ def test_planned_fit_runs_only_the_planned_slots(monkeypatch, tmp_path):
     loop.check_fitted(found)
     assert sv_params.fitted_bands(sv_params.load(found)) == [4, 6, 7, 8, 9, 10, 11, 12]
     assert "band 12 measured at 0.7 0.85 V only" in extra["ring_note"]
+
+
+def test_visit_levels_reach_further_down_for_the_first_trial():
+    assert fit.visit_levels(fit.FIRST_TRIAL, 0.8077) == [0.70, 0.85]
+    assert fit.visit_levels(fit.FIRST_TRIAL, 0.8927) == [0.70, 0.85, 1.00]
+    assert fit.visit_levels(12, 0.8927) == [0.85, 1.00]
+    assert fit.visit_levels(12, 0.8501) == [0.70, 0.85, 1.00]
