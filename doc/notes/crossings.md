@@ -203,7 +203,7 @@ In the first set, at ff with passives high, the tuning bench's run at 0.85 V gav
 ## Not run
 
 - The mismatch rows of the pump and phases benches (`--samples 0`).
-- The model bench, the loop bench and the jitter estimate, whose figures need the fitted models at a corner and 15 to 40 minutes a run, were not run at the crossings. The K_rel compression at ss with passives low is therefore not yet judged against loop_bandwidth and phase_margin.
+- The model bench, the loop bench and the jitter estimate, whose figures need the fitted models at a corner and 3 to 40 minutes a run, were not run at the crossings. The K_rel compression at ss with passives low is therefore not yet judged against loop_bandwidth and phase_margin.
 - Mismatch samples, the sf and fs corners and supply ramps other than the bias bench's were not run.
 - The phase buffer's delay sigma and fmax of the divider were not run at the crossings.
 - The drawn detector and pump (their extracted netlists) were run at the crossings only in the cp_settle deck at ss cold and ff hot.

@@ -76,13 +76,13 @@ CPU seconds of every ngspice run, on one thread each. With `--jobs N` the indepe
 | pump sweeps, bias, port | 4 | 4 |
 | total (cpu_s) | 467 | 537 |
 
-At tt two runs of the same fit with three jobs took 460 and 561 s of CPU (3 min 21 s and 4 min 5 s of wall time) for identical figures, the difference being the load of the machine, and the ss fit inside a bench environment ($SIGNOFF_HEADER and $SIGNOFF_NETLIST set as signoff sets them) took 433 s with the same figures as the run above. Every run stayed under 10 minutes of CPU, against the 12 allowed. The ring table takes two thirds of it, because each of the 112 band slots needs five and a half periods at a step of 1/50 of the fastest period. tests/test_fit.py checks the pure-Python parts (lock point, slot frequency, first edge, pump sweeps and tail, detector cycles and window, divider latency, bias decay, filter and wire parsing) with known answers and garbled input.
+At tt two runs of the same fit with three jobs took 460 and 561 s of CPU (3 min 21 s and 4 min 5 s of wall time) for identical figures, the difference being the load of the machine, and the ss fit inside a bench environment ($SIGNOFF_HEADER and $SIGNOFF_NETLIST set as signoff sets them) took 433 s with the same figures as the run above. Every run stayed under 10 minutes of CPU, against the 12 allowed. The ring table takes two thirds of it, because each of the 112 band slots needs five and a half periods at a step of 1/50 of the fastest period. These runs, and the loop bench's below, were made before the ring decks took the KLU solver (The model bench's table), which gives the same frequencies to round-off in about 40 % less CPU. tests/test_fit.py checks the pure-Python parts (lock point, slot frequency, first edge, pump sweeps and tail, detector cycles and window, divider latency, bias decay, filter and wire parsing) with known answers and garbled input.
 
 ## One band
 
 The loop bench compares the model with transistor runs held in one band, and the 16-band table on seven levels is most of the full fit's CPU. `fit_band(where, band, vctrl, pole_hz=None, jobs=1, frequency_hz=None)` makes the full fit's block runs with three differences. The ring runs the one band at the seven levels of the grid in one ngspice process, 0.85 V first, so ring.start_s comes from that band at 0.85 V instead of band 0. Its slots are sized from the frequency that the loop bench measured in the band (frequency_hz, taken back to vmid by the guess's 1.2 /V), or from the guess when none is given. The detector runs its coarse pass only, so window_s has the coarse pass's 100 ps resolution, which a phase step never reads. The control path's pole is taken as given (the loop bench measures it at its own band and control voltage) or measured by bench/control_path.py when none is given, and the port capacitance is taken at the given vctrl.
 
-Every other row of ring.frequency_hz is null. model/sv_params.py accepts a null row (at least one band must be fitted), writes each of its points as 0 with a comment line naming the bands, and the ring model refuses such a band: it counts a band assertion once on entering it and runs no edges until a fitted band is set. The step harness refuses it sooner, because the first period does not fit a ring of 0 Hz. model/loop.py's check of the fitted parameters still requires all 16 rows, so the model bench takes only the full fit. `CORNER=c python3 model/fit.py --band B --vctrl V [--pole HZ] [--frequency HZ]` runs it alone.
+Every other row of ring.frequency_hz is null. model/sv_params.py accepts a null row (at least one band must be fitted), writes each of its points as 0 with a comment line naming the bands, and the ring model refuses such a band: it counts a band assertion once on entering it and runs no edges until a fitted band is set. The step harness refuses it sooner, because the first period does not fit a ring of 0 Hz. model/loop.py's check of the fitted parameters accepts null rows, and its loop figures refuse a band whose row is null. `CORNER=c python3 model/fit.py --band B --vctrl V [--pole HZ] [--frequency HZ]` runs it alone.
 
 CPU of each part inside the loop bench (`signoff sim signoff/pll.toml loop --corner c`, three corners side by side, schematic):
 
@@ -96,6 +96,64 @@ CPU of each part inside the loop bench (`signoff sim signoff/pll.toml loop --cor
 | total (fit_cpu_s) | 121.0 | 105.9 | 134.7 |
 
 At ff each of the seven operating points of the ring deck converges only through true gmin stepping. In design runs (`CORNER=c SIGNOFF_DIR=DIR python3 model/fit.py --band B --vctrl V --pole P`, slots from the guess, both detector passes) the rows agreed with the same band of the full fit's table within 0.08 % at every corner, and slots sized from the measured frequency moved the ff row by under 0.005 % while the detector's coarse window lay 44 ps above the fine one (837 against 793 ps). tests/test_fit.py checks the one-band schedule, deck and parsing, the coarse detector, the row's checks and the assembled parameters, and tests/test_sv_params.py the null rows and the ring model's refusal.
+
+## The model bench's table
+
+The model bench (bench/model.py) does not need the full table. Its lock runs read a band's row only where the band search or the locked loop takes vctrl, and its loop figures read the rows of the bands where runs lock. `fit_details(where, jobs, targets, runs, measured)` with the bench's targets (N x 50 MHz for N = 12 to 16, and at ss and ff the edge case as a pair (band, over)) therefore runs the ring only where a search may go, in three steps.
+
+1. A probe runs bands 0 and 15 at 0.85 V with the guessed periods. In the full tables of the three corners the period is linear in the band code to within 1 % at every level (the band capacitors are binary weighted), so the two give every band's period at 0.85 V, and with a relative gain of 0.65 /V its frequency at vmid within 0.6 %. The probe only sizes slots and estimates; ring.start_s comes from its band 0, as in the full table.
+2. The band search of rtl/band_search.sv is followed in Python (`search_bands`) towards each target and towards 800 MHz. A trial keeps its bit when the band runs at most at the target, and the final choice takes the nearer of the code found and the next. A trial within 2.5 % of the target (3.5 % on the probe's estimates) or a final choice whose two distances differ by under 2.2 counts of 256 is followed both ways, because a count is off by under one edge. The bands visited on the estimates are run around vmid first, with the window of each band that a search keeps outright on them, and the search is then repeated on the measured frequencies until every band it visits has been run (`ring_plan`, `plan_runs`).
+3. Every band that a search may keep gets the rest of its window, and the rows are written (`fill_rows`).
+
+| Band | Levels run | Other grid points written |
+|---|---|---|
+| kept by a search | 0.55 to 1.15 V | 0.45 and 1.25 V extend the window's end segments linearly |
+| visited only | the grid points around vmid, from 5 mV under it (50 mV for the first trial, code 8) | the nearest kept band's row, scaled at the band's nearest level run |
+| never visited | none | null, written as 0 Hz; the ring model refuses the band and runs no edges in it |
+
+The bench writes the parameters to params.json and the models' data file to model.params in its folder, whose first comment line names the bands of each kind, for example at tt: bands 6 7 9 10 11 over the window, bands 4 5 8 12 at 0.70, 0.85 and 1.00 V, bands 0 to 3 and 13 to 15 not run. The lock runs then check themselves: a run that counts a band assertion (a band without a row) or locks in a band not run over the window for it fails the bench.
+
+The written points cannot change a figure, because no run reads them. In lock runs of the models on the baseline's full tables (below) with the assertion traced, vctrl stayed within 0.5 mV under vmid in every trial after the first, the first trial started 6.2, 20.7 and 0.7 mV under vmid at tt, ss and ff, and the locked loops stayed within 0.745 to 0.993 V. The same lock runs on those tables cut to the points above and filled as above gave identical lock times, bands, control voltages, frequencies and flags at every N and edge case at all three corners.
+
+### Slots
+
+The bench's slots (`SHORT`) start the first band 3 ns after the ring's enable and last 2.2 periods, 5 % over the probe's period times the shape of the corners' tables (1.39 times the period at vmid at 0.45 V, 0.83 times at 1.25 V). The first crossing of each of the eight edge series after the band switch is dropped, because the period that it starts is off by up to 11 %, and the next period of each series that holds one is averaged, two or three of the eight. A band run this way agreed with the full table within 0.04 % rms and 0.12 % at worst, the worst being the first band of a level and bands reached by a switch of three bits. The full fit and `fit_band` keep their own slots (`FULL`).
+
+Every ring deck uses the KLU solver, which took 38 % less CPU than the sparse solver on a deck of nine bands at tt and gave the same frequencies to the printed digit. Each level is its own run, started from the probe's operating point through .nodeset.
+
+### Held cases
+
+The three levels nearest a held vctrl are 0.75 V, 0.95 V and the end on its side of their middle. Each temperature and supply extreme runs the bands where a search may lock at 0.75 and 0.95 V, in slots 10 % over the corner's periods (the ring ran up to 9 % slower at 105 C and 1.71 V than at ff), then each band at the end that its N needs, from the linear estimate between the two (both ends within 5 mV of 0.85 V; the estimate lay within 2.1 mV of the held vctrl wherever that was within 60 mV of the middle). The bandwidth, margin and vctrl come from the same quadratic through the same three levels as before, and the bench fails if a held vctrl's three nearest levels were not all run. The corner's operating point, scaled by the supply, starts the first run of an extreme, because unscaled it fell back to true gmin stepping (3 s a level), and that run's own point starts the second.
+
+### Runs side by side
+
+One queue (`Runs`) of FIT_JOBS workers takes every run: the ring runs and the control path's pole first, then the other block runs, the Verilator build of the lock harness and the held runs, in the order they were added. The held runs start as soon as the kept bands' rows are measured, and the lock runs, one after another in the build's folder, once the fit is done. sim.run reaps each ngspice run with wait4 and counts its CPU under the part of the thread that made it, so fit_cpu_s and held_cpu_s are exact with runs side by side; model_cpu_s is the rest of the CPU before the area estimate (Verilator and the lock runs), and area_cpu_s that of the synthesis.
+
+### Figures and CPU
+
+Model bench, models fitted to the schematic at each corner, `signoff sim signoff/pll.toml model --corner c`, one run at a time. Baseline: commit 66226d1, the full table. This: commit b1dbb1a.
+
+| Figure | tt before | tt this | ss before | ss this | ff before | ff this |
+|---|---|---|---|---|---|---|
+| lock_time_us | 25.48 to 25.64 | 25.42 to 25.62 | 19.62 to 26.24 | 19.52 to 26.22 | 25.54 to 25.70 | 25.54 to 25.72 |
+| bandwidth_mhz | 1.5764 to 2.2632 | 1.5718 to 2.2721 | 1.6930 to 2.4653 | 1.6865 to 2.4711 | 1.4588 to 2.2237 | 1.4556 to 2.2167 |
+| phase_margin_deg | 48.076 to 48.790 | 48.051 to 48.788 | 43.747 to 47.768 | 43.711 to 47.800 | 45.796 to 48.603 | 45.767 to 48.591 |
+| held_vctrl_v | 0.7826 to 0.9715 | 0.7828 to 0.9724 | 0.6700 to 0.8223 | 0.6700 to 0.8230 | 0.8610 to 1.0873 | 0.8623 to 1.0887 |
+| largest change of one figure: lock time (us), bandwidth (%), margin (deg), held vctrl (mV) | | 0.06, 0.57, 0.029, 1.8 | | 0.30, 0.94, 0.115, 1.3 | | 0.02, 0.54, 0.037, 1.4 |
+
+The locked bands, edge_cal_fail (0), held_outside_window (0) and the area estimate (111358 um2) are unchanged. The tolerances are those of the table's own reproducibility: the same bands run in another slot order or with other slot lengths moved by up to 0.05 % with the full slots and 0.12 % with the short ones, and lock runs on a baseline table whose every point was moved by 0.04 % rms (16 draws at ss, 8 at tt) moved lock times by up to 0.32 us at ss and 0.06 us at tt, bandwidths by up to 0.9 % and margins by up to 0.063 deg. A held row's three levels lie 0.2 V apart, so its slope, and with it the held bandwidth and margin, moves about twice as much. The figures above hold within 0.4 us of lock time, 1.2 % of bandwidth, 0.15 deg of margin and 2.5 mV of held vctrl.
+
+| CPU (s), one run at a time | tt before | tt this | ss before | ss this | ff before | ff this |
+|---|---|---|---|---|---|---|
+| fit_cpu_s | 603.9 | 253.1 | 408.0 | 199.3 | 653.1 | 186.9 |
+| held_cpu_s | 306.6 | 104.1 | 145.7 | 67.4 | 179.9 | 47.1 |
+| model_cpu_s | 36.3 | 36.4 | 23.5 | 34.0 | 24.3 | 32.9 |
+| cpu_s | 948.5 | 395.6 | 578.4 | 302.7 | 858.7 | 268.3 |
+| wall time (s) | 547 | 207 | 363 | 156 | 501 | 141 |
+
+The same bench took from 223 to 396 s at tt, ss and ff over the runs of one day, because this machine's speed drifted: the Verilator build of the lock harness, the same in every run, took from 23 to 39 s (model_cpu_s). A second pair of runs at tt, one after the other with model_cpu_s at 38.7 and 37.5 s, took 375 s (200 s of wall time) for this bench and 1137 s for the full table. At tt the bench takes 0.33 to 0.42 of the full table's CPU, or 280 to 350 s against the 845 s of an earlier standalone run of the full table there.
+
+In one run at tt that printed each ngspice run's CPU, the detector took 70 s, the control path's pole 71 s, the divider 17 s and the pump, tail, bias and port 17 s, as in the full fit, and the ring 49 s, the probe 5 s of it. The held runs at tt take four extremes, the others three.
 
 ## Bias decay at a 5 ns step
 
