@@ -23,6 +23,11 @@ import header as kit  # noqa: E402
 CORNERS = {"tt": ("tt", 1.8, 27), "ss": ("ss", 1.71, 105), "ff": ("ff", 1.89, -40)}
 
 
+# CPU seconds of finished ngspice runs, by the part that the thread running them counts under
+PARTS = {}
+_parts = threading.Lock()
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -124,11 +129,30 @@ def batch(command, where):
     """Run COMMAND in WHERE; its exit code, stdout, stderr and CPU seconds (its own, even beside other threads)."""
     with tempfile.TemporaryFile() as out, tempfile.TemporaryFile() as err:
         process = subprocess.Popen(command, cwd=where, stdout=out, stderr=err)
+        # wait4 reaps the run and gives its own CPU, which getrusage cannot part from that of runs beside it
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
         out.seek(0)
         err.seek(0)
         return process.returncode, out.read().decode(errors="replace"), err.read().decode(errors="replace"), usage.ru_utime + usage.ru_stime
+
+
+def counted(part, task):
+    """TASK's result, with the CPU of every ngspice run that it makes added to PARTS[PART]."""
+    with ledger() as runs:
+        try:
+            return task()
+        finally:
+            if runs:
+                with _parts:
+                    PARTS[part] = PARTS.get(part, 0.0) + sum(runs)
+
+
+def ngspice(deck, where):
+    """Exit code and output (stdout, then stderr) of one batch run of DECK in WHERE; its CPU goes to the thread's ledger."""
+    code, stdout, stderr, seconds = batch(["ngspice", "-b", deck], where)
+    book(seconds)
+    return code, stdout + stderr
 
 
 def run(name, body, title=None, levels=(), where=None, netlist=None, model_lines=None):
@@ -137,9 +161,7 @@ def run(name, body, title=None, levels=(), where=None, netlist=None, model_lines
     deck = where / f"{name}.sp"
     text = "\n".join([title or name, model_lines or models(), netlist if netlist is not None else cells(levels), body.strip(), ".end", ""])
     deck.write_text(text)
-    code, stdout, stderr, seconds = batch(["ngspice", "-b", deck.name], where)
-    book(seconds)
-    output = stdout + stderr
+    code, output = ngspice(deck.name, where)
     (where / f"{name}.log").write_text(output)
     found = problems(output)
     if code != 0 or found:
