@@ -20,7 +20,7 @@ Every analog block also has a real-number SystemVerilog model (model/sv/), whose
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/pll.toml` of one .ci/run on a clean clone of commit 584ff99 (`signoff sim signoff/pll.toml BENCH --corner CORNER` reproduces one). The transistor rows are from the schematics, simulated in ngspice with junction areas and estimated wire loads. Nothing is drawn yet. The model rows are from the real-number models fitted to the schematics at that corner. The jitter row is an estimate from simulated sensitivities and device noise. The corners are tt (1.8 V, 27 C), ss (1.71 V, 105 C, passives high) and ff (1.89 V, -40 C, passives low).
+Every figure below comes from the `signoff run signoff/pll.toml` of one .ci/run on a clean clone of commit 1e04853, with an empty HOME (`signoff sim signoff/pll.toml BENCH --corner CORNER` reproduces one). The transistor rows are from the schematics, simulated in ngspice with junction areas and estimated wire loads. Nothing is drawn yet. The model rows are from the real-number models fitted to the schematics at that corner. The jitter row is an estimate from simulated sensitivities and device noise. The corners are tt (1.8 V, 27 C), ss (1.71 V, 105 C, passives high) and ff (1.89 V, -40 C, passives low).
 
 | Figure | Limit | tt | ss | ff | Bench and source |
 |---|---|---|---|---|---|
@@ -29,35 +29,52 @@ Every figure below comes from the `signoff run signoff/pll.toml` of one .ci/run 
 | Smallest overlap of adjacent bands (%) | at least 5 | 28.4 | 25.9 | 30.4 | tuning, schematic |
 | Wrong divided periods, N = 12 to 16, at 1.1 times the fastest ring (periods) | 0 | 0 | 0 | 0 | divider, schematic |
 | Ring start from en, both latched states and the bias's power-up, bands 0 and 15 (ns), the project's own row | at most 20 | 1.29 | 1.71 | 0.97 | ring_start, schematic |
-| Open-loop unity-gain frequency, every N, at lock and with the band held at the extremes (MHz) | 1.2 to 3 | 1.58 to 2.26 | 1.69 to 2.47 | 1.46 to 2.22 | model, models fitted at the corner |
-| Phase margin, same cases (deg) | 42 to 56 | 48.1 to 48.8 | 43.7 to 47.8 | 45.8 to 48.6 | model, models fitted at the corner |
-| Power-up to within 1 kHz, band search included, every N and the edge case (us) | at most 40 | 25.5 to 25.6 | 19.6 to 26.2 | 25.5 to 25.7 | model, models fitted at the corner |
+| Open-loop unity-gain frequency, every N, at lock and with the band held at the extremes (MHz) | 1.2 to 3 | 1.57 to 2.28 | 1.69 to 2.48 | 1.46 to 2.22 | model, models fitted at the corner |
+| Phase margin, same cases (deg) | 42 to 56 | 48.0 to 48.8 | 43.7 to 47.8 | 45.8 to 48.6 | model, models fitted at the corner |
+| Power-up to within 1 kHz, band search included, every N and the edge case (us) | at most 40 | 25.4 to 25.6 | 19.5 to 26.2 | 25.5 to 25.7 | model, models fitted at the corner |
 | Random jitter estimate at 800 MHz, 10 kHz to 25 MHz (ps rms) | at most 10 (stretch 8) | 7.00 | 8.34 | 5.42 | jitter, estimate from .noise and impulse sensitivity of the schematics |
-| Reference spur, every N, with the gain of the band kept (dBc) | at most -35 | -95.8 to -93.8 | -99.2 to -95.6 | -92.2 to -89.1 | pump, schematic |
-| Static phase error over 0.55 to 1.15 V, untrimmed (ps) | at most 60 | 8.2 | 6.2 | 9.5 | pump, schematic |
-| Static phase error, eight fixed-seed mismatch samples (ps) | at most 60 | 2.8 to 31.9 | 4.3 to 35.9 | 2.0 to 29.2 | pump, schematic |
+| Reference spur, every N, with the gain of the band kept (dBc) | at most -35 | -94.1 to -92.4 | -96.6 to -93.1 | -91.7 to -88.6 | pump, schematic |
+| Static phase error over 0.55 to 1.15 V, untrimmed (ps) | at most 60 | 9.1 | 4.9 | 10.0 | pump, schematic |
+| Static phase error, eight fixed-seed mismatch samples (ps) | at most 60 | 1.1 to 34.1 | 5.5 to 38.0 | 1.9 to 29.5 | pump, schematic |
 | Adjacent-phase spacing error at 800 MHz, both edges (ps) | at most 6 | 0.15 | 0.25 | 0.13 | phases, schematic |
 | Adjacent-phase spacing error, eight fixed-seed mismatch samples (ps) | at most 6 | 3.25 to 6.84 | 3.48 to 7.36 | 3.27 to 6.16 | phases, schematic |
-| Edge offset over the last 20 reference cycles (ps) | at most 100 | 29.4 | 45.8 | 19.7 | loop, settling run: transistors around the fitted oscillator and divider |
+| Edge offset over the last 20 reference cycles (ps) | at most 100 | 32.9 | 46.2 | 23.1 | loop, settling run: transistors around the fitted oscillator and divider |
 | Feedback periods in lock that are not N ring periods | 0 | 0 | 0 | 0 | loop, ten cycles on transistors |
 | Cycles whose pump correction has the wrong sign | 0 | 0 | 0 | 0 | loop, ten cycles on transistors |
-| Model against transistor phase-step response, settling run and ten cycles (% of the step) | at most 20 | 3.84 to 26.07 | 1.93 to 10.12 | 1.49 to 26.69 | loop, schematic against the models fitted at the corner |
-| Supply power locked at 800 MHz, eight phases into lane loads (mW) | at most 20 (tt) | 9.95 | 8.89 | 11.80 | loop, ten cycles on transistors |
+| Model against transistor phase-step response, settling run and ten cycles (% of the step) | at most 20 | 3.59, 0.53 | 1.38, 0.85 | 0.59, 1.39 | loop, schematic against the models fitted at the corner |
+| Supply power locked at 800 MHz, eight phases into lane loads (mW) | at most 20 (tt) | 9.96 | 8.89 | 11.81 | loop, ten cycles on transistors |
 | Failed checks of the logic bench | 0 | 0 | - | - | logic, RTL with the nominal models (tt only) |
 | Outputs unknown after reset in Icarus | 0 | 0 | - | - | logic, reset test (tt only) |
-| Area estimate (um2), reported only | none | 111412 | 111412 | 111412 | model bench: schematic devices and resistors plus the synthesised logic |
+| Area estimate (um2), reported only | none | 111358 | 111358 | 111358 | model bench: schematic devices and resistors plus the synthesised logic |
 
-Power is judged at tt only. The ten transistor cycles drifted by 4.8, -2.6 and 4.2 ps at tt, ss and ff against the 50 ps allowed. The model's lock times include R14's edge cases. The area is an estimate from the schematic's devices and the synthesised logic, not from a layout.
+Power is judged at tt only. The model's lock times include R14's edge cases. The area is an estimate from the schematic's devices and the synthesised logic, not from a layout. The phase spacing with mismatch misses at every corner, as listed in signoff/pending. The three planted faults were caught: fault_ring_filter raised the jitter estimate to 20.5, 22.4 and 17.3 ps, r2_half_length took every phase margin to 27 to 37 deg, and band_search_slip gave 7 failed checks of the logic bench.
 
-The model agreement row missed in this run: the ten transistor cycles at tt and ff settled with less overshoot than the model (26.1 and 26.7 % of the step at their ninth cycle, against 8.7 and 6.6 % in the previous clean-clone run, commit 88bfc49). That run's pump carried the gate dummies. Without them the loop bench at tt gave 3.29 to 8.67 % again (`signoff sim signoff/pll.toml loop --corner tt`), so they were taken out, and the pump's rows above were measured with them. The run was stopped after the specification's benches, before the planted faults, so it gives no wall time and no fault verdicts. The phase spacing with mismatch missed as listed in signoff/pending. The command benches printed their CPU seconds, each on one thread a run: tuning 193 to 234 s, divider 151 to 184 s, ring_start 152 to 206 s, jitter 279 to 322 s, pump 424 to 568 s (nominal), phases 32 to 40 s (nominal), model 982 to 1140 s, loop 470 to 789 s.
+The detector and pump models carry the charge that the transistors deliver (design review R23). At every corner the fit measures the net charge per reference cycle against the feedback offset, with the pump's output held at 0.55, 0.85 and 1.15 V and at the lock point (bench/pump_charge.sp), and the models bring each pulse pair to that charge at its width difference, so that they settle at the transistors' static offset and carry their gain near lock (doc/notes/model-sv.md). The fit's check of the models' charge against the transistors' read at most 0.016, 0.019 and 0.062 fC at tt, ss and ff in the model bench (0.17, 0.24 and 0.51 % of the charge 100 ps past the zero). The loop bench compares the offsets of both runs with the model's as they are, and prints beside each comparison its own floor, the run's drift that its control voltage does not explain and the spread of its static offset with the numerics: 3.40, 2.50 and 3.26 % of the step for the ten cycles, which start 200 ps from the zero-charge offset so that the floor stays under 5 % (doc/notes/loop-model-agreement.md). With the pump's four switch-gate dummies, which with the models of I times the pulse width took the ten cycles' comparison to 26 %, a design run of the loop bench read 0.5 to 4.1 % at every corner.
 
-The closed loop runs at N = 16. A full transistor run would take over an hour a corner (doc/notes/loop-timing.md), so the loop bench makes the specification's two runs. The settling run keeps the bias, detector, pump and loop filter as transistors around an oscillator and a divider fitted at that corner (the oscillator with the control path's pole, the divider driving a copy of the counters' own output stage), starts with the feedback edge 1 ns late and gives the lock error. The second run has every block on transistors for ten reference cycles. It starts in lock, at a control voltage corrected by a secant step on a third oscillator run, with the pump enabled and settled, 50 ps later than the zero-charge offset that a short run of the transistor detector and pump finds at that corner. It gives the count, the sign of each correction against that offset, and the power.
+The whole .ci/run took 2211 s (36.9 minutes) on 8 cores with an empty HOME: the specification's benches 1605 s and the three faults 542 s, against CI's aim of 30 minutes. The command benches printed their CPU seconds, each ngspice run on one thread, with the bench's wall time from its start to its last line:
 
-The first loop bench judged the ten cycles against the settling run's settled offset and read one wrong sign at ss and at ff. Its fitted divider drove the detector with an ideal edge, which settled about 20 ps later than the transistor detector and pump's zero-charge offset, and the pump's enable, shared with the detector, delivered three times the due charge in the first judged pulse. With the real output stage the two offsets agree within 0.8 ps at every corner, and the pump now has its own enable, raised with the bias (doc/notes/loop-sign.md). The ring's frequency also crept up by about 0.1 % a decade of time after start-up, because the bottom plates of the band capacitors whose switches are open charge up slowly. The oscillator runs and the ten cycles now start those nodes in their running state, so the ten cycles drift by under 6 ps (doc/notes/loop-frequency.md).
+| Bench | minutes | CPU (s), tt / ss / ff | Wall (s), tt / ss / ff |
+|---|---|---|---|
+| loop | 40 | 1149 / 1016 / 1455 | 905 / 770 / 1183 |
+| model | 30 | 597 / 517 / 579 | 530 / 456 / 522 |
+| pump, nominal | 25 | 218 / 193 / 306 | 363 / 287 / 537 |
+| pump, a mismatch sample | 25 | 34 to 59 | 41 to 115 |
+| jitter | 20 | 284 / 277 / 338 | 315 / 301 / 365 |
+| tuning | 30 | 178 / 180 / 196 | 178 / 180 / 197 |
+| divider | 30 | 142 / 137 / 162 | 143 / 139 / 163 |
+| ring_start | 30 | 135 / 133 / 209 | 136 / 134 / 210 |
+| phases, nominal and a mismatch sample | 30 | 52 to 70 | 55 to 75 |
+| logic (tt only) | 30 | 199 | 137 |
 
-The model bench runs the controller and the fitted models from power-up with the loop filter at 0 V for every N, and judges the bandwidth and phase margin at the band and control voltage where each run locks, and again with that band held at the other temperature and supply extremes of the range. At ss (N = 16) and ff (N = 12) it also shifts the ring so that the target lies 4 % beyond the extreme band's frequency at vmid, where only the control voltage reaches it (design review R14). The loop model alone (`make loop-model`, model/loop.py, with the sized filter values and the control path's 82 MHz pole) gives 1.33 to 2.60 MHz and 45.9 to 49.2 deg over N, K_rel at +-20 %, the corner passives and the gain budget of 0.65 to 1.45.
+The loop and model benches run some of their runs side by side, each in its own folder with one ngspice thread, so their CPU can exceed their wall time; when every core is busy the reverse holds. The loop bench at ff took 1183 s, under the 1200 s that half its 40 minutes allows, with little room. The faults reran the model bench at 203 to 235 s and the jitter bench at 220 to 319 s a corner.
 
-The pump bench (bench/pump.py) runs the bias, detector and pump as in the core with the filter. The static phase error is the feedback offset at which one cycle's net charge is zero, with the pump's output held at seven levels from 0.55 to 1.15 V (bench/pump_charge.sp, the feedback from 50 ohm with a 55 ps edge), the largest magnitude; nothing is trimmed. For the spur the bench finds, for every N, the band that the band search keeps and the ring's gain at that N's lock point from ring runs at the corner, runs the detector, pump and filter in lock at that point until the ripple on vctrl repeats, and turns the ripple's 50 MHz amplitude A1 into the sideband by narrowband FM, 20 log10(Kvco A1 / (2 fref)) (doc/notes/cp-spur-phase-error.md). A mismatch sample measures the static phase error only. The pump's up switches loaded the detector about 5.6 times as much as its down switches, which skewed up against dn by 17 ps at tt; Four gate dummies in the pump that give each of up, upb, dn and dnb the same switch gates brought that under 1.1 ps from 0.55 to 0.85 V, but they are not part of the design yet (doc/notes/cp-switch-load.md, signoff/pending). With the pump disabled the up source leaks up to 365 nA into the filter at ff, 1.71 V, 105 C, but the pump's enable is low only while the whole loop is off, and the preset brings the filter back to vmid before the first count (doc/notes/cp-disabled-leakage.md).
+The closed loop runs at N = 16. A full transistor run would take over an hour a corner (doc/notes/loop-timing.md), so the loop bench makes the specification's two runs. The settling run keeps the bias, detector, pump and loop filter as transistors around an oscillator and a divider fitted at that corner (the oscillator with the control path's pole, the divider driving a copy of the counters' own output stage), starts with the feedback edge 1 ns late and gives the lock error. The second run has every block on transistors for ten reference cycles. It starts in lock, at a control voltage corrected by a secant step on a third oscillator run, with the pump enabled and settled, 200 ps later than the zero-charge offset that a short run of the transistor detector and pump finds at that corner. It gives the count, the sign of each correction against that offset, and the power.
+
+The first loop bench judged the ten cycles against the settling run's settled offset and read one wrong sign at ss and at ff. Its fitted divider drove the detector with an ideal edge, which settled about 20 ps later than the transistor detector and pump's zero-charge offset, and the pump's enable, shared with the detector, delivered three times the due charge in the first judged pulse. With the real output stage the two offsets agree within 0.8 ps at every corner, and the pump now has its own enable, raised with the bias (doc/notes/loop-sign.md). The ring's frequency also crept up by about 0.1 % a decade of time after start-up, because the bottom plates of the band capacitors whose switches are open charge up slowly. The oscillator runs and the ten cycles now start those nodes in their running state, and the ten cycles' drift that their control voltage does not explain was 4.8, 3.4 and 5.9 ps at tt, ss and ff (doc/notes/loop-frequency.md); the plates are to be held at a defined voltage instead (design review R22).
+
+The model bench runs the controller and the fitted models from power-up with the loop filter at 0 V for every N, and judges the bandwidth and phase margin at the band and control voltage where each run locks, and again with that band held at the other temperature and supply extremes of the range. At ss (N = 16) and ff (N = 12) it also shifts the ring so that the target lies 4 % beyond the extreme band's frequency at vmid, where only the control voltage reaches it (design review R14). The fit runs the ring only in the bands that the band searches towards those targets can visit, over the control window where a search may keep the band and around vmid where it only passes, and the bench refuses a run that enters a band without a row (doc/notes/model-fit.md, The model bench's table). The loop model alone (`make loop-model`, model/loop.py, with the sized filter values and the control path's 82 MHz pole) gives 1.33 to 2.60 MHz and 45.9 to 49.2 deg over N, K_rel at +-20 %, the corner passives and the gain budget of 0.65 to 1.45.
+
+The pump bench (bench/pump.py) runs the bias, detector and pump as in the core with the filter. The static phase error is the feedback offset at which one cycle's net charge is zero, with the pump's output held at seven levels from 0.55 to 1.15 V (bench/pump_charge.sp, the feedback from 50 ohm with a 55 ps edge), the largest magnitude; nothing is trimmed. For the spur the bench finds, for every N, the band that the band search keeps and the ring's gain at that N's lock point from ring runs at the corner, runs the detector, pump and filter in lock at that point until the ripple on vctrl repeats, and turns the ripple's 50 MHz amplitude A1 into the sideband by narrowband FM, 20 log10(Kvco A1 / (2 fref)) (doc/notes/cp-spur-phase-error.md). A mismatch sample measures the static phase error only. The pump's up switches loaded the detector about 5.6 times as much as its down switches, which skewed up against dn by 17 ps at tt. Four gate dummies in the pump that give each of up, upb, dn and dnb the same switch gates brought that under 1.1 ps from 0.55 to 0.85 V, but they are not part of the design yet (doc/notes/cp-switch-load.md, signoff/pending). With the pump disabled the up source leaks up to 365 nA into the filter at ff, 1.71 V, 105 C, but the pump's enable is low only while the whole loop is off, and the preset brings the filter back to vmid before the first count (doc/notes/cp-disabled-leakage.md).
 
 The phases bench (bench/phases.py) finds the band and control voltage for 800 MHz at the corner, then runs the ring and its eight buffers with their lane loads and the prescaler on phase 0's tap for 20 cycles, and takes the largest error of the eight adjacent spacings from 156.25 ps, rising and falling edges.
 
@@ -65,7 +82,7 @@ The jitter bench (bench/jitter.py, model/noise_budget.py) gives an estimate, not
 
 ## Open items
 
-signoff/pending lists what is not met or not built, each with its reason. The detector and the pump are not drawn in the design yet. A drawn pump passed its own configuration, but it carried gate dummies that balance the detector's loads, and with them the loop's ten transistor cycles missed the model comparison at tt and ff. A drawn detector with a shortened reset path met its own overlap row on the extracted cell, but its gain near lock read 12 to 25 % high. The phase spacing with mismatch misses at every corner (worst samples 6.84, 7.36 and 6.16 ps at tt, ss and ff against 6 ps). The C bring-up code, the logic's OpenROAD flow and the datasheet are not built.
+signoff/pending lists what is not met or not built, each with its reason. The repairs that design review R19 to R22 asks for are not in the design yet: the pump's switch-gate dummies and a wider phase buffer were tried in design runs, and the pump's matching and the held band plates are not built. The detector and the pump are to be drawn once those are in. A drawn pump passed its own configuration with the dummies, and a drawn detector with a shortened reset path met its own overlap row on the extracted cell but read a gain 12 to 25 % high near lock. The phase spacing with mismatch misses at every corner (worst samples 6.84, 7.36 and 6.16 ps at tt, ss and ff against 6 ps). The C bring-up code, the logic's OpenROAD flow and the datasheet are not built.
 
 The crossings of supply, temperature and passives (`make crossings`, doc/notes/crossings.md) were run once on a tree that carried revised detector, phase buffer and counters cells, which are not part of the design yet. They have not been rerun on the cells as they now stand.
 

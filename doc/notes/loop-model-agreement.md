@@ -37,11 +37,28 @@ model_floor_pct = 100 (|drift| + |spread|) / |t_0 - t_s|
 
 For the settling run the drift is zero by construction (fitted oscillator) and the spread is its settled offset less the zero-charge offset.
 
-The floor must stay under a quarter of the 20 % row. Started 50 ps from the zero-charge offset, as before, the ten cycles read 14 % at tt; their drift (up to 6 ps at ff) does not grow with the step, so they start 200 ps away, the most the comparison allows.
+The floor must stay under a quarter of the 20 % row. The ten cycles' drift and spread came to 6.8, 5.0 and 6.5 ps at tt, ss and ff in the run below, which would be 6.8 to 13.6 % of the 50 ps step from the zero-charge offset that the bench used before, if the drift does not grow with the step; the ten cycles therefore start 200 ps away, the most that the comparison allows.
 
 ## Results
 
-RESULTS
+The bench in the clean-clone CI of commit 1e04853 (`signoff run signoff/pll.toml`, the loop bench's runs at tt, ss and ff). Transistor figures come from the schematic, the model's from the models fitted at that corner.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band, control voltage (V) | 11, 0.8122 | 13, 0.9167 | 6, 0.8706 |
+| fit's charge check, fC (% of the charge 100 ps past the zero) | 0.014 (0.15) | 0.021 (0.26) | 0.060 (0.50) |
+| zero-charge offset, tight / the ten cycles' numerics (ps) | -32.62 / -34.65 | -44.91 / -46.49 | -22.58 / -23.11 |
+| settling run: step (ps) | 1032.6 | 1045.2 | 1022.5 |
+| settling run: transistor / model static offset (ps) | -32.88 / -29.63 | -45.70 / -40.94 | -22.93 / -20.76 |
+| settling run: ring trim (%) | +0.342 | +0.432 | +0.120 |
+| settling run: model_error_pct (worst cycle), model_floor_pct | 3.59 (15), 0.03 | 1.38 (8), 0.08 | 0.59 (12), 0.03 |
+| ten cycles: step (ps) | 199.3 | 200.6 | 198.3 |
+| ten cycles: drift (ps), the ring's gain from the run itself (/V) | 4.76, 0.650 | 3.43, 0.564 | 5.94, 0.646 |
+| ten cycles: transistor / model static offset (ps) | -32.62 / -29.62 | -44.91 / -40.94 | -22.58 / -20.76 |
+| ten cycles: ring trim (%) | +0.390 | +0.436 | +0.135 |
+| ten cycles: model_error_pct (worst cycle), model_floor_pct | 0.53 (5), 3.40 | 0.85 (7), 2.50 | 1.39 (9), 3.26 |
+
+model_agreement is met with both values at every corner, the worst 3.6 % of the step against 20 %. The models settle 2 to 5 ps short of the transistors' static offset. That is the difference between the charge deck's feedback, a tanh edge of the counters' measured 20 to 80 % rise from 50 ohm, and the counters' own output stage, which the bench's zero-charge run drives with its measured edge; it shows in the ten cycles as the model ending up to 2.8 ps from the transistors. At tt the settling run's worst cycles lie in its undershoot: the transistors reach -327.6 ps at the twelfth cycle and the model -300.5 ps, and the model climbs back sooner, 37.1 ps above the transistors at the fifteenth.
 
 ## Design run with the pump's gate dummies
 
