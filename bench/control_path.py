@@ -27,37 +27,33 @@ SETTLED = 15e-9
 TIME_STEP = 10e-12
 GRID = 5e-12
 TAU_RANGE = (5e-12, 200e-9)
+KINDS = ("stepped", "held")
+SAVED = [f"ph{k}" for k in range(8)] + ["vctrl"]
 
 
 class FitError(ValueError):
     pass
 
 
-def deck(band, vctrl, netlist=None, start=""):
-    """Ring at BAND with the control source stepped at STEP_AT, then the same run without the step.
+def deck(band, vctrl, netlist=None, start="", kinds=KINDS):
+    """Ring at BAND with the control source stepped at STEP_AT, then the same run without the step;
+    KINDS names the transients run, in that order.
 
     START holds lines (a .nodeset from a like run) that begin the operating point's iteration."""
     stop = STEP_AT + AFTER
     lines = tuning.ring_deck(vctrl, [band], [0.0]).splitlines() + ([start] if start else [])
     if netlist is not None and ".subckt sky130_fd_sc_hd__clkbuf_4" in netlist.lower():
         lines = [line for line in lines if not (line.startswith(".include") and "sky130_fd_sc_hd.spice" in line)]
-    stepped = f"0 {vctrl:.6g} {STEP_AT:.6g} {vctrl:.6g} {STEP_AT + EDGE:.6g} {vctrl + STEP_SIZE:.6g}"
-    held = f"0 {vctrl:.6g} {STEP_AT:.6g} {vctrl:.6g} {STEP_AT + EDGE:.6g} {vctrl:.6g}"
-    lines = [f"vvc vc_src 0 pwl({stepped})" if line.startswith("vvc ") else line for line in lines]
-    saved = " ".join(f"v(ph{k})" for k in range(8)) + " v(vctrl)"
-    lines += [
-        ".options method=trap",
-        ".control",
-        "set num_threads=1",
-        f"tran {TIME_STEP:g} {stop:g} 0 {TIME_STEP:g}",
-        f"wrdata stepped.txt {saved}",
-        "destroy all",
-        f"alter @vvc[pwl] = [ {held} ]",
-        f"tran {TIME_STEP:g} {stop:g} 0 {TIME_STEP:g}",
-        f"wrdata held.txt {saved}",
-        "quit",
-        ".endc",
-    ]
+    sources = {"stepped": f"0 {vctrl:.6g} {STEP_AT:.6g} {vctrl:.6g} {STEP_AT + EDGE:.6g} {vctrl + STEP_SIZE:.6g}",
+               "held": f"0 {vctrl:.6g} {STEP_AT:.6g} {vctrl:.6g} {STEP_AT + EDGE:.6g} {vctrl:.6g}"}
+    lines = [f"vvc vc_src 0 pwl({sources[kinds[0]]})" if line.startswith("vvc ") else line for line in lines]
+    saved = " ".join(f"v({name})" for name in SAVED)
+    lines += [".options method=trap", ".control", "set num_threads=1"]
+    for index, kind in enumerate(kinds):
+        if index:
+            lines += ["destroy all", f"alter @vvc[pwl] = [ {sources[kind]} ]"]
+        lines += [f"tran {TIME_STEP:g} {stop:g} 0 {TIME_STEP:g}", f"wrdata {kind}.txt {saved}"]
+    lines += ["quit", ".endc"]
     return "\n".join(lines)
 
 
@@ -194,12 +190,22 @@ def measure_path(netlist, band, vctrl, where, start=""):
     for the whole run (band 8, 0.851 V, 697 against 799 MHz)."""
     where = pathlib.Path(where)
     where.mkdir(parents=True, exist_ok=True)
-    names = [f"ph{k}" for k in range(8)] + ["vctrl"]
     sim.run("control_path", deck(band, vctrl, netlist, start), title="ring control path, 10 mV step", where=where,
             netlist=netlist)
-    held = sim.table(where / "held.txt", names)
-    stepped = sim.table(where / "stepped.txt", names)
+    held = sim.table(where / "held.txt", SAVED)
+    stepped = sim.table(where / "stepped.txt", SAVED)
     return fit_runs(held, stepped)
+
+
+def transient(netlist, kind, band, vctrl, where, start=""):
+    """The waveforms of one of the two transients (KIND stepped or held) run alone in WHERE, for runs side by side.
+
+    Alone, each gives the same waveforms as in measure_path's process, to the last digit written."""
+    where = pathlib.Path(where)
+    where.mkdir(parents=True, exist_ok=True)
+    sim.run("control_path", deck(band, vctrl, netlist, start, (kind,)), title=f"ring control path, 10 mV step, {kind} run",
+            where=where, netlist=netlist)
+    return sim.table(where / f"{kind}.txt", SAVED)
 
 
 def pole(netlist_or_cells, band, vctrl, where):

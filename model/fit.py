@@ -7,7 +7,6 @@ side, each in its own folder with one thread.
 """
 import argparse
 import concurrent.futures
-import heapq
 import itertools
 import json
 import math
@@ -968,7 +967,8 @@ def run_all(tasks, jobs):
 
 
 class Runs:
-    """Runs on JOBS workers, each started by order of priority (lowest first), then of adding, while a caller waits."""
+    """Runs on JOBS workers while a caller waits. Of the runs whose inputs are done, each is started by order of
+    priority (lowest first), then of adding."""
 
     def __init__(self, jobs):
         self.jobs = max(1, int(jobs))
@@ -987,11 +987,28 @@ class Runs:
     def known(self, name):
         return name in self.results or name in self.running.values() or any(entry[2] == name for entry in self.waiting)
 
-    def add(self, name, task, priority=1, part=None):
-        """Queue TASK under NAME; the CPU of its ngspice runs counts under PART (sim.PARTS)."""
+    def add(self, name, task, priority=1, part=None, after=()):
+        """Queue TASK under NAME; the CPU of its ngspice runs counts under PART (sim.PARTS). TASK starts once
+        the runs named in AFTER are done, and is called with their results in that order."""
         if self.known(name):
             raise ValueError(f"run {name} was added twice")
-        heapq.heappush(self.waiting, (priority, next(self.order), name, lambda: sim.counted(part, task)))
+        after = tuple(after)
+        unknown = [other for other in after if not self.known(other)]
+        if unknown:
+            raise ValueError(f"run {name} waits for no run named {', '.join(unknown)}")
+        self.waiting.append((priority, next(self.order), name, after, part, task))
+
+    def start(self):
+        """Start the first ready runs by priority and order while a worker is free."""
+        while len(self.running) < self.jobs:
+            ready = [entry for entry in self.waiting if all(other in self.results for other in entry[3])]
+            if not ready:
+                return
+            entry = min(ready, key=lambda entry: entry[:2])
+            self.waiting.remove(entry)
+            _, _, name, after, part, task = entry
+            inputs = [self.results[other] for other in after]
+            self.running[self.pool.submit(sim.counted, part, lambda task=task, inputs=inputs: task(*inputs))] = name
 
     def wait(self, names):
         """Results of NAMES (name: result), every worker kept busy meanwhile; a failed run raises its error."""
@@ -1000,9 +1017,7 @@ class Runs:
         if unknown:
             raise ValueError(f"no run named {', '.join(unknown)}")
         while not all(name in self.results for name in names):
-            while self.waiting and len(self.running) < self.jobs:
-                _, _, name, task = heapq.heappop(self.waiting)
-                self.running[self.pool.submit(task)] = name
+            self.start()
             done, _ = concurrent.futures.wait(self.running, return_when=concurrent.futures.FIRST_COMPLETED)
             for future in done:
                 self.results[self.running.pop(future)] = future.result()
@@ -1032,11 +1047,15 @@ def block_tasks(where):
     }
 
 
+def charge_groups(run_levels, jobs):
+    """RUN_LEVELS dealt into up to JOBS groups, one run each."""
+    return [run_levels[index::jobs] for index in range(max(1, min(jobs, len(run_levels))))]
+
+
 def charge_tasks(where, run_levels, fbrise, jobs):
     """The detector and pump's charge curves at RUN_LEVELS, in up to JOBS runs of their own."""
-    groups = [run_levels[index::jobs] for index in range(max(1, min(jobs, len(run_levels))))]
     return {f"charge{index}": (lambda group=group, index=index: pump_charge.measure_levels(where / f"charge_{index}", group, fbrise))
-            for index, group in enumerate(groups)}
+            for index, group in enumerate(charge_groups(run_levels, jobs))}
 
 
 def charges(found):
@@ -1148,15 +1167,22 @@ def planned_fit(where, netlist, core, targets, runs, measured=None):
     tasks = block_tasks(where)
     runs.add("bias", tasks.pop("bias"), 0, "fit")
     runs.add("probe", lambda: ring_levels([VMID], None, where / "ring_probe", list(PROBE_BANDS), slots=SHORT), 0, "fit")
+    # the charge runs wait for the counters' feedback edge from the divider run, so it starts first
+    runs.add("divider", tasks.pop("divider"), 0, "fit")
     for name, task in tasks.items():
         runs.add(name, task, 1, "fit")
+
+    def charge_run(name, folder, levels, priority):
+        runs.add(name, lambda divider: pump_charge.measure_levels(where / folder, levels, divider["fb_rise_s"]), priority, "fit",
+                 ["divider"])
+        charging.append(name)
+
+    # the charge curves at the fixed levels
+    charging = []
+    for index, group in enumerate(charge_groups(list(pump_charge.FIXED_LEVELS), 2)):
+        charge_run(f"charge{index}", f"charge_{index}", group, 1)
     first = runs.wait(["bias", "probe"])
     vmid = first["bias"]["vmid_v"]
-    # the charge curves at the fixed levels, with the counters' feedback edge from the divider run
-    rise = runs.wait(["divider"])["divider"]["fb_rise_s"]
-    charging = charge_tasks(where, list(pump_charge.FIXED_LEVELS), rise, 2)
-    for name, task in charging.items():
-        runs.add(name, task, 1, "fit")
     # The probe's slot of band 15 follows a switch of every band bit, which leaves its frequency
     # up to 1 % off for a few periods, so the probe only sizes and estimates.
     probe, start = first["probe"]
@@ -1209,13 +1235,16 @@ def planned_fit(where, netlist, core, targets, runs, measured=None):
         measured(rows, chosen, point)
 
     band, vctrl = lock_point(VCTRL, rows, vmid)
-    runs.add("pole", lambda: control_path.measure_path(None, band, vctrl, where / "control_path", nodeset(point)), 0, "fit")
+    # the control path's two transients side by side, because together they are the fit's longest run
+    for kind in control_path.KINDS:
+        runs.add(f"pole {kind}", lambda kind=kind: control_path.transient(
+            None, kind, band, vctrl, where / "control_path" / kind, nodeset(point)), 0, "fit")
+    runs.add("pole", lambda stepped, held: control_path.fit_runs(held, stepped), 0, "fit", ["pole stepped", "pole held"])
     runs.add("port", lambda: port_capacitance(where / "port", vctrl), 0, "fit")
     lock_levels = [level for level in pump_charge.levels(vctrl) if level not in pump_charge.FIXED_LEVELS]
     if lock_levels:
-        charging["charge_lock"] = None
-        runs.add("charge_lock", lambda: pump_charge.measure_levels(where / "charge_lock", lock_levels, rise), 0, "fit")
-    found = runs.wait(["pole", "port", "bias", *tasks, *charging])
+        charge_run("charge_lock", "charge_lock", lock_levels, 0)
+    found = runs.wait(["pole", "port", "bias", "divider", *tasks, *charging])
     parts, _ = filter_parts(netlist, header_text(), core)
     parts["port_f"] = found["port"]
     curves = charges({name: found[name] for name in charging})

@@ -498,6 +498,14 @@ def stub_blocks(monkeypatch, rows, measured):
         measured.extend([("start", start)] if start else [])
         return {"pole_hz": 82e6, "krel_per_v": 0.58}
 
+    def transient(netlist, kind, band, vctrl, where, start=""):
+        measured.append(("transient", kind, band, vctrl, start.startswith(".nodeset")))
+        return kind
+
+    def fit_runs(held, stepped):
+        assert (held, stepped) == ("held", "stepped")
+        return {"pole_hz": 82e6, "krel_per_v": 0.58}
+
     monkeypatch.setattr(fit, "netlist_text", lambda: FILTER)
     monkeypatch.setattr(fit, "header_text", lambda: ".temp 27\n" + "\n".join(
         f".include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_{name}.spice" for name in ("fet_tt", "res_nom", "cap_nom")))
@@ -515,6 +523,8 @@ def stub_blocks(monkeypatch, rows, measured):
     monkeypatch.setattr(fit, "bias", lambda where: {"vmid_v": 0.85, "start_s": 0.75e-6, "fast_error": 5e-4, "slow_tau_s": 5.5e-6})
     monkeypatch.setattr(fit, "port_capacitance", lambda where, vctrl: 19e-15)
     monkeypatch.setattr(fit.control_path, "measure_path", path)
+    monkeypatch.setattr(fit.control_path, "transient", transient)
+    monkeypatch.setattr(fit.control_path, "fit_runs", fit_runs)
 
 
 def test_fit_of_one_band_leaves_the_other_rows_null(monkeypatch, tmp_path):
@@ -872,6 +882,28 @@ def test_runs_start_by_priority_then_order():
     assert started == ["b", "d", "c", "a"]
 
 
+def test_runs_wait_for_their_inputs():
+    started = []
+
+    def task(name):
+        return lambda *inputs: started.append(name) or (name, inputs)
+
+    with fit.Runs(1) as runs:
+        runs.add("first", task("first"), 2)
+        runs.add("after", task("after"), 0, after=["first"])
+        runs.add("free", task("free"), 1)
+        runs.add("other", task("other"), 1)
+        assert runs.wait(["after"]) == {"after": ("after", (("first", ()),))}
+        # the run that waits starts only once its input is done, and then by its priority
+        assert started == ["free", "other", "first", "after"]
+        runs.add("last", task("last"), 3, after=["free", "after"])
+        runs.add("next", task("next"), 1)
+        assert runs.wait(["last", "next"])["last"] == ("last", (("free", ()), ("after", (("first", ()),))))
+        assert started[4:] == ["next", "last"]
+        with pytest.raises(ValueError):
+            runs.add("orphan", task("orphan"), 0, after=["missing"])
+
+
 def test_runs_raise_a_failure_and_refuse_unknown_or_twice_added_names():
     def fail():
         raise FitError("broken run")
@@ -948,6 +980,10 @@ def test_planned_fit_runs_only_the_planned_slots(monkeypatch, tmp_path):
     charged = sorted(level for entry in measured if entry[0] == "charge" for level in entry[1])
     assert charged == found["pump"]["charge"]["vctrl_v"] == fit.pump_charge.levels(extra["lock_vctrl_v"])
     assert all(entry[2] == 140e-12 for entry in measured if entry[0] == "charge")
+    # the control path's two transients as runs of their own, at the lock point, from the probe's point
+    assert sorted(entry for entry in measured if entry[0] == "transient") == [
+        ("transient", kind, 10, extra["lock_vctrl_v"], True) for kind in ("held", "stepped")]
+    assert found["ring"]["pole_hz"] == 82e6 and extra["control_krel_per_v"] == 0.58
 
 
 def test_visit_levels_reach_further_down_for_the_first_trial():

@@ -140,7 +140,7 @@ The three levels nearest a held vctrl are 0.75 V, 0.95 V and the end on its side
 
 ### Runs side by side
 
-One queue (`Runs`) of FIT_JOBS workers takes every run: the ring runs and the control path's pole first, then the other block runs, the Verilator build of the lock harness and the held runs, in the order they were added. The held runs start as soon as the kept bands' rows are measured, and the lock runs, one after another in the build's folder, once the fit is done. sim.run reaps each ngspice run with wait4 and counts its CPU under the part of the thread that made it, so fit_cpu_s and held_cpu_s are exact with runs side by side; model_cpu_s is the rest of the CPU before the area estimate (Verilator and the lock runs), and area_cpu_s that of the synthesis.
+One queue (`Runs`) of FIT_JOBS workers (4 in signoff/pll.toml) takes every run. A run starts once the runs whose results it takes are done, and of the runs ready the first by priority and then by the order of adding starts: the bias, the ring's probe and the divider first, then the ring runs and the control path's transients as soon as they are planned, then the other block runs, the Verilator build of the lock harness and the held runs. The charge runs wait for the divider's feedback edge, and the pole's fit for the control path's two transients. Those run in folders of their own (fit/control_path/stepped and held), each with the deck of bench/control_path.py cut to its one transient, and give the same waveforms to the last digit written as the two transients in one process. The held runs start as soon as the kept bands' rows are measured, and the lock runs, one after another in the build's folder, once the fit is done. sim.run reaps each ngspice run with wait4 and counts its CPU under the part of the thread that made it, so fit_cpu_s and held_cpu_s are exact with runs side by side; model_cpu_s is the rest of the CPU before the area estimate (Verilator and the lock runs), and area_cpu_s that of the synthesis.
 
 ### Figures and CPU
 
@@ -167,6 +167,34 @@ The locked bands, edge_cal_fail (0), held_outside_window (0) and the area estima
 The same bench took from 223 to 396 s at tt, ss and ff over the runs of one day, because this machine's speed drifted: the Verilator build of the lock harness, the same in every run, took from 23 to 39 s (model_cpu_s). A second pair of runs at tt, one after the other with model_cpu_s at 38.7 and 37.5 s, took 375 s (200 s of wall time) for this bench and 1137 s for the full table. At tt the bench takes 0.33 to 0.42 of the full table's CPU, or 280 to 350 s against the 845 s of an earlier standalone run of the full table there.
 
 In one run at tt that printed each ngspice run's CPU, the detector took 70 s, the control path's pole 71 s, the divider 17 s and the pump, tail, bias and port 17 s, as in the full fit, and the ring 49 s, the probe 5 s of it. The held runs at tt take four extremes, the others three.
+
+### Wall time
+
+With two jobs the bench's wall time was half its CPU. The ring runs waited for the divider run, which queued behind the detector and the Verilator build, and the control path's two transients in one process (47 s each at tt) were then the longest chain of the fit. With four jobs the ring runs start right after the probe and the two transients run side by side. The workers then stay busy until the last held runs, and the wall time is about a quarter of the CPU.
+
+Model bench, models fitted to the schematic at each corner, `signoff sim signoff/pll.toml model --corner c`, one run at a time while other benches loaded the machine (load average 3 to 7 on 8 cores). Before: commit 40a59f9 with FIT_JOBS=2 (two runs at tt). This: FIT_JOBS=4 with the queue above.
+
+| | tt before | tt this | ss before | ss this | ff before | ff this |
+|---|---|---|---|---|---|---|
+| wall time (s) | 265, 240 | 123 | 264 | 109 | 235 | 122 |
+| cpu_s | 504.7, 468.8 | 448.4 | 490.1 | 389.4 | 450.2 | 408.4 |
+| fit_cpu_s | 360.8, 328.3 | 316.5 | 348.0 | 268.7 | 322.3 | 302.3 |
+| held_cpu_s | 101.9, 97.9 | 89.3 | 96.7 | 79.1 | 82.1 | 67.4 |
+| model_cpu_s | 40.0, 40.9 | 40.7 | 43.1 | 39.8 | 43.6 | 36.7 |
+
+The runs themselves are unchanged, apart from one more parse of the control path's deck (about 1 s), so the CPU differences are those of the machine's load. The held runs, whose decks did not change, took 98 to 102 s before and 89 s after at tt. Every figure that the bench prints was identical to the last digit before and after at each corner, and so was params.json.
+
+| Figure (before and after) | tt | ss | ff |
+|---|---|---|---|
+| locked bands, n = 12 to 16 | 6, 7, 9, 10, 11 | 10, 11, 12, 13, 14 | 0, 1, 3, 4, 6 |
+| lock_time_us | 25.42 to 25.62 | 19.54 to 26.24 | 25.54 to 25.72 |
+| bandwidth_mhz | 1.5726 to 2.2764 | 1.6923 to 2.4786 | 1.4553 to 2.2210 |
+| phase_margin_deg | 48.038 to 48.788 | 43.655 to 47.776 | 45.764 to 48.598 |
+| held_vctrl_v | 0.7828 to 0.9724 | 0.6700 to 0.8230 | 0.8623 to 1.0887 |
+| charge_error_fc, charge_error_pct | 0.0164, 0.167 | 0.0190, 0.239 | 0.0623, 0.513 |
+| ring.pole_hz (MHz) | 75.46 | 51.56 | 110.33 |
+
+At every corner held_outside_window was 0, edge_cal_fail 0 (ss and ff) and the area estimate 111358 um2. In CI the bench holds one slot and may run four ngspice processes, each with one thread. In the specification phase every core is busy, so the extra threads only move CPU from the other benches to this one, whose CPU stays the same, and it finishes sooner at the phase's tail. In the fault phase the three corners run two at a time, with five to six runs on the eight cores, and the bench's threads take the cores that the shorter runs leave idle.
 
 ## Bias decay at a 5 ns step
 
