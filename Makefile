@@ -34,9 +34,14 @@ LEAVES := bias pfd cp loop_filter ring phase_buffer prescaler counters
 sim: netlist
 	signoff sim signoff/pll.toml loop --corner $(CORNER)
 
+# the tests run beside the sign-off, which is CPU-bound for half an hour; their log is printed when both end
 test: netlist
-	$(PYTHON) -m pytest -q tests
-	signoff run signoff/pll.toml
+	@mkdir -p build
+	$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
+	signoff run signoff/pll.toml; verdict=$$?; \
+	wait $$tests; passed=$$?; cat build/pytest.log; \
+	test $$passed -eq 0 || echo "make test: the project's tests failed"; \
+	test $$passed -eq 0 && test $$verdict -eq 0
 
 # loop model over N, window, passives and budget (design review R5, R6)
 loop-model:

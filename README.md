@@ -105,9 +105,9 @@ Two commands from a fresh clone do the setup and the checks:
 | Command | What it does |
 |---|---|
 | `make sim` | netlists the cells and runs the closed loop on transistors at the typical corner, printing its figures |
-| `make test` | runs the project's tests, then `signoff run signoff/pll.toml` over every corner |
+| `make test` | runs the project's tests beside `signoff run signoff/pll.toml` over every corner, and prints the tests' log when both end |
 
-The project needs these tools on the path: ngspice, xschem, Icarus Verilog, Verilator, Yosys (with read_slang), and `signoff`, the sign-off tool that holds every figure to the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason. Python 3 with numpy and pytest runs the benches and tests, PeakRDL (rtl/requirements.txt) regenerates the register block and header, and `make plots` also needs matplotlib. .ci/run installs the Python packages, then runs `make all` and `make test`.
+The project needs these tools on the path: ngspice, xschem, Icarus Verilog, Verilator, Yosys (with read_slang), and `signoff`, the sign-off tool that holds every figure to the specification's limits. Only a `signoff run` whose own last line is SIGNOFF PASS is signed off (`make test` prints the tests' log after it). A last line of SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason. Python 3 with numpy and pytest runs the benches and tests, PeakRDL (rtl/requirements.txt) regenerates the register block and header, and `make plots` also needs matplotlib. .ci/run installs the Python packages, then runs `make all` and `make test`.
 
 | Target | Contents |
 |---|---|
