@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Adjacent-phase spacing of the ring and its eight buffers at 800 MHz, at the band and control voltage
 found at this corner, with the lane loads and the prescaler on phase 0's tap as in the core."""
+import math
 import pathlib
 import re
 import sys
@@ -33,12 +34,24 @@ CYCLES = 20
 STEP = 1 / (200 * TARGET)
 JUDGE_START = 6e-9
 
-# two control runs either side of the first estimate. They take the judged run's step, because
-# the ring runs 0.17 % slower at ss with a 25 ps step than with 6.25 ps
-KREL_GUESS = 0.62
-CONTROL_SPAN = 0.03
-CONTROL_START = 3.5e-9
-CONTROL_PERIODS = 6
+# control voltage: every run is a judged run that pauses after the first HEAD_CYCLES periods of ph0
+# from JUDGE_START. Within SEARCH_TOLERANCE of TARGET there it goes on to the end, otherwise it gives
+# the next control voltage, by Newton's step on GAIN from the first run and by secant after that. The
+# head read up to 0.011 % below the twenty cycles in CI's runs, so a kept run lies within about 0.02 %,
+# where 0.01 % moves the spacing error by about 0.02 ps
+HEAD_CYCLES = 6
+SEARCH_TOLERANCE = 1e-4
+SEARCH_RUNS = 4
+
+# K_rel (/V) over the control window by process, from the control path's 10 mV steps. In CI's 27 runs
+# it lay within 4 % of the slope between the former search's two control runs, 7 % once
+GAIN = {"tt": ((0.55, 0.896), (0.90, 0.582), (1.15, 0.456)),
+        "ss": ((0.55, 0.867), (0.89, 0.559), (1.15, 0.417)),
+        "ff": ((0.55, 0.931), (0.93, 0.587), (1.15, 0.475))}
+
+# in CI's runs the survey's straight line read 0.2 to 1.1 % below the judged runs' frequency at vmid
+# (25 ps step, two codes), so the first run is aimed from a line 0.5 % higher
+SURVEY_LOW = 5e-3
 
 # 0.1 % of frequency moves every gap by 0.16 ps; a run further off is refused
 FREQUENCY_TOLERANCE = 1e-3
@@ -178,49 +191,73 @@ def predicted(frequencies):
 
 # control voltage
 
-def control_deck(band, levels, conditions, start):
-    lines = [oscillator.oscillator_circuit(band, levels[0]), sim.wrap(conditions, ".ic") if conditions else "",
-             fit.nodeset(start), ".control", "set num_threads=1"]
-    saved = "v(ph0)" + (f" {conditions[0].split('=')[0]}" if conditions else "")
-    stop = CONTROL_START + (CONTROL_PERIODS + 1.5) / (0.9 * TARGET)
-    for index, vctrl in enumerate(levels):
-        lines += [f"alter vctrl dc={vctrl:.6g}", f"save {saved}", f"tran 10p {stop:.6g} 0 {STEP:.6g}",
-                  f"wrdata control{index}.txt {saved}", "destroy all"]
-    lines += ["quit", ".endc"]
-    return "\n".join(lines)
+def gain(vctrl):
+    """K_rel (/V) expected at VCTRL at this corner's process (tt's for another)."""
+    return float(numpy.interp(vctrl, *zip(*GAIN.get(sim.corner()["process"], GAIN["tt"]))))
 
 
-def control(band, estimate, conditions, start, netlist, where):
-    """Control voltage for TARGET from runs CONTROL_SPAN either side of ESTIMATE, and their points."""
-    levels = [round(estimate - CONTROL_SPAN, 6), round(estimate + CONTROL_SPAN, 6)]
-    checked("control", sim.run("control", control_deck(band, levels, conditions, start),
-                               title="oscillator at two control voltages", where=where, netlist=netlist))
-    points = []
-    for index, vctrl in enumerate(levels):
-        data = sim.table(where / f"control{index}.txt", ["ph0"] + (["held"] if conditions else []))
-        oscillator.check_start(data, conditions, "a control run")
-        points.append((vctrl, oscillator.count_frequency(data["time"], data["ph0"], sim.corner()["vdd"] / 2,
-                                                          start=CONTROL_START, periods=CONTROL_PERIODS)))
-    return oscillator.secant(points, TARGET), points
+def first_control(frequency):
+    """Control voltage for TARGET from FREQUENCY, the band's frequency at vmid on the survey's line."""
+    return VMID + math.log(TARGET / ((1 + SURVEY_LOW) * frequency)) / gain(VMID)
+
+
+def next_control(points):
+    """Control voltage for the next run from the (vctrl, frequency) POINTS of the runs so far."""
+    if len(points) == 1:
+        vctrl, frequency = points[0]
+        return vctrl + math.log(TARGET / frequency) / gain(vctrl)
+    return oscillator.secant(points, TARGET)
+
+
+def head_frequency(time, wave, level, start=JUDGE_START, periods=HEAD_CYCLES):
+    """Frequency of WAVE over PERIODS periods from its first rising edge after START, or over as many
+    whole periods as there are, and the count used."""
+    edges = measure.crossings(time, wave, level)
+    edges = edges[edges >= start][:periods + 1]
+    if edges.size < 2:
+        raise measure.MeasureError(f"{edges.size} rising edges after {start:g} s, not a whole period")
+    return (edges.size - 1) / (edges[-1] - edges[0]), edges.size - 1
 
 
 # judged run
 
 def phases_deck(band, vctrl, conditions, start):
+    return "\n".join([oscillator.oscillator_circuit(band, vctrl), sim.wrap(conditions, ".ic") if conditions else "",
+                      fit.nodeset(start)])
+
+
+def judged(band, estimate, conditions, start, netlist, where):
+    """The judged run at the control voltage for TARGET, from runs that start at ESTIMATE in one session.
+
+    Returns the control voltage, the run's waves, the (vctrl, frequency) of every run's head, and the
+    session's CPU before the kept run and in it."""
     saved = " ".join(f"v({name})" for name in PHASES) + (f" {conditions[0].split('=')[0]}" if conditions else "")
+    names = PHASES + (["held"] if conditions else [])
     stop = JUDGE_START + (CYCLES + 1.5) / TARGET
-    return oscillator.oscillator_circuit(band, vctrl) + f"""
-{sim.wrap(conditions, ".ic") if conditions else ""}
-{fit.nodeset(start)}
-* 200 points a cycle
-.tran 10p {stop:.6g} 0 {STEP:.6g}
-.control
-set num_threads=1
-save {saved}
-run
-wrdata phases.txt {saved}
-.endc
-"""
+    # the head as a count of time points, long enough at 0.98 of TARGET. A pause at a time would put a
+    # breakpoint there and move every later step of a kept run
+    pause = math.ceil((JUDGE_START + (HEAD_CYCLES + 1) / (0.98 * TARGET)) / STEP)
+    level = sim.corner()["vdd"] / 2
+    heads, vctrl = [], estimate
+    with sim.Session("phases", phases_deck(band, estimate, conditions, start), title="eight phases at 800 MHz",
+                     where=where, netlist=netlist) as session:
+        for run in range(SEARCH_RUNS):
+            if not 0.55 <= vctrl <= 1.15:
+                raise SystemExit(f"phases: {vctrl:.4f} V for {TARGET / 1e6:g} MHz in band {band} lies outside the window")
+            before = session.cpu()
+            checked("phases", session.command("delete all", "destroy all", f"alter vctrl dc={vctrl:.6g}", f"save {saved}",
+                                              f"stop after {pause}", f"tran 10p {stop:.6g} 0 {STEP:.6g}",
+                                              f"wrdata head{run}.txt {saved}"))
+            data = sim.table(where / f"head{run}.txt", names)
+            oscillator.check_start(data, conditions, "a judged run")
+            frequency, periods = head_frequency(data["time"], data["ph0"], level)
+            heads.append((vctrl, frequency))
+            if (periods == HEAD_CYCLES and abs(frequency / TARGET - 1) <= SEARCH_TOLERANCE) or run == SEARCH_RUNS - 1:
+                break
+            vctrl = next_control(heads)
+        session.command("resume", f"wrdata phases.txt {saved}")
+        cpu = (before, session.cpu() - before)
+    return vctrl, sim.table(where / "phases.txt", names), heads, cpu
 
 
 def main():
@@ -232,21 +269,13 @@ def main():
     try:
         before = sim.cpu_seconds()
         frequencies, levels, start = survey(netlist, where)
+        surveyed = sim.cpu_seconds() - before
         line = predicted(frequencies)
         band, _ = oscillator.search(line, TARGET)
-        estimate = VMID + (TARGET / line(band) - 1) / KREL_GUESS
         conditions = oscillator.ring_state(band, "xvco", levels) if oscillator.floating(netlist) else []
-        vctrl, points = control(band, estimate, conditions, start, netlist, where)
-        cpu["search"] = sim.cpu_seconds() - before
-        if not 0.55 <= vctrl <= 1.15:
-            raise SystemExit(f"phases: {vctrl:.4f} V for {TARGET / 1e6:g} MHz in band {band} lies outside the window")
-
-        before = sim.cpu_seconds()
-        checked("phases", sim.run("phases", phases_deck(band, vctrl, conditions, start), title="eight phases at 800 MHz",
-                                  where=where, netlist=netlist))
-        data = sim.table(where / "phases.txt", PHASES + (["held"] if conditions else []))
-        cpu["judged"] = sim.cpu_seconds() - before
-        oscillator.check_start(data, conditions, "the judged run")
+        vctrl, data, heads, (searched, kept) = judged(band, first_control(line(band)), conditions, start, netlist, where)
+        cpu["search"] = surveyed + searched
+        cpu["judged"] = kept
         waves = [data[name] for name in PHASES]
         errors = spacing_errors(data["time"], waves, vdd / 2, JUDGE_START, CYCLES)
         edges = {edge: phase_edges(data["time"], waves, vdd / 2, JUDGE_START, CYCLES, edge) for edge in ("rise", "fall")}
@@ -261,7 +290,7 @@ def main():
 
     print(f"# corner {here['name']}: {here['process']} {vdd:g} V {here['temp']:g} C, schematic")
     print("# survey at vmid: " + ", ".join(f"band {code} {value / 1e6:.1f} MHz" for code, value in frequencies.items()))
-    print("# control runs: " + ", ".join(f"{v:.4f} V {f / 1e6:.2f} MHz" for v, f in points))
+    print("# heads of the runs, the last kept: " + ", ".join(f"{v:.4f} V {f / 1e6:.3f} MHz" for v, f in heads))
     for edge in ("rise", "fall"):
         error, signed, cycle, k = errors[edge]
         print(f"# {edge}: mean gaps " + " ".join(f"{1e12 * gap:.2f}" for gap in gaps[edge])

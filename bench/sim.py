@@ -215,6 +215,11 @@ class Session:
             raise SimulationError(f"{self.deck}: {found[0]}")
         return text
 
+    def cpu(self):
+        """CPU seconds of the running process so far, from /proc."""
+        fields = pathlib.Path(f"/proc/{self.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
     def close(self):
         """End the process; its CPU time then counts in cpu_seconds."""
         if self.process.poll() is None:

@@ -1,8 +1,12 @@
+import math
+
 import numpy
 import pytest
 
+import oscillator
 from measure import MeasureError
-from phases import SPACING, filter_offset, spacing_errors
+from phases import (GAIN, HEAD_CYCLES, SPACING, SURVEY_LOW, TARGET, VMID, filter_offset, first_control, gain,
+                    head_frequency, next_control, spacing_errors)
 
 PERIOD = 8 * SPACING
 STEP = 1e-12
@@ -152,3 +156,66 @@ def test_filter_offset_takes_the_worst_operating_point():
     assert filter_offset(point(0.5340, 0.5706) + point(0.5336, 0.5336)) == pytest.approx(0.0366)
     assert filter_offset(point(0.5336, 0.5330)) == pytest.approx(0.0006)
     assert filter_offset("Initial Transient Solution\n----\nph0 0\n") == 0.0
+
+
+def test_head_frequency_counts_from_the_first_rise_after_start():
+    time, waves = phase_waves(period=1.3e-9)
+    frequency, periods = head_frequency(time, waves[0], HIGH / 2, start=6e-9)
+    assert periods == HEAD_CYCLES
+    assert frequency == pytest.approx(1 / 1.3e-9, rel=1e-9)
+
+
+def test_head_frequency_takes_the_periods_there_are():
+    # rises at 3.75, 5, 6.25 and 7.5 ns before the waves end at 8.75 ns
+    time, waves = phase_waves(cycles=7)
+    frequency, periods = head_frequency(time, waves[0], HIGH / 2, start=3e-9)
+    assert periods == 3
+    assert frequency == pytest.approx(1 / PERIOD, rel=1e-9)
+    with pytest.raises(MeasureError):
+        head_frequency(time, waves[0], HIGH / 2, start=7e-9)
+
+
+def test_the_head_counts_from_its_first_rise_to_its_last():
+    # the first rise after 6 ns is cycle 5's; a late one shortens the count, a late end lengthens it
+    last = 5 + HEAD_CYCLES
+    for cycle, sign in ((5, -1), (last, 1)):
+        time, waves = phase_waves(shifts={0: {cycle: 4e-12}})
+        frequency, _ = head_frequency(time, waves[0], HIGH / 2, start=6e-9)
+        assert frequency == pytest.approx(HEAD_CYCLES / (HEAD_CYCLES * PERIOD + sign * 4e-12), rel=1e-9)
+    time, waves = phase_waves(shifts={0: {last + 1: 4e-12}})
+    assert head_frequency(time, waves[0], HIGH / 2, start=6e-9)[0] == pytest.approx(1 / PERIOD, rel=1e-9)
+
+
+@pytest.fixture
+def process(monkeypatch):
+    def at(name):
+        for variable in ("SIGNOFF_CORNER", "SIGNOFF_PROCESS"):
+            monkeypatch.delenv(variable, raising=False)
+        monkeypatch.setenv("CORNER", name)
+    at("tt")
+    return at
+
+
+def test_gain_follows_the_table_of_the_process_and_holds_at_the_ends(process):
+    for name in ("tt", "ss", "ff"):
+        process(name)
+        table = GAIN[name]
+        for vctrl, value in table:
+            assert gain(vctrl) == pytest.approx(value)
+        assert gain((table[0][0] + table[1][0]) / 2) == pytest.approx((table[0][1] + table[1][1]) / 2)
+        assert gain(0.3) == pytest.approx(table[0][1]) and gain(1.5) == pytest.approx(table[-1][1])
+    process("sf")
+    assert gain(0.9) == pytest.approx(GAIN["tt"][1][1])
+
+
+def test_first_control_lands_on_vmid_when_the_line_reads_low_by_its_offset(process):
+    assert first_control(TARGET / (1 + SURVEY_LOW)) == pytest.approx(VMID)
+    assert first_control(TARGET / (1 + SURVEY_LOW) * math.exp(-0.01 * gain(VMID))) == pytest.approx(VMID + 0.01)
+
+
+def test_next_control_steps_on_the_gain_from_one_run_and_by_secant_after(process):
+    ring = lambda vctrl: TARGET * math.exp(gain(0.8) * (vctrl - 0.8))  # noqa: E731
+    assert next_control([(0.8, ring(0.8) * 1.004)]) == pytest.approx(0.8 - math.log(1.004) / gain(0.8))
+    assert next_control([(0.79, ring(0.79))]) == pytest.approx(0.8, abs=2e-4)
+    points = [(0.81, 803e6), (0.805, 801e6)]
+    assert next_control(points) == oscillator.secant(points, TARGET) == pytest.approx(0.8025)

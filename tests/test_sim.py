@@ -7,7 +7,7 @@ import sim
 
 # a stand-in for ngspice in pipe mode: it answers each command line, and fails or ends on request
 SESSION = """#!/usr/bin/env python3
-import sys
+import sys, time
 count = 0
 for line in sys.stdin:
     count += 1
@@ -21,6 +21,11 @@ for line in sys.stdin:
         sys.exit(3)
     elif command == "quit":
         sys.exit(0)
+    elif command.startswith("burn "):
+        start = time.process_time()
+        while time.process_time() - start < float(command.split()[1]):
+            pass
+        print("burnt", flush=True)
     else:
         print(f"ran {command}", flush=True)
 """
@@ -69,6 +74,13 @@ def test_session_fails_on_an_error_or_an_early_end(fake_ngspice):
     with pytest.raises(sim.SimulationError):
         with sim.Session("held", "r1 a b 1k", where=fake_ngspice, netlist="") as other:
             other.command("crash")
+
+
+def test_session_cpu_grows_with_the_work_done(fake_ngspice):
+    with sim.Session("held", "r1 a b 1k", where=fake_ngspice, netlist="") as session:
+        before = session.cpu()
+        session.command("burn 0.3")
+        assert 0.25 <= session.cpu() - before < 1.0
 
 
 @pytest.fixture
