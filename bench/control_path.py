@@ -35,12 +35,12 @@ class FitError(ValueError):
     pass
 
 
-def deck(band, vctrl, netlist=None, start="", kinds=KINDS):
+def deck(band, vctrl, netlist=None, start="", kinds=KINDS, after=AFTER):
     """Ring at BAND with the control source stepped at STEP_AT, then the same run without the step;
-    KINDS names the transients run, in that order.
+    KINDS names the transients run, in that order, and each ends AFTER seconds after the step.
 
     START holds lines (a .nodeset from a like run) that begin the operating point's iteration."""
-    stop = STEP_AT + AFTER
+    stop = STEP_AT + after
     lines = tuning.ring_deck(vctrl, [band], [0.0]).splitlines() + ([start] if start else [])
     if netlist is not None and ".subckt sky130_fd_sc_hd__clkbuf_4" in netlist.lower():
         lines = [line for line in lines if not (line.startswith(".include") and "sky130_fd_sc_hd.spice" in line)]
@@ -197,13 +197,13 @@ def measure_path(netlist, band, vctrl, where, start=""):
     return fit_runs(held, stepped)
 
 
-def transient(netlist, kind, band, vctrl, where, start=""):
+def transient(netlist, kind, band, vctrl, where, start="", after=AFTER):
     """The waveforms of one of the two transients (KIND stepped or held) run alone in WHERE, for runs side by side.
 
     Alone, each gives the same waveforms as in measure_path's process, to the last digit written."""
     where = pathlib.Path(where)
     where.mkdir(parents=True, exist_ok=True)
-    sim.run("control_path", deck(band, vctrl, netlist, start, (kind,)), title=f"ring control path, 10 mV step, {kind} run",
+    sim.run("control_path", deck(band, vctrl, netlist, start, (kind,), after), title=f"ring control path, 10 mV step, {kind} run",
             where=where, netlist=netlist)
     return sim.table(where / f"{kind}.txt", SAVED)
 

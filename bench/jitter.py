@@ -10,6 +10,7 @@ filter values, control-path pole and delay, measured here) and integrates them.
 """
 import json
 import math
+import os
 import pathlib
 import sys
 
@@ -36,13 +37,17 @@ COARSE_BANDS = (0, 5, 10, 15)
 # slots longer than model/fit.py's period guess, because the coarse bands jump far and the guess is tight at ss
 COARSE_MARGIN = 1.3
 FINE_MARGIN = 1.15
+# control-path runs 30 ns past the step, not 45, which moves the pole by at most 0.5 % (ss)
+CONTROL_AFTER = 30e-9
 
 # detector cycles for its delay and reset pulse: two to settle, three judged
 DETECTOR_OFFSETS = (0.2e-9, 0.2e-9, 0.2e-9, 0.3e-9, 0.4e-9)
 
-# impulse sensitivity: kicks of alternating sign, each at its own phase, three periods apart
+# impulse sensitivity: kicks of alternating sign, each at its own phase, three periods apart, shared
+# between runs that start alike
 KICK_NODE = 2
 KICKS = 24
+KICK_RUNS = 2
 KICK_CHARGE = 4e-15
 KICK_WIDTH = 10e-12
 KICK_SPACING = 3
@@ -75,11 +80,14 @@ class BenchError(RuntimeError):
 
 # impulse sensitivity
 
-def kick_times(period):
-    """Times and signs of the kicks, KICK_SPACING periods and 1 / KICKS of a period apart. The signs
-    alternate, so that the steps do not add up to what would read as a change of frequency."""
-    index = numpy.arange(KICKS)
-    times = KICK_FIRST + index * (KICK_SPACING + 1 / KICKS) * period
+def kick_times(period, run=0):
+    """Times and signs of run RUN's share of the kicks, KICK_SPACING periods and 1 / KICKS of a period apart.
+    A later run's kicks come KICK_SPACING periods a kick earlier, so that every run starts at KICK_FIRST and
+    they still cover all KICKS phases. The signs alternate, so that the steps do not add up to what would
+    read as a change of frequency."""
+    share = KICKS // KICK_RUNS
+    index = numpy.arange(run * share, (run + 1) * share)
+    times = KICK_FIRST + (index * (KICK_SPACING + 1 / KICKS) - run * share * KICK_SPACING) * period
     return times, numpy.where(index % 2 == 0, 1.0, -1.0)
 
 
@@ -186,25 +194,40 @@ def quiet_control(deck):
     return "\n".join("rvc vc_src vctrl 1m" if line.startswith("rvc ") else line for line in deck.splitlines())
 
 
-def kick_run(band, vctrl, period, point, where):
-    times, signs = kick_times(period)
+def kick_run(band, vctrl, period, point, where, run=0):
+    times, signs = kick_times(period, run)
     stop = times[-1] + (KICK_SPACING + 1) * period
     saved = " ".join(f"v(ph{k})" for k in range(8)) + " v(ib_ring)"
     body = "\n".join([tuning.ring_deck(vctrl, [band], [0.0]), fit.nodeset(point), kick_source(times, signs), ".options method=trap",
                       ".control", "set num_threads=1", f"tran {STEP:g} {stop:.6g} 0 {STEP:g}", f"wrdata kicks.txt {saved}",
                       "quit", ".endc"])
+    where.mkdir(parents=True, exist_ok=True)
     sim.run("jitter_kicks", body, title="ring at 800 MHz with charge kicks on one node", where=where)
     wave = sim.table(where / "kicks.txt", [f"ph{k}" for k in range(8)] + ["ib_ring"])
     return wave, times, signs
 
 
-def isf(wave, times, signs):
-    """Phases (cycles after ph2's rising crossing) and time steps per injected charge (s/C) of the kicks."""
-    series = control_path.edges(wave)
-    steps, period, residual = kick_steps(series, times + KICK_WIDTH / 2)
-    reference = series[2 * KICK_NODE]
-    phases = kick_phases(reference, times + KICK_WIDTH / 2, period)
-    return phases, steps / (signs * KICK_CHARGE), period, residual
+def isf(kicked):
+    """Phases (cycles after ph2's rising crossing) and time steps per injected charge (s/C) of the kicks, from
+    the (wave, times, signs) of every kick run, each fitted on its own; each run's period, and the largest residual."""
+    phases, sensitivity, periods, residuals = [], [], [], []
+    for wave, times, signs in kicked:
+        series = control_path.edges(wave)
+        steps, period, residual = kick_steps(series, times + KICK_WIDTH / 2)
+        phases.append(kick_phases(series[2 * KICK_NODE], times + KICK_WIDTH / 2, period))
+        sensitivity.append(steps / (signs * KICK_CHARGE))
+        periods.append(period)
+        residuals.append(residual)
+    return numpy.concatenate(phases), numpy.concatenate(sensitivity), numpy.array(periods), max(residuals)
+
+
+def on_frequency(periods):
+    """PERIODS of the kick runs, when every one is within FREQUENCY_TOLERANCE of the carrier's."""
+    for period in periods:
+        if abs(1 / period - CARRIER) > FREQUENCY_TOLERANCE * CARRIER:
+            raise BenchError(f"the kicked ring runs at {1e-6 / period:.1f} MHz, not within "
+                             f"{100 * FREQUENCY_TOLERANCE:g} % of {CARRIER / 1e6:g} MHz")
+    return periods
 
 
 def node_points(wave, period):
@@ -230,6 +253,7 @@ def ring_noise(band, vctrl, points, where):
         lines += [f"alter {source} dc={point[name]:.6f}" for source, name in zip(sources, names)]
         lines += sweep_lines(f"ring_noise{index}.txt")
     lines += ["quit", ".endc"]
+    where.mkdir(parents=True, exist_ok=True)
     sim.run("jitter_ring_noise", "\n".join(lines), title="ring node noise at bias points of the cycle", where=where)
     return [noise_table(where / f"ring_noise{index}.txt") for index in range(len(points))]
 
@@ -243,6 +267,7 @@ def control_noise(band, vctrl, supply, where):
     lines += sense_lines("vholdsupply") + [".options sparse", ".control", "set num_threads=1"]
     lines += sweep_lines("control_noise.txt")
     lines += [f"dc vvc {vctrl - 0.02:.6f} {vctrl + 0.02 + 1e-6:.6f} 0.01", "wrdata control_sweep.txt i(vholdsupply)", "quit", ".endc"]
+    where.mkdir(parents=True, exist_ok=True)
     sim.run("jitter_control_noise", "\n".join(lines), title="ring control current noise, stages held off", where=where)
     sweep = sim.table(where / "control_sweep.txt", ["i"])
     slope = numpy.polyfit(sweep["time"], sweep["i"], 1)[0]
@@ -261,6 +286,7 @@ def pump_noise(vctrl, where):
              f"vout out 0 dc {vctrl:.6f}"]
     lines += sense_lines("vout") + [".options sparse", ".control", "set num_threads=1"]
     lines += sweep_lines("pump_noise.txt", PUMP_SWEEP) + ["quit", ".endc"]
+    where.mkdir(parents=True, exist_ok=True)
     sim.run("jitter_pump_noise", "\n".join(lines), title="pump output current noise, both switches on", where=where)
     return noise_table(where / "pump_noise.txt")
 
@@ -272,6 +298,7 @@ def filter_noise(pump_side, control_side, where):
              f"cport vctrl 0 {control_side:.6g}", "vnoisein noisein 0 dc 0 ac 1", "rnoisein noisein 0 1k",
              ".options sparse", ".control", "set num_threads=1", f"noise v(vctrl) vnoisein {NOISE_SWEEP}", "setplot noise1",
              "wrdata filter_noise.txt onoise_spectrum", "quit", ".endc"]
+    where.mkdir(parents=True, exist_ok=True)
     sim.run("jitter_filter_noise", "\n".join(lines), title="loop filter noise at vctrl", where=where)
     return noise_table(where / "filter_noise.txt")
 
@@ -318,25 +345,35 @@ def choose_band(frequencies, target):
     return band
 
 
-def lock(where):
-    """Band at vmid for 800 MHz, the control voltage for it, and the ring's gain and control pole there."""
-    pump = fit.pump_static(where / "pump")
+def lock(where, runs):
+    """Band at vmid for 800 MHz, the control voltage for it, and the ring's gain and control pole there.
+
+    The ring runs go ahead of the block runs waiting in RUNS, because every later run needs the band."""
     slots = {band: COARSE_MARGIN * fit.period_guess(band, fit.VMID) for band in COARSE_BANDS}
-    coarse, _ = fit.ring_levels([fit.VMID], slots, where / "ring_coarse", list(COARSE_BANDS))
+    runs.add("ring_coarse", lambda: fit.ring_levels([fit.VMID], slots, where / "ring_coarse", list(COARSE_BANDS)), 0, "ring_coarse")
+    coarse, _ = runs.wait(["ring_coarse"])["ring_coarse"]
     # the coarse run starts in band 0, where every band switch is closed
     point = fit.operating_point((where / "ring_coarse" / "ring.log").read_text())
     frequencies = {band: value for (band, _), value in coarse.items()}
     fine = bracket(frequencies, CARRIER)
     if fine:
-        more, _ = fit.ring_levels([fit.VMID], fine_periods(frequencies, fine), where / "ring_fine", fine, point)
+        periods = fine_periods(frequencies, fine)
+        runs.add("ring_fine", lambda: fit.ring_levels([fit.VMID], periods, where / "ring_fine", fine, point), 0, "ring_fine")
+        more, _ = runs.wait(["ring_fine"])["ring_fine"]
         frequencies.update({band: value for (band, _), value in more.items()})
     band = choose_band(frequencies, CARRIER)
     at_vmid = frequencies[band]
     guess = float(numpy.clip(fit.VMID + (CARRIER - at_vmid) / (K_REL_GUESS * at_vmid), 0.55, 1.15))
-    path = control_path.measure_path(None, band, guess, where / "control_path", fit.nodeset(point))
+
+    # the stepped and held runs of the control path, side by side
+    for kind in control_path.KINDS:
+        runs.add(kind, lambda kind=kind: control_path.transient(None, kind, band, guess, where / "control_path" / kind,
+                                                              fit.nodeset(point), CONTROL_AFTER), 0, "control_path")
+    waves = runs.wait(control_path.KINDS)
+    path = control_path.fit_runs(waves["held"], waves["stepped"])
     kvco = path["gain_hz_per_v"]
     vctrl = float(numpy.clip(guess + (CARRIER - path["frequency_hz"]) / kvco, 0.55, 1.15))
-    return {"pump": pump, "band": band, "vctrl": vctrl, "kvco": kvco, "pole_hz": path["pole_hz"], "point": point,
+    return {"band": band, "vctrl": vctrl, "kvco": kvco, "pole_hz": path["pole_hz"], "point": point,
             "frequency_at_guess": path["frequency_hz"], "guess": guess}
 
 
@@ -412,33 +449,49 @@ def main():
     start = sim.cpu_seconds()
     where = sim.folder("jitter")
     here = sim.corner()
+    jobs = int(os.environ.get("JITTER_JOBS", "1"))
     try:
-        point = lock(where)
-        detector_figures = detector(where / "detector")
-        divider = fit.divider(where / "divider")
-        netlist = fit.netlist_text()
-        core = (ROOT / "spice" / "pll_core.spice").read_text()
-        values, kit = fit.filter_parts(netlist, fit.header_text(), core)
-        cell = fit.loop_filter.netlist_parts(netlist, kit)
-        port = fit.port_capacitance(where / "port", point["vctrl"])
-        parts = loop.Parts(values["c1_f"], values["c2_f"], values["c3_f"] + port, values["r2_ohm"], values["r3_ohm"])
+        with fit.Runs(jobs) as runs:
+            # blocks that need no band
+            runs.add("pump", lambda: fit.pump_static(where / "pump"), 1, "pump")
+            runs.add("detector", lambda: detector(where / "detector"), 1, "detector")
+            runs.add("divider", lambda: fit.divider(where / "divider"), 1, "divider")
+            point = lock(where, runs)
+            band, vctrl = point["band"], point["vctrl"]
 
-        pump = point["pump"]
-        current = float(numpy.interp(point["vctrl"], pump["vctrl_v"], pump["up_a"]) +
-                         numpy.interp(point["vctrl"], pump["vctrl_v"], pump["down_a"])) / 2
-        delay = detector_figures["delay_s"] + divider["latency_s"]
+            # the kicked ring, and beside it the runs at vctrl; the port goes first, for the filter's run
+            runs.add("port", lambda: fit.port_capacitance(where / "port", vctrl), 0, "port")
+            kicks = [f"kicks{run}" for run in range(KICK_RUNS)]
+            for run, name in enumerate(kicks):
+                runs.add(name, lambda run=run, name=name: kick_run(band, vctrl, 1 / CARRIER, point["point"], where / name, run), 0, "kicks")
+            runs.add("pump_noise", lambda: pump_noise(vctrl, where / "pump_noise"), 1, "pump_noise")
+            blocks = runs.wait(["pump", "detector", "divider", "port"])
+            detector_figures, divider, port = blocks["detector"], blocks["divider"], blocks["port"]
+            netlist = fit.netlist_text()
+            core = (ROOT / "spice" / "pll_core.spice").read_text()
+            values, kit = fit.filter_parts(netlist, fit.header_text(), core)
+            cell = fit.loop_filter.netlist_parts(netlist, kit)
+            parts = loop.Parts(values["c1_f"], values["c2_f"], values["c3_f"] + port, values["r2_ohm"], values["r3_ohm"])
+            runs.add("filter_noise", lambda: filter_noise(values["c1_f"] - cell["c1"], values["c3_f"] - cell["c3"] + port,
+                                                          where / "filter_noise"), 1, "filter_noise")
 
-        wave, times, signs = kick_run(point["band"], point["vctrl"], 1 / CARRIER, point["point"], where)
-        phases, sensitivity, period, residual = isf(wave, times, signs)
-        if abs(1 / period - CARRIER) > FREQUENCY_TOLERANCE * CARRIER:
-            raise BenchError(f"the kicked ring runs at {1e-6 / period:.1f} MHz, not within "
-                             f"{100 * FREQUENCY_TOLERANCE:g} % of {CARRIER / 1e6:g} MHz")
-        noise_x, points = node_points(wave, period)
-        node = ring_noise(point["band"], point["vctrl"], points, where)
-        supply = float(numpy.mean(wave["ib_ring"][wave["time"] > FIT_FROM]))
-        control, vtoi_gain = control_noise(point["band"], point["vctrl"], supply, where)
-        pump_density = pump_noise(point["vctrl"], where)
-        filter_density = filter_noise(values["c1_f"] - cell["c1"], values["c3_f"] - cell["c3"] + port, where)
+            pump = blocks["pump"]
+            current = float(numpy.interp(vctrl, pump["vctrl_v"], pump["up_a"]) + numpy.interp(vctrl, pump["vctrl_v"], pump["down_a"])) / 2
+            delay = detector_figures["delay_s"] + divider["latency_s"]
+
+            # the bias points come from the first kick run, so the ring's .noise need not wait for the others
+            first = runs.wait(kicks[:1])[kicks[0]]
+            noise_x, points = node_points(first[0], on_frequency(isf([first])[2])[0])
+            runs.add("ring_noise", lambda: ring_noise(band, vctrl, points, where / "ring_noise"), 0, "ring_noise")
+            kicked = list(runs.wait(kicks).values())
+            phases, sensitivity, periods, residual = isf(kicked)
+            period = float(numpy.mean(on_frequency(periods)))
+            supply = float(numpy.mean(numpy.concatenate([wave["ib_ring"][wave["time"] > FIT_FROM] for wave, _, _ in kicked])))
+            runs.add("control_noise", lambda: control_noise(band, vctrl, supply, where / "control_noise"), 1, "control_noise")
+            noise = runs.wait(["ring_noise", "control_noise", "pump_noise", "filter_noise"])
+        node = noise["ring_noise"]
+        control, vtoi_gain = noise["control_noise"]
+        pump_density, filter_density = noise["pump_noise"], noise["filter_noise"]
     except (sim.SimulationError, measure.MeasureError, control_path.FitError, fit.FitError, BenchError,
             budget.BudgetError, OSError, ValueError) as error:
         print(f"jitter estimate failed: {error}", file=sys.stderr)
@@ -493,6 +546,8 @@ def main():
     print(f"rj_ps = {found['total_s'] * 1e12:.3f}")
     for name in SOURCES:
         print(f"{name}_ps = {found['jitter_s'][name] * 1e12:.3f}")
+    spent = sorted(sim.PARTS.items(), key=lambda item: -item[1])
+    print(f"# estimate runs, {jobs} at a time, CPU s: " + ", ".join(f"{name} {seconds:.1f}" for name, seconds in spent))
     print(f"cpu_s = {sim.cpu_seconds() - start:.1f}")
     return 0
 

@@ -124,3 +124,23 @@ def test_flat_drive_and_noise_fail():
         control_path.fit_pole(times, noise, grid, step)
     with pytest.raises(FitError):
         control_path.fit_pole(times, lead[:-1], grid, step)
+
+
+def source_and_runs(text):
+    lines = text.splitlines()
+    source = next(line for line in lines if line.startswith("vvc "))
+    return source, [line for line in lines if line.startswith(("tran ", "wrdata ", "alter "))]
+
+
+def test_one_run_alone_matches_its_part_of_the_pair():
+    both, pair = source_and_runs(control_path.deck(10, 0.9))
+    stepped, alone = source_and_runs(control_path.deck(10, 0.9, kinds=("stepped",)))
+    assert stepped == both and alone == pair[:2]
+    held, alone = source_and_runs(control_path.deck(10, 0.9, kinds=("held",)))
+    assert held.split("pwl(")[1].rstrip(")") == pair[2].split("[")[2].strip(" ]")
+    assert alone == pair[3:]
+
+
+def test_shorter_run_ends_after_the_step():
+    _, alone = source_and_runs(control_path.deck(10, 0.9, kinds=("held",), after=30e-9))
+    assert alone[0].split()[2] == f"{STEP_AT + 30e-9:g}"

@@ -78,7 +78,7 @@ The pump bench (bench/pump.py) runs the bias, detector and pump as in the core w
 
 The phases bench (bench/phases.py) finds the band and control voltage for 800 MHz at the corner, then runs the ring and its eight buffers with their lane loads and the prescaler on phase 0's tap for 20 cycles, and takes the largest error of the eight adjacent spacings from 156.25 ps, rising and falling edges.
 
-The jitter bench (bench/jitter.py, model/noise_budget.py) gives an estimate, not a simulation of noise in time: ngspice has no periodic noise analysis. It takes the ring's impulse sensitivity from 24 charge kicks of 4 fC in one transient at 800 MHz, the ring devices' noise from .noise at 16 points of the cycle with the nodes held there, the noise of the bias and V-to-I current, of the pump and of the filter's resistors from .noise of those blocks, an assumed reference floor of -150 dBc/Hz, and an assumed detector and divider noise. Each source is shaped by the loop's gain at the corner (model/loop.py with the pump current, the ring's gain, the control pole and the filter measured in the same run) and integrated from 10 kHz to 25 MHz (doc/notes/jitter-budget.md).
+The jitter bench (bench/jitter.py, model/noise_budget.py) gives an estimate, not a simulation of noise in time: ngspice has no periodic noise analysis. It takes the ring's impulse sensitivity from 24 charge kicks of 4 fC in two transients at 800 MHz, the ring devices' noise from .noise at 16 points of the cycle with the nodes held there, the noise of the bias and V-to-I current, of the pump and of the filter's resistors from .noise of those blocks, an assumed reference floor of -150 dBc/Hz, and an assumed detector and divider noise. Each source is shaped by the loop's gain at the corner (model/loop.py with the pump current, the ring's gain, the control pole and the filter measured in the same run) and integrated from 10 kHz to 25 MHz (doc/notes/jitter-budget.md).
 
 ## Open items
 

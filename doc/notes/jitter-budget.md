@@ -4,13 +4,13 @@ The random jitter of the locked loop at 800 MHz, integrated from 10 kHz to 25 MH
 
 ## Loop at the corner
 
-The bench finds the band that the search keeps at vmid for 800 MHz (bands 0, 5, 10 and 15 at 0.85 V, then the bands between the two around 800 MHz, with model/fit.py's rule of the nearer of the two), runs the control-path step of bench/control_path.py at a first guess of vctrl, and moves vctrl by one secant step on the measured gain. The control-path step and the kicked ring start from the operating point of the band search's first run (ring start point note). The kicked ring then runs within 0.1 % of 800 MHz, and the bench fails when it is 2 % or more away. The loop gain is model/loop.py's sampled open-loop gain with the measured parts: the pump current (mean of up and down at vctrl, from fit.pump_static), Kvco from the control-path step, the filter values of the netlist at the corner with the ring's port and the core's wire estimates, the control path's pole, and the delay of the detector and divider. The detector's delay (ref to up) and the time both its outputs are on (the up width less the feedback's lateness) come from five cycles of model/fit.py's detector deck (detector reading note). Sources at the oscillator reach the output through |1 / (1 + G)|^2, the reference and the divider and detector through |G / (1 + G)|^2, in time units.
+The bench finds the band that the search keeps at vmid for 800 MHz (bands 0, 5, 10 and 15 at 0.85 V, then the bands between the two around 800 MHz, with model/fit.py's rule of the nearer of the two), runs the control-path step of bench/control_path.py at a first guess of vctrl (its stepped and held runs side by side, each ending 30 ns after the step), and moves vctrl by one secant step on the measured gain. The control-path step and the kicked ring start from the operating point of the band search's first run (ring start point note). The kicked ring then runs within 0.1 % of 800 MHz, and the bench fails when it is 2 % or more away. The loop gain is model/loop.py's sampled open-loop gain with the measured parts: the pump current (mean of up and down at vctrl, from fit.pump_static), Kvco from the control-path step, the filter values of the netlist at the corner with the ring's port and the core's wire estimates, the control path's pole, and the delay of the detector and divider. The detector's delay (ref to up) and the time both its outputs are on (the up width less the feedback's lateness) come from five cycles of model/fit.py's detector deck (detector reading note). Sources at the oscillator reach the output through |1 / (1 + G)|^2, the reference and the divider and detector through |G / (1 + G)|^2, in time units.
 
 ## Sources
 
 | Source | Run | Phase noise before the loop |
 |---|---|---|
-| ring devices | 24 kicks of 4 fC, alternating in sign, into ph2 of the ring at 800 MHz, 3 1/24 periods apart; .noise at 16 instants of one cycle of the same run with the eight ring nodes and the supply node held at their transient voltages, the current of ph2's holding source as output | S_tau = 8 [mean(h^2 W) + mean(h sqrt(F))^2 / f] / (2 pi f)^2, h the time step per injected charge, W + F / f the node's short-circuit noise current at each instant |
+| ring devices | 24 kicks of 4 fC, alternating in sign, into ph2 of the ring at 800 MHz, 3 1/24 periods apart, in two runs of 12; .noise at 16 instants of one cycle of the first run with the eight ring nodes and the supply node held at their transient voltages, the current of ph2's holding source as output | S_tau = 8 [mean(h^2 W) + mean(h sqrt(F))^2 / f] / (2 pi f)^2, h the time step per injected charge, W + F / f the node's short-circuit noise current at each instant |
 | bias and V-to-I | .noise of the current into the held supply node with every ring node held at the supply node's voltage, so the stages are off: the fixed current with its gate filter and the V-to-I | S_phi = (df/dI)^2 S_I / f^2, df/dI = Kvco / (dI/dvctrl), the V-to-I's gain from a DC sweep of vctrl in the same run |
 | pump | .noise of the pump's output current with up and dn both on, output held at vctrl, bias cell included, 1 kHz to 10 GHz | the density folded by the gating pulse (both outputs on for d of each reference period): sum over k of d^2 sinc^2(k d) S_i(f + k fref), through the filter's transimpedance, then Kvco^2 S_v / f^2 with the control pole |
 | filter resistors | .noise of the loop_filter cell at vctrl with the pump side open (1 Tohm) and the port and wire capacitances | Kvco^2 S_v / f^2 with the control pole; 4kTR of the fitted R2 and R3 is printed beside it as a check |
