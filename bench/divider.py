@@ -16,7 +16,14 @@ MARGIN = 1.1
 TOP = 1.15
 POWER_MHZ = 800
 SETTINGS = [(4 * b + a, b, a) for b, a in ((3, 0), (3, 1), (3, 2), (3, 3), (4, 0))]
-PERIODS = 6
+
+# the fastest band at the top of the window runs above 1 GHz at every corner (1094 MHz at ss), so its
+# count needs a run no longer than 16 periods at that
+FASTEST_AT_LEAST = 1e9
+
+# divided periods counted after the first feedback edge. Every feedback period starts from the counters'
+# load state, so the first shows the division and the next two that it repeats
+PERIODS = 3
 
 
 def run_folder():
@@ -201,7 +208,7 @@ def main():
         freq = 1e6 * float(chosen)
     else:
         netlist = oscillator.leaf_netlist(needed=("bias", "ring", "phase_buffer"))
-        fastest = oscillator.vco_frequency(15, TOP, netlist, where)
+        fastest = oscillator.vco_frequency(15, TOP, netlist, where, slowest=FASTEST_AT_LEAST)
         print(f"ring_fastest_mhz = {fastest / 1e6:.2f}")
         freq = MARGIN * fastest
     period = 1 / freq
@@ -215,7 +222,8 @@ def main():
 
     # divided periods at the test frequency, every setting
     rst_fall = 6e-9 + 0.37 * period
-    runs = [(f"n{n}", (b, a), rst_fall + (n * (PERIODS + 2) + 12) * period) for n, b, a in SETTINGS]
+    # the first feedback edge comes N periods and the latency (up to 5 periods and the fixed delay) after the release
+    runs = [(f"n{n}", (b, a), rst_fall + (n * (PERIODS + 1) + 12) * period) for n, b, a in SETTINGS]
     sim.run("divider", deck(freq, vdd, runs, rst_fall), title="divider counts from the tap", where=where)
     errors = 0
     early = 0

@@ -198,9 +198,9 @@ def count_frequency(time, wave, level, start=COUNT_START, periods=COUNT_PERIODS)
     return periods / (edges[periods] - edges[0])
 
 
-def vco_frequency(band, vctrl, netlist, where, runs=None, levels=None, periods=COUNT_PERIODS):
-    """Frequency of phase 0 over PERIODS at BAND and a held VCTRL; RUNS and LEVELS, if given, keep results
-    and forced states by vctrl."""
+def vco_frequency(band, vctrl, netlist, where, runs=None, levels=None, periods=COUNT_PERIODS, slowest=SLOWEST):
+    """Frequency of phase 0 over PERIODS at BAND and a held VCTRL, the run long enough for that count at
+    SLOWEST (Hz); RUNS and LEVELS, if given, keep results and forced states by vctrl."""
     key = (band, round(vctrl, 6), periods)
     if runs is not None and key in runs:
         return runs[key]
@@ -215,7 +215,7 @@ def vco_frequency(band, vctrl, netlist, where, runs=None, levels=None, periods=C
                                            levels[nearest][1] if nearest is not None else None)
         forced, start = levels[key[1]]
         conditions = ring_state(band, "xvco", forced)
-    stop = COUNT_START + (periods + 1.5) / SLOWEST
+    stop = COUNT_START + (periods + 1.5) / slowest
     for attempt in range(2):
         sim.run("vco", oscillator_deck(band, vctrl, stop, conditions, start), title="oscillator at a held control voltage",
                 where=where, netlist=netlist)

@@ -9,16 +9,26 @@ import measure  # noqa: E402
 import sim  # noqa: E402
 import tuning  # noqa: E402
 
-ENABLE_AT = 5e-9
+# en held low from each start; the forced state is the operating point itself, so it is held only briefly
+ENABLE_AT = {"forced": 0.5e-9, "latched": 5e-9, "latched_inverse": 5e-9}
 RUN = 30e-9
 STEP = 15e-12
 BIAS_WAIT = 1.5e-6
 LATCHED = {"latched": (1, 0, 1, 0, 1, 0, 1, 0), "latched_inverse": (0, 1, 0, 1, 0, 1, 0, 1)}
 
+# the ring stands still in its forced state through the bias wait, so only the largest step limits the
+# steps there; 1 ns in place of 100 ps moved the start by 1 fs at tt (doc/notes/ring-bench-time.md)
+BIAS_STEP = 1e-9
 
-def start_time(time, difference, enabled):
-    """Time from ENABLED to the first rising edge after which every period is within 10 % of the final one
-    and every cycle swings at least 80 % of the final swing."""
+# a run ends once it shows the start and this many whole periods after it, looked at every CHUNK
+# time points; RUN after enable stays the longest
+STEADY = 8
+CHUNK = 100
+
+
+def settled(time, difference, enabled):
+    """Rising edges after ENABLED, and the index of the first after which every period is within 10 % of
+    the final one and every cycle swings at least 80 % of the final swing."""
     edges = measure.crossings(time, difference, 0.0, "rise")
     edges = edges[edges > enabled]
     if edges.size < 8:
@@ -31,7 +41,54 @@ def start_time(time, difference, enabled):
         first -= 1
     if good.size - first < 4:
         raise measure.MeasureError("oscillation did not settle")
+    return edges, first
+
+
+def start_time(time, difference, enabled):
+    """Time from ENABLED to the first rising edge after which the oscillation is steady (settled)."""
+    edges, first = settled(time, difference, enabled)
     return edges[first] - enabled
+
+
+def shown(time, difference, enabled):
+    """Whether a record shows the start and STEADY whole periods after it."""
+    try:
+        edges, first = settled(time, difference, enabled)
+    except measure.MeasureError:
+        return False
+    return edges.size - 1 - first >= STEADY
+
+
+def enable_time(wave):
+    """The first rise of en through half the supply, or None before it."""
+    rises = measure.crossings(wave["time"], wave["en"], sim.corner()["vdd"] / 2, "rise")
+    return rises[0] if rises.size else None
+
+
+def run_to_start(name, body, stop, step, saved, names, folder):
+    """The record of NAME, a transient of BODY that ends once it shows the start (shown) or at STOP.
+
+    The run pauses every CHUNK time points to be looked at. A pause counts accepted points and sets no
+    breakpoint, so the points are those of one run to STOP; ngspice reports the first pause as a run
+    without convergence, which it is not."""
+    record = f"{name}.txt"
+    with sim.Session(name, body, where=folder) as session:
+        session.command(f"save {saved}")
+        points = CHUNK
+        lines = [f"stop after {points}", f"tran {STEP:g} {stop:g} 0 {step:g}"]
+        while True:
+            session.command(*lines, f"wrdata {record} {saved}")
+            wave = sim.table(folder / record, names)
+            enabled = enable_time(wave)
+            if wave["time"][-1] >= stop * (1 - 1e-9):
+                break
+            if enabled is not None and shown(wave["time"], wave["ph0"] - wave["ph4"], enabled):
+                break
+            points += CHUNK
+            lines = ["delete all", f"stop after {points}", "resume"]
+    if enabled is None:
+        raise measure.MeasureError(f"{name}: en never rose")
+    return wave, enabled
 
 
 def latched_ic(levels):
@@ -42,15 +99,13 @@ def latched_ic(levels):
 
 
 def case(name, band, state, folder):
-    enable = f"ven en_src 0 pwl(0 0 {ENABLE_AT:g} 0 {ENABLE_AT + 100e-12:g} {{vdd}})"
+    held = ENABLE_AT[state]
+    enable = f"ven en_src 0 pwl(0 0 {held:g} 0 {held + 100e-12:g} {{vdd}})"
     body = [tuning.ring_deck(0.85, [band], [0.0], enable=enable)]
     if state in LATCHED:
         body.append(latched_ic(LATCHED[state]))
-    body += [".options method=trap", ".control", "set num_threads=1",
-             f"tran {STEP:g} {ENABLE_AT + RUN:g} 0 {STEP:g}", "wrdata start.txt v(ph0) v(ph4) v(en)", "quit", ".endc"]
-    sim.run(name, "\n".join(body), where=folder)
-    wave = sim.table(folder / "start.txt", ["ph0", "ph4", "en"])
-    enabled = measure.crossings(wave["time"], wave["en"], sim.corner()["vdd"] / 2, "rise")[0]
+    body.append(".options method=trap")
+    wave, enabled = run_to_start(name, "\n".join(body), held + RUN, STEP, "v(ph0) v(ph4) v(en)", ["ph0", "ph4", "en"], folder)
     return start_time(wave["time"], wave["ph0"] - wave["ph4"], enabled)
 
 
@@ -61,11 +116,9 @@ def bias_case(band, folder):
     fast = f"vfast fast_src 0 pwl(0 0 10n 0 10.1n {{vdd}} {wait:g} {{vdd}} {wait + 1e-10:g} 0)"
     enable = f"ven en_src 0 pwl(0 0 {wait:g} 0 {wait + 1e-10:g} {{vdd}})"
     body = [tuning.ring_deck(0.85, [band], [0.0], enable=enable, bias=("bias_en_src", "fast_src")), bias_enable, fast,
-            ".options method=trap", ".control", "set num_threads=1",
-            f"tran {STEP:g} {wait + RUN:g} 0 100p", "wrdata bias.txt v(ph0) v(ph4) v(en) v(ib_ring)", "quit", ".endc"]
-    sim.run("ring_start_bias", "\n".join(body), where=folder)
-    wave = sim.table(folder / "bias.txt", ["ph0", "ph4", "en", "vs"])
-    enabled = measure.crossings(wave["time"], wave["en"], sim.corner()["vdd"] / 2, "rise")[0]
+            ".options method=trap"]
+    wave, enabled = run_to_start("ring_start_bias", "\n".join(body), wait + RUN, BIAS_STEP, "v(ph0) v(ph4) v(en) v(ib_ring)",
+                                 ["ph0", "ph4", "en", "vs"], folder)
     return start_time(wave["time"], wave["ph0"] - wave["ph4"], enabled)
 
 

@@ -1,3 +1,5 @@
+import re
+
 import numpy
 import pytest
 
@@ -185,4 +187,34 @@ def test_held_run_too_short_runs_again_longer(monkeypatch, tmp_path):
         # sized for a ring three times as fast as band 5's
         assert held.frequency(5, 8, 2.1e9) == pytest.approx(700e6, rel=1e-4)
     stops = [float(line.split()[2]) for lines in FakeSession.commands for line in lines if line.startswith("tran")]
+    assert len(stops) == 2 and stops[1] == pytest.approx(2 * stops[0])
+
+
+def ring_run(monkeypatch, tmp_path, frequency):
+    """sim.run that writes phase 0 of a ring at FREQUENCY for as long as each deck's transient asks; the stops it saw."""
+    stops = []
+
+    def run(name, body, **keys):
+        stop = float(re.search(r"(?m)^\.tran 10p (\S+)", body).group(1))
+        stops.append(stop)
+        time = numpy.arange(0, stop, 5e-12)
+        numpy.savetxt(tmp_path / "oscillator.txt", numpy.column_stack([time, 0.9 + 0.9 * numpy.sin(2 * numpy.pi * frequency * time)]))
+        return ""
+
+    monkeypatch.setattr(oscillator.sim, "run", run)
+    monkeypatch.setattr(oscillator.sim, "corner", lambda: {"vdd": 1.8})
+    return stops
+
+
+def test_vco_run_sized_for_the_slowest_frequency_asked(monkeypatch, tmp_path):
+    stops = ring_run(monkeypatch, tmp_path, 1.3e9)
+    assert oscillator.vco_frequency(15, 1.15, "", tmp_path, slowest=1e9) == pytest.approx(1.3e9, rel=1e-4)
+    assert oscillator.vco_frequency(15, 1.15, "", tmp_path) == pytest.approx(1.3e9, rel=1e-4)
+    periods = oscillator.COUNT_PERIODS + 1.5
+    assert stops == pytest.approx([oscillator.COUNT_START + periods / 1e9, oscillator.COUNT_START + periods / oscillator.SLOWEST])
+
+
+def test_vco_run_too_short_for_its_count_runs_again_longer(monkeypatch, tmp_path):
+    stops = ring_run(monkeypatch, tmp_path, 1.3e9)
+    assert oscillator.vco_frequency(15, 1.15, "", tmp_path, slowest=3e9) == pytest.approx(1.3e9, rel=1e-4)
     assert len(stops) == 2 and stops[1] == pytest.approx(2 * stops[0])

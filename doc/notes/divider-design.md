@@ -57,7 +57,7 @@ The first fb rising edge comes N input periods after rst falls, plus a latency L
 
 ## Results
 
-`CORNER=... [VDD=... TEMP=... RES=... CAP=...] python3 bench/divider.py` runs on the schematics. The clock comes from a 50 ohm source with 30 ps edges through the tap inverter (pfet 1.3 um, nfet 0.65 um). The bench loads clk with 5 fF, out with 10 fF and mc with 5 fF of estimated wire, and fb with 10 fF and an inverter. For each N from 12 to 16 it counts input periods between successive fb rising edges over 7 feedback periods after reset. Power is that of the prescaler and counters supply, tap excluded, at 800 MHz with N = 16.
+`CORNER=... [VDD=... TEMP=... RES=... CAP=...] python3 bench/divider.py` runs on the schematics. The clock comes from a 50 ohm source with 30 ps edges through the tap inverter (pfet 1.3 um, nfet 0.65 um). The bench loads clk with 5 fF, out with 10 fF and mc with 5 fF of estimated wire, and fb with 10 fF and an inverter. For each N from 12 to 16 it counts input periods between successive fb rising edges over the 3 feedback periods after the first (ring-bench-time.md). Power is that of the prescaler and counters supply, tap excluded, at 800 MHz with N = 16.
 
 | Figure | tt | ss | ff | ss -40 C | ff 1.71 V 105 C | ss, res/cap low | ff, res/cap high |
 |---|---|---|---|---|---|---|---|
