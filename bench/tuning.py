@@ -20,6 +20,10 @@ SETTLE = 2e-9
 SLOWEST_PERIOD = {0: 4.2e-9, 15: 1.4e-9}
 FIXED_CURRENT = float(os.environ.get("RING_IB", "1.0e-3"))
 
+# KLU, as in the oscillator runs and the fit's ring table: at tt and ss the same time points and figures
+# as the default solver, for 10 to 20 % less CPU (doc/notes/ring-bench-time.md)
+SOLVER = "klu"
+
 
 def netlist_text():
     path = os.environ.get("SIGNOFF_NETLIST")
@@ -148,11 +152,10 @@ def sweep(levels, bands, name, folder, periods=None, model_lines=None):
     Returns {(band, vctrl): MHz} and {(band, vctrl): mW} of the ring and its fixed current."""
     starts, stop = schedule(bands, periods)
     phases = [f"ph{k}" for k in range(8)]
-    body = [ring_deck(levels[0], bands, starts), ".options method=trap", ".control", "set num_threads=1"]
+    saved = " ".join(f"v({node})" for node in phases) + " i(vring) i(vib)"
+    body = [ring_deck(levels[0], bands, starts), f".options {SOLVER} method=trap", ".control", "set num_threads=1", f"save {saved}"]
     for index, vctrl in enumerate(levels):
-        body += [f"alter vvc dc={vctrl}", f"tran {STEP:g} {stop:g} 0 {STEP:g}",
-                 f"wrdata level{index}.txt " + " ".join(f"v({node})" for node in phases) + " i(vring) i(vib)",
-                 "destroy all"]
+        body += [f"alter vvc dc={vctrl}", f"tran {STEP:g} {stop:g} 0 {STEP:g}", f"wrdata level{index}.txt {saved}", "destroy all"]
     body += ["quit", ".endc"]
     sim.run(name, "\n".join(body), where=folder, model_lines=model_lines)
     result, power = {}, {}

@@ -1,6 +1,6 @@
 # Ring bench CPU time
 
-Three command benches run only the oscillator or the divider: bench/ring_start.py, bench/divider.py and bench/tuning.py. In the clean-clone CI run of 40a59f9 they took 149 to 229 s of CPU each at each of tt, ss and ff, most of it in transients that ran well past what their figures read. Each run now lasts as long as its figures need, and every figure is within its numerical reproducibility of the former bench's at the three corners.
+Three command benches run only the oscillator or the divider: bench/ring_start.py, bench/divider.py and bench/tuning.py. In the clean-clone CI run of 40a59f9 they took 149 to 229 s of CPU each at each of tt, ss and ff, most of it in transients that ran well past what their figures read. The start-up and divider runs now last as long as their figures need, the tuning and start-up decks run on KLU, and every figure is within its numerical reproducibility of the former bench's at the three corners.
 
 ## Start-up
 
@@ -22,20 +22,29 @@ The power run is unchanged. Its integral leaves out the samples around the first
 
 ## Tuning
 
-The tuning bench is unchanged. Where a slot's count begins, 2 ns after its band switch, a period still differs from the slot's mean by up to 3e-4, and band 0 drifts by 4e-4 over its first slot. A shorter slot or first settle therefore moves the frequencies by as much. Counting 2.2 periods of each slot instead of its 2.8 to 3.4 moved them by up to 140 ppm (tt, on the bench's own records), while shifting en and every band switch by 7.5 ps, half a time step, moved none by more than 14 ppm in tuning.csv and fastest_vmid_mhz the most of the figures (1143.095 to 1143.111 MHz). Their numerical reproducibility is about 1e-5, so every slot keeps its length.
+The tuning bench keeps its schedule. Where a slot's count begins, 2 ns after its band switch, a period still differs from the slot's mean by up to 3e-4, and band 0 drifts by 4e-4 over its first slot. A shorter slot or first settle therefore moves the frequencies by as much. Counting 2.2 periods of each slot instead of its 2.8 to 3.4 moved them by up to 140 ppm at tt (on the bench's own records).
+
+Shifting en and every band switch by 7.5 ps, half a time step, gives the figures' numerical reproducibility. At tt it moved no frequency by more than 14 ppm, and of the figures only fastest_vmid_mhz (1143.095 to 1143.111 MHz) and step_max_pct (9.900 to 9.901 %). At ff it moved the fast bands by up to 99 ppm (band 12 at 0.85 V), high_mhz from 1651.445 to 1651.381 MHz, step_max_pct from 8.512 to 8.505 % and fastest_vmid_mhz from 1402.326 to 1402.311 MHz, because two or three periods of a 1.1 to 1.7 GHz ring span few time steps. A shorter schedule would move the tt figures by ten times their reproducibility, so no slot was shortened.
+
+## Solver
+
+The tuning and start-up decks run on KLU, as the oscillator runs do. Every start time moved by less than 0.1 fs at the three corners. The tuning runs at tt and ss took the same time points as with the default solver and gave every figure unchanged, and on the slope run at tt every frequency within 0.1 ppb. At ff its round-off moved the window run's time points from 0.86 ns on, and the figures as the shift above does: high_mhz to 1651.401 MHz, overlap_pct from 30.383 to 30.390 %, step_max_pct to 8.504 % and fastest_vmid_mhz to 1402.302 MHz, with no frequency moved by more than 91 ppm. The tuning runs also keep only the ten vectors that they write (`save`), which leaves every point the same. Side by side on the slope deck the two took 9 to 20 % less CPU than the default solver with every vector kept.
 
 ## Runs
 
-`signoff sim signoff/pll.toml BENCH --corner c`, schematic. Before is the CI run of 40a59f9 (build/signoff/pll/spec/BENCH/c/command.log of that run), after is this change on the shared machine. The same bench on the same machine took 191 s (ring_start) and 157 s (divider) at tt before the change, so CPU seconds differ by up to 1.25 times from one run to the next.
+`signoff sim signoff/pll.toml BENCH --corner c`, schematic. Before is the CI run of 40a59f9 (build/signoff/pll/spec/BENCH/c/command.log of that run). The two rows after it are the shorter runs, and the shorter runs on KLU, on the shared machine. The same benches on that machine took 191 s (ring_start), 157 s (divider) and 198 s (tuning) at tt before the change, so CPU seconds differ by up to 1.25 times from one run to the next.
 
 | Bench | CPU tt (s) | CPU ss (s) | CPU ff (s) | Time points at tt |
 |---|---|---|---|---|
 | ring_start, before | 153.2 | 149.4 | 176.4 | about 30 700 |
-| ring_start, after | 70.8 | 71.9 | 75.9 | 9 400 |
+| ring_start, shorter runs | 70.8 | 71.9 | 75.9 | 9 400 |
+| ring_start, shorter runs on KLU | 60.8 | 68.8 | 83.6 | 9 400 |
 | divider, before | 158.2 | 155.7 | 180.9 | 48 400 |
-| divider, after | 118.1 | 114.5 | 139.9 | 30 400 |
+| divider, shorter runs | 118.1 | 114.5 | 139.9 | 30 400 |
+| tuning, before | 187.2 | 203.3 | 229.4 | about 29 200 |
+| tuning on KLU | 156.8 | 186.5 | 207.7 | about 29 200 |
 
-Every start-up figure is the same before and after at each corner.
+Every start-up figure is the same before and after at each corner, with either solver.
 
 | Figure (ns) | tt | ss | ff |
 |---|---|---|---|
@@ -59,5 +68,7 @@ The divider figures are the same before and after except latency_ns.
 | latency_ns, before | 1.066 | 2.663 | 1.951 |
 | latency_ns, after | 1.065 | 2.663 | 1.952 |
 | power_mw | 0.1059 | 0.0986 | 0.1137 |
+
+The tuning figures at tt and ss are the same before and after. At ff they moved as given under Solver, and the others are the same.
 
 The ring runs keep their largest steps (15 ps, and the oscillator's 25 ps), and the divider's runs their step of 1/50 of the input period.
