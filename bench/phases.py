@@ -235,7 +235,8 @@ def judged(band, estimate, conditions, start, netlist, where):
     names = PHASES + (["held"] if conditions else [])
     stop = JUDGE_START + (CYCLES + 1.5) / TARGET
     # the head as a count of time points, long enough at 0.98 of TARGET. A pause at a time would put a
-    # breakpoint there and move every later step of a kept run
+    # breakpoint there and move every later step of a kept run. ngspice logs the pause as a run without
+    # convergence, which it is not
     pause = math.ceil((JUDGE_START + (HEAD_CYCLES + 1) / (0.98 * TARGET)) / STEP)
     level = sim.corner()["vdd"] / 2
     heads, vctrl = [], estimate
