@@ -20,7 +20,7 @@ Every analog block also has a real-number SystemVerilog model (model/sv/), whose
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/pll.toml` of one .ci/run on a clean clone of commit 1e04853, with an empty HOME (`signoff sim signoff/pll.toml BENCH --corner CORNER` reproduces one). The transistor rows are from the schematics, simulated in ngspice with junction areas and estimated wire loads. Nothing is drawn yet. The model rows are from the real-number models fitted to the schematics at that corner. The jitter row is an estimate from simulated sensitivities and device noise. The corners are tt (1.8 V, 27 C), ss (1.71 V, 105 C, passives high) and ff (1.89 V, -40 C, passives low).
+Every figure below comes from the `signoff run signoff/pll.toml` of one .ci/run on a clean clone of commit f72cc75, with an empty HOME (`signoff sim signoff/pll.toml BENCH --corner CORNER` reproduces one). The transistor rows are from the schematics, simulated in ngspice with junction areas and estimated wire loads. Nothing is drawn yet. The model rows are from the real-number models fitted to the schematics at that corner. The jitter row is an estimate from simulated sensitivities and device noise. The corners are tt (1.8 V, 27 C), ss (1.71 V, 105 C, passives high) and ff (1.89 V, -40 C, passives low).
 
 | Figure | Limit | tt | ss | ff | Bench and source |
 |---|---|---|---|---|---|
@@ -36,8 +36,8 @@ Every figure below comes from the `signoff run signoff/pll.toml` of one .ci/run 
 | Reference spur, every N, with the gain of the band kept (dBc) | at most -35 | -94.1 to -92.4 | -96.6 to -93.1 | -91.7 to -88.6 | pump, schematic |
 | Static phase error over 0.55 to 1.15 V, untrimmed (ps) | at most 60 | 9.1 | 4.9 | 10.0 | pump, schematic |
 | Static phase error, eight fixed-seed mismatch samples (ps) | at most 60 | 1.1 to 34.1 | 5.5 to 38.0 | 1.9 to 29.5 | pump, schematic |
-| Adjacent-phase spacing error at 800 MHz, both edges (ps) | at most 6 | 0.15 | 0.25 | 0.13 | phases, schematic |
-| Adjacent-phase spacing error, eight fixed-seed mismatch samples (ps) | at most 6 | 3.25 to 6.84 | 3.48 to 7.36 | 3.27 to 6.16 | phases, schematic |
+| Adjacent-phase spacing error at 800 MHz, both edges (ps) | at most 6 | 0.16 | 0.21 | 0.17 | phases, schematic |
+| Adjacent-phase spacing error, eight fixed-seed mismatch samples (ps) | at most 6 | 3.25 to 6.86 | 3.45 to 7.39 | 3.29 to 6.11 | phases, schematic |
 | Edge offset over the last 20 reference cycles (ps) | at most 100 | 32.9 | 46.2 | 23.1 | loop, settling run: transistors around the fitted oscillator and divider |
 | Feedback periods in lock that are not N ring periods | 0 | 0 | 0 | 0 | loop, ten cycles on transistors |
 | Cycles whose pump correction has the wrong sign | 0 | 0 | 0 | 0 | loop, ten cycles on transistors |
@@ -47,26 +47,26 @@ Every figure below comes from the `signoff run signoff/pll.toml` of one .ci/run 
 | Outputs unknown after reset in Icarus | 0 | 0 | - | - | logic, reset test (tt only) |
 | Area estimate (um2), reported only | none | 111358 | 111358 | 111358 | model bench: schematic devices and resistors plus the synthesised logic |
 
-Power is judged at tt only. The model's lock times include R14's edge cases. The area is an estimate from the schematic's devices and the synthesised logic, not from a layout. The phase spacing with mismatch misses at every corner, as listed in signoff/pending. The three planted faults were caught: fault_ring_filter raised the jitter estimate to 20.5, 22.4 and 17.3 ps, r2_half_length took every phase margin to 27 to 37 deg, and band_search_slip gave 7 failed checks of the logic bench.
+Power is judged at tt only. The model's lock times include R14's edge cases. The area is an estimate from the schematic's devices and the synthesised logic, not from a layout. The phase spacing with mismatch misses at every corner, as listed in signoff/pending. The three planted faults were caught: fault_ring_filter raised the jitter estimate to 20.5, 22.4 and 17.3 ps, r2_half_length took every phase margin to 27 to 39 deg, and band_search_slip gave 7 failed checks of the logic bench.
 
 The detector and pump models carry the charge that the transistors deliver (design review R23). At every corner the fit measures the net charge per reference cycle against the feedback offset, with the pump's output held at 0.55, 0.85 and 1.15 V and at the lock point (bench/pump_charge.sp), and the models bring each pulse pair to that charge at its width difference, so that they settle at the transistors' static offset and carry their gain near lock (doc/notes/model-sv.md). The fit's check of the models' charge against the transistors' read at most 0.016, 0.019 and 0.062 fC at tt, ss and ff in the model bench (0.17, 0.24 and 0.51 % of the charge 100 ps past the zero). The loop bench compares the offsets of both runs with the model's as they are, and prints beside each comparison its own floor, the run's drift that its control voltage does not explain and the spread of its static offset with the numerics: 3.40, 2.50 and 3.26 % of the step for the ten cycles, which start 200 ps from the zero-charge offset so that the floor stays under 5 % (doc/notes/loop-model-agreement.md). With the pump's four switch-gate dummies, which with the models of I times the pulse width took the ten cycles' comparison to 26 %, a design run of the loop bench read 0.5 to 4.1 % at every corner.
 
-The whole .ci/run took 2211 s (36.9 minutes) on 8 cores with an empty HOME: the specification's benches 1605 s and the three faults 542 s, against CI's aim of 30 minutes. The command benches printed their CPU seconds, each ngspice run on one thread, with the bench's wall time from its start to its last line:
+The whole .ci/run took 1660 s (27.7 minutes) on 8 cores with an empty HOME: the specification's benches 1264 s and the three faults 389 s, within CI's aim of 30 minutes; the project's tests ran beside the sign-off in 141 s. The command benches printed their CPU seconds, each ngspice run on one thread, with the bench's wall time from its start to its last line:
 
-| Bench | minutes | CPU (s), tt / ss / ff | Wall (s), tt / ss / ff |
-|---|---|---|---|
-| loop | 40 | 1149 / 1016 / 1455 | 905 / 770 / 1183 |
-| model | 30 | 597 / 517 / 579 | 530 / 456 / 522 |
-| pump, nominal | 25 | 218 / 193 / 306 | 363 / 287 / 537 |
-| pump, a mismatch sample | 25 | 34 to 59 | 41 to 115 |
-| jitter | 20 | 284 / 277 / 338 | 315 / 301 / 365 |
-| tuning | 30 | 178 / 180 / 196 | 178 / 180 / 197 |
-| divider | 30 | 142 / 137 / 162 | 143 / 139 / 163 |
-| ring_start | 30 | 135 / 133 / 209 | 136 / 134 / 210 |
-| phases, nominal and a mismatch sample | 30 | 52 to 70 | 55 to 75 |
-| logic (tt only) | 30 | 199 | 137 |
+| Bench | minutes | runs at once | CPU (s), tt / ss / ff | Wall (s), tt / ss / ff |
+|---|---|---|---|---|
+| loop | 40 | 2 | 933 / 812 / 1176 | 919 / 888 / 1071 |
+| model | 30 | 4 | 628 / 575 / 624 | 357 / 346 / 358 |
+| pump, nominal | 25 | 1 | 216 / 204 / 204 | 426 / 402 / 286 |
+| pump, a mismatch sample | 25 | 1 | 29 to 48 | 35 to 71 |
+| jitter | 20 | 2 | 263 / 250 / 301 | 219 / 220 / 253 |
+| tuning | 30 | 1 | 170 / 182 / 211 | 172 / 184 / 213 |
+| divider | 30 | 1 | 121 / 111 / 128 | 121 / 112 / 128 |
+| ring_start | 30 | 1 | 70 / 86 / 75 | 72 / 87 / 75 |
+| phases, nominal and a mismatch sample | 30 | 1 | 34 to 56 | 37 to 68 |
+| logic (tt only) | 30 | 1 | 187 | 151 |
 
-The loop and model benches run some of their runs side by side, each in its own folder with one ngspice thread, so their CPU can exceed their wall time; when every core is busy the reverse holds. The loop bench at ff took 1183 s, under the 1200 s that half its 40 minutes allows, with little room. The faults reran the model bench at 203 to 235 s and the jitter bench at 220 to 319 s a corner.
+The loop, model and jitter benches run some of their runs side by side, each in its own folder with one ngspice thread, so their CPU can exceed their wall time; when every core is busy the reverse holds. The longest, the loop bench at ff, took 1071 s, under the 1200 s that half its 40 minutes allows. In the faults, where each fault's bench ran two corners at a time, the model bench took 222 to 238 s a corner (114 s at ff, after the others) and the jitter bench 240 to 249 s (148 s at ff). The benches' run times and what was shortened are in doc/notes/model-fit.md (Wall time), doc/notes/jitter-bench-time.md, doc/notes/phases-bench-time.md and doc/notes/ring-bench-time.md.
 
 The closed loop runs at N = 16. A full transistor run would take over an hour a corner (doc/notes/loop-timing.md), so the loop bench makes the specification's two runs. The settling run keeps the bias, detector, pump and loop filter as transistors around an oscillator and a divider fitted at that corner (the oscillator with the control path's pole, the divider driving a copy of the counters' own output stage), starts with the feedback edge 1 ns late and gives the lock error. The second run has every block on transistors for ten reference cycles. It starts in lock, at a control voltage corrected by a secant step on a third oscillator run, with the pump enabled and settled, 200 ps later than the zero-charge offset that a short run of the transistor detector and pump finds at that corner. It gives the count, the sign of each correction against that offset, and the power.
 

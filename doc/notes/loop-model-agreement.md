@@ -41,7 +41,7 @@ The floor must stay under a quarter of the 20 % row. The ten cycles' drift and s
 
 ## Results
 
-The bench in the clean-clone CI of commit 1e04853 (`signoff run signoff/pll.toml`, the loop bench's runs at tt, ss and ff). Transistor figures come from the schematic, the model's from the models fitted at that corner.
+The bench in the clean-clone CI of commit 1e04853 (`signoff run signoff/pll.toml`, the loop bench's runs at tt, ss and ff). The clean-clone CI of commit f72cc75, after the model, jitter, phases and ring benches were shortened, printed the same figures to the digits shown. Transistor figures come from the schematic, the model's from the models fitted at that corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|

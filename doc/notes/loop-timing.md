@@ -38,19 +38,21 @@ The settling run lies within 5 ps of its settled offset after 0.7 us at tt, 0.98
 
 ## CPU
 
-The bench's own `*_cpu_s` in the clean-clone CI of commit 1e04853, every core of the machine busy with the other benches (the fit then ran in a thread of its own). The zero-charge runs count in the check's part and the settling run's, and the fit's charge runs (92, 98 and 92 s) in the fit's.
+The bench's own `*_cpu_s` in the clean-clone CI of commit f72cc75, every core of the machine busy with the other benches, with the two threads above. The zero-charge runs count in the check's part and the settling run's, and the fit's charge runs (74, 69 and 75 s) in the fit's.
 
 | Part (s) | tt | ss | ff |
 |---|---|---|---|
-| search | 94.5 | 73.1 | 164.9 |
-| control path | 98.9 | 87.3 | 131.5 |
-| probe | 91.6 | 62.8 | 153.4 |
-| check, with the tight zero-charge run | 366.1 | 283.2 | 495.2 |
-| settling, with its probe and the zero-charge run at the ten cycles' numerics | 237.8 | 246.9 | 238.7 |
-| fit | 253.2 | 256.9 | 262.1 |
-| model | 6.5 | 6.0 | 8.5 |
-| total (cpu_s) | 1148.9 | 1016.4 | 1454.6 |
-| wall time | 905 | 770 | 1183 |
+| search | 126.0 | 94.0 | 187.2 |
+| control path | 73.3 | 87.3 | 72.6 |
+| probe | 73.3 | 62.9 | 93.0 |
+| check, with the tight zero-charge run | 289.6 | 207.5 | 404.4 |
+| settling, with its probe and the zero-charge run at the ten cycles' numerics | 167.2 | 165.4 | 217.2 |
+| fit | 197.5 | 189.3 | 194.6 |
+| model | 6.2 | 5.1 | 6.9 |
+| total (cpu_s) | 933.3 | 811.7 | 1176.4 |
+| wall time | 919 | 888 | 1071 |
+
+With the fit in a third thread, the clean-clone CI of commit 1e04853 had taken 1149, 1016 and 1455 s of CPU and 905, 770 and 1183 s of wall time.
 
 The same bench alone on the machine took 908 s of CPU at ff (`signoff sim signoff/pll.toml loop --corner ff`, design run), so a full CI costs it about 1.6 times its CPU. The fit's charge deck adds about 90 s, and the ten cycles' 200 ps start none.
 
