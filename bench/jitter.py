@@ -366,11 +366,8 @@ def lock(where, runs):
     guess = float(numpy.clip(fit.VMID + (CARRIER - at_vmid) / (K_REL_GUESS * at_vmid), 0.55, 1.15))
 
     # the stepped and held runs of the control path, side by side
-    for kind in control_path.KINDS:
-        runs.add(kind, lambda kind=kind: control_path.transient(None, kind, band, guess, where / "control_path" / kind,
-                                                              fit.nodeset(point), CONTROL_AFTER), 0, "control_path")
-    waves = runs.wait(control_path.KINDS)
-    path = control_path.fit_runs(waves["held"], waves["stepped"])
+    fit.control_path_runs(runs, "control_path", band, guess, where / "control_path", fit.nodeset(point), CONTROL_AFTER, "control_path")
+    path = runs.wait(["control_path"])["control_path"]
     kvco = path["gain_hz_per_v"]
     vctrl = float(numpy.clip(guess + (CARRIER - path["frequency_hz"]) / kvco, 0.55, 1.15))
     return {"band": band, "vctrl": vctrl, "kvco": kvco, "pole_hz": path["pole_hz"], "point": point,

@@ -13,6 +13,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "model")
 import fit  # noqa: E402
 import measure  # noqa: E402
 import sim  # noqa: E402
+from tuning import SOLVER  # noqa: E402
 
 # the loop bench's lock point, N = 16 at 50 MHz, is the search's default target
 TARGET = 800e6
@@ -46,9 +47,7 @@ FLOATING_COUPLING = 0.96
 # gives one, and draws under 1 pA from the filter
 SHUNT = "rshunt=1e12"
 
-# KLU takes about 40 % less CPU than the default sparse solver on the ring decks (same results to
-# round-off); every ring deck's operating point starts from that of its forced-state run (.nodeset)
-SOLVER = "klu"
+# every ring deck's operating point starts from that of its forced-state run (.nodeset)
 
 
 def subcircuits(text):

@@ -20,8 +20,9 @@ SETTLE = 2e-9
 SLOWEST_PERIOD = {0: 4.2e-9, 15: 1.4e-9}
 FIXED_CURRENT = float(os.environ.get("RING_IB", "1.0e-3"))
 
-# KLU, as in the oscillator runs and the fit's ring table: at tt and ss the same time points and figures
-# as the default solver, for 10 to 20 % less CPU (doc/notes/ring-bench-time.md)
+# KLU takes about 40 % less CPU than the default sparse solver on the oscillator's ring decks (same results
+# to round-off), and 10 to 20 % less on the tuning sweeps with the same time points and figures at tt and
+# ss (doc/notes/ring-bench-time.md); every ring deck takes it from here
 SOLVER = "klu"
 
 

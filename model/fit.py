@@ -233,7 +233,7 @@ def ring_deck(levels, reference, bands=BANDS, point=None, slots=FULL):
     first = level_bands(bands, levels[0])
     body = [tuning.ring_deck(levels[0], first, schedules[0][0])] + ([nodeset(point)] if point else [])
     # KLU gives the sparse solver's results to round-off in about 40 % less CPU on these decks
-    body += [".options klu method=trap", ".control", "set num_threads=1"]
+    body += [f".options {tuning.SOLVER} method=trap", ".control", "set num_threads=1"]
     saved = " ".join(f"v(ph{k})" for k in range(8)) + " v(en)"
     for index, (level, (starts, stop, step)) in enumerate(zip(levels, schedules)):
         these = level_bands(bands, level)
@@ -1047,6 +1047,15 @@ def block_tasks(where):
     }
 
 
+def control_path_runs(runs, name, band, vctrl, where, start, after=control_path.AFTER, part="fit"):
+    """Queue in RUNS the control path's stepped and held transients at BAND and VCTRL side by side, each in
+    WHERE/KIND and ending AFTER seconds past the step, and under NAME the fit of both once they are done."""
+    for kind in control_path.KINDS:
+        runs.add(f"{name} {kind}", lambda kind=kind: control_path.transient(None, kind, band, vctrl, where / kind, start, after=after),
+                 0, part)
+    runs.add(name, lambda stepped, held: control_path.fit_runs(held, stepped), 0, part, [f"{name} {kind}" for kind in control_path.KINDS])
+
+
 def charge_groups(run_levels, jobs):
     """RUN_LEVELS dealt into up to JOBS groups, one run each."""
     return [run_levels[index::jobs] for index in range(max(1, min(jobs, len(run_levels))))]
@@ -1236,10 +1245,7 @@ def planned_fit(where, netlist, core, targets, runs, measured=None):
 
     band, vctrl = lock_point(VCTRL, rows, vmid)
     # the control path's two transients side by side, because together they are the fit's longest run
-    for kind in control_path.KINDS:
-        runs.add(f"pole {kind}", lambda kind=kind: control_path.transient(
-            None, kind, band, vctrl, where / "control_path" / kind, nodeset(point)), 0, "fit")
-    runs.add("pole", lambda stepped, held: control_path.fit_runs(held, stepped), 0, "fit", ["pole stepped", "pole held"])
+    control_path_runs(runs, "pole", band, vctrl, where / "control_path", nodeset(point))
     runs.add("port", lambda: port_capacitance(where / "port", vctrl), 0, "fit")
     lock_levels = [level for level in pump_charge.levels(vctrl) if level not in pump_charge.FIXED_LEVELS]
     if lock_levels:

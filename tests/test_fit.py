@@ -498,7 +498,7 @@ def stub_blocks(monkeypatch, rows, measured):
         measured.extend([("start", start)] if start else [])
         return {"pole_hz": 82e6, "krel_per_v": 0.58}
 
-    def transient(netlist, kind, band, vctrl, where, start=""):
+    def transient(netlist, kind, band, vctrl, where, start="", after=fit.control_path.AFTER):
         measured.append(("transient", kind, band, vctrl, start.startswith(".nodeset")))
         return kind
 
