@@ -4,10 +4,10 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=M1 L=0.15 W=2.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=0.754 as=0.754 pd=5.78 ps=5.78 nrd=0.1115 nrs=0.1115 sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=M2 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=M1 L=0.15 W=7 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.04143 nrs=0.04143 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=M2 L=0.15 W=7.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=2.175 as=2.175 pd=15.58 ps=15.58 nrd=0.03867 nrs=0.03867 sa=0 sb=0 sd=0}
 C {lab_pin.sym} -20 -60 0 0 {name=l1 lab=in}
 C {lab_pin.sym} 20 -90 0 1 {name=l2 lab=vdd}
 C {lab_pin.sym} 20 -60 0 1 {name=l3 lab=vdd}
@@ -19,10 +19,10 @@ C {lab_pin.sym} 20 90 0 1 {name=l8 lab=vss}
 T {wide for delay matching, the nfet
 has about 0.5 V overdrive at the
 ring swing} -40 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 240 -60 0 0 {name=M3 L=0.15 W=4.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=1.305 as=1.305 pd=9.58 ps=9.58 nrd=0.06444 nrs=0.06444 sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8.sym} 240 60 0 0 {name=M4 L=0.15 W=2.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.754 as=0.754 pd=5.78 ps=5.78 nrd=0.1115 nrs=0.1115 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 240 -60 0 0 {name=M3 L=0.15 W=9 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=2.61 as=2.61 pd=18.58 ps=18.58 nrd=0.03222 nrs=0.03222 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 240 60 0 0 {name=M4 L=0.15 W=5.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=1.508 as=1.508 pd=10.98 ps=10.98 nrd=0.05577 nrs=0.05577 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 220 -60 0 0 {name=l9 lab=first}
 C {lab_pin.sym} 260 -90 0 1 {name=l10 lab=vdd}
 C {lab_pin.sym} 260 -60 0 1 {name=l11 lab=vdd}
@@ -31,6 +31,7 @@ C {lab_pin.sym} 220 60 0 0 {name=l13 lab=first}
 C {lab_pin.sym} 260 30 0 1 {name=l14 lab=second}
 C {lab_pin.sym} 260 60 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 260 90 0 1 {name=l16 lab=vss}
+T {wide for delay matching too} 200 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 480 -60 0 0 {name=M5 L=0.15 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0}
 C {sky130_fd_pr/nfet_01v8.sym} 480 60 0 0 {name=M6 L=0.15 W=5.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -43,8 +44,8 @@ C {lab_pin.sym} 460 60 0 0 {name=l21 lab=second}
 C {lab_pin.sym} 500 30 0 1 {name=l22 lab=third}
 C {lab_pin.sym} 500 60 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 500 90 0 1 {name=l24 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 720 -60 0 0 {name=M7 L=0.15 W=22 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=6.38 as=6.38 pd=44.58 ps=44.58 nrd=0.01318 nrs=0.01318 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 720 -60 0 0 {name=M7 L=0.15 W=24 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0.01208 nrs=0.01208 sa=0 sb=0 sd=0}
 C {sky130_fd_pr/nfet_01v8.sym} 720 60 0 0 {name=M8 L=0.15 W=7.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=2.175 as=2.175 pd=15.58 ps=15.58 nrd=0.03867 nrs=0.03867 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 700 -60 0 0 {name=l25 lab=third}

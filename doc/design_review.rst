@@ -246,10 +246,14 @@ exists.
        sigma, so its delay sigma is 1.2 to 1.4 ps, and the worst adjacent spacing of
        eight samples is 6.84, 7.36 and 6.16 ps at tt, ss and ff.
      - high
-     - First stages sized for their mismatch (a 5.2/12 um first stage gave 5.12 ps), and
-       the bands re-centred if the ring slows. Not built yet (signoff/pending,
-       phase_spacing_mismatch).
-     - phase_spacing_mismatch at every corner.
+     - First stage 7/7.5 um and second stage 9/5.2 um (pfet/nfet), sized from each
+       device's share of the delay sigma: 0.72/0.71 ps at tt against 1.05/1.03 ps before
+       (``bench/phase_buffer.py --sensitivity``). The ring runs 3.4 to 9.4 % slower at
+       vmid, and the bands stay as they are, since the tuning rows and the 12 % step still
+       hold (doc/notes/phase_buffer-mismatch.md).
+     - phase_spacing_mismatch at every corner: worst of eight samples 4.46, 4.68 and
+       3.73 ps at tt, ss and ff on the schematic (``signoff sim signoff/pll.toml phases
+       --corner c --samples 8``).
    * - R22
      - A band plate whose switch is open floats: the ring node's swing pulls it about
        0.5 V below vss, forward-biasing the switch's junction, and it settles over tens of

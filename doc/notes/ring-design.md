@@ -63,6 +63,8 @@ At tt, 800 MHz lies between band 10 (774.9 MHz at 0.85 V, 800 MHz at about 0.90 
 
 The table is from the design-time bench, whose every tap drove an inverter of its own size. The tuning bench that signoff runs now loads each phase as the core does: tap 0 drives the prescaler, the other taps their dummies, and every node carries the core's wire estimates. Its figures are a little lower: low_mhz 361.6, 275.3 and 480.6, high_mhz 1339.4, 1093.8 and 1651.4, and the smallest overlap 28.4, 25.9 and 30.4 % at tt, ss and ff (`signoff sim signoff/pll.toml tuning --corner c`, in the clean-clone run of the README's Results). The fitted ring rows of the models come from the same deck.
 
+With the phase buffer's first stage at 7/7.5 um (20 fF of input at tt against 7.9 fF) the ring runs 3.4 to 9.4 % slower at vmid, and the bench gives low_mhz 347.5, 265.8 and 459.0, high_mhz 1221.2, 1001.8 and 1495.7, and the smallest overlap 29.6, 27.1 and 31.7 % at tt, ss and ff, with the bands unchanged (doc/notes/phase_buffer-mismatch.md).
+
 K_rel at 0.85 V by band at tt:
 
 | Band | 0 | 5 | 10 | 15 |
