@@ -16,14 +16,14 @@ C {iopin.sym} -400 -480 0 0 {name=p9 lab=out}
 C {iopin.sym} -400 -440 0 0 {name=p10 lab=vdd}
 C {iopin.sym} -400 -400 0 0 {name=p11 lab=vss}
 T {bias and enable} -60 -90 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=ib_cp}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ib_cp}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=pbias}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=ib_cp}
 C {lab_pin.sym} 320 30 0 1 {name=l7 lab=vss}
@@ -97,13 +97,13 @@ C {lab_pin.sym} 1220 270 0 1 {name=l51 lab=vmid}
 C {lab_pin.sym} 1220 300 0 1 {name=l52 lab=vdd}
 T {lvt, conducts at vmid} 1160 360 0 0 0.15 0.15 {}
 T {pump switches and sources} -60 510 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 600 0 0 {name=M14 L=0.5 W=8 nf=1 mult=5 model=pfet_01v8_lvt spiceprefix=X
-ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 600 0 0 {name=M14 L=1 W=16 nf=1 mult=5 model=pfet_01v8_lvt spiceprefix=X
+ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 630 0 1 {name=l53 lab=up_drain}
 C {lab_pin.sym} -20 600 0 0 {name=l54 lab=up_gate}
 C {lab_pin.sym} 20 570 0 1 {name=l55 lab=vdd}
 C {lab_pin.sym} 20 600 0 1 {name=l56 lab=vdd}
-T {lvt for headroom at 1.15 V out} -40 660 0 0 0.15 0.15 {}
+T {lvt for headroom at 1.15 V out, 16 um2 units for matching} -40 660 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 600 0 0 {name=M15 L=0.35 W=1 nf=1 mult=5 model=pfet_01v8_lvt spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 320 630 0 1 {name=l57 lab=out}
@@ -117,28 +117,28 @@ C {lab_pin.sym} 620 630 0 1 {name=l61 lab=buffer}
 C {lab_pin.sym} 580 600 0 0 {name=l62 lab=up}
 C {lab_pin.sym} 620 570 0 1 {name=l63 lab=up_drain}
 C {lab_pin.sym} 620 600 0 1 {name=l64 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 900 600 0 0 {name=M17 L=0.15 W=0.42 nf=1 mult=5 model=nfet_01v8 spiceprefix=X
-ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 900 600 0 0 {name=M17 L=0.35 W=1 nf=1 mult=5 model=nfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 920 570 0 1 {name=l65 lab=out}
 C {lab_pin.sym} 880 600 0 0 {name=l66 lab=dn}
 C {lab_pin.sym} 920 630 0 1 {name=l67 lab=down_drain}
 C {lab_pin.sym} 920 600 0 1 {name=l68 lab=vss}
-T {five units, matched to the replica} 860 660 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=M18 L=0.15 W=0.42 nf=1 mult=5 model=nfet_01v8 spiceprefix=X
-ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0}
+T {same gate as the up switch, so equal channel charge} 860 660 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=M18 L=0.35 W=1 nf=1 mult=5 model=nfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1220 570 0 1 {name=l69 lab=buffer}
 C {lab_pin.sym} 1180 600 0 0 {name=l70 lab=dnb}
 C {lab_pin.sym} 1220 630 0 1 {name=l71 lab=down_drain}
 C {lab_pin.sym} 1220 600 0 1 {name=l72 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 600 0 0 {name=M19 L=1 W=2 nf=1 mult=10 model=nfet_01v8 spiceprefix=X
-ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 600 0 0 {name=M19 L=2 W=4 nf=1 mult=10 model=nfet_01v8 spiceprefix=X
+ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1520 570 0 1 {name=l73 lab=down_drain}
 C {lab_pin.sym} 1480 600 0 0 {name=l74 lab=ib_cp}
 C {lab_pin.sym} 1520 630 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 1520 600 0 1 {name=l76 lab=vss}
 T {replica, one fifth of the pump} -60 810 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 900 0 0 {name=M20 L=0.5 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 900 0 0 {name=M20 L=1 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 930 0 1 {name=l77 lab=replica_up}
 C {lab_pin.sym} -20 900 0 0 {name=l78 lab=up_gate}
 C {lab_pin.sym} 20 870 0 1 {name=l79 lab=vdd}
@@ -149,21 +149,21 @@ C {lab_pin.sym} 320 930 0 1 {name=l81 lab=replica}
 C {lab_pin.sym} 280 900 0 0 {name=l82 lab=vss}
 C {lab_pin.sym} 320 870 0 1 {name=l83 lab=replica_up}
 C {lab_pin.sym} 320 900 0 1 {name=l84 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 600 900 0 0 {name=M22 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 600 900 0 0 {name=M22 L=0.35 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 620 870 0 1 {name=l85 lab=replica}
 C {lab_pin.sym} 580 900 0 0 {name=l86 lab=vdd}
 C {lab_pin.sym} 620 930 0 1 {name=l87 lab=replica_down}
 C {lab_pin.sym} 620 900 0 1 {name=l88 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 900 900 0 0 {name=M23 L=1 W=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
-ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 900 900 0 0 {name=M23 L=2 W=4 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
+ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 920 870 0 1 {name=l89 lab=replica_down}
 C {lab_pin.sym} 880 900 0 0 {name=l90 lab=ib_cp}
 C {lab_pin.sym} 920 930 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 920 900 0 1 {name=l92 lab=vss}
 T {matching amplifier, replica to out} -60 1110 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=M24 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=M24 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 1170 0 1 {name=l93 lab=match_tail_n}
 C {lab_pin.sym} -20 1200 0 0 {name=l94 lab=ib_cp}
 C {lab_pin.sym} 20 1230 0 1 {name=l95 lab=vss}
@@ -257,8 +257,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1500 0 0 {name=C1 model=cap_mim_m3_1 W=16
 C {lab_pin.sym} 2100 1470 0 0 {name=l152 lab=match_zero}
 C {lab_pin.sym} 2100 1530 0 0 {name=l153 lab=replica}
 T {buffer amplifier, dump node to out} -60 1710 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1800 0 0 {name=M38 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1800 0 0 {name=M38 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 1770 0 1 {name=l154 lab=buffer_tail_n}
 C {lab_pin.sym} -20 1800 0 0 {name=l155 lab=ib_cp}
 C {lab_pin.sym} 20 1830 0 1 {name=l156 lab=vss}
@@ -348,8 +348,8 @@ C {lab_pin.sym} 20 2430 0 1 {name=l210 lab=buffer}
 C {lab_pin.sym} -20 2400 0 0 {name=l211 lab=buffer_gate}
 C {lab_pin.sym} 20 2370 0 1 {name=l212 lab=vdd}
 C {lab_pin.sym} 20 2400 0 1 {name=l213 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 300 2400 0 0 {name=M53 L=1 W=2 nf=1 mult=11 model=nfet_01v8 spiceprefix=X
-ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 300 2400 0 0 {name=M53 L=2 W=4 nf=1 mult=11 model=nfet_01v8 spiceprefix=X
+ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 320 2370 0 1 {name=l214 lab=buffer}
 C {lab_pin.sym} 280 2400 0 0 {name=l215 lab=ib_cp}
 C {lab_pin.sym} 320 2430 0 1 {name=l216 lab=vss}
@@ -366,3 +366,33 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 2400 0 0 {name=C3 model=cap_mim_m3_1 W=22
 C {lab_pin.sym} 1200 2370 0 0 {name=l223 lab=buffer}
 C {lab_pin.sym} 1200 2430 0 0 {name=l224 lab=vss}
 T {holds the dump node through switching} 1160 2460 0 0 0.15 0.15 {}
+T {switch gate dummies} -60 2610 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2700 0 0 {name=M54 L=0.35 W=1 nf=1 mult=5 model=nfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 2670 0 1 {name=l225 lab=down_drain}
+C {lab_pin.sym} -20 2700 0 0 {name=l226 lab=up}
+C {lab_pin.sym} 20 2730 0 1 {name=l227 lab=down_drain}
+C {lab_pin.sym} 20 2700 0 1 {name=l228 lab=vss}
+T {down switch gate on up, shorted} -40 2760 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 2700 0 0 {name=M55 L=0.35 W=1 nf=1 mult=5 model=nfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 320 2670 0 1 {name=l229 lab=down_drain}
+C {lab_pin.sym} 280 2700 0 0 {name=l230 lab=upb}
+C {lab_pin.sym} 320 2730 0 1 {name=l231 lab=down_drain}
+C {lab_pin.sym} 320 2700 0 1 {name=l232 lab=vss}
+T {down switch gate on upb, shorted} 260 2760 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 2700 0 0 {name=M56 L=0.35 W=0.9 nf=1 mult=5 model=pfet_01v8_lvt spiceprefix=X
+ad=0.261 as=0.261 pd=2.38 ps=2.38 nrd=0.3222 nrs=0.3222 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 620 2730 0 1 {name=l233 lab=up_drain}
+C {lab_pin.sym} 580 2700 0 0 {name=l234 lab=dn}
+C {lab_pin.sym} 620 2670 0 1 {name=l235 lab=up_drain}
+C {lab_pin.sym} 620 2700 0 1 {name=l236 lab=vdd}
+T {up switch gate on dn, shorted} 560 2760 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 2700 0 0 {name=M57 L=0.35 W=0.9 nf=1 mult=5 model=pfet_01v8_lvt spiceprefix=X
+ad=0.261 as=0.261 pd=2.38 ps=2.38 nrd=0.3222 nrs=0.3222 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 920 2730 0 1 {name=l237 lab=up_drain}
+C {lab_pin.sym} 880 2700 0 0 {name=l238 lab=dnb}
+C {lab_pin.sym} 920 2670 0 1 {name=l239 lab=up_drain}
+C {lab_pin.sym} 920 2700 0 1 {name=l240 lab=vdd}
+T {up switch gate on dnb, shorted} 860 2760 0 0 0.15 0.15 {}
+T {pfet dummies 0.9 um wide: a shorted dummy stays in triode and holds more charge than a switch that turns off} -40 2800 0 0 0.15 0.15 {}
