@@ -97,13 +97,13 @@ C {lab_pin.sym} 1220 270 0 1 {name=l51 lab=vmid}
 C {lab_pin.sym} 1220 300 0 1 {name=l52 lab=vdd}
 T {lvt, conducts at vmid} 1160 360 0 0 0.15 0.15 {}
 T {pump switches and sources} -60 510 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 600 0 0 {name=M14 L=1 W=16 nf=1 mult=5 model=pfet_01v8_lvt spiceprefix=X
-ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 600 0 0 {name=M14 L=0.75 W=12 nf=1 mult=5 model=pfet_01v8_lvt spiceprefix=X
+ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 630 0 1 {name=l53 lab=up_drain}
 C {lab_pin.sym} -20 600 0 0 {name=l54 lab=up_gate}
 C {lab_pin.sym} 20 570 0 1 {name=l55 lab=vdd}
 C {lab_pin.sym} 20 600 0 1 {name=l56 lab=vdd}
-T {lvt for headroom at 1.15 V out, 16 um2 units for matching} -40 660 0 0 0.15 0.15 {}
+T {lvt for headroom at 1.15 V out, 9 um2 units for matching} -40 660 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 600 0 0 {name=M15 L=0.35 W=1 nf=1 mult=5 model=pfet_01v8_lvt spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 320 630 0 1 {name=l57 lab=out}
@@ -137,8 +137,8 @@ C {lab_pin.sym} 1480 600 0 0 {name=l74 lab=ib_cp}
 C {lab_pin.sym} 1520 630 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 1520 600 0 1 {name=l76 lab=vss}
 T {replica, one fifth of the pump} -60 810 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 900 0 0 {name=M20 L=1 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 900 0 0 {name=M20 L=0.75 W=12 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 930 0 1 {name=l77 lab=replica_up}
 C {lab_pin.sym} -20 900 0 0 {name=l78 lab=up_gate}
 C {lab_pin.sym} 20 870 0 1 {name=l79 lab=vdd}
