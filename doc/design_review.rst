@@ -223,10 +223,14 @@ exists.
        mismatch. The pump rows were measured with gate dummies that cells/cp.sch did not
        hold.
      - high
-     - Each detector output drives the same switch gates, by gate dummies or by drivers
-       sized to their loads. Not built yet (signoff/pending, pump_switch_loads).
-     - ``make pump-skew`` under 2 ps from 0.55 to 1.15 V at every corner, and the pump
-       rows measured again on the committed netlist.
+     - Each of up, upb, dn and dnb drives one set of up and one set of down switch gates,
+       through the gate dummies M54 to M57 (the pfet dummies 0.9 um wide, because a
+       shorted dummy holds more charge than a switch that turns off), and the detector's
+       output chain is widened to that load (output inverters three units, the rest of
+       the chain two).
+     - ``make pump-skew`` on the schematic: every skew from 0.55 to 1.15 V within 1.41 ps
+       at tt, ss and ff (largest at ss, 0.85 V, falling edges). The pump rows were measured
+       again on the committed netlist (R20).
    * - R20
      - Up switches carry about 7 to 12 fC of channel charge, down switches about 3 fC,
        and how it splits into the output moves with vctrl and with the extracted
@@ -235,12 +239,16 @@ exists.
        ss mismatch sample reached 112 ps. A 4 um2 replica unit gives about 3 % of current
        sigma, 30 ps at 3 sigma over a 330 ps reset pulse.
      - high
-     - Equal channel charge on both sides, larger replica and source units, the reset
-       pulse as short as the overlap row allows, so that the static phase error with
-       mismatch stays under 30 ps on the schematic. Not built yet (signoff/pending,
-       pump_matching).
-     - Pump bench mismatch rows on the schematic, then on the extracted detector and
-       pump, at every corner.
+     - The down switches have the up switches' gate (W 1 um, L 0.35 um), so equal
+       channel charge near the window centre. Source and replica source units of 9 um²,
+       sink and replica sink units of 8 um² (a current sigma of about 2.7 % against 4.7 %
+       by hand). The reset path is widened, so the pulse is 230, 296 and 180 ps at tt, ss
+       and ff, the shortest 171 ps against the overlap row's 150 ps.
+     - Pump bench on the schematic (``signoff sim signoff/pll.toml pump --corner c``):
+       static phase error 11.5, 10.7 and 10.8 ps nominal, and the worst of the eight
+       mismatch samples 22.3, 23.8 and 20.2 ps at tt, ss and ff, under the 30 ps aim.
+       The extracted detector and pump are not run yet (signoff/pending,
+       layout_in_loop).
    * - R21
      - The phase buffer's first stage (2.6/3.0 um at L 0.15) has about 8.3 mV of threshold
        sigma, so its delay sigma is 1.2 to 1.4 ps, and the worst adjacent spacing of

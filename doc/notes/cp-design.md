@@ -1,8 +1,10 @@
 # Charge pump
 
-The pump steers two fixed currents. An up source (M14, pfet_01v8_lvt) and a down sink (M19, nfet_01v8) run all the time, and each feeds a pair of switches. With up high, M15 passes the source current into out, and with up low M16 dumps it into the buffer node. The down side does the same with M17 and M18. The buffer node is held at the voltage of out by a unity-gain buffer amplifier, so the idle branch drains stay at the output voltage and no charge is shared when a switch turns on.
+The pump steers two fixed currents. An up source (M14, pfet_01v8_lvt, five units of W 12 um, L 0.75 um) and a down sink (M19, nfet_01v8, ten units of W 4 um, L 2 um) run all the time, and each feeds a pair of switches. Every switch is five units of W 1 um, L 0.35 um, pfet_01v8_lvt on the up side and nfet_01v8 on the down side, so the two sides carry equal channel charge near the window centre. With up high, M15 passes the source current into out, and with up low M16 dumps it into the buffer node. The down side does the same with M17 and M18. The buffer node is held at the voltage of out by a unity-gain buffer amplifier, so the idle branch drains stay at the output voltage and no charge is shared when a switch turns on.
 
-A replica branch (M20 to M23, one fifth of the pump) carries the same devices in the on state. The matching amplifier drives the gate of both sources (up_gate) until the replica node equals out. The up and down currents are then equal at whatever voltage out has, and the finite output resistance of source and sink cancels. The sinks mirror ib_cp, which ends in the diode M1 (W 2 um, L 1 um), so the pump current is 10 x ib_cp.
+A replica branch (M20 to M23, one fifth of the pump) carries the same devices in the on state. The matching amplifier drives the gate of both sources (up_gate) until the replica node equals out. The up and down currents are then equal at whatever voltage out has, and the finite output resistance of source and sink cancels. The sinks mirror ib_cp, which ends in the diode M1 (W 4 um, L 2 um), so the pump current is 10 x ib_cp. The source and sink units are sized for matching (Pump matching and the static phase error with mismatch).
+
+Each of up, upb, dn and dnb drives one set of up switch gates and one set of down switch gates. The four gate dummies M54 to M57 (five units each, the pfet dummies 0.9 um wide) have drain and source shorted on up_drain or down_drain, so they never conduct (Switch gate load on the detector's outputs).
 
 ## Ports
 
@@ -21,7 +23,7 @@ The subcircuit port order is `up upb dn dnb en preset vmid ib_cp out vdd vss`.
 
 ## Amplifiers
 
-Both amplifiers have an NMOS pair (nfet_01v8_lvt, W 4 um, L 0.5 um) and a PMOS pair (pfet_01v8_lvt, W 8 um, L 0.5 um, body on the tail) in parallel, each pair with a 5 uA tail. Every input drain ends on a diode, and the four diode currents are folded onto one PMOS and one NMOS mirror at the output. The output can then swing from one saturation voltage above vss to one below vdd, independent of the input common mode. The matching amplifier is the first stage of a two-stage loop whose second stage is the replica source. The buffer amplifier drives its own class A stage (M52, six source units, and M53, eleven sink units), which can sink the whole up current while only dn is on. Both loops use Miller compensation, 0.5 pF with a res_high_po zero resistor. A 1 pF MIM capacitor (C3) holds the buffer node through the switching edges. Neither loop includes out, so the loop filter's C1 does not affect their stability.
+Both amplifiers have an NMOS pair (nfet_01v8_lvt, W 4 um, L 0.5 um) and a PMOS pair (pfet_01v8_lvt, W 8 um, L 0.5 um, body on the tail) in parallel, each pair with a 5 uA tail. Every input drain ends on a diode, and the four diode currents are folded onto one PMOS and one NMOS mirror at the output. The output can then swing from one saturation voltage above vss to one below vdd, independent of the input common mode. The matching amplifier is the first stage of a two-stage loop whose second stage is the replica source. The buffer amplifier drives its own class A stage (M52, six source units, and M53, eleven sink units of W 4 um, L 2 um), which can sink the whole up current while only dn is on. Both loops use Miller compensation, 0.5 pF with a res_high_po zero resistor. A 1 pF MIM capacitor (C3) holds the buffer node through the switching edges. Neither loop includes out, so the loop filter's C1 does not affect their stability.
 
 ## Headroom at 1.71 V
 
@@ -29,12 +31,12 @@ Regular pfet_01v8 devices need 1.1 to 1.36 V of source-gate voltage at the pump'
 
 | Point | Device | Hand estimate | Simulated, ss 1.71 V 105 C | Simulated, ss 1.71 V -40 C |
 |---|---|---|---|---|
-| out 1.15 V, up on | source M14, vsd against vdsat | 0.56 V less a 0.15 V switch drop, vdsat 0.25 V | 0.369 V, vdsat 0.244 V | 0.385 V, vdsat 0.156 V |
-| out 0.55 V, dn on | sink M19, vds against vdsat | 0.55 V less a 0.07 V switch drop, vdsat 0.22 V | 0.397 V, vdsat 0.223 V | 0.423 V, vdsat 0.147 V |
+| out 1.15 V, up on | source M14, vsd against vdsat | 0.56 V less a 0.15 V switch drop, vdsat 0.25 V | 0.365 V, vdsat 0.234 V | 0.382 V, vdsat 0.159 V |
+| out 0.55 V, dn on | sink M19, vds against vdsat | 0.55 V less a 0.1 V switch drop, vdsat 0.22 V | 0.450 V, vdsat 0.223 V | 0.481 V, vdsat 0.145 V |
 | out 0.55 V | input pairs | NMOS pair off below about 0.7 V at -40 C | both pairs conduct | PMOS pair 1.9 uA, NMOS pair 0.47 uA |
 | out 1.15 V | input pairs | PMOS pair off above about 0.8 V at -40 C | both pairs conduct | NMOS pair 1.95 uA, PMOS pair 0.33 uA |
 
-At the window ends the switch opposite the voltage works as a cascode (up_drain stays near 1.0 V with out at 0.55 V, down_drain near 0.55 V with out at 1.15 V), so the other device of each branch keeps its margin. The vsd and vds columns are the bench's source_vsd_min_v and sink_vds_min_v. The vdsat values and the pair currents come from ngspice operating points of the same schematic, read from the device models in a design run rather than a bench.
+At the window ends the switch opposite the voltage works as a cascode (up_drain stays near 1.0 V with out at 0.55 V, down_drain near 0.55 V with out at 1.15 V), so the other device of each branch keeps its margin. The vsd and vds columns are the bench's source_vsd_min_v and sink_vds_min_v. The vdsat values come from ngspice operating points of the same schematic (out held, the switches of one side on), read from the device models in a design run rather than a bench. The pair currents were read the same way on the pump before its source, sink and down switch units were resized (Pump matching and the static phase error with mismatch), and were not read again.
 
 ## Results
 
@@ -42,20 +44,22 @@ At the window ends the switch opposite the voltage works as a cascode (up_drain 
 
 | Figure | tt | ss | ff | ss -40 C | ff 1.71 V 105 C | ss, res/cap low | ff, res/cap high |
 |---|---|---|---|---|---|---|---|
-| iup over the window, uA | 96.5 to 99.3 | 95.3 to 97.7 | 96.9 to 100.4 | 95.5 to 97.0 | 96.7 to 100.0 | 95.3 to 97.7 | 96.9 to 100.4 |
-| idn over the window, uA | 96.5 to 99.2 | 95.3 to 97.6 | 96.9 to 100.3 | 95.5 to 97.0 | 96.7 to 99.7 | 95.3 to 97.6 | 96.9 to 100.3 |
-| mismatch_max_pct | 0.089 | 0.108 | 0.108 | 0.026 | 0.294 | 0.108 | 0.108 |
-| net_charge_fc | -0.22 | -0.14 | -0.26 | -0.31 | -0.02 | -0.14 | -0.26 |
-| supply_uw, idle, ib included | 504 | 476 | 530 | 460 | 491 | 476 | 530 |
+| iup over the window, uA | 98.2 to 100.0 | 98.0 to 99.6 | 98.2 to 100.6 | 97.8 to 99.0 | 98.3 to 100.2 | 98.0 to 99.6 | 98.2 to 100.6 |
+| idn over the window, uA | 98.2 to 100.0 | 98.0 to 99.5 | 98.2 to 100.5 | 97.8 to 99.0 | 98.4 to 100.0 | 98.0 to 99.5 | 98.2 to 100.5 |
+| mismatch_max_pct | 0.043 | 0.059 | 0.050 | 0.008 | 0.138 | 0.059 | 0.050 |
+| source_vsd_min_v / sink_vds_min_v | 0.488 / 0.486 | 0.365 / 0.450 | 0.607 / 0.510 | 0.382 / 0.481 | 0.409 / 0.469 | 0.365 / 0.450 | 0.607 / 0.510 |
+| net_charge_fc | -0.12 | -0.10 | -0.06 | -0.33 | 0.12 | -0.10 | -0.06 |
+| supply_uw, idle, ib included | 508 | 481 | 534 | 470 | 489 | 481 | 534 |
 | preset_max_kohm | 1.65 | 2.84 | 0.82 | 5.36 | 1.64 | 2.84 | 0.82 |
-| off_leak_max_na, en low | 0.43 | 6.9 | 0.005 | 0.004 | 365 | 6.9 | 0.005 |
-| replica_overshoot_pct | 0.21 | 0.42 | 0.07 | 0.52 | 0.33 | 0.15 | 0.27 |
-| buffer_overshoot_pct | 0.38 | 0.53 | 0.17 | 0.57 | 0.59 | 0.44 | 0.33 |
-| buffer_glitch_mv | 2.1 | 2.1 | 2.1 | 1.1 | 4.5 | 2.7 | 1.7 |
+| off_leak_max_na, en low | 0.21 | 3.9 | 0.005 | 0.004 | 210 | 3.9 | 0.005 |
+| replica_overshoot_pct | 0.15 | 0.37 | 0.03 | 0.41 | 0.36 | 0.08 | 0.22 |
+| buffer_overshoot_pct | 0.40 | 0.56 | 0.14 | 0.47 | 1.99 | 0.56 | 0.32 |
+| replica_settle_ns / buffer_settle_ns | 24 / 29 | 28 / 29 | 18 / 26 | 29 / 29 | 27 / 31 | 22 / 31 | 25 / 27 |
+| buffer_glitch_mv | 1.4 | 1.4 | 1.7 | 1.0 | 2.6 | 1.8 | 1.4 |
 
-The net charge is one 20 ns cycle with up and dn both on for 300 ps from 50 ohm, 50 ps sources, against 30 fC delivered by each side. The overshoot is the worst of 20 mV steps on out at 0.55, 1.15 and 0.85 V, and the followers settle to 5 % in 20 to 30 ns.
+The net charge is one 20 ns cycle with up and dn both on for 300 ps from 50 ohm, 50 ps sources, against 30 fC delivered by each side. The overshoot is the worst of 20 mV steps on out at 0.55, 1.15 and 0.85 V, and the followers settle to 5 % in 18 to 31 ns. Units of 16 um² in the source and its replica loaded up_gate enough to overshoot the replica by 6.2 % at ff 1.71 V 105 C, so the source units are 9 um² (Pump matching and the static phase error with mismatch).
 
-With en low the currents are off, but the lvt source (W 40 um) still leaks into its drain. With the switches at the detector's reset state this reaches out as 365 nA at ff 1.71 V 105 C and 7 nA at ss. With the up switch held on it is 1 uA (off_leak_forced_max_na). While en is high the idle leakage into out stays below 0.03 nA at every corner, because the idle switches see no drain-source voltage.
+With en low the currents are off, but the lvt source (W 60 um) still leaks into its drain. With the switches at the detector's reset state this reaches out as 210 nA at ff 1.71 V 105 C and 3.9 nA at ss. With the up switch held on it is 359 nA (off_leak_forced_max_na). While en is high the idle leakage into out stays below 0.03 nA at every corner, because the idle switches see no drain-source voltage.
 
 ## Enable and tail
 
@@ -68,11 +72,22 @@ The deck raises the bias en, fast and cp_en together at 10 ns, and from 30 ns gi
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | enable_settle_ns | 140 | 180 | 100 |
-| pulse_up_fc, settled | 100.8 | 80.5 | 125.5 |
-| pulse_down_fc, settled | -96.0 | -76.9 | -122.5 |
-| tail_up_pct at 0.55, 0.85, 1.15 V | 0.42, 0.27, 0.32 | 0.76, 0.64, 0.62 | 0.47, 0.22, 0.42 |
-| tail_down_pct at 0.55, 0.85, 1.15 V | 0.49, 0.43, 0.39 | 0.59, 0.63, 0.70 | 0.56, 0.39, 0.45 |
+| pulse_up_fc, settled | 101.8 | 82.9 | 122.9 |
+| pulse_down_fc, settled | -96.0 | -77.4 | -122.0 |
+| tail_up_pct at 0.55, 0.85, 1.15 V | 1.02, 0.90, 0.93 | 1.12, 1.01, 0.93 | 0.56, 0.59, 0.52 |
+| tail_down_pct at 0.55, 0.85, 1.15 V | 1.48, 0.84, 0.87 | 0.53, 0.85, 0.88 | 0.08, 0.62, 0.44 |
 
-At tt the first pulse after the enable delivered a quarter of its settled charge and the second 1.7 times it, while the bias and the replica and buffer amplifiers settled. After 100 to 180 ns every pulse is within 2 %, which is short against the 2 us bias wait. The tails stay under 0.8 %, so a settled pump's correction lands in its own reference period, and the amplifiers needed no change. A down pulse delivers about 5 % less than an up pulse of the same input width, because the detector's outputs and the two switch types turn on and off at different speeds. That difference is part of the detector and pump's zero-charge offset (Sign of the pump's correction at ss and ff).
+At tt the first pulse after the enable delivered a quarter of its settled charge and the second 1.7 times it, while the bias and the replica and buffer amplifiers settled (the pump before its matching, same command). After 100 to 180 ns every pulse is within 2 %, which is short against the 2 us bias wait. A down pulse delivers about 5 % less than an up pulse of the same input width, because the detector's outputs and the two switch types turn on and off at different speeds. That difference is part of the detector and pump's zero-charge offset (Sign of the pump's correction at ss and ff).
 
-Not yet run: mismatch samples, noise, the extracted layout, and unequal edges or skew between up and upb.
+The tails are up to 1.5 % of a 1 ns pulse (1.4 fC at tt, 0.55 V, down), against under 0.8 % before the pump's matching (0.27 to 0.76 % at the three corners). After a pulse both output switches are off, so the tail reaches out through the off switches' drain capacitance while the dump node and up_drain and down_drain recover from the switching edges. Design runs of the same command at tt, each with one change put back:
+
+| Pump and detector | tail_up_pct at 0.55, 0.85, 1.15 V | tail_down_pct at 0.55, 0.85, 1.15 V |
+|---|---|---|
+| as built | 1.02, 0.90, 0.93 | 1.48, 0.84, 0.87 |
+| source units of W 8 um, L 0.5 um | 1.04, 0.92, 0.93 | 1.45, 0.81, 0.84 |
+| down switches and nfet dummies of W 0.42 um, L 0.15 um | 0.72, 0.53, 0.63 | 0.90, 0.74, 0.76 |
+| the detector's output chain and reset path as before | 0.74, 0.68, 0.71 | 0.78, 0.37, 0.34 |
+
+The larger down switches and the detector's faster, larger edges each add about half of the increase, and the larger source adds none. The tail is counted in the pump bench's charge per cycle, so the static phase error includes it. For the loop's dynamics, 1.5 % of a correction arriving 5 to 20 ns late is a delay of about 0.2 ns on average, small against the 1 ns of loop delay that the filter's margin allows for. It was left as it is.
+
+Not yet run: noise, the extracted layout, and unequal edges or skew between up and upb in this bench. Mismatch samples of the whole detector and pump are in the pump bench (Static phase error and reference spur).

@@ -34,3 +34,5 @@ That start was checked with the preset deck, the filter starting full instead of
 Where the leak is large, vctrl is within 0.2 mV of vmid when the first count starts, against the 10 mV that design review R15 allows. The leak therefore does not matter while the loop is open, and the pump is unchanged.
 
 At ss, -40 C a filter that starts at vdd is 13.2 mV above vmid at 3 us. The pump's leak there is 4 pA, so it cannot fill the filter, but a filter left floating for a long time off may stand anywhere between the rails, so this is a limit of the preset from above rather than of the pump. It is recorded here and not mended.
+
+With the source resized for matching (five units of W 12 um, L 0.75 um, W 60 um in all) the same command gives 210 nA at ff 1.71 V 105 C and 3.9 nA at ss (Charge pump, Results).

@@ -8,7 +8,23 @@ The phase error comes from one run of bench/pump_charge.sp, the deck that model/
 
 The deck runs under a tight truncation error (trtol 1, reltol 1e-4) on KLU. KLU gave the same zero-charge offsets to the printed 0.001 ps as the default solver at tt.
 
-Before this deck the bench drove fb through 50 ohm with a linear 100 ps edge (60 ps from 20 to 80 %), stepped it to -60, -20 and +20 ps and made a secant run at the interpolated zero. The zero-charge offset depends on the shape of the fb edge, not only on its rise time, and by a different amount at each corner. On the tanh edge the offsets moved by -0.30 ps for each ps of fbrise at tt, -0.35 to -0.38 ps at ss and -0.21 to -0.24 ps at ff, and the fbrise that met the linear edge's offsets on average over the window was 54.7 ps at tt, 51.8 ps at ss and 60.5 ps at ff (runs of the deck with fbrise from 40 to 70 ps and of the former bench's own search, `CORNER=c`, schematic). No single rise matches all three within 0.5 ps. 55 ps keeps every level within 1.3 ps, so the bench takes 55 ps, and the ripple runs below take the same edge. The counters' own edge (about 150 ps) gives offsets of -24.7 to -31.7 ps over the window at tt (the deck as model/fit.py runs it, four levels with the dense pass, `CORNER=tt`, schematic), so the bench's faster edge is not the loop's.
+Before this deck the bench drove fb through 50 ohm with a linear 100 ps edge (60 ps from 20 to 80 %), stepped it to -60, -20 and +20 ps and made a secant run at the interpolated zero. The zero-charge offset depends on the shape of the fb edge, not only on its rise time, and by a different amount at each corner. On the tanh edge the offsets moved by -0.30 ps for each ps of fbrise at tt, -0.35 to -0.38 ps at ss and -0.21 to -0.24 ps at ff, and the fbrise that met the linear edge's offsets on average over the window was 54.7 ps at tt, 51.8 ps at ss and 60.5 ps at ff (runs of the deck with fbrise from 40 to 70 ps and of the former bench's own search, `CORNER=c`, schematic). No single rise matches all three within 0.5 ps. 55 ps keeps every level within 1.3 ps, so the bench takes 55 ps, and the ripple runs below take the same edge. The counters' own edge (about 150 ps) gives offsets of -24.7 to -31.7 ps over the window at tt (the deck as model/fit.py runs it, four levels with the dense pass, `CORNER=tt`, schematic), so the bench's faster edge is not the loop's (Feedback edge and the loop's offset).
+
+## Feedback edge and the loop's offset
+
+The loop bench's transistor runs settle at a static offset of -33, -46 and -23 ps at tt, ss and ff (Sign of the pump's correction at ss and ff), while this bench reads about -11 ps at the lock points. The difference is the rate of the feedback edge against that of the reference edge. In the loop fb comes from the counters' output stage, whose edge rises in 153, 183 and 132 ps (20 to 80 %) at tt, ss and ff, against the reference's 60 ps. The detector's flip-flops switch away from mid-swing, so a slower edge reaches their threshold later than its mid-swing crossing, and the loop settles with fb earlier by that difference. Runs of this bench's charge deck with the matched pump and detector, schematic, zero-charge offset over the window (ps):
+
+| Corner | fb 20 to 80 %, ref 20 to 80 % | 0.55 V | 0.85 V | 1.15 V | largest |
+|---|---|---|---|---|---|
+| tt | 55 ps tanh, 60 ps linear (the bench) | 6.84 | -5.81 | -11.48 | 11.48 |
+| tt | 153 ps tanh, 60 ps linear | -22.23 | -31.61 | -35.23 | 35.23 |
+| tt | 153 ps tanh, 153 ps linear | 8.96 | -3.35 | -9.14 | 9.14 |
+| ss | 183 ps tanh, 60 ps linear | -30.58 | -43.01 | -46.38 | 46.38 |
+| ss | 183 ps tanh, 183 ps linear | 10.96 | -3.11 | -7.49 | 10.96 |
+| ff | 132 ps tanh, 60 ps linear | -14.91 | -22.19 | -26.72 | 26.72 |
+| ff | 132 ps tanh, 132 ps linear | 7.71 | -2.75 | -10.06 | 10.06 |
+
+The runs were made with bench/pump.py's phase_error on a copy of bench/pump_charge.sp whose reference source had the longer linear edge, `CORNER=c`, one ngspice run a case. With equal edges at both inputs the offsets return to within 4 ps of the bench's own, whatever the edge rate, so the pump and the detector's two paths agree and the loop's offset comes from the edges. The bench's 55 ps feedback edge is close to its 60 ps reference edge, so its static phase error is that of equal input edges. With the counters' edge against this reference the nominal offset reaches 35, 46 and 27 ps at tt, ss and ff, and with the samples' sigma of 5 to 8 ps the worst of eight would exceed the 30 ps aim at every corner and could reach the 60 ps limit at ss. What the loop sees depends on the reference edge that the chip delivers, which the specification does not give, so the bench keeps equal edges and the figure here is the detector and pump's own offset. An input stage that switches at mid-swing on both detector inputs, or a reference buffer with the counters' output stage, would remove the difference; neither is designed yet.
 
 ## Reference spur
 
@@ -21,6 +37,57 @@ The ripple run holds the detector, the pump and the filter at that lock vctrl (e
 A microvolt ripple needs reltol 1e-5: at 1e-4 single cycles scattered by up to 30 % (ss, N = 13). At 1e-5 the single-cycle amplitudes settle by a factor of about 0.4 a cycle from the start. In the former bench's twelve-cycle runs, the cycles from the fifth on lay within 0.23 % of each other at every corner and N, and the fourth cycle 0.1 to 0.5 % below their settled value.
 
 ## Results
+
+`signoff sim signoff/pll.toml pump --corner c -j 1`, with the row's eight mismatch samples, schematic of every block, with the pump's gate dummies, its equal switches and its larger source, sink and replica units, and the detector's widened output chain and reset path (Pump matching and the static phase error with mismatch).
+
+Zero-charge offset over the control window, nominal (ps, positive is fb late):
+
+| vctrl (V) | tt | ss | ff |
+|---|---|---|---|
+| 0.55 | 6.837 | 7.949 | 7.095 |
+| 0.65 | 3.704 | 3.932 | 4.399 |
+| 0.75 | -0.354 | -1.094 | 1.331 |
+| 0.85 | -5.813 | -6.594 | -3.427 |
+| 0.95 | -9.766 | -9.702 | -8.057 |
+| 1.05 | -11.307 | -10.692 | -10.079 |
+| 1.15 | -11.484 | -10.511 | -10.779 |
+| phase_error_ps (limit 60) | 11.484 | 10.692 | 10.779 |
+
+The offset now falls by 18 ps over the window, against 7 ps before, because the nfet down switches' channel charge falls as vctrl rises while the up switches' rises. The two are equal near 0.75 V.
+
+Static phase error with mismatch, phase_error_signed_ps of each sample (ps, limit 60 in magnitude, aim 30 on the schematic):
+
+| Corner | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | worst | sigma at 1.15 V |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -13.10 | -17.06 | -15.59 | -22.34 | 7.66 | -14.33 | -10.66 | -15.10 | 22.34 | 6.22 |
+| ss | -14.46 | -17.80 | -15.06 | -23.81 | 11.03 | -17.09 | -11.05 | -16.79 | 23.81 | 7.91 |
+| ff | -10.81 | -15.13 | -14.54 | -20.19 | 7.05 | -11.75 | -8.59 | -13.10 | 20.19 | 5.13 |
+
+Reference spur, nominal (limit -35 dBc):
+
+| Corner | N | band | lock vctrl (V) | gain (MHz/V) | zero-charge offset (ps) | ripple A1 (uV) | spur_dbc |
+|---|---|---|---|---|---|---|---|
+| tt | 12 | 6 | 0.8467 | 392 | -5.63 | 4.66 | -94.78 |
+| tt | 13 | 7 | 0.8877 | 399 | -7.30 | 4.36 | -95.19 |
+| tt | 14 | 9 | 0.8164 | 462 | -3.98 | 3.99 | -94.68 |
+| tt | 15 | 10 | 0.8209 | 494 | -4.22 | 4.08 | -93.92 |
+| tt | 16 | 11 | 0.8126 | 522 | -3.77 | 3.94 | -93.75 |
+| ss | 12 | 10 | 0.8504 | 361 | -6.61 | 2.26 | -101.77 |
+| ss | 13 | 11 | 0.8562 | 387 | -6.79 | 2.15 | -101.59 |
+| ss | 14 | 12 | 0.8421 | 433 | -6.16 | 2.24 | -100.28 |
+| ss | 15 | 13 | 0.8085 | 469 | -4.31 | 2.39 | -99.00 |
+| ss | 16 | 13 | 0.9174 | 453 | -8.69 | 1.58 | -102.88 |
+| ff | 12 | 0 | 0.8254 | 411 | -2.26 | 7.05 | -90.76 |
+| ff | 13 | 2 | 0.8271 | 445 | -2.34 | 7.16 | -89.95 |
+| ff | 14 | 3 | 0.8759 | 446 | -4.62 | 9.80 | -87.19 |
+| ff | 15 | 5 | 0.8445 | 503 | -3.17 | 8.25 | -87.64 |
+| ff | 16 | 6 | 0.8708 | 510 | -4.39 | 9.54 | -86.26 |
+
+The bands and lock voltages are those of the former pump. The ripple fell at tt and ss and rose by up to 35 % at ff, so the worst spur is -86.3 dBc at ff and N = 16, 51 dB inside the limit.
+
+CPU seconds on one thread: 150.7, 157.4 and 183.6 s nominal at tt, ss and ff (of which the phase error 33.0, 35.9 and 34.8 s), and 27.5 to 43.2 s a mismatch sample, with the machine shared with other simulations.
+
+## Results of the pump before its matching
 
 `signoff sim signoff/pll.toml pump --corner c --samples 0` at each corner, and `--corner tt` and `--corner ff` for the eight mismatch samples, schematic of every block, on commit bd009c5 of this bench (commit 962dcb1 sizes the trials by the codes already run and gave the same figures at ff). The former bench's figures in brackets come from the same command on the bench before it (commit 66226d1), with the linear fb edge.
 

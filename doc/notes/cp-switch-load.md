@@ -1,6 +1,6 @@
 # Switch gate load on the detector's outputs
 
-The dummies below are not part of the design yet (signoff/pending, pump_switch_loads). With the models of I times the pulse width, the loop bench's ten transistor cycles then missed the model comparison at tt and ff (26 % of a 50 ps step, against 8.7 % without them at tt), because the dummies move the detector and pump's zero-charge offset and gain near lock, which those models did not carry. The models now carry the measured charge, and in a design run with the dummies the comparison read 0.5 to 4.1 % at tt, ss and ff (Model agreement in the loop bench, Design run with the pump's gate dummies), so the dummies can go into the pump with the other held-back repairs.
+Each of up, upb, dn and dnb drives one set of up switch gates and one set of down switch gates, through the gate dummies M54 to M57 of cells/cp.sch, and the detector's output chain is widened to that load (In the design, below). The sections before it record how the skew was found and the dummies sized, with the switches and the detector as they were then.
 
 The detector drives the pump's switches directly: up and upb the two up switches (M16, M15), dn and dnb the two down switches (M17, M18). With the detector driving the pump, up reached mid-swing later than dn, and upb later than dnb.
 
@@ -100,3 +100,45 @@ The two detector versions above were revisions made for the detector's layout, w
 
 From 0.55 to 0.85 V, where the bands lock (0.78 to 0.88 V), every skew is under 1.1 ps. At 1.15 V the rising edges still differ by up to 4.9 ps at ss, over the 2 ps aim, because this detector's small output inverters follow the up switches' channel charge, which grows with the output voltage. The wider output chain of the revised detector brings that to 1.9 ps. The static phase error over the whole window includes it.
 
+
+## In the design
+
+The down switches now have the up switches' gate (Pump matching and the static phase error with mismatch), so each set of dummies copies a switch of W 1 um, L 0.35 um.
+
+| Device | Type and size | Gate | Drain, source | Body |
+|---|---|---|---|---|
+| M54 | nfet_01v8, W 1 um, L 0.35 um, 5 units | up | down_drain | vss |
+| M55 | nfet_01v8, W 1 um, L 0.35 um, 5 units | upb | down_drain | vss |
+| M56 | pfet_01v8_lvt, W 0.9 um, L 0.35 um, 5 units | dn | up_drain | vdd |
+| M57 | pfet_01v8_lvt, W 0.9 um, L 0.35 um, 5 units | dnb | up_drain | vdd |
+
+The detector's output inverters have three units and the rest of its output chain two (Phase-frequency detector, Sizes that set the timing). Design runs of `CORNER=c python3 bench/pump.py --skew` on the way there, schematic, the largest skew of the twelve at each corner (ps):
+
+| Dummies | Detector output chain | tt | ss | ff |
+|---|---|---|---|---|
+| 4 nfet and 4 pfet units of the switches | as before | -4.71 | -5.65 | -4.10 |
+| 5 and 5 | as before | -3.37 | -3.78 | -2.94 |
+| 5 and 5 | two units | -2.02 | -2.33 | -1.79 |
+| 5 and 5 | two units, output inverters three | -1.88 | -2.17 | -1.65 |
+| 5 nfet and 4 pfet | two units, output inverters three | 2.12 | 2.59 | 1.91 |
+| 5 nfet and 5 pfet of W 0.9 um (kept) | two units, output inverters three, reset path as before | 1.05 | 1.48 | 0.89 |
+
+With every dummy a full copy, up and upb still rose 2 to 4 ps early against dn and dnb, mostly on the rising edges, and the first pfet dummy unit moved the skew by about 2.6 ps. A shorted dummy stays in triode through the whole edge, so pfet dummies of 0.9 um stand in for the switches' 1 um.
+
+`CORNER=c python3 bench/pump.py --skew` (`make pump-skew`), schematic, the committed detector and pump (ps):
+
+| Corner | output | rise | fall | upb fall | upb rise |
+|---|---|---|---|---|---|
+| tt | 0.55 V | -0.82 | 0.48 | -0.29 | -0.34 |
+| tt | 0.85 V | -0.81 | 0.98 | 0.11 | -0.19 |
+| tt | 1.15 V | 0.17 | 1.02 | 0.22 | 0.90 |
+| ss | 0.55 V | -0.86 | 0.82 | -0.05 | -0.44 |
+| ss | 0.85 V | -0.76 | 1.41 | 0.52 | -0.22 |
+| ss | 1.15 V | 0.52 | 1.24 | 0.48 | 1.15 |
+| ff | 0.55 V | -0.70 | 0.28 | -0.41 | -0.20 |
+| ff | 0.85 V | -0.69 | 0.68 | -0.18 | -0.11 |
+| ff | 1.15 V | 0.09 | 0.86 | 0.08 | 0.77 |
+
+Every skew is within 1.41 ps over the whole window at every corner. The run takes 20 to 22 s of CPU a corner.
+
+Under this load the complement edges (up against upb, dn against dnb, read from the same deck in design runs) now agree between the two sides within 1.5 ps. up rises 6 to 15 ps before upb falls and falls 5 to 19 ps after upb rises at tt and ss, and dn and dnb do the same, so both sides break before they make by the same time. With the pump and detector as they were, up against upb reached 24 ps at ff and 1.15 V while dn against dnb stayed within 12 ps.

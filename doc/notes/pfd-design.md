@@ -28,15 +28,16 @@ The subcircuit port order is `ref fb en up upb dn dnb pe vdd vss`.
 
 | Device | Size | Sets |
 |---|---|---|
-| tap inverters | 0.84 / 1.68 um | reset pulse, with the chain inverter of the same size |
+| tap inverters | 2 x 0.84 / 1.68 um | reset pulse, with the NOR (2 x 0.42 / 1.68 um), the chain inverter (2 x 0.84 / 1.68 um) and the NAND (2 x 1.68 / 1.68 um) |
 | output latch AOI21 | PMOS 2.52 um, reset NMOS 1.26 um | a full output swing before the reset arrives |
-| pass gate | NMOS 0.42 um, PMOS 0.84 um | complement delay |
-| first upb inverter | NMOS 0.64 um, PMOS 0.84 um | upb rise against up fall |
-| output inverters | 0.84 / 1.68 um | edges into 5 fF |
-| cross-coupled pair | 0.42 / 0.42 um | crossing near mid-swing |
+| isolating inverter | 2 x 0.84 / 1.68 um | drives the output chain |
+| pass gate | 2 x NMOS 0.42 um, PMOS 0.84 um | complement delay |
+| first upb inverter | 2 x NMOS 0.64 um, PMOS 0.84 um | upb rise against up fall |
+| output inverters | 3 x 0.84 / 1.68 um | edges into the pump's switch gates, one set of up and one set of down switches an output |
+| cross-coupled pair | 2 x 0.42 / 0.42 um | crossing near mid-swing |
 | R1, C1 | 0.35 x 28 um, 4 x 4 um | phase window |
 
-Every device is at the minimum length. The cell has 70 nfet_01v8, 70 pfet_01v8, one res_high_po and one cap_mim_m3_1.
+Every device is at the minimum length. The cell has 70 nfet_01v8 and 70 pfet_01v8 instances (the widened ones with two or three units), one res_high_po and one cap_mim_m3_1.
 
 ## Results
 
@@ -44,19 +45,21 @@ From the schematic (cells/pfd.sch), `CORNER=... [TEMP=... VDD=... RES=... CAP=..
 
 | Figure | tt | ss | ff | ss -40 C | ff 1.71 V 105 C | ss, res/cap low | ff, res/cap high |
 |---|---|---|---|---|---|---|---|
-| reset_pulse_ps, aligned | 254 | 327 | 201 | 327 | 248 | 327 | 201 |
-| reset_min_ps | 244 | 313 | 193 | 321 | 233 | 313 | 193 |
-| reset_max_ps | 258 | 331 | 205 | 338 | 248 | 331 | 205 |
-| updn_skew_ps | -0.03 | -0.05 | -0.01 | -0.01 | -0.04 | -0.05 | -0.01 |
-| gain_error_pct, +-200 ps | 0.45 | 0.67 | 0.30 | 0.56 | 0.46 | 0.65 | 0.30 |
-| complement_skew_ps | 2.2 | 10.7 | 4.1 | 3.1 | 2.0 | 10.7 | 4.1 |
-| crossing_offset_mv | 29 | 108 | 71 | 31 | 26 | 108 | 71 |
+| reset_pulse_ps, aligned | 230 | 296 | 180 | 296 | 225 | 297 | 180 |
+| reset_min_ps | 219 | 282 | 171 | 290 | 209 | 282 | 171 |
+| reset_max_ps | 235 | 302 | 185 | 309 | 226 | 302 | 185 |
+| updn_skew_ps | -0.08 | -0.13 | -0.06 | -0.07 | -0.11 | -0.13 | -0.06 |
+| gain_error_pct, +-200 ps | 1.41 | 2.04 | 1.17 | 1.28 | 1.70 | 2.00 | 1.19 |
+| complement_skew_ps | 11.2 | 14.1 | 7.0 | 16.9 | 10.7 | 14.1 | 7.0 |
+| crossing_offset_mv | 206 | 206 | 161 | 246 | 187 | 205 | 161 |
 | pe_errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| pe_threshold_ns | 1.0 | 1.4 | 0.7 | 1.4 | 0.8 | 0.9 | 1.1 |
-| slow_up_ns / slow_dn_ns | 66.7 / 1.7 | 67.2 / 2.2 | 66.4 / 1.4 | 67.3 / 2.3 | 66.7 / 1.6 | 67.2 / 2.2 | 66.4 / 1.4 |
+| pe_threshold_ns | 1.0 | 1.5 | 0.7 | 1.4 | 0.8 | 0.9 | 1.1 |
+| slow_up_ns / slow_dn_ns | 66.6 / 1.5 | 67.0 / 2.0 | 66.2 / 1.2 | 67.1 / 2.0 | 66.5 / 1.5 | 67.0 / 2.0 | 66.2 / 1.2 |
 | disabled_pulses | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| power_mw, aligned | 0.049 | 0.046 | 0.052 | 0.043 | 0.049 | 0.045 | 0.053 |
+| power_mw, aligned | 0.067 | 0.063 | 0.071 | 0.058 | 0.068 | 0.061 | 0.073 |
 
 reset_min_ps and reset_max_ps are the shorter output of every settled cycle with fb aligned, 200 ps and 2 ns late or early, and 0.5 ns late. The aligned pulse is about 10 ps longer than the offset one. gain_error_pct compares the mean up width less the mean dn width with the applied +-200 ps. pe_errors counts wrong pe reads, just before the next ref edge, with fb aligned, 200 ps late or early and 0.5 ns late (pe must be 0), and 2 ns late or early (pe must be 1). pe_threshold_ns is the first phase error that sets pe while fb slips 0.1 ns a cycle. slow_up_ns and slow_dn_ns are the total widths over 165 ns with fb at 40 MHz.
 
-Not yet run: mismatch samples, the extracted layout, supply noise and the pump's real switch gates as the load.
+The output chain is sized for the pump's switch gates and their dummies, about 30 fF of gate an output, so into this bench's 5 fF its complement edges are far apart (up to 16.9 ps, and crossing up to 246 mV from mid-swing). Under the pump's own load the skews of up against dn and upb against dnb are within 1.41 ps (`make pump-skew`, Switch gate load on the detector's outputs), and each output and its complement break before they make by the same time on both sides.
+
+Not yet run in this bench: mismatch samples (the pump bench's samples include the detector), the extracted layout and supply noise.
