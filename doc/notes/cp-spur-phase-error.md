@@ -24,7 +24,7 @@ The loop bench's transistor runs settle at a static offset of -33, -46 and -23 p
 | ff | 132 ps tanh, 60 ps linear | -14.91 | -22.19 | -26.72 | 26.72 |
 | ff | 132 ps tanh, 132 ps linear | 7.71 | -2.75 | -10.06 | 10.06 |
 
-The runs were made with bench/pump.py's phase_error on a copy of bench/pump_charge.sp whose reference source had the longer linear edge, `CORNER=c`, one ngspice run a case. With equal edges at both inputs the offsets return to within 4 ps of the bench's own, whatever the edge rate, so the pump and the detector's two paths agree and the loop's offset comes from the edges. The bench's 55 ps feedback edge is close to its 60 ps reference edge, so its static phase error is that of equal input edges. With the counters' edge against this reference the nominal offset reaches 35, 46 and 27 ps at tt, ss and ff, and with the samples' sigma of 5 to 8 ps the worst of eight would exceed the 30 ps aim at every corner and could reach the 60 ps limit at ss. What the loop sees depends on the reference edge that the chip delivers, which the specification does not give, so the bench keeps equal edges and the figure here is the detector and pump's own offset. An input stage that switches at mid-swing on both detector inputs, or a reference buffer with the counters' output stage, would remove the difference; neither is designed yet.
+The runs were made with bench/pump.py's phase_error on a copy of bench/pump_charge.sp whose reference source had the longer linear edge, `CORNER=c`, one ngspice run a case. With equal edges at both inputs the offsets return to within 4 ps of the bench's own, whatever the edge rate, so the pump and the detector's two paths agree and the loop's offset comes from the edges. The bench's 55 ps feedback edge is close to its 60 ps reference edge, so its static phase error is that of equal input edges. With the counters' edge against this reference the nominal offset reaches 35, 46 and 27 ps at tt, ss and ff, and with the samples' sigma of 5 to 8 ps the worst of eight would exceed the 30 ps aim at every corner and could reach the 60 ps limit at ss. What the loop sees depends on the reference edge that the chip delivers, which the specification does not give, so the bench keeps equal edges and the figure here is the detector and pump's own offset. An input stage that switches at mid-swing does not remove it. In a design run with two inverters in front of each of the detector's clock inputs (the first nfet 0.84 um and pfet 2.1 um, the second 0.84 / 1.68 um), netlisted by hand and not kept, the counters' edge at tt still gave -16.9 to -30.5 ps over the window, against 8.2 to -10.1 ps with the bench's edge, because a gate's delay itself grows with the transition time at its input. What removes the difference is equal edges at the two inputs, a feedback edge from the counters' output stage as sharp as the reference's, or the reference passed through a copy of that stage. Neither is designed yet, and the loop's offset stays as the loop bench gives it.
 
 ## Reference spur
 
