@@ -40,12 +40,13 @@ PUMP_VCTRL = [round(0.45 + 0.05 * index, 2) for index in range(17)]
 BANDS = list(range(16))
 VMID = 0.85
 
-# ring: each band slot settles, then measures; periods at 0.85 V longer than the slow corner's
+# ring: each band slot settles, then measures; periods at 0.85 V about 13 % longer than the slow
+# corner's (band 0 at 3.01 ns and band 15 at 1.16 ns at ss), so that a short slot still holds its periods
 RING_FIRST = 8e-9
 SETTLE_PERIODS = 2.5
 MEASURE_PERIODS = 3.0
 STEPS_PER_CYCLE = 50
-GUESS = {0: 3.3e-9, 15: 1.2e-9}
+GUESS = {0: 3.4e-9, 15: 1.32e-9}
 
 
 class Slots(NamedTuple):
