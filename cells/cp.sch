@@ -130,8 +130,9 @@ C {lab_pin.sym} 1220 570 0 1 {name=l69 lab=buffer}
 C {lab_pin.sym} 1180 600 0 0 {name=l70 lab=dnb}
 C {lab_pin.sym} 1220 630 0 1 {name=l71 lab=down_drain}
 C {lab_pin.sym} 1220 600 0 1 {name=l72 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 600 0 0 {name=M19 L=2 W=4 nf=1 mult=10 model=nfet_01v8 spiceprefix=X
-ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0}
+T {3.5 um units: 87.5 uA, the loop gain near lock} 1460 660 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 600 0 0 {name=M19 L=2 W=3.5 nf=1 mult=10 model=nfet_01v8 spiceprefix=X
+ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0.0829 nrs=0.0829 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1520 570 0 1 {name=l73 lab=down_drain}
 C {lab_pin.sym} 1480 600 0 0 {name=l74 lab=ib_cp}
 C {lab_pin.sym} 1520 630 0 1 {name=l75 lab=vss}
@@ -155,8 +156,8 @@ C {lab_pin.sym} 620 870 0 1 {name=l85 lab=replica}
 C {lab_pin.sym} 580 900 0 0 {name=l86 lab=vdd}
 C {lab_pin.sym} 620 930 0 1 {name=l87 lab=replica_down}
 C {lab_pin.sym} 620 900 0 1 {name=l88 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 900 900 0 0 {name=M23 L=2 W=4 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
-ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 900 900 0 0 {name=M23 L=2 W=3.5 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
+ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0.0829 nrs=0.0829 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 920 870 0 1 {name=l89 lab=replica_down}
 C {lab_pin.sym} 880 900 0 0 {name=l90 lab=ib_cp}
 C {lab_pin.sym} 920 930 0 1 {name=l91 lab=vss}
@@ -369,30 +370,30 @@ T {holds the dump node through switching} 1160 2460 0 0 0.15 0.15 {}
 T {switch gate dummies} -60 2610 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2700 0 0 {name=M54 L=0.35 W=1 nf=1 mult=5 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 2670 0 1 {name=l225 lab=down_drain}
+C {lab_pin.sym} 20 2670 0 1 {name=l225 lab=replica_down}
 C {lab_pin.sym} -20 2700 0 0 {name=l226 lab=up}
-C {lab_pin.sym} 20 2730 0 1 {name=l227 lab=down_drain}
+C {lab_pin.sym} 20 2730 0 1 {name=l227 lab=replica_down}
 C {lab_pin.sym} 20 2700 0 1 {name=l228 lab=vss}
 T {down switch gate on up, shorted} -40 2760 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 2700 0 0 {name=M55 L=0.35 W=1 nf=1 mult=5 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 320 2670 0 1 {name=l229 lab=down_drain}
+C {lab_pin.sym} 320 2670 0 1 {name=l229 lab=replica_down}
 C {lab_pin.sym} 280 2700 0 0 {name=l230 lab=upb}
-C {lab_pin.sym} 320 2730 0 1 {name=l231 lab=down_drain}
+C {lab_pin.sym} 320 2730 0 1 {name=l231 lab=replica_down}
 C {lab_pin.sym} 320 2700 0 1 {name=l232 lab=vss}
 T {down switch gate on upb, shorted} 260 2760 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 2700 0 0 {name=M56 L=0.35 W=0.9 nf=1 mult=5 model=pfet_01v8_lvt spiceprefix=X
-ad=0.261 as=0.261 pd=2.38 ps=2.38 nrd=0.3222 nrs=0.3222 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 620 2730 0 1 {name=l233 lab=up_drain}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 2700 0 0 {name=M56 L=0.35 W=0.95 nf=1 mult=5 model=pfet_01v8_lvt spiceprefix=X
+ad=0.2755 as=0.2755 pd=2.48 ps=2.48 nrd=0.3053 nrs=0.3053 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 620 2730 0 1 {name=l233 lab=replica_up}
 C {lab_pin.sym} 580 2700 0 0 {name=l234 lab=dn}
-C {lab_pin.sym} 620 2670 0 1 {name=l235 lab=up_drain}
+C {lab_pin.sym} 620 2670 0 1 {name=l235 lab=replica_up}
 C {lab_pin.sym} 620 2700 0 1 {name=l236 lab=vdd}
 T {up switch gate on dn, shorted} 560 2760 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 2700 0 0 {name=M57 L=0.35 W=0.9 nf=1 mult=5 model=pfet_01v8_lvt spiceprefix=X
-ad=0.261 as=0.261 pd=2.38 ps=2.38 nrd=0.3222 nrs=0.3222 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 920 2730 0 1 {name=l237 lab=up_drain}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 2700 0 0 {name=M57 L=0.35 W=1.05 nf=1 mult=5 model=pfet_01v8_lvt spiceprefix=X
+ad=0.3045 as=0.3045 pd=2.68 ps=2.68 nrd=0.2762 nrs=0.2762 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 920 2730 0 1 {name=l237 lab=replica_up}
 C {lab_pin.sym} 880 2700 0 0 {name=l238 lab=dnb}
-C {lab_pin.sym} 920 2670 0 1 {name=l239 lab=up_drain}
+C {lab_pin.sym} 920 2670 0 1 {name=l239 lab=replica_up}
 C {lab_pin.sym} 920 2700 0 1 {name=l240 lab=vdd}
 T {up switch gate on dnb, shorted} 860 2760 0 0 0.15 0.15 {}
-T {pfet dummies 0.9 um wide: a shorted dummy stays in triode and holds more charge than a switch that turns off} -40 2800 0 0 0.15 0.15 {}
+T {on the replica source nodes: the bias of the switch sources, and no path into out. pfet widths set the skew} -40 2800 0 0 0.15 0.15 {}
