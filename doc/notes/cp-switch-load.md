@@ -1,6 +1,6 @@
 # Switch gate load on the detector's outputs
 
-Each of up, upb, dn and dnb drives one set of up switch gates and one set of down switch gates, through the gate dummies M54 to M57 of cells/cp.sch, and the detector's output chain is widened to that load (In the design, below). The sections before it record how the skew was found and the dummies sized, with the switches and the detector as they were then.
+Each of up, upb, dn and dnb drives one set of up switch gates and one set of down switch gates, through the gate dummies M54 to M57 of cells/cp.sch, whose channels sit on the replica's source nodes, and the detector's output chain is widened to that load (In the design, below). The sections before it record how the skew was found and the dummies sized, with the switches and the detector as they were then.
 
 The detector drives the pump's switches directly: up and upb the two up switches (M16, M15), dn and dnb the two down switches (M17, M18). With the detector driving the pump, up reached mid-swing later than dn, and upb later than dnb.
 
@@ -103,42 +103,48 @@ From 0.55 to 0.85 V, where the bands lock (0.78 to 0.88 V), every skew is under 
 
 ## In the design
 
-The down switches now have the up switches' gate (Pump matching and the static phase error with mismatch), so each set of dummies copies a switch of W 1 um, L 0.35 um.
+The down switches now have the up switches' gate (Pump matching and the static phase error with mismatch), so each set of dummies copies a switch of W 1 um, L 0.35 um. The dummies' shorted drain and source sit on the replica's source nodes, which hold the bias of the switches' source nodes but carry no charge into out (Detector and pump gain near lock).
 
 | Device | Type and size | Gate | Drain, source | Body |
 |---|---|---|---|---|
-| M54 | nfet_01v8, W 1 um, L 0.35 um, 5 units | up | down_drain | vss |
-| M55 | nfet_01v8, W 1 um, L 0.35 um, 5 units | upb | down_drain | vss |
-| M56 | pfet_01v8_lvt, W 0.9 um, L 0.35 um, 5 units | dn | up_drain | vdd |
-| M57 | pfet_01v8_lvt, W 0.9 um, L 0.35 um, 5 units | dnb | up_drain | vdd |
+| M54 | nfet_01v8, W 1 um, L 0.35 um, 5 units | up | replica_down | vss |
+| M55 | nfet_01v8, W 1 um, L 0.35 um, 5 units | upb | replica_down | vss |
+| M56 | pfet_01v8_lvt, W 0.95 um, L 0.35 um, 5 units | dn | replica_up | vdd |
+| M57 | pfet_01v8_lvt, W 1.05 um, L 0.35 um, 5 units | dnb | replica_up | vdd |
 
 The detector's output inverters have three units and the rest of its output chain two (Phase-frequency detector, Sizes that set the timing). Design runs of `CORNER=c python3 bench/pump.py --skew` on the way there, schematic, the largest skew of the twelve at each corner (ps):
 
 | Dummies | Detector output chain | tt | ss | ff |
 |---|---|---|---|---|
-| 4 nfet and 4 pfet units of the switches | as before | -4.71 | -5.65 | -4.10 |
-| 5 and 5 | as before | -3.37 | -3.78 | -2.94 |
-| 5 and 5 | two units | -2.02 | -2.33 | -1.79 |
-| 5 and 5 | two units, output inverters three | -1.88 | -2.17 | -1.65 |
-| 5 nfet and 4 pfet | two units, output inverters three | 2.12 | 2.59 | 1.91 |
-| 5 nfet and 5 pfet of W 0.9 um (kept) | two units, output inverters three, reset path as before | 1.05 | 1.48 | 0.89 |
+| 4 nfet and 4 pfet units of the switches, on up_drain and down_drain | as before | -4.71 | -5.65 | -4.10 |
+| 5 and 5, the same nodes | as before | -3.37 | -3.78 | -2.94 |
+| 5 and 5, the same nodes | two units | -2.02 | -2.33 | -1.79 |
+| 5 and 5, the same nodes | two units, output inverters three | -1.88 | -2.17 | -1.65 |
+| 5 nfet and 4 pfet, the same nodes | two units, output inverters three | 2.12 | 2.59 | 1.91 |
+| 5 nfet and 5 pfet of W 0.9 um, the same nodes | two units, output inverters three, reset path widened | 1.05 | 1.48 | 0.89 |
+| none | the same | -10.08 | -12.21 | -8.54 |
+| as the row before last, on the buffer node | the same | 4.05 | not run | not run |
+| as the row before last, on vss and vdd | the same | -4.23 | not run | not run |
+| as the row before last, on the replica's source nodes | the same | 2.16 | 3.00 | 1.23 |
+| pfet dummies of W 1 um, the replica's source nodes | the same | -2.08 | -2.12 | -2.13 |
+| M56 W 0.95 um, M57 W 1.05 um, the replica's source nodes (kept) | the same | -1.60 | -1.76 | -1.78 |
 
-With every dummy a full copy, up and upb still rose 2 to 4 ps early against dn and dnb, mostly on the rising edges, and the first pfet dummy unit moved the skew by about 2.6 ps. A shorted dummy stays in triode through the whole edge, so pfet dummies of 0.9 um stand in for the switches' 1 um.
+With every dummy a full copy on the switches' source nodes, up and upb still rose 2 to 4 ps early against dn and dnb, mostly on the rising edges, and the first pfet dummy unit moved the skew by about 2.6 ps. A shorted dummy stays in triode through the whole edge, so pfet dummies narrower than the switches stand in for them there. With equal switches and no dummies the nfet and pfet gates still differ by up to 12 ps, because their channels sit at different biases as the output moves. On the replica's source nodes M57 sets the two complement columns and M56 the other two, so they were sized apart.
 
 `CORNER=c python3 bench/pump.py --skew` (`make pump-skew`), schematic, the committed detector and pump (ps):
 
 | Corner | output | rise | fall | upb fall | upb rise |
 |---|---|---|---|---|---|
-| tt | 0.55 V | -0.82 | 0.48 | -0.29 | -0.34 |
-| tt | 0.85 V | -0.81 | 0.98 | 0.11 | -0.19 |
-| tt | 1.15 V | 0.17 | 1.02 | 0.22 | 0.90 |
-| ss | 0.55 V | -0.86 | 0.82 | -0.05 | -0.44 |
-| ss | 0.85 V | -0.76 | 1.41 | 0.52 | -0.22 |
-| ss | 1.15 V | 0.52 | 1.24 | 0.48 | 1.15 |
-| ff | 0.55 V | -0.70 | 0.28 | -0.41 | -0.20 |
-| ff | 0.85 V | -0.69 | 0.68 | -0.18 | -0.11 |
-| ff | 1.15 V | 0.09 | 0.86 | 0.08 | 0.77 |
+| tt | 0.55 V | -1.36 | -0.02 | -1.17 | -0.41 |
+| tt | 0.85 V | -1.60 | 0.11 | -0.84 | -0.68 |
+| tt | 1.15 V | 0.41 | -0.56 | -1.36 | 0.88 |
+| ss | 0.55 V | -1.51 | 0.27 | -1.15 | -0.52 |
+| ss | 0.85 V | -1.27 | 0.30 | -0.87 | -0.43 |
+| ss | 1.15 V | 0.86 | -0.79 | -1.76 | 1.50 |
+| ff | 0.55 V | -1.14 | -0.28 | -1.21 | -0.23 |
+| ff | 0.85 V | -1.78 | 0.03 | -0.86 | -0.81 |
+| ff | 1.15 V | -0.31 | -0.32 | -1.04 | 0.04 |
 
-Every skew is within 1.41 ps over the whole window at every corner. The run takes 20 to 22 s of CPU a corner.
+Every skew is within 1.78 ps over the whole window at every corner. The run takes 19 to 24 s of CPU a corner.
 
-Under this load the complement edges (up against upb, dn against dnb, read from the same deck in design runs) now agree between the two sides within 1.5 ps. up rises 6 to 15 ps before upb falls and falls 5 to 19 ps after upb rises at tt and ss, and dn and dnb do the same, so both sides break before they make by the same time. With the pump and detector as they were, up against upb reached 24 ps at ff and 1.15 V while dn against dnb stayed within 12 ps.
+With the dummies on the switches' source nodes the complement edges (up against upb, dn against dnb, read from the same deck in design runs) agreed between the two sides within 1.5 ps. up rises 6 to 15 ps before upb falls and falls 5 to 19 ps after upb rises at tt and ss, and dn and dnb do the same, so both sides break before they make by the same time. With the pump and detector as they were, up against upb reached 24 ps at ff and 1.15 V while dn against dnb stayed within 12 ps.
