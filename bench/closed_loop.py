@@ -72,24 +72,32 @@ ZERO_STEP = 25e-12
 def output_stage(netlist):
     """A copy of the counters' output stage as subcircuit fb_stage (drive rst fb vdd vss).
 
-    The stage is every device whose drain or source reaches fb through other such devices;
-    its inputs must be rst and one node of the counters, which becomes drive."""
+    The stage is the chain of static gates from fb back to the gate that takes rst: each gate is every
+    device whose drain or source reaches its output through other such devices. Every gate before that
+    one must have a single input, and that gate's inputs must be rst and one node of the counters,
+    which becomes drive."""
     body = subcircuits(netlist).get("counters")
     if body is None:
         raise SystemExit("loop: no counters cell to copy the feedback output stage from")
     lines = re.sub(r"\n\+", " ", body).splitlines()
     devices = [line.split() for line in lines[1:] if line[:1].lower() == "x"]
     supplies = {"vdd", "vss"}
-    nets, stage = {"fb"}, []
-    grown = True
-    while grown:
-        grown = False
-        for words in devices:
-            if words not in stage and {words[1].lower(), words[3].lower()} & nets:
-                stage.append(words)
-                nets |= {words[1].lower(), words[3].lower()} - supplies
-                grown = True
-    inputs = {words[2].lower() for words in stage} - nets - supplies
+    stage, output = [], "fb"
+    while True:
+        nets, gate = {output}, []
+        grown = True
+        while grown:
+            grown = False
+            for words in devices:
+                if words not in gate and {words[1].lower(), words[3].lower()} & nets:
+                    gate.append(words)
+                    nets |= {words[1].lower(), words[3].lower()} - supplies
+                    grown = True
+        inputs = {words[2].lower() for words in gate} - nets - supplies
+        stage += gate
+        if "rst" in inputs or len(inputs) != 1 or len(stage) > len(devices):
+            break
+        output = inputs.pop()
     if "rst" not in inputs or len(inputs) != 2:
         raise SystemExit(f"loop: the counters' output stage has inputs {sorted(inputs)}, not rst and one more")
     drive = (inputs - {"rst"}).pop()

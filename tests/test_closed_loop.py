@@ -226,6 +226,31 @@ def test_output_stage_copies_the_counters_nor():
     assert "XMP102 fb_p0 drive vdd vdd" in text and "XMA" not in text
 
 
+BUFFERED = COUNTERS.replace("XMP103 fb rst", "XMP103 fb_nor rst").replace("XMN102 fb fqb", "XMN102 fb_nor fqb").replace(
+    "XMN103 fb rst", "XMN103 fb_nor rst").replace(".ends", """XMP105 fb fb_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4.0
+XMN105 fb fb_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2.0
+XMN104 fb_b fb_nor vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84
+XMP104 fb_b fb_nor vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.26
+.ends""")
+
+
+def test_output_stage_follows_the_buffer_back_to_the_nor():
+    text, drive = closed_loop.output_stage(BUFFERED)
+    assert drive == "fqb"
+    devices = sorted(line.split()[0] for line in text.splitlines() if line.startswith("X"))
+    assert devices == ["XMN102", "XMN103", "XMN104", "XMN105", "XMP102", "XMP103", "XMP104", "XMP105"]
+    assert "XMP102 fb_p0 drive vdd vdd" in text and "XMN102 fb_nor drive vss vss" in text and "XMA" not in text
+
+
+def test_output_stage_refuses_a_chain_that_never_takes_rst():
+    ring = BUFFERED.replace("fb_nor rst", "fb_nor fb").replace("XMP102 fb_p0 fqb", "XMP102 fb_p0 fb").replace(
+        "XMN102 fb_nor fqb", "XMN102 fb_nor fb")
+    with pytest.raises(SystemExit):
+        closed_loop.output_stage(ring)
+    with pytest.raises(SystemExit):
+        closed_loop.output_stage(BUFFERED.replace("XMN104 fb_b fb_nor", "XMN104 fb_b fqb"))
+
+
 def test_output_stage_refuses_another_shape():
     with pytest.raises(SystemExit):
         closed_loop.output_stage(COUNTERS.replace("fb rst vss vss", "fb en vss vss"))

@@ -16,6 +16,8 @@ Settling runs with the old and the new fitted divider, everything else equal (sc
 
 The fitted divider now drives a copy of the counters' own output stage, taken from the counters cell of the netlist being run, through the detector's input and the wire estimate of pll_core. Its input is a source low for a quarter of each feedback period of the fitted ring phase, with tanh edges whose 20 to 80 % fall and rise times are those of the counters' own drive into the stage, measured at that corner in the probe run. The fitted feedback edge then rises in 152.8 ps at tt against 153.4 ps on transistors.
 
+The counters now buffer the NOR with two inverters (Feedback divider, Output buffer), and the copy takes the whole chain from fb back to the gate that takes rst, with the flip-flop's output as its drive. The loop bench has not been run with the buffer, so the figures in this note are those of the NOR alone.
+
 ## Zero-charge offset
 
 The bench finds the transistor detector and pump's zero-charge offset in a run of its own: the bias, detector and pump on transistors, the pump's output held at the ten cycles' control voltage, ref from 50 ohm with 100 ps edges, and fb from the same copy of the counters' output stage and drive. After two cycles at the first offset, the offset steps from -100 to +60 ps, 20 ps a cycle, and the charge per cycle into the held output is interpolated to zero between the two cycles either side of it. The ten cycles start 50 ps later than this offset, and their signs are judged against it with the deadband of 10 ps.
