@@ -2,7 +2,7 @@
 """Reference spur and static phase error of the detector, pump and loop filter on transistors.
 
 The static phase error is the feedback offset at which the charge of one reference cycle into a held
-pump output is zero, over the control window. For every N the ring runs at this corner give the band
+pump output is zero, over the control window, with fb from a copy of the counters' output stage. For every N the ring runs at this corner give the band
 that the band search keeps, its control voltage and its gain there; the locked ripple on vctrl at
 that voltage and zero-charge offset then gives the 50 MHz sideband by narrowband FM.
 """
@@ -26,7 +26,7 @@ FREF = 50e6
 PERIOD = 1 / FREF
 DIVIDES = range(12, 17)
 VMID = 0.85
-LEAVES = ("bias", "pfd", "cp", "loop_filter", "ring", "phase_buffer", "prescaler")
+LEAVES = ("bias", "pfd", "cp", "loop_filter", "ring", "phase_buffer", "prescaler", "counters")
 SWITCH_NETS = {"up", "upb", "dn", "dnb", "fb", "cpout"}
 
 # zero-charge runs: bench/pump_charge.sp, every level of the window in one run, the three central
@@ -40,10 +40,15 @@ DENSE_CYCLES = 7
 FIRST = 15e-9
 STEP = 200e-12
 
-# feedback edge: the charge deck's tanh, 55 ps from 20 to 80 %, in the ripple runs too, so that they
-# run at their own edge's zero-charge offset. No single rise matches the former linear 100 ps edge at
-# every corner; 55 ps keeps the zero-charge offsets within 1.3 ps of it
-FEEDBACK_RISE = 55e-12
+# feedback: a copy of the counters' output stage (closed_loop.output_stage), driven with the edges of the
+# counters' own drive into it, in the charge deck and the ripple runs alike. A short run of the counters
+# at this corner, clocked as the prescaler clocks them, with the detector's input and the core's wire
+# estimate on fb, measures those edges and the stage's delay, by which the drive leads fb. rst must
+# cover three counter clock edges, or the feedback flip-flop may leave reset set and pulse fb at release
+PROBE_CLOCK = 200e6
+PROBE_RELEASE = 16.5e-9
+PROBE_STOP = 46e-9
+FEEDBACK_SOURCE = re.compile(r"(?m)^bfb fb_src 0 .*\n(?:\+.*\n)*rfb fb_src fb 50\n")
 
 # ring runs, every one in one ngspice session. The band search's trials at vmid count 4 periods, and
 # 8 when a decision lies within SEARCH_MARGIN; the kept band's run at vmid and one GAIN_SPAN away on
@@ -134,7 +139,6 @@ vsup vdd 0 {{vdd}}
 {oscillator.logic("preset", "preset", "0")}
 vref ref_src 0 pulse(0 {{vdd}} {FIRST:.6g} 100p 100p 9.9n {PERIOD:.6g})
 rref ref_src ref 50
-rfb fb_src fb 50
 xbias en fast ib_cp ib_ring vmid vdd 0 bias
 vring ib_ring 0 1.3 $ ring supply node
 xpfd ref fb pfd_en up upb dn dnb pe vdd 0 pfd
@@ -143,20 +147,24 @@ xcp up upb dn dnb cp_en preset vmid ib_cp cpout vdd 0 cp
 """
 
 
-def charge_deck(levels, central, dense, rise):
+def charge_deck(levels, central, dense, feedback):
     """bench/pump_charge.sp for LEVELS, with the central three or all seven offsets of its coarse pass,
-    with or without its dense pass, and the feedback's 20 to 80 % rise RISE (s)."""
+    with or without its dense pass, and its feedback source replaced by the lines FEEDBACK at its end."""
     text = CHARGE_DECK.read_text()
     settings = ((r"^set levels = \(.*\)$", "set levels = ( " + " ".join(f"{level:.6g}" for level in levels) + " )"),
                 (r"^set central = .*$", f"set central = {int(bool(central))}"),
-                (r"^set dense = .*$", f"set dense = {int(bool(dense))}"),
-                (r"^\.param fbrise=.*$", f".param fbrise={rise * 1e12:.6g}p"))
+                (r"^set dense = .*$", f"set dense = {int(bool(dense))}"))
     for pattern, line in settings:
         text, count = re.subn(pattern, line, text, flags=re.M)
         if count != 1:
             raise measure.MeasureError(f"{CHARGE_DECK.name} holds {count} lines for {line.split('=')[0].strip()}, not one")
+    text, count = FEEDBACK_SOURCE.subn("", text)
+    if count != 1:
+        raise measure.MeasureError(f"{CHARGE_DECK.name} holds {count} feedback sources, not one")
     title, body = text.split("\n", 1)
-    return title, re.sub(r"(?m)^\.end\s*$", "", body)
+    # the feedback goes last, so that a mismatch sample draws the detector's and pump's devices as it
+    # would with the deck's own source
+    return title, re.sub(r"(?m)^\.end\s*$", "", body).rstrip() + "\n\n" + feedback.strip() + "\n"
 
 
 def charge_table(output, count, central=False, dense=False):
@@ -196,16 +204,16 @@ def charge_table(output, count, central=False, dense=False):
     return levels
 
 
-def charge_runs(where, levels, central, rise):
-    """Coarse cycles of every one of LEVELS from one run of bench/pump_charge.sp."""
-    title, body = charge_deck(levels, central, False, rise)
+def charge_runs(where, levels, central, feedback):
+    """Coarse cycles of every one of LEVELS from one run of bench/pump_charge.sp with the feedback lines FEEDBACK."""
+    title, body = charge_deck(levels, central, False, feedback)
     output = sim.run("pump_charge", body, title=title, where=where)
     return [table["coarse"] for table in charge_table(output, len(levels), central)]
 
 
-def phase_error(where, levels=WINDOW, rise=FEEDBACK_RISE):
+def phase_error(where, feedback, levels=WINDOW):
     """Zero-charge offset at every one of LEVELS, interpolated between the coarse cycles either side of
-    it, and those cycles."""
+    it, and those cycles, with the feedback lines FEEDBACK."""
     found, points = {}, {}
     for central in (True, False):
         pending = [level for level in levels if level not in found]
@@ -213,7 +221,7 @@ def phase_error(where, levels=WINDOW, rise=FEEDBACK_RISE):
             break
         folder = where / ("phase_central" if central else "phase_coarse")
         folder.mkdir(exist_ok=True)
-        for level, cycles in zip(pending, charge_runs(folder, pending, central, rise)):
+        for level, cycles in zip(pending, charge_runs(folder, pending, central, feedback)):
             points[level] = cycles
             zero = measure.zero_crossing(*zip(*cycles))
             if zero is not None:
@@ -276,20 +284,91 @@ def oscillators(netlist, where):
     return found, len(runs)
 
 
-def feedback_edge(offset, rise=FEEDBACK_RISE):
-    """fb from 50 ohm as bench/pump_charge.sp drives it: a tanh edge of RISE from 20 to 80 %, crossing
-    mid-swing OFFSET after the reference does."""
-    sharpness = 2 * math.atanh(0.6) / (2 * math.pi * FREF * rise)
-    return (f"bfb fb_src 0 v = {{vdd}} / 2 * (1 + tanh({sharpness:.9g}"
-            f" * sin({2 * math.pi * FREF:.9g} * (time - {FIRST + 50e-12 + offset:.12g}))))")
+def probe_deck(drive):
+    """The counters at N = 16 from the prescaler's output inverter, fb loaded as in the core."""
+    period = 1 / PROBE_CLOCK
+    return f"""
+vsup vdd 0 {{vdd}}
+vclock clock_src 0 pulse(0 {{vdd}} 1n 100p 100p {period / 2 - 100e-12:.6g} {period:.6g})
+rclock clock_src clock 50
+xclockp clk clock vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 nrd=0.17 nrs=0.17
+xclockn clk clock 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
+vreset reset_src 0 pwl(0 {{vdd}} {PROBE_RELEASE:.6g} {{vdd}} {PROBE_RELEASE + 100e-12:.6g} 0)
+rreset reset_src rst 50
+vb2 b2 0 {{vdd}}
+vlow low 0 0
+xcounters clk low low b2 low low rst mc fb vdd 0 counters
+cwm mc 0 3f $ wire estimate
+
+* the disabled detector's input and the core's wire estimate on fb
+vref ref 0 0
+vpfden pfd_en 0 0
+xpfd ref fb pfd_en up upb dn dnb pe vdd 0 pfd
+{closed_loop.wire_loads({"fb"})}
+
+.options method=trap
+.tran 10p {PROBE_STOP:.6g} 0 25p
+.control
+set num_threads=1
+save v(fb) v(xcounters.{drive})
+run
+wrdata probe.txt v(fb) v(xcounters.{drive})
+.endc
+"""
 
 
-def ripple_deck(vctrl, offset, cycles, internal):
-    """Detector, pump and filter at VCTRL with fb OFFSET late, the ring's control port as its load."""
+def probe_edges(time, fb, drive, vdd):
+    """20 to 80 % fall and rise of the counters' DRIVE into their output stage, fb's rise, and the stage's
+    delay from the drive's fall to fb's rise at mid-swing, at the first feedback edge after the reset."""
+    rises = measure.crossings(time, fb, vdd / 2, "rise")
+    rises = rises[rises > PROBE_RELEASE]
+    if rises.size < 1:
+        raise measure.MeasureError("the counters gave no feedback edge in the probe run")
+    first = rises[0]
+    found = {}
+    try:
+        found["fb_rise"], fb_mid = closed_loop.edge_times(time, fb, 0.0, vdd, "rise", first - 1e-9)
+        found["drive_fall"], drive_mid = closed_loop.edge_times(time, drive, 0.0, vdd, "fall", first - 2e-9)
+        found["drive_rise"], _ = closed_loop.edge_times(time, drive, 0.0, vdd, "rise", first)
+    except IndexError:
+        raise measure.MeasureError("the probe run ends before the drive's edges") from None
+    found["stage_delay"] = fb_mid - drive_mid
+    if not 0 < found["stage_delay"] < 1e-9:
+        raise measure.MeasureError(f"the output stage's delay is {found['stage_delay'] * 1e12:.1f} ps")
+    return found
+
+
+def feedback_probe(netlist, where):
+    """The counters' edges at this corner (probe_edges) and the copy of their output stage."""
+    stage, drive = closed_loop.output_stage(netlist)
+    folder = where / "feedback"
+    folder.mkdir(exist_ok=True)
+    sim.run("feedback_probe", probe_deck(drive), title="counters' feedback edge into the detector", where=folder,
+            netlist=netlist)
+    data = sim.table(folder / "probe.txt", ["fb", "drive"])
+    return probe_edges(data["time"], data["fb"], data["drive"], sim.corner()["vdd"]), stage
+
+
+def feedback_lines(edges, stage, late):
+    """fb through STAGE, the copy of the counters' output stage, its drive a tanh with the counters' EDGES,
+    so that fb crosses mid-swing LATE (seconds, or an expression of them) after the first reference edge."""
+    for name in ("drive_fall", "drive_rise", "stage_delay"):
+        value = edges.get(name)
+        if not (isinstance(value, float) and math.isfinite(value) and value > 0):
+            raise measure.MeasureError(f"the feedback edge needs a positive {name}, not {value!r}")
+    late = f"{late:.12g}" if isinstance(late, (int, float)) else late
+    phase = f"6.283185307 * {FREF:.6g} * (time - {FIRST + 50e-12 - edges['stage_delay']:.12g} - ({late}))"
+    wave = closed_loop.drive_wave(phase, edges["drive_fall"], edges["drive_rise"])
+    return "\n".join([f"bdrive drive 0 v = {wave}", "xout drive 0 fb vdd 0 fb_stage", stage])
+
+
+def ripple_deck(vctrl, offset, cycles, internal, feedback):
+    """Detector, pump and filter at VCTRL with fb OFFSET late through the counters' output stage (FEEDBACK
+    holds its edges and copy), the ring's control port as its load."""
     held = [f"v(vctrl)={vctrl:.6g}", f"v(cpout)={vctrl:.6g}"] + [f"v(xfilter.{node})={vctrl:.6g}" for node in internal]
     stop = FIRST + (cycles - 0.5) * PERIOD + 1e-9
     return detector_and_pump(FIRST - PERIOD / 2 - 2e-9, SWITCH_NETS | {"vctrl"}) + f"""
-{feedback_edge(offset)}
+{feedback_lines(*feedback, offset)}
 xfilter cpout vctrl 0 loop_filter
 cport vctrl 0 {closed_loop.PORT_CAPACITANCE:.6g} $ ring control port
 {sim.wrap(held, ".ic")}
@@ -314,15 +393,15 @@ def last_windows(data, vdd, window=RIPPLE_WINDOW):
     return [ripple_amplitude(data["time"], data["vctrl"], start, periods=window) for start in (starts[-2 * window], starts[-window])]
 
 
-def ripple(netlist, where, vctrl, offset, name):
+def ripple(netlist, where, vctrl, offset, name, feedback):
     """50 MHz amplitude of vctrl over the last RIPPLE_WINDOW cycles, once it agrees with the window before,
-    and both windows' amplitudes."""
+    and both windows' amplitudes; FEEDBACK holds the counters' edges and the copy of their output stage."""
     _, internal = closed_loop.filter_capacitors(netlist)
     vdd = sim.corner()["vdd"]
     folder = where / name
     folder.mkdir(exist_ok=True)
     for cycles in RIPPLE_CYCLES:
-        sim.run("ripple", ripple_deck(vctrl, offset, cycles, internal), title="locked ripple of detector, pump and filter",
+        sim.run("ripple", ripple_deck(vctrl, offset, cycles, internal, feedback), title="locked ripple of detector, pump and filter",
                 where=folder, netlist=netlist)
         data = sim.table(folder / "ripple.txt", ["ref", "vctrl"])
         if abs(data["vctrl"][0] - vctrl) > 1e-3:
@@ -373,8 +452,14 @@ def main():
 
     netlist = leaf_netlist()
 
+    # the counters' feedback edge
+    edges, stage = feedback_probe(netlist, where)
+    for name in ("fb_rise", "drive_fall", "drive_rise", "stage_delay"):
+        print(f"feedback_{name}_ps = {edges[name] * 1e12:.2f}")
+    feedback = (edges, stage)
+
     # static phase error over the control window
-    zeros, _ = phase_error(where)
+    zeros, _ = phase_error(where, feedback_lines(edges, stage, "v(offset)"))
     with open(where / "phase_error.csv", "w") as table:
         table.write("vctrl_v,zero_charge_offset_ps\n")
         for level in WINDOW:
@@ -400,7 +485,7 @@ def main():
     ripple_before = sim.cpu_seconds()
     for divide, point in locks.items():
         offset = float(numpy.interp(point["vctrl"], levels, offsets))
-        amplitude, _ = ripple(netlist, where, point["vctrl"], offset, f"ripple_{divide}")
+        amplitude, _ = ripple(netlist, where, point["vctrl"], offset, f"ripple_{divide}", feedback)
         spur = spur_dbc(point["gain"], amplitude)
         print(f"n{divide}_band = {point['band']}")
         print(f"n{divide}_vctrl_v = {point['vctrl']:.4f}")

@@ -3,8 +3,8 @@ detector and pump charge per reference cycle against the feedback offset, pump o
 * a coarse pass from -300 to +300 ps finds the zero-charge offset at each held level, and a dense
 * pass then steps 15 ps either side of it; one offset a cycle after a warm-up cycle. The callers set
 * the levels, whether the coarse pass keeps only its three central offsets (-60, 0 and +60 ps),
-* whether the dense pass runs, and the feedback's rise
-.param fbrise=150p
+* whether the dense pass runs, and the feedback's rise, or, in bench/pump.py, the feedback source
+.param fbrise=41p
 .csparam supply={vdd}
 .csparam fbrise={fbrise}
 
@@ -26,8 +26,9 @@ rpfden pfd_en_src pfd_en 1k
 vref ref_src 0 pulse(0 {vdd} 15n 100p 100p 9.9n 20n)
 rref ref_src ref 50
 
-* feedback from 50 ohm, its rise v(offset) after the reference's, with the counters' 20 to 80 % rise;
-* the offset moves on the high plateau, a quarter period after each rise
+* feedback from 50 ohm, its rise v(offset) after the reference's, with the counters' 20 to 80 % rise
+* as model/fit.py measures it; bench/pump.py drives fb through a copy of the counters' output stage
+* instead. The offset moves on the high plateau, a quarter period after each rise
 vcoarse coarse 0 pwl(0 -300p 40.05n -300p 41.05n -150p 60.05n -150p 61.05n -60p 80.05n -60p
 + 81.05n 0 100.05n 0 101.05n 60p 120.05n 60p 121.05n 150p 140.05n 150p 141.05n 300p)
 vdense dense 0 pwl(0 -45p 40.05n -45p 41.05n -30p 60.05n -30p 61.05n -15p 80.05n -15p

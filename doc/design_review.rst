@@ -244,10 +244,11 @@ exists.
        sink and replica sink units of 8 um² (a current sigma of about 2.7 % against 4.7 %
        by hand). The reset path is widened, so the pulse is 230, 296 and 180 ps at tt, ss
        and ff, the shortest 171 ps against the overlap row's 150 ps.
-     - Pump bench on the schematic (``signoff sim signoff/pll.toml pump --corner c``):
-       static phase error 11.5, 10.7 and 10.8 ps nominal, and the worst of the eight
-       mismatch samples 22.3, 23.8 and 20.2 ps at tt, ss and ff, under the 30 ps aim.
-       The extracted detector and pump are not run yet (signoff/pending,
+     - Pump bench on the schematic (``signoff sim signoff/pll.toml pump --corner c``),
+       fb through a copy of the counters' output stage, whose buffer rises in 44, 55
+       and 41 ps: static phase error 9.8, 10.7 and 12.1 ps nominal, and the worst of the
+       eight mismatch samples 18.4, 24.0 and 13.1 ps at tt, ss and ff, under the 30 ps
+       aim. The extracted detector and pump are not run yet (signoff/pending,
        layout_in_loop).
    * - R21
      - The phase buffer's first stage (2.6/3.0 um at L 0.15) has about 8.3 mV of threshold

@@ -202,21 +202,28 @@ def test_charge_table_refuses_a_garbled_printout(garble):
         pump.charge_table("\n".join(lines), 2, central=True)
 
 
+FEEDBACK = "bdrive drive 0 v = 0\nxout drive 0 fb vdd 0 fb_stage\n.subckt fb_stage drive rst fb vdd vss\n.ends fb_stage"
+
+
 def test_charge_deck_sets_its_lines_and_refuses_a_missing_one(tmp_path, monkeypatch):
-    title, body = pump.charge_deck([0.55, 1.15], True, False, 55e-12)
+    title, body = pump.charge_deck([0.55, 1.15], True, False, FEEDBACK)
     assert title.startswith("detector and pump charge")
     assert "set levels = ( 0.55 1.15 )" in body and "set central = 1" in body and "set dense = 0" in body
-    assert ".param fbrise=55p" in body and not any(line.strip() == ".end" for line in body.splitlines())
-    deck = tmp_path / "deck.sp"
-    deck.write_text(pump.CHARGE_DECK.read_text().replace("set central = 0\n", ""))
-    monkeypatch.setattr(pump, "CHARGE_DECK", deck)
-    with pytest.raises(MeasureError):
-        pump.charge_deck([0.55], True, False, 55e-12)
+    assert not any(line.strip() == ".end" for line in body.splitlines())
+    assert body.endswith("\n\n" + FEEDBACK + "\n") and "bfb" not in body and "fb_src" not in body and "cwfb fb 0 10f" in body
+    for garbled in (pump.CHARGE_DECK.read_text().replace("set central = 0\n", ""),
+                    pump.CHARGE_DECK.read_text().replace("rfb fb_src fb 50\n", ""),
+                    pump.CHARGE_DECK.read_text().replace("rfb fb_src fb 50\n", "rfb fb_src fb 50\nbfb fb_src 0 v = 0\nrfb fb_src fb 50\n")):
+        deck = tmp_path / "deck.sp"
+        deck.write_text(garbled)
+        monkeypatch.setattr(pump, "CHARGE_DECK", deck)
+        with pytest.raises(MeasureError):
+            pump.charge_deck([0.55], True, False, FEEDBACK)
 
 
 def fake_charge_runs(zeros, calls):
     """pump.charge_runs on charges that rise 0.1 fC/ps through ZEROS[level]."""
-    def runs(where, levels, central, rise):
+    def runs(where, levels, central, feedback):
         calls.append((list(levels), central))
         offsets = (-60e-12, 0.0, 60e-12) if central else (-300e-12, -150e-12, -60e-12, 0.0, 60e-12, 150e-12, 300e-12)
         return [line_cycles(zeros[level], offsets) for level in levels]
@@ -227,7 +234,7 @@ def test_phase_error_known_zeros_and_a_second_run_beyond_the_central_offsets(tmp
     zeros = {0.55: -7e-12, 0.85: 90e-12, 1.15: -30e-12}
     calls = []
     monkeypatch.setattr(pump, "charge_runs", fake_charge_runs(zeros, calls))
-    found, points = pump.phase_error(tmp_path, levels=tuple(zeros))
+    found, points = pump.phase_error(tmp_path, FEEDBACK, levels=tuple(zeros))
     assert found == pytest.approx(zeros, abs=1e-16)
     assert calls == [([0.55, 0.85, 1.15], True), ([0.85], False)]
     assert len(points[0.85]) == 7 and len(points[0.55]) == 3
@@ -236,25 +243,90 @@ def test_phase_error_known_zeros_and_a_second_run_beyond_the_central_offsets(tmp
 def test_phase_error_fails_without_a_sign_change(tmp_path, monkeypatch):
     monkeypatch.setattr(pump, "charge_runs", fake_charge_runs({0.55: -7e-12, 0.85: 400e-12}, []))
     with pytest.raises(MeasureError):
-        pump.phase_error(tmp_path, levels=(0.55, 0.85))
+        pump.phase_error(tmp_path, FEEDBACK, levels=(0.55, 0.85))
 
 
 # feedback edge
 
-def edge_wave(offset, rise=55e-12):
+EDGES = {"drive_fall": 100e-12, "drive_rise": 200e-12, "stage_delay": 177e-12}
+
+
+def drive(offset, edges=EDGES):
     time = numpy.arange(0, 40e-9, 0.1e-12)
-    expression = pump.feedback_edge(offset, rise).split(" v = ", 1)[1].replace("{vdd}", "1.8")
-    return time, eval(expression, {"tanh": numpy.tanh, "sin": numpy.sin, "time": time})
+    lines = pump.feedback_lines(edges, ".subckt fb_stage drive rst fb vdd vss\n.ends fb_stage", offset).splitlines()
+    assert lines[1] == "xout drive 0 fb vdd 0 fb_stage" and lines[2].startswith(".subckt fb_stage")
+    expression = lines[0].split(" v = ", 1)[1].replace("v(vdd)", "1.8")
+    return time, eval(expression, {"tanh": numpy.tanh, "sin": numpy.sin, "cos": numpy.cos, "time": time})
 
 
 @pytest.mark.parametrize("offset", [-20e-12, 7e-12])
-def test_feedback_edge_rise_and_offset(offset):
-    time, wave = edge_wave(offset)
-    rises = [measure.crossings(time, wave, fraction * 1.8)[0] for fraction in (0.2, 0.5, 0.8)]
-    assert rises[2] - rises[0] == pytest.approx(55e-12, rel=1e-3)
-    assert rises[1] == pytest.approx(pump.FIRST + 50e-12 + offset, abs=1e-14)
-    falls = measure.crossings(time, wave, 0.9, "fall")
-    assert falls[falls > rises[1]][0] == pytest.approx(rises[1] + pump.PERIOD / 2, abs=1e-14)
+def test_feedback_drive_edges_and_lead(offset):
+    time, wave = drive(offset)
+    falls = [measure.crossings(time, wave, fraction * 1.8, "fall")[0] for fraction in (0.8, 0.5, 0.2)]
+    assert falls[2] - falls[0] == pytest.approx(100e-12, rel=1e-3)
+    assert falls[1] == pytest.approx(pump.FIRST + 50e-12 + offset - 177e-12, abs=1e-14)
+    rises = [measure.crossings(time, wave, fraction * 1.8, "rise") for fraction in (0.2, 0.5, 0.8)]
+    rises = [edges[edges > falls[1]][0] for edges in rises]
+    assert rises[2] - rises[0] == pytest.approx(200e-12, rel=1e-3)
+    assert rises[1] == pytest.approx(falls[1] + pump.PERIOD / 4, abs=1e-14)
+
+
+def test_feedback_drive_takes_an_expression():
+    line = pump.feedback_lines(EDGES, "", "v(offset)").splitlines()[0]
+    assert "- (v(offset))" in line
+
+
+@pytest.mark.parametrize("edges", [
+    {"drive_fall": 100e-12, "drive_rise": 200e-12},
+    {"drive_fall": 100e-12, "drive_rise": float("nan"), "stage_delay": 177e-12},
+    {"drive_fall": -100e-12, "drive_rise": 200e-12, "stage_delay": 177e-12},
+    {"drive_fall": "100p", "drive_rise": 200e-12, "stage_delay": 177e-12},
+])
+def test_feedback_drive_refuses_garbled_edges(edges):
+    with pytest.raises(MeasureError):
+        pump.feedback_lines(edges, "", 0.0)
+
+
+def probe_waves(delay=177e-12, fb_rise=45e-12, fall=100e-12, rise=200e-12, first=28e-9):
+    """fb and the drive of the probe run: the drive low for 5 ns from FIRST - DELAY, fb high while it is low."""
+    time = numpy.arange(0, 35e-9, 0.5e-12)
+
+    def edge(at, width):
+        return 0.5 * (1 + numpy.tanh(2 * math.atanh(0.6) * (time - at) / width))
+
+    low = edge(first - delay, fall) * (1 - edge(first - delay + 5e-9, rise))
+    fb = edge(first, fb_rise) * (1 - edge(first + 5e-9, fb_rise))
+    return time, 1.8 * fb, 1.8 * (1 - low)
+
+
+def test_probe_edges_of_known_waves():
+    found = pump.probe_edges(*probe_waves(), 1.8)
+    assert found["fb_rise"] == pytest.approx(45e-12, rel=1e-3)
+    assert found["drive_fall"] == pytest.approx(100e-12, rel=1e-3)
+    assert found["drive_rise"] == pytest.approx(200e-12, rel=1e-3)
+    assert found["stage_delay"] == pytest.approx(177e-12, abs=1e-14)
+
+
+def test_probe_edges_take_the_first_edge_after_the_reset():
+    time, fb, drive = probe_waves()
+    early = (time > 1e-9) & (time < 2e-9)
+    fb[early] = 1.8
+    found = pump.probe_edges(time, fb, drive, 1.8)
+    assert found["stage_delay"] == pytest.approx(177e-12, abs=1e-14)
+
+
+@pytest.mark.parametrize("garble", ["no edge", "drive after fb", "cut"])
+def test_probe_edges_refuse_garbled_waves(garble):
+    time, fb, drive = probe_waves()
+    if garble == "no edge":
+        fb = numpy.zeros_like(fb)
+    elif garble == "drive after fb":
+        time, fb, drive = probe_waves(delay=-100e-12)
+    elif garble == "cut":
+        keep = time < 28.5e-9
+        time, fb, drive = time[keep], fb[keep], drive[keep]
+    with pytest.raises(MeasureError):
+        pump.probe_edges(time, fb, drive, 1.8)
 
 
 # settled ripple
@@ -346,9 +418,9 @@ def test_ripple_runs_again_until_it_repeats(tmp_path, monkeypatch, waves, expect
     monkeypatch.setattr(pump.sim, "table", table)
     if expected is None:
         with pytest.raises(MeasureError):
-            pump.ripple("", tmp_path, 0.85, 0.0, "ripple_12")
+            pump.ripple("", tmp_path, 0.85, 0.0, "ripple_12", (EDGES, ""))
     else:
-        amplitude, _ = pump.ripple("", tmp_path, 0.85, 0.0, "ripple_12")
+        amplitude, _ = pump.ripple("", tmp_path, 0.85, 0.0, "ripple_12", (EDGES, ""))
         assert amplitude == pytest.approx(expected, rel=5e-3)
     assert len(asked) == len(waves)
 
@@ -359,4 +431,4 @@ def test_ripple_refuses_a_run_that_did_not_start_at_its_voltage(tmp_path, monkey
     monkeypatch.setattr(pump.sim, "run", lambda name, body, **keys: "")
     monkeypatch.setattr(pump.sim, "table", lambda path, names: locked_wave([5e-6] * 4))
     with pytest.raises(MeasureError):
-        pump.ripple("", tmp_path, 0.80, 0.0, "ripple_12")
+        pump.ripple("", tmp_path, 0.80, 0.0, "ripple_12", (EDGES, ""))

@@ -1,14 +1,14 @@
 # Static phase error and reference spur
 
-The pump bench (`python3 bench/pump.py`, signoff bench pump) runs the detector, the pump and the loop filter on transistors with the bias cell, as in pll_core and with its wire estimates. It prints the static phase error over the control window (phase_error_ps) and the reference spur for every N (spur_dbc, one value each for N = 12 to 16), with the CPU seconds of the whole run and of its parts (phase_cpu_s, ring_cpu_s, ripple_cpu_s). Nothing is trimmed. A mismatch sample (its models carry the mismatch switch) measures the static phase error only, because no row judges the spur with samples.
+The pump bench (`python3 bench/pump.py`, signoff bench pump) runs the detector, the pump and the loop filter on transistors with the bias cell, as in pll_core and with its wire estimates. It prints the counters' feedback edge (feedback_fb_rise_ps and the drive's edges), the static phase error over the control window (phase_error_ps) and the reference spur for every N (spur_dbc, one value each for N = 12 to 16), with the CPU seconds of the whole run and of its parts (phase_cpu_s, ring_cpu_s, ripple_cpu_s). Nothing is trimmed. A mismatch sample (its models carry the mismatch switch) measures the static phase error only, because no row judges the spur with samples.
 
 ## Static phase error
 
-The phase error comes from one run of bench/pump_charge.sp, the deck that model/fit.py also uses. The pump's output is held by a source at each level of the control window, 0.55 to 1.15 V in steps of 0.1 V, the pump is enabled and settled at the operating point, and the detector is released 10 ns before the first ref edge. ref comes from 50 ohm with 100 ps edges, fb from 50 ohm with a tanh edge of 55 ps from 20 to 80 % (the deck's fbrise). The bench runs the deck with `set central = 1`: after a warm-up cycle at -60 ps, fb is 60 ps early, on time and 60 ps late, one cycle each, and the deck prints each cycle's offset (read at mid-swing at the detector's inputs) and its charge into the held output over one reference period centred on the ref edge. The zero of the charge is interpolated between the two cycles either side of it (measure.zero_crossing). A level whose charge keeps its sign over the three cycles is run again with the deck's whole coarse pass, -300 to +300 ps. phase_error_ps is the largest magnitude of the zero-charge offsets over the window, and phase_error_signed_ps the same offset with its sign (positive is fb late).
+The phase error comes from one run of bench/pump_charge.sp, the deck that model/fit.py also uses. The pump's output is held by a source at each level of the control window, 0.55 to 1.15 V in steps of 0.1 V, the pump is enabled and settled at the operating point, and the detector is released 10 ns before the first ref edge. ref comes from 50 ohm with 100 ps edges, and fb from a copy of the counters' output stage (Feedback edge). The bench runs the deck with `set central = 1`: after a warm-up cycle at -60 ps, fb is 60 ps early, on time and 60 ps late, one cycle each, and the deck prints each cycle's offset (read at mid-swing at the detector's inputs) and its charge into the held output over one reference period centred on the ref edge. The zero of the charge is interpolated between the two cycles either side of it (measure.zero_crossing). A level whose charge keeps its sign over the three cycles is run again with the deck's whole coarse pass, -300 to +300 ps. phase_error_ps is the largest magnitude of the zero-charge offsets over the window, and phase_error_signed_ps the same offset with its sign (positive is fb late).
 
 The deck runs under a tight truncation error (trtol 1, reltol 1e-4) on KLU. KLU gave the same zero-charge offsets to the printed 0.001 ps as the default solver at tt.
 
-Before this deck the bench drove fb through 50 ohm with a linear 100 ps edge (60 ps from 20 to 80 %), stepped it to -60, -20 and +20 ps and made a secant run at the interpolated zero. The zero-charge offset depends on the shape of the fb edge, not only on its rise time, and by a different amount at each corner. On the tanh edge the offsets moved by -0.30 ps for each ps of fbrise at tt, -0.35 to -0.38 ps at ss and -0.21 to -0.24 ps at ff, and the fbrise that met the linear edge's offsets on average over the window was 54.7 ps at tt, 51.8 ps at ss and 60.5 ps at ff (runs of the deck with fbrise from 40 to 70 ps and of the former bench's own search, `CORNER=c`, schematic). No single rise matches all three within 0.5 ps. 55 ps keeps every level within 1.3 ps, so the bench takes 55 ps, and the ripple runs below take the same edge. The counters' own edge (about 150 ps) gives offsets of -24.7 to -31.7 ps over the window at tt (the deck as model/fit.py runs it, four levels with the dense pass, `CORNER=tt`, schematic), so the bench's faster edge is not the loop's (Feedback edge and the loop's offset).
+Before this deck the bench drove fb through 50 ohm with a linear 100 ps edge (60 ps from 20 to 80 %), stepped it to -60, -20 and +20 ps and made a secant run at the interpolated zero. The zero-charge offset depends on the shape of the fb edge, not only on its rise time, and by a different amount at each corner. On the tanh edge the offsets moved by -0.30 ps for each ps of fbrise at tt, -0.35 to -0.38 ps at ss and -0.21 to -0.24 ps at ff, and the fbrise that met the linear edge's offsets on average over the window was 54.7 ps at tt, 51.8 ps at ss and 60.5 ps at ff (runs of the deck with fbrise from 40 to 70 ps and of the former bench's own search, `CORNER=c`, schematic). No single rise matches all three within 0.5 ps. 55 ps kept every level within 1.3 ps, so the bench took 55 ps, in the ripple runs too, until the counters' output was buffered. The counters' own edge then (about 150 ps) gave offsets of -24.7 to -31.7 ps over the window at tt (the deck as model/fit.py runs it, four levels with the dense pass, `CORNER=tt`, schematic), so that faster edge was not the loop's (Feedback edge and the loop's offset).
 
 ## Feedback edge and the loop's offset
 
@@ -16,7 +16,7 @@ The loop bench's transistor runs settle at a static offset of -33, -46 and -23 p
 
 | Corner | fb 20 to 80 %, ref 20 to 80 % | 0.55 V | 0.85 V | 1.15 V | largest |
 |---|---|---|---|---|---|
-| tt | 55 ps tanh, 60 ps linear (the bench) | 6.84 | -5.81 | -11.48 | 11.48 |
+| tt | 55 ps tanh, 60 ps linear (the former bench) | 6.84 | -5.81 | -11.48 | 11.48 |
 | tt | 153 ps tanh, 60 ps linear | -22.23 | -31.61 | -35.23 | 35.23 |
 | tt | 153 ps tanh, 153 ps linear | 8.96 | -3.35 | -9.14 | 9.14 |
 | ss | 183 ps tanh, 60 ps linear | -30.58 | -43.01 | -46.38 | 46.38 |
@@ -24,7 +24,22 @@ The loop bench's transistor runs settle at a static offset of -33, -46 and -23 p
 | ff | 132 ps tanh, 60 ps linear | -14.91 | -22.19 | -26.72 | 26.72 |
 | ff | 132 ps tanh, 132 ps linear | 7.71 | -2.75 | -10.06 | 10.06 |
 
-The runs were made with bench/pump.py's phase_error on a copy of bench/pump_charge.sp whose reference source had the longer linear edge, `CORNER=c`, one ngspice run a case. With equal edges at both inputs the offsets return to within 4 ps of the bench's own, whatever the edge rate, so the pump and the detector's two paths agree and the loop's offset comes from the edges. The bench's 55 ps feedback edge is close to its 60 ps reference edge, so its static phase error is that of equal input edges. With the counters' edge against this reference the nominal offset reaches 35, 46 and 27 ps at tt, ss and ff, and with the samples' sigma of 5 to 8 ps the worst of eight would exceed the 30 ps aim at every corner and could reach the 60 ps limit at ss. What the loop sees depends on the reference edge that the chip delivers, which the specification does not give, so the bench keeps equal edges and the figure here is the detector and pump's own offset. An input stage that switches at mid-swing does not remove it. In a design run with two inverters in front of each of the detector's clock inputs (the first nfet 0.84 um and pfet 2.1 um, the second 0.84 / 1.68 um), netlisted by hand and not kept, the counters' edge at tt still gave -16.9 to -30.5 ps over the window, against 8.2 to -10.1 ps with the bench's edge, because a gate's delay itself grows with the transition time at its input. What removes the difference is equal edges at the two inputs, a feedback edge from the counters' output stage as sharp as the reference's, or the reference passed through a copy of that stage. Neither is designed yet, and the loop's offset stays as the loop bench gives it.
+The runs were made with bench/pump.py's phase_error on a copy of bench/pump_charge.sp whose reference source had the longer linear edge, `CORNER=c`, one ngspice run a case. With equal edges at both inputs the offsets return to within 4 ps of the bench's own, whatever the edge rate, so the pump and the detector's two paths agree and the loop's offset comes from the edges. The bench's former 55 ps feedback edge was close to its 60 ps reference edge, so its static phase error was that of equal input edges. With the counters' edge against this reference the nominal offset reaches 35, 46 and 27 ps at tt, ss and ff, and with the samples' sigma of 5 to 8 ps the worst of eight would have exceeded the 30 ps aim at every corner and could have reached the 60 ps limit at ss. An input stage that switches at mid-swing does not remove it. In a design run with two inverters in front of each of the detector's clock inputs (the first nfet 0.84 um and pfet 2.1 um, the second 0.84 / 1.68 um), netlisted by hand and not kept, the counters' edge at tt still gave -16.9 to -30.5 ps over the window, against 8.2 to -10.1 ps with the bench's edge, because a gate's delay itself grows with the transition time at its input. What removes the difference is equal edges at the two inputs, a feedback edge from the counters' output stage as sharp as the reference's, or the reference passed through a copy of that stage. The counters now buffer their output NOR with two inverters, so that fb rises in 44, 55 and 41 ps at tt, ss and ff (divider-design.md, Output buffer), and the bench drives fb through a copy of that stage (Feedback edge). What the loop sees also depends on the reference edge that the chip delivers, which the specification does not give. The benches keep the 50 ohm source with 100 ps edges.
+
+## Feedback edge
+
+The bench drives fb as the counters do. A short run of the counters alone at the corner measures their edge: N = 16, the clock at 200 MHz from 50 ohm with 100 ps edges through an inverter of the prescaler's output size (1.68/0.84 um), rst released after three rising clock edges, and on fb the disabled detector's input and pll_core's 10 fF wire estimate. It gives the 20 to 80 % fall and rise of the counters' drive into their output stage (fqb), fb's rise, and the stage's delay from the drive's fall to fb's rise at mid-swing. In the charge deck and the ripple runs fb then comes from a copy of the output stage, taken from the counters cell of the netlist being run (closed_loop.output_stage, as the loop bench copies it), driven by a tanh wave with the measured fall and rise (closed_loop.drive_wave), low for a quarter of each period and led by the stage's delay, so that fb crosses mid-swing at the deck's offset. The deck still reads each cycle's offset at the detector's inputs. The copy is placed after the detector and pump in the deck, so that a mismatch sample draws their devices as it did with the plain source. A mismatch sample runs the counters and the copy with their own mismatch.
+
+The first version released rst at 3 ns, before the first rising clock edge. The retimed reset had then not cleared the feedback flip-flop, and in four of the eight samples at tt that flip-flop came out of the operating point set, so fb pulsed at the release and the bench read a stage delay of -20.6 ns. The counters need rst for three prescaler cycles (Feedback divider, Counters), and the run now holds it over three.
+
+| Figure (ps) | tt | ss | ff |
+|---|---|---|---|
+| feedback_fb_rise_ps | 44.45 | 54.86 | 40.56 |
+| feedback_drive_fall_ps | 105.71 | 150.94 | 83.33 |
+| feedback_drive_rise_ps | 206.33 | 252.51 | 170.79 |
+| feedback_stage_delay_ps | 177.23 | 225.60 | 140.70 |
+
+`signoff sim signoff/pll.toml pump --corner c -j 1`, nominal, schematic. The probe run takes about 10 s of CPU.
 
 ## Reference spur
 
@@ -32,13 +47,67 @@ For every N the bench finds the band that the band search keeps: ring runs at th
 
 The search's trials count 4 periods from 6 ns, and 8 periods when a decision lies within 0.2 % of its threshold. A four-period count lay within 2.6e-4 of a 32-period one at five control voltages (tt, band 9). Each trial lasts for its count at 0.85 times the frequency expected from the codes already run (the period taken as a line in the code), or the target while fewer than two codes are known, and each run away from vmid at 0.85 times the band's frequency at vmid. The kept band's run at vmid and one more run of that band 0.075 V away on the side of its lock give a straight line, and its crossing of N x 50 MHz gives the lock vctrl and the ring's gain. A lock further than 0.075 V from vmid gets a third run there, and the line through the two outer runs. Against a quadratic through 0.70, 0.85 and 1.00 V counted over 16 periods, the line's gain differs by up to 2.6 % when the lock lies near vmid (ss, N = 12), which moves the spur by 0.23 dB, against a margin of over 50 dB to the limit. The lock vctrl lies within 0.9 mV of the quadratic's.
 
-The ripple run holds the detector, the pump and the filter at that lock vctrl (every filter node starts there), with the ring's control port (20 fF) and the core's wire estimates on vctrl, and fb at the zero-charge offset interpolated at that vctrl from the phase error run. fb has the charge deck's edge, because the ripple follows the offset closely: at tt, N = 12, fb 1.2 ps late of its own edge's zero-charge offset raised the ripple by 24 %, and 1.2 ps early lowered it by 3 %. The run lasts 4 reference cycles (8 if needed), until the 50 MHz amplitude of vctrl in the last cycle agrees within 5 % with that in the cycle before. The amplitude A1 is taken over that last whole period, centred on a ref edge, after the chord between the window's ends is taken off, so that a slow drift of the filter does not read as ripple. By narrowband FM, spur_dbc = 20 log10(Kvco A1 / (2 fref)).
+The ripple run holds the detector, the pump and the filter at that lock vctrl (every filter node starts there), with the ring's control port (20 fF) and the core's wire estimates on vctrl, and fb at the zero-charge offset interpolated at that vctrl from the phase error run. fb comes through the same copy of the counters' output stage as in the phase error run, because the ripple follows the offset closely: at tt, N = 12, fb 1.2 ps late of its own edge's zero-charge offset raised the ripple by 24 %, and 1.2 ps early lowered it by 3 %. The run lasts 4 reference cycles (8 if needed), until the 50 MHz amplitude of vctrl in the last cycle agrees within 5 % with that in the cycle before. The amplitude A1 is taken over that last whole period, centred on a ref edge, after the chord between the window's ends is taken off, so that a slow drift of the filter does not read as ripple. By narrowband FM, spur_dbc = 20 log10(Kvco A1 / (2 fref)).
 
 A microvolt ripple needs reltol 1e-5: at 1e-4 single cycles scattered by up to 30 % (ss, N = 13). At 1e-5 the single-cycle amplitudes settle by a factor of about 0.4 a cycle from the start. In the former bench's twelve-cycle runs, the cycles from the fifth on lay within 0.23 % of each other at every corner and N, and the fourth cycle 0.1 to 0.5 % below their settled value.
 
 ## Results
 
-`signoff sim signoff/pll.toml pump --corner c -j 1`, with the row's eight mismatch samples, schematic of every block, with the pump's gate dummies, its equal switches and its larger source, sink and replica units, and the detector's widened output chain and reset path (Pump matching and the static phase error with mismatch).
+`signoff sim signoff/pll.toml pump --corner c -j 1`, with the row's eight mismatch samples, schematic of every block, with fb through the copy of the counters' buffered output stage (Feedback edge).
+
+Zero-charge offset over the control window, nominal (ps, positive is fb late):
+
+| vctrl (V) | tt | ss | ff |
+|---|---|---|---|
+| 0.55 | 9.789 | 7.588 | 12.121 |
+| 0.65 | 6.586 | 3.633 | 9.109 |
+| 0.75 | 2.679 | -1.030 | 5.783 |
+| 0.85 | -1.581 | -6.352 | 2.141 |
+| 0.95 | -5.739 | -9.657 | -1.196 |
+| 1.05 | -7.253 | -10.668 | -3.619 |
+| 1.15 | -7.423 | -10.345 | -3.803 |
+| phase_error_ps (limit 60) | 9.789 | 10.668 | 12.121 |
+| the same with the 55 ps tanh edge | 11.484 | 10.692 | 10.779 |
+
+Against the 55 ps tanh edge every level moved by +2.9 to +4.2 ps at tt, by -0.36 to +0.24 ps at ss and by +4.5 to +7.0 ps at ff, where the counters' edge (44.45, 54.86 and 40.56 ps) is faster than 55 ps. The offset still falls by 16 to 18 ps over the window, so at tt and ff the largest magnitude now lies at 0.55 V, 1.7 ps smaller at tt and 1.3 ps larger at ff.
+
+Static phase error with mismatch, phase_error_signed_ps of each sample (ps, limit 60 in magnitude, aim 30 on the schematic):
+
+| Corner | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | worst | sigma at 1.15 V |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -9.81 | -13.70 | -11.39 | -18.43 | 10.49 | -10.09 | 8.27 | -10.75 | 18.43 | 5.90 |
+| ss | -14.99 | -17.82 | -14.56 | -24.05 | 10.45 | -16.82 | -12.11 | -16.53 | 24.05 | 7.63 |
+| ff | 11.55 | -9.68 | 7.82 | -13.13 | 11.95 | 8.37 | 12.69 | 10.96 | 13.13 | 4.76 |
+
+The samples draw the same mismatch in the detector and pump as with the 55 ps edge, because the copy of the stage comes after them in the deck. In a first run that placed it before them, the samples drew other values, and the second sample at tt read +9.69 ps against -13.70 ps here.
+
+Reference spur, nominal (limit -35 dBc):
+
+| Corner | N | band | lock vctrl (V) | gain (MHz/V) | zero-charge offset (ps) | ripple A1 (uV) | spur_dbc |
+|---|---|---|---|---|---|---|---|
+| tt | 12 | 7 | 0.8467 | 390 | -1.44 | 8.17 | -89.94 |
+| tt | 13 | 8 | 0.8876 | 400 | -3.15 | 8.05 | -89.84 |
+| tt | 14 | 10 | 0.8166 | 463 | -0.16 | 8.61 | -87.99 |
+| tt | 15 | 11 | 0.8219 | 495 | -0.38 | 8.52 | -87.50 |
+| tt | 16 | 12 | 0.8132 | 529 | -0.01 | 8.69 | -86.76 |
+| ss | 12 | 11 | 0.8306 | 379 | -5.32 | 7.44 | -90.99 |
+| ss | 13 | 12 | 0.8343 | 408 | -5.52 | 7.47 | -90.32 |
+| ss | 14 | 13 | 0.8186 | 443 | -4.68 | 7.31 | -89.80 |
+| ss | 15 | 14 | 0.7834 | 468 | -2.81 | 7.20 | -89.45 |
+| ss | 16 | 14 | 0.8903 | 466 | -7.69 | 7.41 | -89.24 |
+| ff | 12 | 1 | 0.8382 | 408 | 2.57 | 11.80 | -86.34 |
+| ff | 13 | 3 | 0.8411 | 439 | 2.47 | 11.74 | -85.75 |
+| ff | 14 | 5 | 0.8251 | 477 | 3.05 | 12.04 | -84.83 |
+| ff | 15 | 6 | 0.8606 | 482 | 1.79 | 11.05 | -85.47 |
+| ff | 16 | 7 | 0.8878 | 503 | 0.88 | 9.91 | -86.06 |
+
+The bands lie one code above those of the 55 ps edge's run (two at ff, N = 14), because that run had the phase buffer before its wider first stage (design review R21), and the lock voltages moved with them. The ripple is 1.8 to 2.2 times that run's at tt, 3.0 to 4.7 times at ss and 1.0 to 1.7 times at ff, so the worst spur is -84.8 dBc at ff and N = 14, 49.8 dB inside the limit. The ripple is steep in the offset near its own balance, and the offset interpolated from the three cycles of the phase error run lies a few ps early of it. At tt and N = 12 (schematic, design runs of bench/pump.py's ripple at the same lock point) the ripple was 12.37, 8.09, 4.04 and 2.58 uV with fb at -2.64, -1.44, -0.24 and +0.96 ps, and with the 55 ps tanh edge of the former bench 4.60 and 2.36 uV at -5.63 and -4.43 ps, that edge's own interpolated offset and 1.2 ps later. With the counters' edge the interpolated offset therefore lies further from the ripple's minimum, and the spur figures read high by that. The interpolation is not changed here.
+
+CPU seconds on one thread: 177.2, 156.7 and 226.0 s nominal at tt, ss and ff (of which the phase error 51.1, 42.8 and 51.8 s with the counters' run of about 10 s), and 39.7 to 67.5 s a mismatch sample, with the machine shared with other simulations.
+
+## Results with the 55 ps feedback edge
+
+`signoff sim signoff/pll.toml pump --corner c -j 1`, with the row's eight mismatch samples, schematic of every block, with the pump's gate dummies, its equal switches and its larger source, sink and replica units, and the detector's widened output chain and reset path (Pump matching and the static phase error with mismatch), fb from 50 ohm with a tanh edge of 55 ps.
 
 Zero-charge offset over the control window, nominal (ps, positive is fb late):
 
@@ -157,4 +226,4 @@ With a configuration that gave the drawn detector and pump their layout keys (`s
 
 ## Not run
 
-Judged runs on the extracted detector and pump, the crossings of the specification's ranges, and the spur with mismatch.
+Judged runs on the extracted detector and pump, the crossings of the specification's ranges, the spur with mismatch, and the loop bench with the buffered counters.

@@ -37,6 +37,8 @@ bench/pump_charge.sp holds the pump's output at each level and steps the feedbac
 | pfd.skew_s | the detector's coarse run | fb to dn less ref to up, mean |
 | divider fb_rise (not a parameter) | the divider run | mean 20 to 80 % rise of fb into its load |
 
+The divider run loads fb with 10 fF and an inverter (1.26/0.65 um), lighter than the detector's input. With the counters' buffered output stage its fb_rise was 44.22 ps at tt, against 44.45 ps in the pump bench's run of the counters with the detector's input on fb (a design run of model/fit.py's divider at tt, and `signoff sim signoff/pll.toml pump --corner tt`, schematic), so the fit's feedback rise stays the counters' measured edge.
+
 The fit then runs the detector and pump models at each level on the same offsets, each pass after its warm-up cycle (model/sv/charge_harness.sv in Icarus), and prints the largest difference from the transistors' charge as charge_error_fc and as charge_error_pct, a share of the transistors' charge 100 ps past the zero-charge offset (the least over the levels). tests/test_pump_charge.py gives the check a known curve, which the models carry within 0.05 fC, and reads a doubled pump and swapped up and down as 50 % or more.
 
 ## Results
