@@ -1,6 +1,8 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORNER ?= tt
 
 SCHEMATICS := $(wildcard cells/*.sch)
@@ -12,6 +14,7 @@ all: netlist lint synth models-lint
 
 include rtl/rules.mk
 include model/sv/rules.mk
+include layout/cp.mk
 include bench/pump.mk
 include bench/jitter.mk
 include bench/crossings.mk
