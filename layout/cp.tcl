@@ -8,7 +8,7 @@
 # lower end in the gate column.
 set devices {
     # bias and logic
-    M2   nfet_01v8      1    1     1  pbias         ib_cp         vss           vss
+    M2   nfet_01v8      2    2     1  pbias         ib_cp         vss           vss
     M3   pfet_01v8_lvt  4    1     1  pbias         pbias         vdd           vdd
     M4   nfet_01v8      0.42 0.15  1  ib_cp         enb           vss           vss
     M5   pfet_01v8      0.42 0.15  1  pbias         en            vdd           vdd
@@ -20,7 +20,7 @@ set devices {
     M13  pfet_01v8_lvt  4    0.35  1  out           presetb       vmid          vdd
 
     # matching amplifier
-    M24  nfet_01v8      1    1     1  match_tail_n  ib_cp         vss           vss
+    M24  nfet_01v8      2    2     1  match_tail_n  ib_cp         vss           vss
     M25  nfet_01v8_lvt  2    0.5   2  match_source  replica       match_tail_n  vss
     M26  nfet_01v8_lvt  2    0.5   2  match_fold_p  out           match_tail_n  vss
     M27  pfet_01v8_lvt  4    1     1  match_tail_p  pbias         vdd           vdd
@@ -38,31 +38,31 @@ set devices {
     R1   res_high_po    1    30    1  match_zero    up_gate       -             vss
 
     # replica
-    M20  pfet_01v8_lvt  4    0.5   2  replica_up    up_gate       vdd           vdd
+    M20  pfet_01v8_lvt  6    0.75  2  replica_up    up_gate       vdd           vdd
     M21  pfet_01v8_lvt  1    0.35  1  replica       vss           replica_up    vdd
-    M22  nfet_01v8      0.42 0.15  1  replica       vdd           replica_down  vss
-    M23  nfet_01v8      2    1     2  replica_down  ib_cp         vss           vss
+    M22  nfet_01v8      1    0.35  1  replica       vdd           replica_down  vss
+    M23  nfet_01v8      4    2     2  replica_down  ib_cp         vss           vss
 
     # up source and switches
-    M14  pfet_01v8_lvt  4    0.5   10 up_drain      up_gate       vdd           vdd
+    M14  pfet_01v8_lvt  6    0.75  10 up_drain      up_gate       vdd           vdd
     M15  pfet_01v8_lvt  1    0.35  5  out           upb           up_drain      vdd
     M16  pfet_01v8_lvt  1    0.35  5  buffer        up            up_drain      vdd
-    M56  pfet_01v8_lvt  1    0.35  4  up_drain      dn            up_drain      vdd
-    M57  pfet_01v8_lvt  1    0.35  4  up_drain      dnb           up_drain      vdd
+    M56  pfet_01v8_lvt  0.9  0.35  5  up_drain      dn            up_drain      vdd
+    M57  pfet_01v8_lvt  0.9  0.35  5  up_drain      dnb           up_drain      vdd
 
     # down sink and switches
-    M19  nfet_01v8      2    1     10 down_drain    ib_cp         vss           vss
-    M17  nfet_01v8      0.42 0.15  5  out           dn            down_drain    vss
-    M18  nfet_01v8      0.42 0.15  5  buffer        dnb           down_drain    vss
-    M54  nfet_01v8      0.42 0.15  4  down_drain    up            down_drain    vss
-    M55  nfet_01v8      0.42 0.15  4  down_drain    upb           down_drain    vss
+    M19  nfet_01v8      4    2     10 down_drain    ib_cp         vss           vss
+    M17  nfet_01v8      1    0.35  5  out           dn            down_drain    vss
+    M18  nfet_01v8      1    0.35  5  buffer        dnb           down_drain    vss
+    M54  nfet_01v8      1    0.35  5  down_drain    up            down_drain    vss
+    M55  nfet_01v8      1    0.35  5  down_drain    upb           down_drain    vss
 
     # mirror diode and buffer sink
-    M1   nfet_01v8      2    1     1  ib_cp         ib_cp         vss           vss
-    M53  nfet_01v8      2    1     11 buffer        ib_cp         vss           vss
+    M1   nfet_01v8      4    2     1  ib_cp         ib_cp         vss           vss
+    M53  nfet_01v8      4    2     11 buffer        ib_cp         vss           vss
 
     # buffer amplifier
-    M38  nfet_01v8      1    1     1  buffer_tail_n ib_cp         vss           vss
+    M38  nfet_01v8      2    2     1  buffer_tail_n ib_cp         vss           vss
     M39  nfet_01v8_lvt  2    0.5   2  buffer_source buffer        buffer_tail_n vss
     M40  nfet_01v8_lvt  2    0.5   2  buffer_fold_p out           buffer_tail_n vss
     M41  pfet_01v8_lvt  4    1     1  buffer_tail_p pbias         vdd           vdd
@@ -83,14 +83,14 @@ set devices {
 
 # the row, left to right. A device named k times is drawn as k cells of units / k fingers
 # each (common centroid, ABBA); devices in an interleave group are drawn as one-finger
-# cells taken in turn.
+# cells taken in turn. The sources and sinks stand beside their own switches, and each
+# set of gate dummies beside the switches whose gate nets it shares.
 set row {
     M2 M3 M4 M5 M8 M9 M10 M11 M12 M13
     M24 M25 M26 M26 M25 M27 M28 M29 M29 M28 M30 M31 M34 M35 M32 M33 M6 M36 M37 R1
     M21 M22
     M14 M20 M14
-    {interleave M56 M57} {interleave M15 M16}
-    {interleave M17 M18} {interleave M54 M55}
+    {interleave M15 M16} {interleave M54 M55} {interleave M56 M57} {interleave M17 M18}
     M19 M23 M1 M23 M19 M53
     M38 M39 M40 M40 M39 M41 M42 M43 M43 M42 M44 M45 M48 M49 M46 M47 M7 M50 M51 M52 R2
 }
@@ -334,10 +334,11 @@ foreach device $pieces {
 }
 
 # tracks, one per net in each channel. The switch gates take the tracks next to the row,
-# one empty track apart, each beside one net that switches the other way (up and dn rise
-# together). en, steady while the pump runs, parts them from ib_cp, which a switch edge
-# would otherwise kick and so shift the sinks' charge.
-set tracks [dict create gate {upb {} up {} dn {} dnb {} en {} ib_cp {}} drain {up_drain {} down_drain {}}]
+# with nets that switch together side by side (upb with dnb, up with dn), one empty track
+# apart, and two between the pairs, so that no gate track runs beside its complement.
+# en, steady while the pump runs, parts them from ib_cp, which a switch edge would
+# otherwise kick and so shift the sinks' charge.
+set tracks [dict create gate {upb {} dnb {} {} up {} dn {} en {} ib_cp {}} drain {up_drain {} down_drain {}}]
 
 # the amplifiers' inputs and outputs and the bias lines keep an empty track on either side
 set spaced {replica up_gate buffer buffer_gate out ib_cp pbias}

@@ -1,8 +1,50 @@
 # Zero-charge offset of the extracted pump
 
-Extracting the drawn pump (layout/cp.tcl, capacitance only) moves the pump bench's zero-charge offset at tt from +2.9 to -10.2 ps over the control window to -19.2 to -74.7 ps, so the static phase error misses its 60 ps row. Two wiring capacitances do it together. The wiring on the switch gates up, upb, dn and dnb (11 to 15 fF each, beside the 3 fF wire estimate that the bench keeps on each) slows the detector's outputs so much that they no longer reach the supply within the reset pulse. The wiring on the switches' source nodes up_drain and down_drain (47.5 and 50.3 fF) then takes the current of the source or sink while neither switch of its pair conducts well, and the idle switch refills that node from the buffer node after the pulse. That charge is missing from out. The down side loses most, because dn and dnb carry more wiring than up and upb, and at a high output the down switch's source sits 0.7 V above vss, so dn must come close to the supply to turn it on.
+With the matched pump and the detector's wider output chain (three units in its output inverters, two in the rest of the chain), extracting the drawn pump (layout/cp.tcl, capacitance only) moves the pump bench's zero-charge offset at tt from +6.8 to -11.5 ps over the control window to +16.7 to -34.2 ps, so the static phase error of 34.2 ps meets its 60 ps row with the detector still a schematic. Before those repairs the same extraction moved it from +2.9 to -10.2 ps to -19.2 to -74.7 ps.
 
-## Runs
+On the earlier pump two wiring capacitances did it together. The wiring on the switch gates up, upb, dn and dnb (11 to 15 fF each, beside the 3 fF wire estimate that the bench keeps on each) slowed the detector's outputs so much that they no longer reached the supply within the reset pulse. The wiring on the switches' source nodes up_drain and down_drain (47.5 and 50.3 fF) then took the current of the source or sink while neither switch of its pair conducts well, and the idle switch refilled that node from the buffer node after the pulse. That charge was missing from out. The down side lost most, because dn and dnb carried more wiring than up and upb, and at a high output the down switch's source sits 0.7 V above vss, so dn must come close to the supply to turn it on.
+
+## Runs on the matched pump
+
+The configuration lies outside the tree, as for the earlier runs below, now with cp's schematic cells/cp.sch as committed (build/cells/cp.spice), which the drawing follows. The detector and every other block are their schematics. `make layout-cp`, then:
+
+| Netlist of cp | Command |
+|---|---|
+| schematic | `signoff sim signoff/pll.toml pump --corner tt --samples 0 -j 1` |
+| extracted layout | `signoff sim CONFIG pump --corner tt --samples 0 -j 1` |
+
+Zero-charge offset (ps, positive is fb late), beside the earlier runs. The column "earlier order" is the present table drawn with the switch groups and gate tracks in the order of the earlier drawing, from the same configuration with its layout in another folder.
+
+| vctrl (V) | earlier pump, schematic with dummies | earlier pump, extracted | schematic | extracted, earlier order | extracted |
+|---|---|---|---|---|---|
+| 0.55 | 2.896 | -19.232 | 6.837 | 14.145 | 16.692 |
+| 0.65 | 0.928 | -31.842 | 3.704 | 4.565 | 7.927 |
+| 0.75 | -1.648 | -43.781 | -0.354 | -8.634 | -4.311 |
+| 0.85 | -4.561 | -53.895 | -5.813 | -21.633 | -17.302 |
+| 0.95 | -6.808 | -61.164 | -9.766 | -30.770 | -26.411 |
+| 1.05 | -8.641 | -68.343 | -11.307 | -35.415 | -31.175 |
+| 1.15 | -10.206 | -74.695 | -11.484 | -38.399 | -34.208 |
+| phase_error_ps (limit 60) | 10.206 | 74.695 | 11.484 | 38.399 | 34.208 |
+| spur_dbc, N = 12 to 16 | -96.82 to -95.37 | -94.24 to -92.66 | -95.15 to -93.62 | -92.84 to -89.6 | -95.46 to -91.85 |
+
+The shift that extraction adds fell from -22 to -64 ps to +10 to -23 ps. Most of that comes from the detector's wider output chain, which drives the extracted gate load closer to the supply within the reset pulse, as the diagnostic below with the output inverters doubled had shown (+9.6 to -33.0 ps on the dense pass). The new order of the table takes about 4 ps more off from 0.75 V up and adds 2.5 to 3.4 ps at 0.55 and 0.65 V. With en between the two pairs of gate tracks instead of beside ib_cp, the same run read 33.2 ps, within the bench's resolution. The shift keeps its shape: positive at the low end of the window and growing negative towards 1.15 V, so a lock point near 0.85 V sits about 11.5 ps further from the reference edge than on the schematic. The bands, lock voltages and gains are the same in the three runs of the matched pump. The extracted run took 209 s of CPU against 158 s on the schematic, 50 s of it in the charge runs against 37 s.
+
+bench/pump_charge.sp's dense pass at 0.55, 0.85 and 1.15 V with the bench's 55 ps fb edge, on the cells of these runs, compared the order of the switch groups and gate tracks (ps). Every layout passed DRC and LVS.
+
+| Layout of the switches and gate tracks | up, upb, dn, dnb wiring (fF) | up_drain, down_drain (fF) | 0.55 V | 0.85 V | 1.15 V |
+|---|---|---|---|---|---|
+| schematic | | | 5.37 | -4.39 | -8.87 |
+| earlier order | 13.7, 12.7, 15.0, 16.3 | 52.1, 54.8 | 12.96 | -19.55 | -36.11 |
+| earlier groups, tracks upb, dnb, en, up, dn | 15.7, 12.4, 16.1, 14.3 | 52.1, 54.8 | 15.61 | -15.71 | -30.98 |
+| and the dummies between the switches, each beside the switches on its own node | 15.8, 12.3, 15.9, 14.0 | 52.2, 54.7 | 15.78 | -15.42 | -30.84 |
+| the dummies between the switches, each beside the switches whose gates it shares, tracks as above | 11.9, 9.1, 12.5, 10.2 | 56.3, 59.2 | 15.15 | -15.14 | -30.94 |
+| and with up, dn nearest the row | 8.3, 12.6, 10.2, 12.5 | 56.3, 59.2 | 15.13 | -14.96 | -31.40 |
+| and with each dummy set as one cell of five fingers | 8.9, 7.1, 9.4, 7.3 | 41.4, 43.0 | 14.41 | -10.13 | -23.65 |
+| kept: the same groups, tracks upb, dnb, up, dn, en, ib_cp | 10.2, 9.0, 12.0, 9.3 | 56.3, 59.2 | 15.43 | -15.66 | -31.99 |
+
+Taking the complementary tracks apart gave 4 to 5 ps, and the order of the groups and of the pairs barely mattered, though the kept groups give the shortest gate tracks. en was kept beside ib_cp, two empty tracks parting the pairs, because with dn two tracks from ib_cp the pump's net charge at ff read -0.87 fC against -0.45 fC (doc/notes/cp-layout.md). Drawing each set of dummies as one cell of five fingers with shared diffusion, which the table can do but which gives up their interleaving, cut the gate wiring by a quarter and up_drain and down_drain by 15 fF each and took 5 to 7 ps more off at 0.85 and 1.15 V than the same groups with en between the pairs, on 26371 um2. The dense pass reads up to 3.6 ps from its interpolation over the central cycles.
+
+## Runs on the earlier pump
 
 The configuration of the runs lies outside the tree. It includes signoff/pll.limits.toml, lists the cells and the pump bench (bench/pump.py) as signoff/pll.toml does, and gives cp the layout build/layout/cp.mag and as schematic cells/cp.sch with the four switch-gate dummies (`git show 796e08c^:cells/cp.sch`, which the drawing follows). The detector and every other block are their schematics. `make layout-cp`, then:
 
@@ -83,7 +125,8 @@ The four gate tracks run 54 to 60 um side by side, one empty track apart, in the
 
 ## What the drawing needs
 
-- Short switch-gate tracks: the switches and their dummies as multi-finger cells that share diffusion, not 36 cells in rings of their own.
-- No complementary gate tracks side by side: nets that switch together beside each other (upb with dnb, up with dn) and en between the two pairs.
-- up_drain and down_drain small and about equal: few and short stubs, with the source and sink fingers next to their switches. Each node's loss grows with its capacitance, and the two sides cancel only while they are alike.
-- The detector drawn and judged with the pump: its outputs must reach the supply within the reset pulse with the extracted gate load, and the pump bench must run on both extracted cells (signoff/pending, layout_in_loop).
+The table and track order now keep complementary gate tracks apart (upb beside dnb, up beside dn, two empty tracks between the pairs) and the sources and sinks beside their switches. The rest needs the drawing that follows:
+
+- Shared-diffusion switch cells. Each switch pair and its dummies drawn as multi-finger cells whose fingers share diffusion, in place of 40 one-finger cells in rings of their own, with the interleaving kept inside the cell by alternating gates. Drawing only the dummies as five-finger cells took 5 to 7 ps off at 0.85 and 1.15 V, so the switches should give more.
+- up_drain and down_drain short and alike. They now run 87 and 107 um and carry 56.3 and 59.2 fF, and they couple by 3.5 fF where they overlap over the dummies. Shared diffusion and source and sink fingers abutting their switches would cut the terminals and the track lengths, and a vss track between them would take out the coupling.
+- The detector drawn and judged with the pump. Its outputs must reach the supply within the reset pulse with the extracted gate load, and the pump bench must run on both extracted cells (signoff/pending, layout_in_loop). With the detector a schematic the nominal phase error is now 34.2 ps at tt, and the worst mismatch sample on the schematic lay 11 ps beyond the nominal offset (doc/notes/cp-matching.md), so the drawn detector's wiring must add well under 15 ps.

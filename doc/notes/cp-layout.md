@@ -2,7 +2,7 @@
 
 The pump is drawn by layout/cp.tcl, a Magic script that places the kit's own device generators and wires them from a table of devices. `make layout-cp` runs it in batch with the kit's rc file and writes build/layout/cp.mag and cp.gds, one flat cell named cp. `make layout-cp-plot` renders doc/cp_layout.png from the GDS through layout/plot.py.
 
-The drawing follows cells/cp.sch with the four switch-gate dummies M54 to M57 (doc/notes/cp-switch-load.md), which the committed schematic does not hold yet (signoff/pending, layout_cp).
+The drawing follows cells/cp.sch, with the switch-gate dummies M54 to M57 (doc/notes/cp-switch-load.md) and the matched source, sink and switch units (doc/notes/cp-matching.md).
 
 ![pump layout](../cp_layout.png)
 
@@ -16,24 +16,23 @@ The list `row` gives the order of the devices from left to right by name only:
 - An `interleave` group draws its devices as one-finger cells taken in turn (M15a, M16a, M15b and so on), until each has drawn its units.
 - A device in the table and not in the row, or the reverse, stops the script.
 
-Resizing a device is therefore an edit of its row. These rows carry the devices that the pump's matching repairs touch:
+Resizing a device is therefore an edit of its row. These rows carry the devices of the pump's matching and switch-load repairs:
 
 | Row | Schematic device | Unit width x length (um), units | Schematic W x L (um), mult | Drawn as |
 |---|---|---|---|---|
-| M14 | up source | 4 x 0.5, 10 | 8 x 0.5, 5 | two cells of five fingers either side of M20 |
-| M20 | replica source | 4 x 0.5, 2 | 8 x 0.5, 1 | one cell of two fingers between the M14 halves |
+| M14 | up source | 6 x 0.75, 10 | 12 x 0.75, 5 | two cells of five fingers either side of M20 |
+| M20 | replica source | 6 x 0.75, 2 | 12 x 0.75, 1 | one cell of two fingers between the M14 halves |
 | M21 | replica up switch | 1 x 0.35, 1 | 1 x 0.35, 1 | one cell beside the matching amplifier |
-| M22 | replica down switch | 0.42 x 0.15, 1 | 0.42 x 0.15, 1 | one cell beside M21 |
-| M23 | replica sink | 2 x 1, 2 | 2 x 1, 2 | two cells of one finger either side of M1 |
-| M19 | down sink | 2 x 1, 10 | 2 x 1, 10 | two cells of five fingers, outside M23 |
-| M15 | up switch to out | 1 x 0.35, 5 | 1 x 0.35, 5 | one-finger cells interleaved with M16 |
-| M16 | up switch to buffer | 1 x 0.35, 5 | 1 x 0.35, 5 | interleaved with M15 |
-| M17 | down switch to out | 0.42 x 0.15, 5 | 0.42 x 0.15, 5 | one-finger cells interleaved with M18 |
-| M18 | down switch to buffer | 0.42 x 0.15, 5 | 0.42 x 0.15, 5 | interleaved with M17 |
-| M56, M57 | up switch gate dummies on dn, dnb | 1 x 0.35, 4 each | 1 x 0.35, 4 each | interleaved, left of the up switches |
-| M54, M55 | down switch gate dummies on up, upb | 0.42 x 0.15, 4 each | 0.42 x 0.15, 4 each | interleaved, right of the down switches |
-| M1 | ib_cp diode | 2 x 1, 1 | 2 x 1, 1 | centre of the sink line |
-| M53 | buffer class A sink | 2 x 1, 11 | 2 x 1, 11 | one cell of eleven fingers after the sinks |
+| M22 | replica down switch | 1 x 0.35, 1 | 1 x 0.35, 1 | one cell beside M21 |
+| M15, M16 | up switches to out and to the buffer | 1 x 0.35, 5 each | 1 x 0.35, 5 each | one-finger cells, alternating M15 and M16 |
+| M54, M55 | down switch gate dummies on up, upb | 1 x 0.35, 5 each | 1 x 0.35, 5 each | one-finger cells, alternating, right of the up switches |
+| M56, M57 | up switch gate dummies on dn, dnb | 0.9 x 0.35, 5 each | 0.9 x 0.35, 5 each | one-finger cells, alternating, left of the down switches |
+| M17, M18 | down switches to out and to the buffer | 1 x 0.35, 5 each | 1 x 0.35, 5 each | one-finger cells, alternating M17 and M18 |
+| M19 | down sink | 4 x 2, 10 | 4 x 2, 10 | two cells of five fingers, outside M23 |
+| M23 | replica sink | 4 x 2, 2 | 4 x 2, 2 | two cells of one finger either side of M1 |
+| M1 | ib_cp diode | 4 x 2, 1 | 4 x 2, 1 | centre of the sink line |
+| M53 | buffer class A sink | 4 x 2, 11 | 4 x 2, 11 | one cell of eleven fingers after the sinks |
+| M2, M24, M38 | bias and tail half units | 2 x 2, 1 | 2 x 2, 1 | one cell each |
 
 The capacitors have their own table `capacitors` (side, plates and the device above which each stands).
 
@@ -43,7 +42,7 @@ Every device stands in one row, each in its own tap ring: a p+ ring on vss for t
 
 The order of the tracks keeps the sensitive nodes short and apart:
 
-- The four switch gates take the tracks next to the row, one empty track apart, in the order upb, up, dn, dnb, so that each lies beside one net that switches the other way. en, steady while the pump runs, lies between them and ib_cp, which comes next, nearer the row than out, so that the sinks' many gate stubs stay clear of out's track.
+- The four switch gates take the tracks next to the row in the order upb, dnb, up, dn. Nets that switch together lie side by side (upb with dnb, up with dn), one empty track apart, and two empty tracks part the pairs, so that no gate track runs beside its complement. en, steady while the pump runs, lies between them and ib_cp, which comes next, nearer the row than out, so that the sinks' many gate stubs stay clear of out's track.
 - up_drain and down_drain take the drain tracks next to the row, one empty track apart.
 - replica, up_gate, buffer, buffer_gate, ib_cp and pbias keep an empty track on either side, and out two.
 - The other nets follow, the shortest first, so that each amplifier's inner nodes take the tracks nearest the row and get the shortest stubs.
@@ -55,13 +54,12 @@ The zero resistors (res_high_po, W 1 um) stand upright in the row after their am
 | bias and logic | M2 to M5, M8 to M13 | one unit each |
 | matching amplifier | M24 to M37, M6, R1 | input pairs split in halves, ABBA; C1 above |
 | replica switches | M21, M22 | beside the matching amplifier that drives them |
-| up sources | M14, M20 | W 4 um fingers: five of M14, two of M20, five of M14 |
-| up switches | M56, M57, M15, M16 | eight gate dummies alternating M56 and M57, then ten W 1 um units alternating M15 and M16 |
-| down switches | M17, M18, M54, M55 | ten W 0.42 um units alternating M17 and M18, then eight gate dummies alternating M54 and M55 |
+| up sources | M14, M20 | W 6 um fingers: five of M14, two of M20, five of M14 |
+| switches | M15, M16, M54, M55, M56, M57, M17, M18 | ten units alternating M15 and M16, ten gate dummies alternating M54 and M55, ten alternating M56 and M57, ten alternating M17 and M18 |
 | sinks | M19, M23, M1, M53 | five fingers of M19, M23, the diode M1, M23, five fingers of M19, then M53 |
 | buffer amplifier | M38 to M52, M7, R2 | as the matching amplifier; C2 and C3 above |
 
-The up sources and the replica source form one common-centroid line, and the sinks, the replica's sink and the ib_cp diode another, mirrored about M1. The input pairs of both amplifiers (M25/M26, M28/M29, M39/M40, M42/M43) are split into two halves and drawn in the order ABBA. The up and down switch pairs are drawn as alike units, interleaved. The gate dummies sit at the far side of the switches from each other, so the four switch-gate tracks run over about the same length (54 to 60 um). Devices drawn as several fingers or units merge in LVS to the schematic's sizes: M14 is ten fingers of W 4 um against five of W 8 um, M20 two of W 4 um against one of W 8 um, and each input pair device two halves.
+The up sources and the replica source form one common-centroid line, and the sinks, the replica's sink and the ib_cp diode another, mirrored about M1. The input pairs of both amplifiers (M25/M26, M28/M29, M39/M40, M42/M43) are split into two halves and drawn in the order ABBA. The up and down switch pairs are drawn as alike units, interleaved. The sources stand beside the up switches and the sinks beside the down switches, and each set of gate dummies stands beside the switches whose gate nets it shares: M54 and M55 (on up and upb) next to M15 and M16, M56 and M57 (on dn and dnb) next to M17 and M18. The tracks of up and upb then run over the up switches and their dummies only, and those of dn and dnb over the down switches and theirs, 40.5 to 46.5 um against 63 to 69 um with the dummies at the far sides. up_drain and down_drain reach over the dummies of both sides and run 87 and 107 um, against 62 and 83 um. Devices drawn as several fingers or units merge in LVS to the schematic's sizes: M14 is ten fingers of W 6 um against five of W 12 um, M20 two of W 6 um against one of W 12 um, and each input pair device two halves.
 
 ## Results
 
@@ -91,64 +89,62 @@ build = "make layout-cp"
 fails = "lvs"
 ```
 
-Until cells/cp.sch holds the dummies, the configuration is kept outside the tree, with the limits included by their absolute path and the schematic netlisted from cells/cp.sch as it stood with the dummies (`git show 796e08c^:cells/cp.sch`). `make layout-cp`, then `signoff run CONFIG -j 1 -v`:
+The configuration is kept outside the tree, with the limits included by their absolute path, until the pump is drawn again with shared-diffusion switches (signoff/pending, layout_cp), so every figure below comes from a design run of it and none from CI. The schematic is cells/cp.sch as committed, netlisted by `make netlist`. `make layout-cp`, then `signoff run CONFIG -j 1 -v`:
 
 | Check | Result |
 |---|---|
 | lock | 3 locked files unchanged, the limits included |
 | DRC, the kit's KLayout deck and Magic's full rules | 0 errors |
 | LVS | match, 62 devices after merging, 11 ports |
-| Area (cp.area_um2) | 24780 um2, 314.4 um by 78.8 um |
-| Wiring capacitance (cp.wiring_fF, capacitance only) | 1098 fF |
-| current_match (pump.mismatch_pct) | 0.094, 0.126 and 0.105 % at tt, ss and ff (at most 5) |
-| fault_layout | caught by LVS: XM17 at W 2.52 um against the schematic's 2.1 um |
+| Area (cp.area_um2) | 28452 um2, 358.8 um by 79.3 um |
+| Wiring capacitance (cp.wiring_fF, capacitance only) | 1173 fF |
+| current_match (pump.mismatch_pct) | 0.046, 0.063 and 0.052 % at tt, ss and ff (at most 5) |
+| fault_layout | caught by LVS: XM17 at W 6 um against the schematic's 5 um |
 | verdict | SIGNOFF PASS |
 
-The same check against the committed cells/cp.sch fails LVS, with 24 NMOS and 24 PMOS in the layout against 22 of each in the schematic and the gate dummies on up, upb, dn and dnb, so the dummies are not dropped as shorted devices.
+Bringing the table to the matched schematic was an edit of 16 device rows, and the order of the switch groups and of the gate tracks was changed with it. The area grew from 24780 um2 by the longer sources and sinks and the two added dummy units.
 
-The script draws the same GDS as before the table took its present form (every byte equal but the dates). In a trial the rows were edited to a resized trial schematic (down switches and their dummies of W 1 um and L 0.35 um, sources and sinks at twice the length, dummies of five units), 16 rows and nothing else, and the drawing gave DRC 0, an LVS match with that schematic and 28579 um2.
-
-The extracted mismatch row agrees with the run above. The other figures below were taken on the same drawing before it left the tree and were not run again. pump.mismatch_pct, from bench/cp_match.sp (ib_cp 10 uA from a bench source, preset low, en high, out held from 0.55 to 1.15 V in 10 mV steps, up on and then dn on, in one ngspice run). The extracted rows come from `signoff run CONFIG`, the schematic rows from `signoff sim CONFIG pump --corner c --schematic`.
+pump.mismatch_pct comes from bench/cp_match.sp (ib_cp 10 uA from a bench source, preset low, en high, out held from 0.55 to 1.15 V in 10 mV steps, up on and then dn on, in one ngspice run). The extracted rows come from `signoff run CONFIG`, the schematic rows from `signoff sim CONFIG pump --corner tt,ss,ff --schematic`.
 
 | Netlist | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| schematic, % | 0.089 | 0.109 | 0.105 | at most 5 |
-| extracted layout, % | 0.094 | 0.126 | 0.105 | at most 5 |
-| extracted, up current over the window, uA | 96.6 to 99.3 | 95.5 to 97.8 | 97.0 to 100.5 | |
-| extracted, down current over the window, uA | 96.6 to 99.2 | 95.5 to 97.7 | 96.9 to 100.3 | |
+| schematic, % | 0.043 | 0.059 | 0.050 | at most 5 |
+| extracted layout, % | 0.046 | 0.063 | 0.052 | at most 5 |
+| extracted, up current over the window, uA | 98.3 to 100.1 | 98.1 to 99.6 | 98.2 to 100.6 | |
+| extracted, down current over the window, uA | 98.3 to 100.0 | 98.1 to 99.5 | 98.2 to 100.6 | |
 
-The pump's own design bench run on the extracted netlist, `SIGNOFF_NETLIST=build/signoff/cp/netlists/cp.spice SIGNOFF_DIR=<folder> CORNER=c python3 bench/pump_dc.py`, against the same bench on the schematic (build/cells/cp.spice, with the gate dummies):
+Wiring loads of the extracted netlist (build/signoff/cp/netlists/cp.spice, every capacitor that touches the net), against the drawing of the earlier table:
 
-| Figure | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
-|---|---|---|---|---|---|---|
-| mismatch_max_pct | 0.089 | 0.094 | 0.108 | 0.124 | 0.108 | 0.108 |
-| net_charge_fc | -0.29 | -0.59 | -0.23 | -0.42 | -0.34 | -0.60 |
-| buffer_overshoot_pct | 0.38 | 0.73 | 0.52 | 2.86 | 0.17 | 1.43 |
-| replica_overshoot_pct | 0.21 | 0.10 | 0.41 | 0.39 | 0.07 | 1.83 |
-| buffer_glitch_mv | 2.28 | 1.95 | 2.34 | 1.95 | 2.30 | 1.90 |
-
-The two amplifiers settle with a few percent more overshoot on the extracted netlist. Their step response depends on the balance of the wiring on the folded mirrors' nodes (Amplifier settling on the first extracted pump). The net charge of a locked cycle moved by at most 0.3 fC, about 3 ps at the pump's 100 uA.
-
-bench/cp_settle.sp (bias, detector, pump and loop filter, a 1 ns up and a 1 ns down pulse) was also run with the extracted pump, from a copy of signoff/pll.toml whose cp cell carries layout = "build/layout/cp.mag", against `signoff sim signoff/pll.toml cp_settle --corner c` on the schematic. The deck's own wire estimates on up, upb, dn, dnb and the pump output stayed in both runs.
-
-| Figure | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
-|---|---|---|---|---|---|---|
-| enable_settle_ns | 120 | 120 | 160 | 160 | 100 | 100 |
-| pulse_up_fc | 113.9 | 119.1 | 97.2 | 95.9 | 143.5 | 145.3 |
-| pulse_down_fc | -100.3 | -108.0 | -89.3 | -90.6 | -134.4 | -136.2 |
-| tail_up_pct, 0.55 / 0.85 / 1.15 V | 0.67 / 0.57 / 0.66 | 2.46 / 2.11 / 2.08 | 0.82 / 0.76 / 0.73 | 2.53 / 2.47 / 2.55 | 0.53 / 0.00 / 0.08 | 1.99 / 1.54 / 1.56 |
-| tail_down_pct, 0.55 / 0.85 / 1.15 V | 0.79 / 0.60 / 0.61 | 2.80 / 2.46 / 2.22 | 0.85 / 0.76 / 0.72 | 2.65 / 2.50 / 2.38 | 0.67 / 0.48 / 0.54 | 2.04 / 1.55 / 1.63 |
-
-The tails grow to about 2.5 % of the pulse's charge, still delivered 5 to 20 ns after the pulse and so within its own reference period. Deleting the wiring capacitors between out and the other signal nets (pbias, buffer, down_drain, up_drain, replica_down) from the extracted netlist brought the tails at tt to 1.5 to 2.0 %, so part of the growth comes in through out's wiring and the rest follows the amplifiers' slower recovery. At tt both pulses deliver more charge than on the schematic, the up pulse 5 % and the down pulse 8 %. With the wiring capacitors of up, upb, dn and dnb deleted they fell to 106.6 and -98.6 fC, so the change comes from the detector driving the extracted switch-gate wiring (11 to 15 fF on each, against the core's 3 fF estimates). The loop's zero-charge offset must therefore be taken on the extracted pump.
-
-Wiring loads of the extracted netlist (build/signoff/cp/netlists/cp.spice, every capacitor that touches the net):
-
-| Net | fF | Net | fF |
+| Net | fF | Earlier drawing, fF | Largest parts (fF) |
 |---|---|---|---|
-| vdd | 331 | replica | 59 |
-| buffer (C3's plate edge included) | 190 | up_drain, down_drain | 47.5, 50.3 |
-| out | 105 | up_gate, buffer_gate | 33.9, 30.2 |
-| ib_cp | 93 | amplifier inner nodes | 12 to 33 |
-| up, upb, dn, dnb | 12.1, 11.2, 13.5, 14.6 | match_zero, buffer_zero | 34.8, 34.1 |
+| up | 10.2 | 12.1 | vss 5.01, upb 2.24, vdd 1.20, en 1.03 |
+| upb | 9.0 | 11.2 | vss 4.25, up 2.24, vdd 1.52, down_drain 0.34 |
+| dn | 12.0 | 13.5 | vss 5.37, dnb 2.60, en 2.20, vdd 1.22 |
+| dnb | 9.3 | 14.6 | vss 4.65, dn 2.60, vdd 1.37, up_drain 0.29 |
+| up_drain | 56.3 | 47.5 | vdd 30.58, vss 10.34, buffer 4.07, out 3.98 |
+| down_drain | 59.2 | 50.3 | vss 42.09, out 4.36, buffer 4.35, up_drain 3.47 |
+| out | 112 | 105 | vss 51.22, vdd 12.62, buffer 10.45, pbias 9.51 |
+| buffer (C3's plate edge included) | 199 | 190 | vss 115.57, buffer_zero 23.63, vdd 22.51, out 10.45 |
+| ib_cp | 122 | 93 | vss 68.38, vdd 16.05, en 15.56, buffer 9.11 |
+| replica | 59.5 | 59 | match_zero 23.49, vss 17.47, match_source 6.43, out 2.06 |
 
-On the extracted pump the pump bench of signoff/pll.toml reads a static phase error of 74.7 ps at tt, over its 60 ps row, through the wiring of the switch gates and of up_drain and down_drain (doc/notes/cp-layout-offset.md). Not run: mismatch samples (the row has none), resistance extraction (signoff extracts capacitance only), and the loop bench on the extracted pump.
+The coupling between complementary gate nets fell from 4.1 to 4.9 fF to 2.2 to 2.6 fF, and ib_cp has none to the switch gates. up_drain and down_drain grew with the two added dummy units a side (20 terminals of dummies each against 16) and with the larger source and sink fingers, and they couple by 3.5 fF where their tracks overlap over the dummies.
+
+On the extracted pump the pump bench of signoff/pll.toml reads a static phase error of 34.2 ps at tt, within its 60 ps row (doc/notes/cp-layout-offset.md).
+
+The pump's own design bench run on the extracted netlist, `SIGNOFF_NETLIST=<root>/build/signoff/cp/netlists/cp.spice SIGNOFF_DIR=<folder> CORNER=c python3 bench/pump_dc.py` (VDD=1.71 TEMP=105 for the hot corner), against the same bench on the schematic:
+
+| Figure | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted | ff 1.71 V 105 C schematic | ff 1.71 V 105 C extracted |
+|---|---|---|---|---|---|---|---|---|
+| mismatch_max_pct | 0.043 | 0.046 | 0.059 | 0.063 | 0.050 | 0.052 | 0.138 | 0.146 |
+| net_charge_fc | -0.12 | -0.40 | -0.10 | -0.20 | -0.06 | -0.45 | 0.12 | 0.14 |
+| buffer_overshoot_pct | 0.40 | 6.45 | 0.56 | 12.39 | 0.14 | 9.52 | 1.99 | 23.90 |
+| replica_overshoot_pct | 0.15 | 1.72 | 0.37 | 0.31 | 0.03 | 6.45 | 0.36 | 14.94 |
+| buffer_settle_ns | 28.8 | 33.1 | 29.5 | 31.9 | 25.9 | 32.6 | 31.0 | 35.5 |
+| buffer_glitch_mv | 1.36 | 1.04 | 1.44 | 0.95 | 1.71 | 1.78 | 2.60 | 1.66 |
+
+The net charge of a locked cycle moves by at most 0.4 fC, about 4 ps at the pump's 100 uA. With en between the switch-gate pairs and dn two tracks from ib_cp it read -0.61 and -0.87 fC at tt and ff, through 2.3 fF from dn and up to ib_cp, so en stays beside ib_cp (doc/notes/cp-layout-bias-coupling.md).
+
+The amplifiers ring on the extracted netlist, far more than on the earlier drawing (buffer_overshoot_pct 0.73 % at tt). The matching loop causes it. At tt, on a drawing that differed only in the order of the gate tracks (6.47 %), deleting the wiring capacitors of the matching amplifier's inner nodes (match_source, match_sink, match_fold_p, match_fold_n and the two tails) brought the two overshoots to 0.55 and 0.17 %, and deleting those of replica, replica_up and replica_down to 0.67 and 0.34 %, while deleting the buffer amplifier's own did not help (9.1 %). The present table drawn in the earlier order gave 5.85 %, so the order of the switches plays little part. The larger source units put 2.25 times the gate area on up_gate and bring the matching loop's second pole down (doc/notes/cp-matching.md, 1.99 % on the schematic at the hot corner), and the wiring of its folded mirror takes the rest of the margin. The matching amplifier's compensation and the wiring of its mirror nodes are to be settled with the drawing that follows.
+
+Not run on this drawing: mismatch samples (the row has none), resistance extraction (signoff extracts capacitance only), bench/cp_settle.sp with the extracted pump, and the loop bench on the extracted pump. On the drawing of the earlier table and schematic the tails after a 1 ns pulse of bench/cp_settle.sp grew from under 0.9 % to about 2.5 % of the pulse's charge, still delivered within the pulse's own reference period.
