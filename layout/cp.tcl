@@ -41,21 +41,21 @@ set devices {
     M20  pfet_01v8_lvt  6    0.75  2  replica_up    up_gate       vdd           vdd
     M21  pfet_01v8_lvt  1    0.35  1  replica       vss           replica_up    vdd
     M22  nfet_01v8      1    0.35  1  replica       vdd           replica_down  vss
-    M23  nfet_01v8      4    2     2  replica_down  ib_cp         vss           vss
+    M23  nfet_01v8      3.5  2     2  replica_down  ib_cp         vss           vss
 
     # up source and switches
     M14  pfet_01v8_lvt  6    0.75  10 up_drain      up_gate       vdd           vdd
     M15  pfet_01v8_lvt  1    0.35  5  out           upb           up_drain      vdd
     M16  pfet_01v8_lvt  1    0.35  5  buffer        up            up_drain      vdd
-    M56  pfet_01v8_lvt  0.9  0.35  5  up_drain      dn            up_drain      vdd
-    M57  pfet_01v8_lvt  0.9  0.35  5  up_drain      dnb           up_drain      vdd
+    M56  pfet_01v8_lvt  0.95 0.35  5  replica_up    dn            replica_up    vdd
+    M57  pfet_01v8_lvt  1.05 0.35  5  replica_up    dnb           replica_up    vdd
 
     # down sink and switches
-    M19  nfet_01v8      4    2     10 down_drain    ib_cp         vss           vss
+    M19  nfet_01v8      3.5  2     10 down_drain    ib_cp         vss           vss
     M17  nfet_01v8      1    0.35  5  out           dn            down_drain    vss
     M18  nfet_01v8      1    0.35  5  buffer        dnb           down_drain    vss
-    M54  nfet_01v8      1    0.35  5  down_drain    up            down_drain    vss
-    M55  nfet_01v8      1    0.35  5  down_drain    upb           down_drain    vss
+    M54  nfet_01v8      1    0.35  5  replica_down  up            replica_down  vss
+    M55  nfet_01v8      1    0.35  5  replica_down  upb           replica_down  vss
 
     # mirror diode and buffer sink
     M1   nfet_01v8      4    2     1  ib_cp         ib_cp         vss           vss

@@ -102,6 +102,8 @@ The configuration is kept outside the tree, with the limits included by their ab
 | fault_layout | caught by LVS: XM17 at W 6 um against the schematic's 5 um |
 | verdict | SIGNOFF PASS |
 
+The table then followed the pump's last change, the gate dummies on the replica's source nodes (replica_down and replica_up, with M56 and M57 0.95 and 1.05 um wide) and sink units of W 3.5 um (rows M19, M23 and M54 to M57). The same run on that drawing gave DRC 0, an LVS match, 28452 um2, a current match of 0.051, 0.066 and 0.059 % at tt, ss and ff on the extracted netlist, the fault caught by LVS, and SIGNOFF PASS. The tables below and the offset runs (Zero-charge offset of the extracted pump) were made on the drawing before that change.
+
 Bringing the table to the matched schematic was an edit of 16 device rows, and the order of the switch groups and of the gate tracks was changed with it. The area grew from 24780 um2 by the longer sources and sinks and the two added dummy units.
 
 pump.mismatch_pct comes from bench/cp_match.sp (ib_cp 10 uA from a bench source, preset low, en high, out held from 0.55 to 1.15 V in 10 mV steps, up on and then dn on, in one ngspice run). The extracted rows come from `signoff run CONFIG`, the schematic rows from `signoff sim CONFIG pump --corner tt,ss,ff --schematic`.
