@@ -224,12 +224,13 @@ exists.
        hold.
      - high
      - Each of up, upb, dn and dnb drives one set of up and one set of down switch gates,
-       through the gate dummies M54 to M57 (the pfet dummies 0.9 um wide, because a
-       shorted dummy holds more charge than a switch that turns off), and the detector's
-       output chain is widened to that load (output inverters three units, the rest of
-       the chain two).
-     - ``make pump-skew`` on the schematic: every skew from 0.55 to 1.15 V within 1.41 ps
-       at tt, ss and ff (largest at ss, 0.85 V, falling edges). The pump rows were measured
+       through the gate dummies M54 to M57, and the detector's output chain is widened to
+       that load (output inverters three units, the rest of the chain two). The dummies'
+       shorted channels sit on the replica's source nodes, which hold the switch sources'
+       bias with no path into out: on the switches' own source nodes they doubled the
+       detector and pump's gain near lock (doc/notes/cp-gain-near-lock.md).
+     - ``make pump-skew`` on the schematic: every skew from 0.55 to 1.15 V within 1.78 ps
+       at tt, ss and ff (largest at ff, 0.85 V, rising edges). The pump rows were measured
        again on the committed netlist (R20).
    * - R20
      - Up switches carry about 7 to 12 fC of channel charge, down switches about 3 fC,
@@ -241,15 +242,17 @@ exists.
      - high
      - The down switches have the up switches' gate (W 1 um, L 0.35 um), so equal
        channel charge near the window centre. Source and replica source units of 9 um²,
-       sink and replica sink units of 8 um² (a current sigma of about 2.7 % against 4.7 %
-       by hand). The reset path is widened, so the pulse is 230, 296 and 180 ps at tt, ss
-       and ff, the shortest 171 ps against the overlap row's 150 ps.
+       sink and replica sink units of 7 um² (a current sigma of about 2.8 % against 4.7 %
+       by hand), and the pump current 87.5 uA, which keeps the loop's gain near lock. The
+       reset path is widened, so the pulse is 230, 296 and 180 ps at tt, ss and ff, the
+       shortest 171 ps against the overlap row's 150 ps. The counters drive fb through a
+       buffer as fast as the reference's edge (44, 55 and 41 ps), which moved the loop's
+       static offset from up to -46 ps to the pump bench's figure.
      - Pump bench on the schematic (``signoff sim signoff/pll.toml pump --corner c``),
-       fb through a copy of the counters' output stage, whose buffer rises in 44, 55
-       and 41 ps: static phase error 9.8, 10.7 and 12.1 ps nominal, and the worst of the
-       eight mismatch samples 18.4, 24.0 and 13.1 ps at tt, ss and ff, under the 30 ps
-       aim. The extracted detector and pump are not run yet (signoff/pending,
-       layout_in_loop).
+       fb through a copy of the counters' output stage: static phase error 11.1, 11.6 and
+       9.2 ps nominal, and the worst of the eight mismatch samples 22.1, 25.5 and 17.7 ps
+       at tt, ss and ff, under the 30 ps aim. The extracted detector and pump are not run
+       yet (signoff/pending, layout_in_loop).
    * - R21
      - The phase buffer's first stage (2.6/3.0 um at L 0.15) has about 8.3 mV of threshold
        sigma, so its delay sigma is 1.2 to 1.4 ps, and the worst adjacent spacing of

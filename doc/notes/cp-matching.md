@@ -63,18 +63,19 @@ With the dummies the detector's output chain was first widened two times through
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| phase_error_ps, nominal, fb a 55 ps tanh edge from 50 ohm | 11.48 | 10.69 | 10.78 |
-| worst of the eight mismatch samples, the same (ps, aim 30, limit 60) | 22.34 | 23.81 | 20.19 |
-| sample sigma of the zero-charge offset at 1.15 V, the same (ps) | 6.22 | 7.91 | 5.13 |
-| phase_error_ps, nominal, fb through the counters' output stage | 9.79 | 10.67 | 12.12 |
-| worst of the eight mismatch samples, the same (ps, aim 30, limit 60) | 18.43 | 24.05 | 13.13 |
-| sample sigma of the zero-charge offset at 1.15 V, the same (ps) | 5.90 | 7.63 | 4.76 |
+| phase_error_ps, nominal, dummies on the switches' source nodes, fb a 55 ps tanh edge from 50 ohm | 11.48 | 10.69 | 10.78 |
+| worst of the eight mismatch samples, the same (ps) | 22.34 | 23.81 | 20.19 |
+| phase_error_ps, nominal, the same, fb through the counters' output stage | 9.79 | 10.67 | 12.12 |
+| worst of the eight mismatch samples, the same (ps) | 18.43 | 24.05 | 13.13 |
+| phase_error_ps, nominal, as committed (dummies on the replica's source nodes, 87.5 uA, fb through the counters' output stage) | 11.07 | 11.61 | 9.25 |
+| worst of the eight mismatch samples, as committed (ps, aim 30, limit 60) | 22.10 | 25.52 | 17.68 |
+| sample sigma of the zero-charge offset at 1.15 V, as committed (ps) | 6.78 | 8.74 | 5.28 |
 | the same, pump and detector before the matching (ps) | 15.9 | 20.4 | not run |
 | reset_pulse_ps, aligned (`CORNER=c python3 bench/pfd.py`) | 230 | 296 | 180 |
-| mismatch_max_pct, nominal (`CORNER=c python3 bench/pump_dc.py`) | 0.043 | 0.059 | 0.050 |
+| mismatch_max_pct, nominal (`CORNER=c python3 bench/pump_dc.py`) | 0.049 | 0.060 | 0.057 |
 
-The sample sigma at tt, 6.8 ps, is near the hand estimate of 6.3 ps for the current share alone (6.6 ps with the sink units of 7 um²), so the current mismatch still sets most of it. Before the matching the samples' sigma was 15.9 ps at tt against 11.8 ps by hand, so the hand estimate missed a share of the old pump, most likely the small down switches (0.063 um² a unit), whose threshold spread moves their channel charge and drop, or a unit sigma above 3 %. The before figures come from the same command on the committed tree before these changes (`--out build/signoff/base_c`, -j 3). The worst sample (the fourth at every corner) lies about 11 ps beyond the nominal offset, and the nominal offset at 1.15 V (about -11 ps) is the other half. The aim of 30 ps is met at every corner with 6 to 10 ps to spare. At 0.85 V, near the lock points, the worst sample reads 14.3, 17.8 and 10.1 ps at tt, ss and ff.
+The sample sigma at tt, 6.8 ps, is near the hand estimate of 6.6 ps for the current share alone with the sink units of 7 um², so the current mismatch still sets most of it. Before the matching the samples' sigma was 15.9 ps at tt against 11.8 ps by hand, so the hand estimate missed a share of the old pump, most likely the small down switches (0.063 um² a unit), whose threshold spread moves their channel charge and drop, or a unit sigma above 3 %. The before figures come from the same command on the committed tree before these changes (`--out build/signoff/base_c`, -j 3). The worst sample (the fourth at every corner) lies 7 to 13 ps beyond the nominal offset at 1.15 V (-8.7, -10.6 and -10.5 ps at tt, ss and ff), and the aim of 30 ps is met at every corner with 4.5 to 12 ps to spare.
 
-The bench now drives fb through a copy of the counters' buffered output stage, which rises in 44, 55 and 41 ps at tt, ss and ff (Static phase error and reference spur, Feedback edge). The samples draw the same mismatch as before. Their worst magnitudes moved by -4.35 to +2.83 ps at tt, where the edge is 11 ps faster than the former 55 ps and the nominal offset at 1.15 V moved by +4.06 ps, by -0.58 to +1.06 ps at ss, where the edges are equal, and by -7.06 to +4.90 ps at ff, where the edge is 14 ps faster and the nominal offset at 1.15 V moved by +6.98 ps. The worst samples are 18.43, 24.05 and 13.13 ps, under the 30 ps aim with 6 to 17 ps to spare, and at 0.85 V they read 9.71, 17.68 and 5.39 ps.
+The bench drives fb through a copy of the counters' buffered output stage, which rises in 44, 55 and 41 ps at tt, ss and ff (Static phase error and reference spur, Feedback edge), and the samples draw the same mismatch as with the former 55 ps edge.
 
-The model fits the detector and pump's charge against offset near lock from the same cells, so its fitted delays and charge move with this change. The nominal zero-charge offset at the five lock points moved from -6.5 to -7.5 ps at tt, -3.8 to -4.5 ps at ss and -6.7 to -7.4 ps at ff to -3.8 to -7.3, -4.3 to -8.7 and -2.3 to -4.6 ps, the reset pulse shortened by 24 to 31 ps, the down pulse of cp_settle at tt delivers 96.0 fC against 101.8 fC up, as before, and the tails after a pulse grew (Charge pump, Enable and tail). The loop, model and jitter benches were not run on this pump.
+The model fits the detector and pump's charge against offset near lock from the same cells, so its fitted delays and charge follow this change. With the gate dummies first placed on the switches' source nodes, that fit showed the detector and pump's gain near lock about twice the pump current, which the dummies' placement caused and the replica's source nodes cure (Detector and pump gain near lock).
