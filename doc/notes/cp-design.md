@@ -2,7 +2,7 @@
 
 The pump steers two fixed currents. An up source (M14, pfet_01v8_lvt, five units of W 12 um, L 0.75 um) and a down sink (M19, nfet_01v8, ten units of W 4 um, L 2 um) run all the time, and each feeds a pair of switches. Every switch is five units of W 1 um, L 0.35 um, pfet_01v8_lvt on the up side and nfet_01v8 on the down side, so the two sides carry equal channel charge near the window centre. With up high, M15 passes the source current into out, and with up low M16 dumps it into the buffer node. The down side does the same with M17 and M18. The buffer node is held at the voltage of out by a unity-gain buffer amplifier, so the idle branch drains stay at the output voltage and no charge is shared when a switch turns on.
 
-A replica branch (M20 to M23, one fifth of the pump) carries the same devices in the on state. The matching amplifier drives the gate of both sources (up_gate) until the replica node equals out. The up and down currents are then equal at whatever voltage out has, and the finite output resistance of source and sink cancels. The sinks mirror ib_cp, which ends in the diode M1 (W 4 um, L 2 um), so the pump current is 10 x ib_cp. The source and sink units are sized for matching (Pump matching and the static phase error with mismatch).
+A replica branch (M20 to M23, one fifth of the pump) carries the same devices in the on state. The matching amplifier drives the gate of both sources (up_gate) until the replica node equals out. The up and down currents are then equal at whatever voltage out has, and the finite output resistance of source and sink cancels. The sinks mirror ib_cp, which ends in the diode M1 (W 4 um, L 2 um), and each sink unit is W 3.5 um, so the pump current is 8.75 x ib_cp, 87.5 uA (Detector and pump gain near lock). The source and sink units are sized for matching (Pump matching and the static phase error with mismatch).
 
 Each of up, upb, dn and dnb drives one set of up switch gates and one set of down switch gates. The four gate dummies M54 to M57 (five units each, the pfet dummies 0.9 um wide) have drain and source shorted on up_drain or down_drain, so they never conduct (Switch gate load on the detector's outputs).
 
@@ -44,20 +44,20 @@ At the window ends the switch opposite the voltage works as a cascode (up_drain 
 
 | Figure | tt | ss | ff | ss -40 C | ff 1.71 V 105 C | ss, res/cap low | ff, res/cap high |
 |---|---|---|---|---|---|---|---|
-| iup over the window, uA | 98.2 to 100.0 | 98.0 to 99.6 | 98.2 to 100.6 | 97.8 to 99.0 | 98.3 to 100.2 | 98.0 to 99.6 | 98.2 to 100.6 |
-| idn over the window, uA | 98.2 to 100.0 | 98.0 to 99.5 | 98.2 to 100.5 | 97.8 to 99.0 | 98.4 to 100.0 | 98.0 to 99.5 | 98.2 to 100.5 |
-| mismatch_max_pct | 0.043 | 0.059 | 0.050 | 0.008 | 0.138 | 0.059 | 0.050 |
-| source_vsd_min_v / sink_vds_min_v | 0.488 / 0.486 | 0.365 / 0.450 | 0.607 / 0.510 | 0.382 / 0.481 | 0.409 / 0.469 | 0.365 / 0.450 | 0.607 / 0.510 |
-| net_charge_fc | -0.12 | -0.10 | -0.06 | -0.33 | 0.12 | -0.10 | -0.06 |
-| supply_uw, idle, ib included | 508 | 481 | 534 | 470 | 489 | 481 | 534 |
+| iup over the window, uA | 83.9 to 85.5 | 83.7 to 85.0 | 84.0 to 86.1 | 83.0 to 84.0 | 84.5 to 86.1 | 83.7 to 85.0 | 84.0 to 86.1 |
+| idn over the window, uA | 83.9 to 85.5 | 83.7 to 85.0 | 84.0 to 86.0 | 83.0 to 84.0 | 84.6 to 86.0 | 83.7 to 85.0 | 84.0 to 86.0 |
+| mismatch_max_pct | 0.049 | 0.060 | 0.057 | 0.012 | 0.145 | 0.060 | 0.057 |
+| source_vsd_min_v / sink_vds_min_v | 0.509 / 0.495 | 0.391 / 0.463 | 0.625 / 0.515 | 0.406 / 0.491 | 0.428 / 0.480 | 0.391 / 0.463 | 0.625 / 0.515 |
+| net_charge_fc | -0.01 | -0.08 | 0.09 | -0.12 | 0.09 | -0.07 | 0.07 |
+| supply_uw, idle, ib included | 476 | 451 | 501 | 440 | 460 | 451 | 501 |
 | preset_max_kohm | 1.65 | 2.84 | 0.82 | 5.36 | 1.64 | 2.84 | 0.82 |
-| off_leak_max_na, en low | 0.21 | 3.9 | 0.005 | 0.004 | 210 | 3.9 | 0.005 |
-| replica_overshoot_pct | 0.15 | 0.37 | 0.03 | 0.41 | 0.36 | 0.08 | 0.22 |
-| buffer_overshoot_pct | 0.40 | 0.56 | 0.14 | 0.47 | 1.99 | 0.56 | 0.32 |
-| replica_settle_ns / buffer_settle_ns | 24 / 29 | 28 / 29 | 18 / 26 | 29 / 29 | 27 / 31 | 22 / 31 | 25 / 27 |
-| buffer_glitch_mv | 1.4 | 1.4 | 1.7 | 1.0 | 2.6 | 1.8 | 1.4 |
+| off_leak_max_na, en low | 0.23 | 4.0 | 0.005 | 0.004 | 210 | 4.0 | 0.005 |
+| replica_overshoot_pct | 0.12 | 0.34 | 0.02 | 0.40 | 2.17 | 0.41 | 0.19 |
+| buffer_overshoot_pct | 0.43 | 0.62 | 1.96 | 0.49 | 5.84 | 1.77 | 0.34 |
+| replica_settle_ns / buffer_settle_ns | 23 / 29 | 28 / 30 | 17 / 26 | 28 / 29 | 25 / 32 | 19 / 31 | 25 / 28 |
+| buffer_glitch_mv | 1.2 | 0.9 | 2.0 | 1.3 | 1.8 | 1.2 | 1.6 |
 
-The net charge is one 20 ns cycle with up and dn both on for 300 ps from 50 ohm, 50 ps sources, against 30 fC delivered by each side. The overshoot is the worst of 20 mV steps on out at 0.55, 1.15 and 0.85 V, and the followers settle to 5 % in 18 to 31 ns. Units of 16 um² in the source and its replica loaded up_gate enough to overshoot the replica by 6.2 % at ff 1.71 V 105 C, so the source units are 9 um² (Pump matching and the static phase error with mismatch).
+The net charge is one 20 ns cycle with up and dn both on for 300 ps from 50 ohm, 50 ps sources, against 30 fC delivered by each side. The overshoot is the worst of 20 mV steps on out at 0.55, 1.15 and 0.85 V, and the followers settle to 5 % in 17 to 32 ns. The gate dummies on the replica's source nodes load the matching loop's second stage, so the replica and the dump node overshoot more than with the dummies on the switches' source nodes (0.36 and 1.99 % at ff 1.71 V 105 C); they still settle within 32 ns. Units of 16 um² in the source and its replica loaded up_gate enough to overshoot the replica by 6.2 % at ff 1.71 V 105 C, so the source units are 9 um² (Pump matching and the static phase error with mismatch).
 
 With en low the currents are off, but the lvt source (W 60 um) still leaks into its drain. With the switches at the detector's reset state this reaches out as 210 nA at ff 1.71 V 105 C and 3.9 nA at ss. With the up switch held on it is 359 nA (off_leak_forced_max_na). While en is high the idle leakage into out stays below 0.03 nA at every corner, because the idle switches see no drain-source voltage.
 
@@ -72,14 +72,14 @@ The deck raises the bias en, fast and cp_en together at 10 ns, and from 30 ns gi
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | enable_settle_ns | 140 | 180 | 100 |
-| pulse_up_fc, settled | 101.8 | 82.9 | 122.9 |
-| pulse_down_fc, settled | -96.0 | -77.4 | -122.0 |
-| tail_up_pct at 0.55, 0.85, 1.15 V | 1.02, 0.90, 0.93 | 1.12, 1.01, 0.93 | 0.56, 0.59, 0.52 |
-| tail_down_pct at 0.55, 0.85, 1.15 V | 1.48, 0.84, 0.87 | 0.53, 0.85, 0.88 | 0.08, 0.62, 0.44 |
+| pulse_up_fc, settled | 87.5 | 70.4 | 108.2 |
+| pulse_down_fc, settled | -81.8 | -66.6 | -105.0 |
+| tail_up_pct at 0.55, 0.85, 1.15 V | 0.99, 0.96, 1.00 | 1.22, 1.13, 0.95 | 0.62, 0.72, 0.14 |
+| tail_down_pct at 0.55, 0.85, 1.15 V | 1.73, 0.89, 0.76 | 0.41, 0.80, 0.93 | 0.06, 0.36, 0.36 |
 
 At tt the first pulse after the enable delivered a quarter of its settled charge and the second 1.7 times it, while the bias and the replica and buffer amplifiers settled (the pump before its matching, same command). After 100 to 180 ns every pulse is within 2 %, which is short against the 2 us bias wait. A down pulse delivers about 5 % less than an up pulse of the same input width, because the detector's outputs and the two switch types turn on and off at different speeds. That difference is part of the detector and pump's zero-charge offset (Sign of the pump's correction at ss and ff).
 
-The tails are up to 1.5 % of a 1 ns pulse (1.4 fC at tt, 0.55 V, down), against under 0.8 % before the pump's matching (0.27 to 0.76 % at the three corners). After a pulse both output switches are off, so the tail reaches out through the off switches' drain capacitance while the dump node and up_drain and down_drain recover from the switching edges. Design runs of the same command at tt, each with one change put back:
+The tails are up to 1.7 % of a 1 ns pulse (1.4 fC at tt, 0.55 V, down), against under 0.8 % before the pump's matching (0.27 to 0.76 % at the three corners). After a pulse both output switches are off, so the tail reaches out through the off switches' drain capacitance while the dump node and up_drain and down_drain recover from the switching edges. Design runs of the same command at tt, each with one change put back:
 
 | Pump and detector | tail_up_pct at 0.55, 0.85, 1.15 V | tail_down_pct at 0.55, 0.85, 1.15 V |
 |---|---|---|
