@@ -196,24 +196,29 @@ wrdata phase_buffer.txt v(in0) v(out0) v(tap0)
         print(f"{name} = {value:.4g}")
 
 
+def edge_run(copies, vdd, step, largest):
+    """The transient and the fourth rising and falling mid-swing crossing of out0 to out(COPIES - 1)."""
+    lines = []
+    for index in range(copies):
+        lines.append(f"meas tran rise{index} when v(out{index})={vdd / 2} rise=4")
+        lines.append(f"meas tran fall{index} when v(out{index})={vdd / 2} fall=4")
+    return f"""
+.options method=trap
+.control
+set num_threads=1
+tran {step} {4.5 * PERIOD:g} 0 {largest}
+{chr(10).join(lines)}
+.endc
+"""
+
+
 def mismatch(copies, seeds):
     vdd = sim.corner()["vdd"]
     rise, fall = [], []
     for seed in seeds:
         body = ".param MC_MM_SWITCH=1\n" + f".options seed={seed}\n" + sources(vdd)
         body += "".join(stage(index) for index in range(copies))
-        lines = []
-        for index in range(copies):
-            lines.append(f"meas tran rise{index} when v(out{index})={vdd / 2} rise=4")
-            lines.append(f"meas tran fall{index} when v(out{index})={vdd / 2} fall=4")
-        body += f"""
-.options method=trap
-.control
-set num_threads=1
-tran 1p {4.5 * PERIOD:g} 0 5p
-{chr(10).join(lines)}
-.endc
-"""
+        body += edge_run(copies, vdd, "1p", "5p")
         found = sim.values(sim.run(f"phase_buffer_mismatch_{seed}", body, where=sim.folder("phbuf2/phase_buffer")))
         rise += [found[f"rise{index}"] for index in range(copies)]
         fall += [found[f"fall{index}"] for index in range(copies)]
@@ -235,18 +240,7 @@ def sensitivity():
     body = sources(vdd) + stage(0)
     for index, (name, sign, cell) in enumerate(copies, 1):
         body += shifted(netlist, name, sign * SHIFT, cell) + "\n" + stage(index, cell)
-    lines = []
-    for index in range(len(copies) + 1):
-        lines.append(f"meas tran rise{index} when v(out{index})={vdd / 2} rise=4")
-        lines.append(f"meas tran fall{index} when v(out{index})={vdd / 2} fall=4")
-    body += f"""
-.options method=trap
-.control
-set num_threads=1
-tran 0.2p {4.5 * PERIOD:g} 0 2p
-{chr(10).join(lines)}
-.endc
-"""
+    body += edge_run(len(copies) + 1, vdd, "0.2p", "2p")
     found = sim.values(sim.run("phase_buffer_sensitivity", body, where=sim.folder("phbuf2/phase_buffer")))
     slopes = central_slopes(found, copies)
     shares = {"rise": [], "fall": []}
