@@ -20,53 +20,53 @@ Every analog block also has a real-number SystemVerilog model (model/sv/), whose
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/pll.toml` of one .ci/run on a clean clone of commit f72cc75, with an empty HOME (`signoff sim signoff/pll.toml BENCH --corner CORNER` reproduces one). The transistor rows are from the schematics, simulated in ngspice with junction areas and estimated wire loads. Nothing is drawn yet. The model rows are from the real-number models fitted to the schematics at that corner. The jitter row is an estimate from simulated sensitivities and device noise. The corners are tt (1.8 V, 27 C), ss (1.71 V, 105 C, passives high) and ff (1.89 V, -40 C, passives low).
+Every figure below comes from the `signoff run signoff/pll.toml` of one .ci/run on a clean clone of commit 4b0b61c, with an empty HOME (`signoff sim signoff/pll.toml BENCH --corner CORNER` reproduces one). The transistor rows are from the schematics, simulated in ngspice with junction areas and estimated wire loads. No drawn block enters them. The model rows are from the real-number models fitted to the schematics at that corner. The jitter row is an estimate from simulated sensitivities and device noise. The corners are tt (1.8 V, 27 C), ss (1.71 V, 105 C, passives high) and ff (1.89 V, -40 C, passives low).
 
 | Figure | Limit | tt | ss | ff | Bench and source |
 |---|---|---|---|---|---|
-| Lowest frequency that the bands reach in the control window (MHz) | at most 600 | 361.6 | 275.3 | 480.6 | tuning, schematic |
-| Highest frequency that the bands reach in the control window (MHz) | at least 800 | 1339.4 | 1093.8 | 1651.4 | tuning, schematic |
-| Smallest overlap of adjacent bands (%) | at least 5 | 28.4 | 25.9 | 30.4 | tuning, schematic |
+| Lowest frequency that the bands reach in the control window (MHz) | at most 600 | 347.5 | 265.8 | 459.0 | tuning, schematic |
+| Highest frequency that the bands reach in the control window (MHz) | at least 800 | 1221.2 | 1001.8 | 1495.7 | tuning, schematic |
+| Smallest overlap of adjacent bands (%) | at least 5 | 29.6 | 27.1 | 31.7 | tuning, schematic |
 | Wrong divided periods, N = 12 to 16, at 1.1 times the fastest ring (periods) | 0 | 0 | 0 | 0 | divider, schematic |
-| Ring start from en, both latched states and the bias's power-up, bands 0 and 15 (ns), the project's own row | at most 20 | 1.29 | 1.71 | 0.97 | ring_start, schematic |
-| Open-loop unity-gain frequency, every N, at lock and with the band held at the extremes (MHz) | 1.2 to 3 | 1.57 to 2.28 | 1.69 to 2.48 | 1.46 to 2.22 | model, models fitted at the corner |
-| Phase margin, same cases (deg) | 42 to 56 | 48.0 to 48.8 | 43.7 to 47.8 | 45.8 to 48.6 | model, models fitted at the corner |
-| Power-up to within 1 kHz, band search included, every N and the edge case (us) | at most 40 | 25.4 to 25.6 | 19.5 to 26.2 | 25.5 to 25.7 | model, models fitted at the corner |
-| Random jitter estimate at 800 MHz, 10 kHz to 25 MHz (ps rms) | at most 10 (stretch 8) | 7.00 | 8.34 | 5.42 | jitter, estimate from .noise and impulse sensitivity of the schematics |
-| Reference spur, every N, with the gain of the band kept (dBc) | at most -35 | -94.1 to -92.4 | -96.6 to -93.1 | -91.7 to -88.6 | pump, schematic |
-| Static phase error over 0.55 to 1.15 V, untrimmed (ps) | at most 60 | 9.1 | 4.9 | 10.0 | pump, schematic |
-| Static phase error, eight fixed-seed mismatch samples (ps) | at most 60 | 1.1 to 34.1 | 5.5 to 38.0 | 1.9 to 29.5 | pump, schematic |
-| Adjacent-phase spacing error at 800 MHz, both edges (ps) | at most 6 | 0.16 | 0.21 | 0.17 | phases, schematic |
-| Adjacent-phase spacing error, eight fixed-seed mismatch samples (ps) | at most 6 | 3.25 to 6.86 | 3.45 to 7.39 | 3.29 to 6.11 | phases, schematic |
-| Edge offset over the last 20 reference cycles (ps) | at most 100 | 32.9 | 46.2 | 23.1 | loop, settling run: transistors around the fitted oscillator and divider |
+| Ring start from en, both latched states and the bias's power-up, bands 0 and 15 (ns), the project's own row | at most 20 | 1.33 | 1.76 | 1.01 | ring_start, schematic |
+| Open-loop unity-gain frequency, every N, at lock and with the band held at the extremes (MHz) | 1.2 to 3 | 1.50 to 2.16 | 1.68 to 2.47 | 1.41 to 2.02 | model, models fitted at the corner |
+| Phase margin, same cases (deg) | 42 to 56 | 48.3 to 48.7 | 43.5 to 47.7 | 45.3 to 48.1 | model, models fitted at the corner |
+| Power-up to within 1 kHz, band search included, every N and the edge case (us) | at most 40 | 25.6 to 25.7 | 19.7 to 26.1 | 25.8 to 26.1 | model, models fitted at the corner |
+| Random jitter estimate at 800 MHz, 10 kHz to 25 MHz (ps rms) | at most 10 (stretch 8) | 7.55 | 9.03 | 6.06 | jitter, estimate from .noise and impulse sensitivity of the schematics |
+| Reference spur, every N, with the gain of the band kept (dBc) | at most -35 | -94.3 to -90.7 | -95.5 to -93.3 | -91.0 to -89.5 | pump, schematic |
+| Static phase error over 0.55 to 1.15 V, untrimmed (ps) | at most 60 | 11.1 | 11.6 | 9.2 | pump, schematic |
+| Static phase error, eight fixed-seed mismatch samples (ps) | at most 60 | 6.3 to 22.1 | 9.7 to 25.5 | 4.5 to 17.7 | pump, schematic |
+| Adjacent-phase spacing error at 800 MHz, both edges (ps) | at most 6 | 0.16 | 0.20 | 0.17 | phases, schematic |
+| Adjacent-phase spacing error, eight fixed-seed mismatch samples (ps) | at most 6 | 2.13 to 4.46 | 2.33 to 4.68 | 2.03 to 3.73 | phases, schematic |
+| Edge offset over the last 20 reference cycles (ps) | at most 100 | 6.5 | 10.1 | 7.6 | loop, settling run: transistors around the fitted oscillator and divider |
 | Feedback periods in lock that are not N ring periods | 0 | 0 | 0 | 0 | loop, ten cycles on transistors |
 | Cycles whose pump correction has the wrong sign | 0 | 0 | 0 | 0 | loop, ten cycles on transistors |
-| Model against transistor phase-step response, settling run and ten cycles (% of the step) | at most 20 | 3.59, 0.53 | 1.38, 0.85 | 0.59, 1.39 | loop, schematic against the models fitted at the corner |
-| Supply power locked at 800 MHz, eight phases into lane loads (mW) | at most 20 (tt) | 9.96 | 8.89 | 11.81 | loop, ten cycles on transistors |
+| Model against transistor phase-step response, settling run and ten cycles (% of the step) | at most 20 | 3.21, 2.36 | 1.28, 3.51 | 0.60, 1.11 | loop, schematic against the models fitted at the corner |
+| Supply power locked at 800 MHz, eight phases into lane loads (mW) | at most 20 (tt) | 10.54 | 9.36 | 12.52 | loop, ten cycles on transistors |
 | Failed checks of the logic bench | 0 | 0 | - | - | logic, RTL with the nominal models (tt only) |
 | Outputs unknown after reset in Icarus | 0 | 0 | - | - | logic, reset test (tt only) |
-| Area estimate (um2), reported only | none | 111358 | 111358 | 111358 | model bench: schematic devices and resistors plus the synthesised logic |
+| Area estimate (um2), reported only | none | 112569 | 112569 | 112569 | model bench: schematic devices and resistors plus the synthesised logic |
 
-Power is judged at tt only. The model's lock times include R14's edge cases. The area is an estimate from the schematic's devices and the synthesised logic, not from a layout. The phase spacing with mismatch misses at every corner, as listed in signoff/pending. The three planted faults were caught: fault_ring_filter raised the jitter estimate to 20.5, 22.4 and 17.3 ps, r2_half_length took every phase margin to 27 to 39 deg, and band_search_slip gave 7 failed checks of the logic bench.
+Power is judged at tt only. The model's lock times include R14's edge cases. The area is an estimate from the schematic's devices and the synthesised logic, not from a layout. The jitter estimate misses its 8 ps stretch at ss (a row that gates nothing), because the V-to-I amplifier's noise sets 8.5 of its 9.0 ps (design review R24, signoff/pending). The three planted faults were caught: fault_ring_filter raised the jitter estimate to 22.6, 24.9 and 19.7 ps, r2_half_length took every phase margin to 26.7 to 38.9 deg, and band_search_slip gave 7 failed checks of the logic bench.
 
-The detector and pump models carry the charge that the transistors deliver (design review R23). At every corner the fit measures the net charge per reference cycle against the feedback offset, with the pump's output held at 0.55, 0.85 and 1.15 V and at the lock point (bench/pump_charge.sp), and the models bring each pulse pair to that charge at its width difference, so that they settle at the transistors' static offset and carry their gain near lock (doc/notes/model-sv.md). The fit's check of the models' charge against the transistors' read at most 0.016, 0.019 and 0.062 fC at tt, ss and ff in the model bench (0.17, 0.24 and 0.51 % of the charge 100 ps past the zero). The loop bench compares the offsets of both runs with the model's as they are, and prints beside each comparison its own floor, the run's drift that its control voltage does not explain and the spread of its static offset with the numerics: 3.40, 2.50 and 3.26 % of the step for the ten cycles, which start 200 ps from the zero-charge offset so that the floor stays under 5 % (doc/notes/loop-model-agreement.md). With the pump's four switch-gate dummies, which with the models of I times the pulse width took the ten cycles' comparison to 26 %, a design run of the loop bench read 0.5 to 4.1 % at every corner.
+The detector and pump models carry the charge that the transistors deliver (design review R23). At every corner the fit measures the net charge per reference cycle against the feedback offset, with the pump's output held at 0.55, 0.85 and 1.15 V and at the lock point (bench/pump_charge.sp), and the models bring each pulse pair to that charge at its width difference, so that they settle at the transistors' static offset and carry their gain near lock (doc/notes/model-sv.md). The fit's check of the models' charge against the transistors' read at most 0.007, 0.020 and 0.039 fC at tt, ss and ff in the model bench (0.07, 0.26 and 0.35 % of the charge 100 ps past the zero). The loop bench compares the offsets of both runs with the model's as they are, and prints beside each comparison its own floor, the run's drift that its control voltage does not explain and the spread of its static offset with the numerics: 3.19, 5.15 and 6.69 % of the step for the ten cycles, which start 200 ps from the zero-charge offset (doc/notes/loop-model-agreement.md). At ss and ff that floor is now over the 5 % it was meant to stay under, because the ten cycles' drift that their control voltage does not explain rose to 10.0 and 11.5 ps (5.3 ps at tt, against 4.8, 3.4 and 5.9 ps before the phase buffer and pump repairs). Its cause was not traced; the open band plates' slow charging, which the plates' hold (design review R22) removes, is one candidate. The pump's four switch-gate dummies, which with the models of I times the pulse width took the ten cycles' comparison to 26 %, are now part of the pump, and the comparison reads as in the table.
 
-The whole .ci/run took 1660 s (27.7 minutes) on 8 cores with an empty HOME: the specification's benches 1264 s and the three faults 389 s, within CI's aim of 30 minutes; the project's tests ran beside the sign-off in 141 s. The command benches printed their CPU seconds, each ngspice run on one thread, with the bench's wall time from its start to its last line:
+The whole .ci/run took 1869 s (31.2 minutes) on 8 cores with an empty HOME: the specification's benches 1441 s and the three faults 421 s, just over CI's aim of 30 minutes; the project's tests ran beside the sign-off in 143 s. The command benches printed their CPU seconds, each ngspice run on one thread, with the bench's wall time from its start to its last line:
 
 | Bench | minutes | runs at once | CPU (s), tt / ss / ff | Wall (s), tt / ss / ff |
 |---|---|---|---|---|
-| loop | 40 | 2 | 933 / 812 / 1176 | 919 / 888 / 1071 |
-| model | 30 | 4 | 628 / 575 / 624 | 357 / 346 / 358 |
-| pump, nominal | 25 | 1 | 216 / 204 / 204 | 426 / 402 / 286 |
-| pump, a mismatch sample | 25 | 1 | 29 to 48 | 35 to 71 |
-| jitter | 20 | 2 | 263 / 250 / 301 | 219 / 220 / 253 |
-| tuning | 30 | 1 | 170 / 182 / 211 | 172 / 184 / 213 |
-| divider | 30 | 1 | 121 / 111 / 128 | 121 / 112 / 128 |
-| ring_start | 30 | 1 | 70 / 86 / 75 | 72 / 87 / 75 |
-| phases, nominal and a mismatch sample | 30 | 1 | 34 to 56 | 37 to 68 |
+| loop | 40 | 2 | 1037 / 905 / 1358 | 1036 / 997 / 1242 |
+| model | 30 | 4 | 564 / 469 / 583 | 375 / 347 / 385 |
+| pump, nominal | 25 | 1 | 244 / 216 / 263 | 503 / 484 / 385 |
+| pump, a mismatch sample | 25 | 1 | 42 to 77 | 53 to 113 |
+| jitter | 20 | 2 | 314 / 271 / 360 | 264 / 226 / 277 |
+| tuning | 30 | 1 | 145 / 151 / 189 | 146 / 151 / 189 |
+| divider | 30 | 1 | 98 / 98 / 113 | 98 / 98 / 114 |
+| ring_start | 30 | 1 | 55 / 67 / 70 | 56 / 67 / 70 |
+| phases, nominal and a mismatch sample | 30 | 1 | 36 to 54 | 37 to 79 |
 | logic (tt only) | 30 | 1 | 187 | 151 |
 
-The loop, model and jitter benches run some of their runs side by side, each in its own folder with one ngspice thread, so their CPU can exceed their wall time; when every core is busy the reverse holds. The longest, the loop bench at ff, took 1071 s, under the 1200 s that half its 40 minutes allows. In the faults, where each fault's bench ran two corners at a time, the model bench took 222 to 238 s a corner (114 s at ff, after the others) and the jitter bench 240 to 249 s (148 s at ff). The benches' run times and what was shortened are in doc/notes/model-fit.md (Wall time), doc/notes/jitter-bench-time.md, doc/notes/phases-bench-time.md and doc/notes/ring-bench-time.md.
+The loop, model and jitter benches run some of their runs side by side, each in its own folder with one ngspice thread, so their CPU can exceed their wall time; when every core is busy the reverse holds. The loop bench at ff took 1242 s, 42 s over the 1200 s that half its 40 minutes allows (1071 s in the run of f72cc75): its ten transistor cycles took 475 s of CPU against 389 s alone on a quieter machine, with the wider phase buffers, the counters' buffer and the pump's larger devices, and it was not shortened in this change. In the faults, where each fault's bench ran two corners at a time, the three faults took 421 s. The benches' run times and what was shortened are in doc/notes/model-fit.md (Wall time), doc/notes/jitter-bench-time.md, doc/notes/phases-bench-time.md and doc/notes/ring-bench-time.md.
 
 The closed loop runs at N = 16. A full transistor run would take over an hour a corner (doc/notes/loop-timing.md), so the loop bench makes the specification's two runs. The settling run keeps the bias, detector, pump and loop filter as transistors around an oscillator and a divider fitted at that corner (the oscillator with the control path's pole, the divider driving a copy of the counters' own output stage), starts with the feedback edge 1 ns late and gives the lock error. The second run has every block on transistors for ten reference cycles. It starts in lock, at a control voltage corrected by a secant step on a third oscillator run, with the pump enabled and settled, 200 ps later than the zero-charge offset that a short run of the transistor detector and pump finds at that corner. It gives the count, the sign of each correction against that offset, and the power.
 
@@ -74,17 +74,19 @@ The first loop bench judged the ten cycles against the settling run's settled of
 
 The model bench runs the controller and the fitted models from power-up with the loop filter at 0 V for every N, and judges the bandwidth and phase margin at the band and control voltage where each run locks, and again with that band held at the other temperature and supply extremes of the range. At ss (N = 16) and ff (N = 12) it also shifts the ring so that the target lies 4 % beyond the extreme band's frequency at vmid, where only the control voltage reaches it (design review R14). The fit runs the ring only in the bands that the band searches towards those targets can visit, over the control window where a search may keep the band and around vmid where it only passes, and the bench refuses a run that enters a band without a row (doc/notes/model-fit.md, The model bench's table). The loop model alone (`make loop-model`, model/loop.py, with the sized filter values and the control path's 82 MHz pole) gives 1.33 to 2.60 MHz and 45.9 to 49.2 deg over N, K_rel at +-20 %, the corner passives and the gain budget of 0.65 to 1.45.
 
-The pump bench (bench/pump.py) runs the bias, detector and pump as in the core with the filter. The static phase error is the feedback offset at which one cycle's net charge is zero, with the pump's output held at seven levels from 0.55 to 1.15 V (bench/pump_charge.sp, the feedback from 50 ohm with a 55 ps edge), the largest magnitude; nothing is trimmed. For the spur the bench finds, for every N, the band that the band search keeps and the ring's gain at that N's lock point from ring runs at the corner, runs the detector, pump and filter in lock at that point until the ripple on vctrl repeats, and turns the ripple's 50 MHz amplitude A1 into the sideband by narrowband FM, 20 log10(Kvco A1 / (2 fref)) (doc/notes/cp-spur-phase-error.md). A mismatch sample measures the static phase error only. The pump's up switches loaded the detector about 5.6 times as much as its down switches, which skewed up against dn by 17 ps at tt. Four gate dummies in the pump that give each of up, upb, dn and dnb the same switch gates brought that under 1.1 ps from 0.55 to 0.85 V, but they are not part of the design yet (doc/notes/cp-switch-load.md, signoff/pending). With the pump disabled the up source leaks up to 365 nA into the filter at ff, 1.71 V, 105 C, but the pump's enable is low only while the whole loop is off, and the preset brings the filter back to vmid before the first count (doc/notes/cp-disabled-leakage.md).
+The pump bench (bench/pump.py) runs the bias, detector and pump as in the core with the filter. The static phase error is the feedback offset at which one cycle's net charge is zero, with the pump's output held at seven levels from 0.55 to 1.15 V (bench/pump_charge.sp), the largest magnitude; nothing is trimmed. The feedback reaches the detector through a copy of the counters' output stage, driven with the counters' own edges measured at the corner, so that the bench's detector sees the loop's edges. The counters drive fb through a buffer that rises in 44, 55 and 41 ps at tt, ss and ff, as fast as the reference. Their former output, a NOR rising in 153 to 183 ps, had left the loop settled up to 46 ps from the reference, because a gate's delay grows with its input's transition time (doc/notes/divider-design.md, doc/notes/cp-spur-phase-error.md). For the spur the bench finds, for every N, the band that the band search keeps and the ring's gain at that N's lock point from ring runs at the corner, runs the detector, pump and filter in lock at that point until the ripple on vctrl repeats, and turns the ripple's 50 MHz amplitude A1 into the sideband by narrowband FM, 20 log10(Kvco A1 / (2 fref)) (doc/notes/cp-spur-phase-error.md). A mismatch sample measures the static phase error only.
 
-The phases bench (bench/phases.py) finds the band and control voltage for 800 MHz at the corner, then runs the ring and its eight buffers with their lane loads and the prescaler on phase 0's tap for 20 cycles, and takes the largest error of the eight adjacent spacings from 156.25 ps, rising and falling edges.
+Each of the detector's four outputs drives one set of up-switch and one set of down-switch gates, through shorted gate dummies whose channels sit on the replica's source nodes, and the detector's output chain is widened to that load, so that the outputs reach the switch gates within 1.78 ps of each other over the whole window at every corner (`make pump-skew`, doc/notes/cp-switch-load.md). With the dummies on the switches' own source nodes the detector and pump's gain near lock was about twice the pump current, which took the loop's bandwidth to 4 MHz and its phase margin to 30 deg at ss (doc/notes/cp-gain-near-lock.md). The down switches have the up switches' gate, so that both sides carry equal channel charge near the window's centre, the source, sink and replica units are about four times larger for matching, and the detector's reset path is widened, which shortens the reset pulse to 230, 296 and 180 ps (doc/notes/cp-matching.md). The pump current is 87.5 uA, because the detector and pump's gain near lock still reads 8 to 10 % above the current. With the pump disabled the up source leaks up to 210 nA into the filter at ff, 1.71 V, 105 C, but the pump's enable is low only while the whole loop is off, and the preset brings the filter back to vmid before the first count (doc/notes/cp-disabled-leakage.md).
+
+The phases bench (bench/phases.py) finds the band and control voltage for 800 MHz at the corner, then runs the ring and its eight buffers with their lane loads and the prescaler on phase 0's tap for 20 cycles, and takes the largest error of the eight adjacent spacings from 156.25 ps, rising and falling edges. Each buffer's first two stages are sized for their threshold mismatch (first stage 7/7.5 um, second 9/5.2 um), which slows the ring by 3.4 to 9.4 % at vmid against the former buffer, within the band plan (doc/notes/phase_buffer-mismatch.md).
 
 The jitter bench (bench/jitter.py, model/noise_budget.py) gives an estimate, not a simulation of noise in time: ngspice has no periodic noise analysis. It takes the ring's impulse sensitivity from 24 charge kicks of 4 fC in two transients at 800 MHz, the ring devices' noise from .noise at 16 points of the cycle with the nodes held there, the noise of the bias and V-to-I current, of the pump and of the filter's resistors from .noise of those blocks, an assumed reference floor of -150 dBc/Hz, and an assumed detector and divider noise. Each source is shaped by the loop's gain at the corner (model/loop.py with the pump current, the ring's gain, the control pole and the filter measured in the same run) and integrated from 10 kHz to 25 MHz (doc/notes/jitter-budget.md).
 
 ## Open items
 
-signoff/pending lists what is not met or not built, each with its reason. The repairs that design review R19 to R22 asks for are not in the design yet: the pump's switch-gate dummies and a wider phase buffer were tried in design runs, and the pump's matching and the held band plates are not built. The detector and the pump are to be drawn once those are in. A drawn pump passed its own configuration with the dummies, and a drawn detector with a shortened reset path met its own overlap row on the extracted cell but read a gain 12 to 25 % high near lock. The phase spacing with mismatch misses at every corner (worst samples 6.84, 7.36 and 6.16 ps at tt, ss and ff against 6 ps). The C bring-up code, the logic's OpenROAD flow and the datasheet are not built.
+signoff/pending lists what is not met or not built, each with its reason. The repairs of design review R19 to R21 are in the design: the pump's switch-gate dummies and matching, and the phase buffer sized for its mismatch. The band capacitor plates' hold (R22) met its drift row in design runs but is not part of the design yet (signoff/pending, band_plates), so the ring's open band plates still float and the benches start them in their running state. The pump's Magic script (layout/cp.tcl, `make layout-cp`) draws the committed schematic and passed its configuration of kind analog in a design run outside the tree (DRC 0, LVS match, 28452 um2, current match 0.051 to 0.066 %), but that configuration is not in CI, and an extracted pump of the previous table shifted the static phase error at tt to 34 ps and made the buffer amplifier overshoot by up to 24 % (doc/notes/cp-layout.md, doc/notes/cp-layout-offset.md), so the detector and pump are still to be drawn. The C bring-up code, the logic's OpenROAD flow and the datasheet are not built.
 
-The crossings of supply, temperature and passives (`make crossings`, doc/notes/crossings.md) were run once on a tree that carried revised detector, phase buffer and counters cells, which are not part of the design yet. They have not been rerun on the cells as they now stand.
+The crossings of supply, temperature and passives (`make crossings`, doc/notes/crossings.md) were run once on a tree that carried revised detector, phase buffer and counters cells, which are not part of the design yet. They have not been rerun on the cells as they now stand, nor has the band drift sweep (`make band-drift`, doc/notes/band-drift.md), whose bands moved with the wider phase buffer.
 
 ![phase noise by source at tt](doc/jitter_tt.png)
 
@@ -97,6 +99,10 @@ Tuning curves at tt, from `make plots` (the tuning bench at tt, then doc/plots.p
 ![lock transient at tt](doc/lock_tt.png)
 
 Control voltage and feedback offset of the settling run at tt, from `make plots` (the loop bench at tt, then doc/plots.py).
+
+![pump layout](doc/cp_layout.png)
+
+The pump as layout/cp.tcl draws it, from `make layout-cp-plot`; the drawing is not part of CI or of the figures above.
 
 ## Using it
 
@@ -125,6 +131,7 @@ Further targets record design sweeps that CI does not run:
 | `make band-drift` | the band chosen at one temperature and supply extreme, held at the others, 72 cases |
 | `make crossings` | every block's shortest bench at the four crossings of supply, temperature and passives (doc/notes/crossings.md); `make crossings-report` prints the table again |
 | `make pump-skew` | skew of the detector's outputs at the pump's switch gates, every corner |
+| `make layout-cp` | draws the pump in Magic (build/layout/cp.mag and cp.gds); `make layout-cp-plot` renders doc/cp_layout.png |
 | `make jitter-plot` | phase noise by source at tt (doc/jitter_tt.png), an estimate |
 | `make plots` | the plots in doc/ |
 
@@ -143,4 +150,5 @@ The benches preset (bench/preset.sp, vctrl from 0 V through the pump's preset), 
 | bench/ | benches and the measurement code |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review, design notes and plots |
+| layout/ | the pump's Magic script and the layout plot |
 | tests/ | the project's own tests, their inputs in cases/ and planted faults in faults/ |
