@@ -62,7 +62,7 @@ model_agreement is met with both values at every corner, the worst 3.6 % of the 
 
 ## Design run with the pump's gate dummies
 
-The pump with the four switch-gate dummies of the switch-load note (Pump switch loads), which are not part of cells/cp.sch yet, was run through the loop bench as a design run: cells/cp.sch with the dummies M54 to M57 as the pump carried them at commit 584ff99, on the rest of the tree as committed with this model, `signoff sim signoff/pll.toml loop --corner c --out build/signoff/loop_c` at each corner, schematic. With the model of I times the pulse width these dummies took the ten cycles' comparison from 8.7 to 26 % at tt and ff.
+The pump with the four switch-gate dummies of the switch-load note (Pump switch loads), before they were part of cells/cp.sch (they now are, on the replica's source nodes), was run through the loop bench as a design run: cells/cp.sch with the dummies M54 to M57 as the pump carried them at commit 584ff99, on the rest of the tree as committed with this model, `signoff sim signoff/pll.toml loop --corner c --out build/signoff/loop_c` at each corner, schematic. With the model of I times the pulse width these dummies took the ten cycles' comparison from 8.7 to 26 % at tt and ff.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -84,3 +84,7 @@ model_agreement is met at every corner with the dummies, with room: the worst va
 ## Not run
 
 Only the schematic was compared. The step harness starts the bias settled and the ring at once, so the bias's start and fast error, the ring's start and the pump's preset are not exercised, and the detector's window is not read. Both runs hold N = 16 in one band, so the comparison says nothing of other bands or N.
+
+## With the pump and phase buffer repairs
+
+The clean-clone CI of commit 4b0b61c (the dummies on the replica's source nodes, the 87.5 uA pump, the counters' feedback buffer and the wider phase buffer) read 3.21, 1.28 and 0.60 % for the settling run and 2.36, 3.51 and 1.11 % for the ten cycles at tt, ss and ff. The ten cycles' floor rose to 3.19, 5.15 and 6.69 %, over 5 % at ss and ff, because their drift that the control voltage does not explain rose to 5.3, 10.0 and 11.5 ps (from 4.8, 3.4 and 5.9 ps). Its cause was not traced; the open band plates' slow charging (design review R22) is one candidate.
