@@ -377,12 +377,14 @@ def edge_times(time, wave, low, high, edge, after):
     return abs(found[2] - found[0]), found[1]
 
 
-def feedback_edges(probe, vdd):
-    """First feedback edge after the counters' reset, and the shape of the transistor feedback edge."""
+def feedback_edges(probe, vdd, release=DIVIDER_RELEASE):
+    """First feedback edge after the counters' reset at RELEASE, and the shape of the transistor feedback
+    edge: fb's rise and fall, the rise and fall of the counters' drive into their output stage, and the
+    stage's delay from the drive's fall to fb's rise at mid-swing."""
     edges = measure.crossings(probe["time"], probe["fb"], vdd / 2)
-    edges = edges[edges > DIVIDER_RELEASE]
+    edges = edges[edges > release]
     if edges.size < 1:
-        raise SystemExit("loop: the divider gave no feedback edge in the probe run")
+        raise measure.MeasureError("the counters gave no feedback edge after their reset")
     first = edges[0]
     found = {"first": first}
     found["fb_rise"], fb_mid = edge_times(probe["time"], probe["fb"], 0.0, vdd, "rise", first - 1e-9)
@@ -581,7 +583,10 @@ def main():
     pole, ring_point = results["control_path"]
     probe, levels, start = results["probe"]
     probe["drive"] = probe["extra0"]
-    edges = feedback_edges(probe, vdd)
+    try:
+        edges = feedback_edges(probe, vdd)
+    except measure.MeasureError as error:
+        raise SystemExit(f"loop: the probe run: {error}") from None
     probe_hz = count_frequency(probe["time"], probe["ph0"], vdd / 2)
     first = edges["first"]
     check_enable = first - 0.5 / FREF

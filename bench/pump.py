@@ -318,21 +318,9 @@ wrdata probe.txt v(fb) v(xcounters.{drive})
 
 
 def probe_edges(time, fb, drive, vdd):
-    """20 to 80 % fall and rise of the counters' DRIVE into their output stage, fb's rise, and the stage's
-    delay from the drive's fall to fb's rise at mid-swing, at the first feedback edge after the reset."""
-    rises = measure.crossings(time, fb, vdd / 2, "rise")
-    rises = rises[rises > PROBE_RELEASE]
-    if rises.size < 1:
-        raise measure.MeasureError("the counters gave no feedback edge in the probe run")
-    first = rises[0]
-    found = {}
-    try:
-        found["fb_rise"], fb_mid = closed_loop.edge_times(time, fb, 0.0, vdd, "rise", first - 1e-9)
-        found["drive_fall"], drive_mid = closed_loop.edge_times(time, drive, 0.0, vdd, "fall", first - 2e-9)
-        found["drive_rise"], _ = closed_loop.edge_times(time, drive, 0.0, vdd, "rise", first)
-    except IndexError:
-        raise measure.MeasureError("the probe run ends before the drive's edges") from None
-    found["stage_delay"] = fb_mid - drive_mid
+    """The counters' feedback edge (closed_loop.feedback_edges) at the first feedback edge after the reset,
+    refused unless the output stage's delay lies between 0 and 1 ns."""
+    found = closed_loop.feedback_edges({"time": time, "fb": fb, "drive": drive}, vdd, PROBE_RELEASE)
     if not 0 < found["stage_delay"] < 1e-9:
         raise measure.MeasureError(f"the output stage's delay is {found['stage_delay'] * 1e12:.1f} ps")
     return found
