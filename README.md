@@ -20,7 +20,7 @@ Every analog block also has a real-number SystemVerilog model (model/sv/), whose
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/pll.toml` of one .ci/run on a clean clone of commit 4b0b61c, with an empty HOME (`signoff sim signoff/pll.toml BENCH --corner CORNER` reproduces one). The transistor rows are from the schematics, simulated in ngspice with junction areas and estimated wire loads. No drawn block enters them. The model rows are from the real-number models fitted to the schematics at that corner. The jitter row is an estimate from simulated sensitivities and device noise. The corners are tt (1.8 V, 27 C), ss (1.71 V, 105 C, passives high) and ff (1.89 V, -40 C, passives low).
+Every figure below comes from the `signoff run signoff/pll.toml` of one .ci/run on a clean clone of commit ddba6e1, with an empty HOME (`signoff sim signoff/pll.toml BENCH --corner CORNER` reproduces one). The transistor rows are from the schematics, simulated in ngspice with junction areas and estimated wire loads. No drawn block enters them. The model rows are from the real-number models fitted to the schematics at that corner. The jitter row is an estimate from simulated sensitivities and device noise. The corners are tt (1.8 V, 27 C), ss (1.71 V, 105 C, passives high) and ff (1.89 V, -40 C, passives low).
 
 | Figure | Limit | tt | ss | ff | Bench and source |
 |---|---|---|---|---|---|
@@ -51,22 +51,22 @@ Power is judged at tt only. The model's lock times include R14's edge cases. The
 
 The detector and pump models carry the charge that the transistors deliver (design review R23). At every corner the fit measures the net charge per reference cycle against the feedback offset, with the pump's output held at 0.55, 0.85 and 1.15 V and at the lock point (bench/pump_charge.sp), and the models bring each pulse pair to that charge at its width difference, so that they settle at the transistors' static offset and carry their gain near lock (doc/notes/model-sv.md). The fit's check of the models' charge against the transistors' read at most 0.007, 0.020 and 0.039 fC at tt, ss and ff in the model bench (0.07, 0.26 and 0.35 % of the charge 100 ps past the zero). The loop bench compares the offsets of both runs with the model's as they are, and prints beside each comparison its own floor, the run's drift that its control voltage does not explain and the spread of its static offset with the numerics: 3.19, 5.15 and 6.69 % of the step for the ten cycles, which start 200 ps from the zero-charge offset (doc/notes/loop-model-agreement.md). At ss and ff that floor is now over the 5 % it was meant to stay under, because the ten cycles' drift that their control voltage does not explain rose to 10.0 and 11.5 ps (5.3 ps at tt, against 4.8, 3.4 and 5.9 ps before the phase buffer and pump repairs). Its cause was not traced; the open band plates' slow charging, which the plates' hold (design review R22) removes, is one candidate. The pump's four switch-gate dummies, which with the models of I times the pulse width took the ten cycles' comparison to 26 %, are now part of the pump, and the comparison reads as in the table.
 
-The whole .ci/run took 1869 s (31.2 minutes) on 8 cores with an empty HOME: the specification's benches 1441 s and the three faults 421 s, just over CI's aim of 30 minutes; the project's tests ran beside the sign-off in 143 s. The command benches printed their CPU seconds, each ngspice run on one thread, with the bench's wall time from its start to its last line:
+The whole .ci/run took 1828 s (30.5 minutes) on 8 cores with an empty HOME: the specification's benches 1449 s and the three faults 374 s, just over CI's aim of 30 minutes; the project's tests ran beside the sign-off in 114 s. The command benches printed their CPU seconds, each ngspice run on one thread, with the bench's wall time from its start to its last line:
 
 | Bench | minutes | runs at once | CPU (s), tt / ss / ff | Wall (s), tt / ss / ff |
 |---|---|---|---|---|
-| loop | 40 | 2 | 1037 / 905 / 1358 | 1036 / 997 / 1242 |
-| model | 30 | 4 | 564 / 469 / 583 | 375 / 347 / 385 |
-| pump, nominal | 25 | 1 | 244 / 216 / 263 | 503 / 484 / 385 |
-| pump, a mismatch sample | 25 | 1 | 42 to 77 | 53 to 113 |
-| jitter | 20 | 2 | 314 / 271 / 360 | 264 / 226 / 277 |
-| tuning | 30 | 1 | 145 / 151 / 189 | 146 / 151 / 189 |
-| divider | 30 | 1 | 98 / 98 / 113 | 98 / 98 / 114 |
-| ring_start | 30 | 1 | 55 / 67 / 70 | 56 / 67 / 70 |
-| phases, nominal and a mismatch sample | 30 | 1 | 36 to 54 | 37 to 79 |
+| loop | 40 | 2 | 1087 / 963 / 1427 | 1008 / 928 / 1229 |
+| model | 30 | 4 | 576 / 498 / 583 | 331 / 303 / 326 |
+| pump, nominal | 25 | 1 | 235 / 200 / 282 | 435 / 380 / 378 |
+| pump, a mismatch sample | 25 | 1 | 53 to 75 | 72 to 108 |
+| jitter | 20 | 2 | 310 / 291 / 359 | 244 / 230 / 295 |
+| tuning | 30 | 1 | 160 / 175 / 205 | 161 / 176 / 205 |
+| divider | 30 | 1 | 116 / 108 / 129 | 116 / 109 / 129 |
+| ring_start | 30 | 1 | 62 / 72 / 82 | 63 / 73 / 82 |
+| phases, nominal and a mismatch sample | 30 | 1 | 41 to 64 | 44 to 96 |
 | logic (tt only) | 30 | 1 | 187 | 151 |
 
-The loop, model and jitter benches run some of their runs side by side, each in its own folder with one ngspice thread, so their CPU can exceed their wall time; when every core is busy the reverse holds. The loop bench at ff took 1242 s, 42 s over the 1200 s that half its 40 minutes allows (1071 s in the run of f72cc75): its ten transistor cycles took 475 s of CPU against 389 s alone on a quieter machine, with the wider phase buffers, the counters' buffer and the pump's larger devices, and it was not shortened in this change. In the faults, where each fault's bench ran two corners at a time, the three faults took 421 s. The benches' run times and what was shortened are in doc/notes/model-fit.md (Wall time), doc/notes/jitter-bench-time.md, doc/notes/phases-bench-time.md and doc/notes/ring-bench-time.md.
+The loop, model and jitter benches run some of their runs side by side, each in its own folder with one ngspice thread, so their CPU can exceed their wall time; when every core is busy the reverse holds. The loop bench at ff took 1229 s, 29 s over the 1200 s that half its 40 minutes allows (1071 s in the run of f72cc75, 1242 s in a run of 4b0b61c with the same figures): its ten transistor cycles took 517 s of CPU against 389 s alone on a quieter machine, with the wider phase buffers, the counters' buffer and the pump's larger devices, and it was not shortened in this change. In the faults, where each fault's bench ran two corners at a time, the three faults took 374 s. The benches' run times and what was shortened are in doc/notes/model-fit.md (Wall time), doc/notes/jitter-bench-time.md, doc/notes/phases-bench-time.md and doc/notes/ring-bench-time.md.
 
 The closed loop runs at N = 16. A full transistor run would take over an hour a corner (doc/notes/loop-timing.md), so the loop bench makes the specification's two runs. The settling run keeps the bias, detector, pump and loop filter as transistors around an oscillator and a divider fitted at that corner (the oscillator with the control path's pole, the divider driving a copy of the counters' own output stage), starts with the feedback edge 1 ns late and gives the lock error. The second run has every block on transistors for ten reference cycles. It starts in lock, at a control voltage corrected by a secant step on a third oscillator run, with the pump enabled and settled, 200 ps later than the zero-charge offset that a short run of the transistor detector and pump finds at that corner. It gives the count, the sign of each correction against that offset, and the power.
 

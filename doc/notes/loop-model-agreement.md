@@ -87,4 +87,4 @@ Only the schematic was compared. The step harness starts the bias settled and th
 
 ## With the pump and phase buffer repairs
 
-The clean-clone CI of commit 4b0b61c (the dummies on the replica's source nodes, the 87.5 uA pump, the counters' feedback buffer and the wider phase buffer) read 3.21, 1.28 and 0.60 % for the settling run and 2.36, 3.51 and 1.11 % for the ten cycles at tt, ss and ff. The ten cycles' floor rose to 3.19, 5.15 and 6.69 %, over 5 % at ss and ff, because their drift that the control voltage does not explain rose to 5.3, 10.0 and 11.5 ps (from 4.8, 3.4 and 5.9 ps). Its cause was not traced; the open band plates' slow charging (design review R22) is one candidate.
+The clean-clone CI of commits 4b0b61c and ddba6e1, with the same figures (the dummies on the replica's source nodes, the 87.5 uA pump, the counters' feedback buffer and the wider phase buffer) read 3.21, 1.28 and 0.60 % for the settling run and 2.36, 3.51 and 1.11 % for the ten cycles at tt, ss and ff. The ten cycles' floor rose to 3.19, 5.15 and 6.69 %, over 5 % at ss and ff, because their drift that the control voltage does not explain rose to 5.3, 10.0 and 11.5 ps (from 4.8, 3.4 and 5.9 ps). Its cause was not traced; the open band plates' slow charging (design review R22) is one candidate.
