@@ -44,6 +44,8 @@ def deck(band, vctrl, netlist=None, start="", kinds=KINDS, after=AFTER):
     lines = tuning.ring_deck(vctrl, [band], [0.0]).splitlines() + ([start] if start else [])
     if netlist is not None and ".subckt sky130_fd_sc_hd__clkbuf_4" in netlist.lower():
         lines = [line for line in lines if not (line.startswith(".include") and "sky130_fd_sc_hd.spice" in line)]
+    if netlist is not None and ".subckt tap_dummy " in netlist.lower():
+        lines = [line for line in lines if line != f".include {tuning.TAP_DUMMY}"]
     sources = {"stepped": f"0 {vctrl:.6g} {STEP_AT:.6g} {vctrl:.6g} {STEP_AT + EDGE:.6g} {vctrl + STEP_SIZE:.6g}",
                "held": f"0 {vctrl:.6g} {STEP_AT:.6g} {vctrl:.6g} {STEP_AT + EDGE:.6g} {vctrl:.6g}"}
     lines = [f"vvc vc_src 0 pwl({sources[kinds[0]]})" if line.startswith("vvc ") else line for line in lines]

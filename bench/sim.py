@@ -92,8 +92,8 @@ def wrap(words, first, width=100):
 
 
 def core_text():
-    """The hand-written levels above the leaf cells: oscillator, divider and core."""
-    return "\n".join((ROOT / "spice" / name).read_text() for name in ("vco.spice", "divider.spice", "pll_core.spice"))
+    """The hand-written levels above the leaf cells: oscillator and its tap dummy, divider and core."""
+    return "\n".join((ROOT / "spice" / name).read_text() for name in ("vco.spice", "tap_dummy.spice", "divider.spice", "pll_core.spice"))
 
 
 def cpu_seconds():

@@ -25,6 +25,9 @@ FIXED_CURRENT = float(os.environ.get("RING_IB", "1.0e-3"))
 # ss (doc/notes/ring-bench-time.md); every ring deck takes it from here
 SOLVER = "klu"
 
+# the core's own tap dummy, so that every ring deck loads the taps as spice/vco.spice does
+TAP_DUMMY = sim.ROOT / "spice" / "tap_dummy.spice"
+
 
 def netlist_text():
     path = os.environ.get("SIGNOFF_NETLIST")
@@ -49,7 +52,7 @@ def loads():
     if have("phase_buffer"):
         if not have("sky130_fd_sc_hd__clkbuf_4"):
             lines.append(kit_cells().strip())
-        lines += ["vbuf vbuf 0 {vdd}", "vlane vlane 0 {vdd}"]
+        lines += [f".include {TAP_DUMMY}", "vbuf vbuf 0 {vdd}", "vlane vlane 0 {vdd}"]
         for k in range(8):
             lines += [f"xbuf{k} ph{k} out{k} tap{k} vbuf 0 phase_buffer",
                       f"clane{k} out{k} 0 150f",
@@ -63,8 +66,7 @@ def loads():
                           "xcountp countin prescaled vbuf vbuf sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94",
                           "xcountn countin prescaled 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26"]
                 continue
-            lines += [f"xtp{k} vbuf tap{k} vbuf vbuf sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18",
-                      f"xtn{k} 0 tap{k} 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88"]
+            lines.append(f"xdummy{k} tap{k} vbuf 0 tap_dummy")
     else:
         lines.append("vbuf vbuf 0 {vdd}")
         for k in range(8):

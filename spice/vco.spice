@@ -12,7 +12,7 @@ xbuf5 n5 ph5 tap5 vdd vss phase_buffer
 xbuf6 n6 ph6 tap6 vdd vss phase_buffer
 xbuf7 n7 ph7 tap7 vdd vss phase_buffer
 
-* dummies equal to the prescaler's clock input
+* dummies equal to the prescaler's clock input (spice/tap_dummy.spice)
 xdummy1 tap1 vdd vss tap_dummy
 xdummy2 tap2 vdd vss tap_dummy
 xdummy3 tap3 vdd vss tap_dummy
@@ -39,8 +39,3 @@ cwt5 tap5 vss 5f
 cwt6 tap6 vss 5f
 cwt7 tap7 vss 5f
 .ends vco
-
-.subckt tap_dummy in vdd vss
-xmp vdd in vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xmn vss in vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-.ends tap_dummy
