@@ -26,7 +26,7 @@ signoff cannot set a crossing whose passives go against the transistors. `--at` 
 
 The runs saw commit 9a1ae8a with four changes in the working tree: the tap dummies of spice/vco.spice (every tap loaded like the prescaler's clock input), the four switch-gate dummies (M54 to M57) of cells/cp.sch, the detector's one-gate reset (an OAI21 sized on the extracted cell) in cells/pfd.sch, and the phase buffer's wider first stage (pfet 5.2 um, nfet 12 um) in cells/phase_buffer.sch. The counters' feedback output stage changed later still, and only the divider bench carries it, so the divider was run once more on it. The bias, ring, loop filter and prescaler are netlisted from that commit. bench/pump.py and bench/phases.py were run as they stood in the working tree.
 
-Three of those changes were later kept apart and are not part of the design: the detector's one-gate reset, the phase buffer's wider first stage and the counters' wider output stage (signoff/pending, layout_pfd and phase_spacing_mismatch). Neither were the tap dummies of spice/vco.spice. The tables below are therefore for those revised cells wherever a bench carries the detector, the phase buffer or the counters. The first set of runs (build/crossings_first_tree) carried the committed detector and phase buffer, and its results are quoted where they differ. The crossings have not been rerun on the cells of the design as they now stand.
+Three of those changes were later kept apart and are not part of the design: the detector's one-gate reset, the phase buffer's wider first stage and the counters' wider output stage (signoff/pending, layout_pfd and phase_spacing_mismatch). The tap dummies of spice/vco.spice were not kept then either. The core's taps 1 to 7 now carry a copy of the prescaler's clock input (spice/tap_dummy.spice), and the crossings have not been run with it. The tables below are therefore for those revised cells wherever a bench carries the detector, the phase buffer or the counters. The first set of runs (build/crossings_first_tree) carried the committed detector and phase buffer, and its results are quoted where they differ. The crossings have not been rerun on the cells of the design as they now stand.
 
 The detector and the phase buffer changed while a first set of runs was being made, so every bench that carries either cell was run again on the new cells, and the tables give those runs. The bias, pump_dc and preset runs carry neither cell. Two results of the first set are kept below because they bear on the design: with the narrower phase buffer the band step reached 12.43 % at ss cold and 12.96 % at ff with passives high, over the band plan's 12 %, and one tuning run fell back to ngspice's transient operating point (Failures). With the wider buffer, which adds about 16 fF to every ring node, the largest step is 11.30 %.
 

@@ -63,6 +63,8 @@ Schematic, `signoff sim signoff/pll.toml phases --corner c --samples 8 -j 1` at 
 
 The figures before are from the clean-clone run of commit f72cc75 (3.25 to 6.86, 3.45 to 7.39 and 3.29 to 6.11 ps). A run is the band survey, the control-voltage search and the judged run of one sample.
 
+These runs loaded taps 1 to 7 with one inverter's gate (1.95 um). With the tap dummies equal to the prescaler's clock input (spice/tap_dummy.spice, 10.11 um of gate) the nominal error reads 0.106, 0.167 and 0.120 ps at tt, ss and ff, with band 8 at ff (`signoff sim signoff/pll.toml phases --corner c --samples 0`, schematic). The samples were not run again with them.
+
 ## Edges
 
 The lane's edges (20 to 80 %) must lie within 50 to 80 ps. The out stage sets them, and the rising edge spreads by about 1.5 between ss at -40 C and ff, the falling one by about 1.7. With the 22 um out pfet the rising edge read 84.2 ps at ss, 1.71 V, -40 C. The out pfet is now 24 um, which gives 77.8 ps there and 51.4 ps at ff.
