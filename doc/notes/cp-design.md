@@ -1,10 +1,10 @@
 # Charge pump
 
-The pump steers two fixed currents. An up source (M14, pfet_01v8_lvt, five units of W 12 um, L 0.75 um) and a down sink (M19, nfet_01v8, ten units of W 4 um, L 2 um) run all the time, and each feeds a pair of switches. Every switch is five units of W 1 um, L 0.35 um, pfet_01v8_lvt on the up side and nfet_01v8 on the down side, so the two sides carry equal channel charge near the window centre. With up high, M15 passes the source current into out, and with up low M16 dumps it into the buffer node. The down side does the same with M17 and M18. The buffer node is held at the voltage of out by a unity-gain buffer amplifier, so the idle branch drains stay at the output voltage and no charge is shared when a switch turns on.
+The pump steers two fixed currents. An up source (M14, pfet_01v8_lvt, five units of W 12 um, L 0.75 um) and a down sink (M19, nfet_01v8, ten units of W 3.5 um, L 2 um) run all the time, and each feeds a pair of switches. Every switch is five units of W 1 um, L 0.35 um, pfet_01v8_lvt on the up side and nfet_01v8 on the down side, so the two sides carry equal channel charge near the window centre. With up high, M15 passes the source current into out, and with up low M16 dumps it into the buffer node. The down side does the same with M17 and M18. The buffer node is held at the voltage of out by a unity-gain buffer amplifier, so the idle branch drains stay at the output voltage and no charge is shared when a switch turns on.
 
 A replica branch (M20 to M23, one fifth of the pump) carries the same devices in the on state. The matching amplifier drives the gate of both sources (up_gate) until the replica node equals out. The up and down currents are then equal at whatever voltage out has, and the finite output resistance of source and sink cancels. The sinks mirror ib_cp, which ends in the diode M1 (W 4 um, L 2 um), and each sink unit is W 3.5 um, so the pump current is 8.75 x ib_cp, 87.5 uA (Detector and pump gain near lock). The source and sink units are sized for matching (Pump matching and the static phase error with mismatch).
 
-Each of up, upb, dn and dnb drives one set of up switch gates and one set of down switch gates. The four gate dummies M54 to M57 (five units each, the pfet dummies 0.9 um wide) have drain and source shorted on up_drain or down_drain, so they never conduct (Switch gate load on the detector's outputs).
+Each of up, upb, dn and dnb drives one set of up switch gates and one set of down switch gates. The four gate dummies M54 to M57 have five units each of L 0.35 um. The nfet dummies M54 and M55 (gates up and upb) are 1 um wide, and the pfet dummies M56 and M57 (gates dn and dnb) 0.95 and 1.05 um. Their drain and source are shorted on the replica's source nodes, replica_down for the nfet dummies and replica_up for the pfet dummies, so they never conduct. Those nodes hold the bias of the switches' source nodes, so the dummies load the detector's outputs as the switches do, but their charge has no path into out (Switch gate load on the detector's outputs, Detector and pump gain near lock).
 
 ## Ports
 
@@ -57,7 +57,7 @@ At the window ends the switch opposite the voltage works as a cascode (up_drain 
 | replica_settle_ns / buffer_settle_ns | 23 / 29 | 28 / 30 | 17 / 26 | 28 / 29 | 25 / 32 | 19 / 31 | 25 / 28 |
 | buffer_glitch_mv | 1.2 | 0.9 | 2.0 | 1.3 | 1.8 | 1.2 | 1.6 |
 
-The net charge is one 20 ns cycle with up and dn both on for 300 ps from 50 ohm, 50 ps sources, against 30 fC delivered by each side. The overshoot is the worst of 20 mV steps on out at 0.55, 1.15 and 0.85 V, and the followers settle to 5 % in 17 to 32 ns. The gate dummies on the replica's source nodes load the matching loop's second stage, so the replica and the dump node overshoot more than with the dummies on the switches' source nodes (0.36 and 1.99 % at ff 1.71 V 105 C); they still settle within 32 ns. Units of 16 um² in the source and its replica loaded up_gate enough to overshoot the replica by 6.2 % at ff 1.71 V 105 C, so the source units are 9 um² (Pump matching and the static phase error with mismatch).
+The net charge is one 20 ns cycle with up and dn both on for 300 ps from 50 ohm, 50 ps sources, against about 25 fC delivered by each side (85 uA for 300 ps). The overshoot is the worst of 20 mV steps on out at 0.55, 1.15 and 0.85 V, and the followers settle to 5 % in 17 to 32 ns. The gate dummies on the replica's source nodes load the matching loop's second stage, so the replica and the dump node overshoot more than with the dummies on the switches' source nodes (0.36 and 1.99 % at ff 1.71 V 105 C); they still settle within 32 ns. Units of 16 um² in the source and its replica loaded up_gate enough to overshoot the replica by 6.2 % at ff 1.71 V 105 C, so the source units are 9 um² (Pump matching and the static phase error with mismatch).
 
 With en low the currents are off, but the lvt source (W 60 um) still leaks into its drain. With the switches at the detector's reset state this reaches out as 210 nA at ff 1.71 V 105 C and 3.9 nA at ss. With the up switch held on it is 359 nA (off_leak_forced_max_na). While en is high the idle leakage into out stays below 0.03 nA at every corner, because the idle switches see no drain-source voltage.
 
