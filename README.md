@@ -76,7 +76,7 @@ The model bench runs the controller and the fitted models from power-up with the
 
 The pump bench (bench/pump.py) runs the bias, detector and pump as in the core with the filter. The static phase error is the feedback offset at which one cycle's net charge is zero, with the pump's output held at seven levels from 0.55 to 1.15 V (bench/pump_charge.sp), the largest magnitude; nothing is trimmed. The feedback reaches the detector through a copy of the counters' output stage, driven with the counters' own edges measured at the corner, so that the bench's detector sees the loop's edges. The counters drive fb through a buffer that rises in 44, 55 and 41 ps at tt, ss and ff, as fast as the reference. Their former output, a NOR rising in 153 to 183 ps, had left the loop settled up to 46 ps from the reference, because a gate's delay grows with its input's transition time (doc/notes/divider-design.md, doc/notes/cp-spur-phase-error.md). For the spur the bench finds, for every N, the band that the band search keeps and the ring's gain at that N's lock point from ring runs at the corner, runs the detector, pump and filter in lock at that point until the ripple on vctrl repeats, and turns the ripple's 50 MHz amplitude A1 into the sideband by narrowband FM, 20 log10(Kvco A1 / (2 fref)) (doc/notes/cp-spur-phase-error.md). A mismatch sample measures the static phase error only.
 
-Each of the detector's four outputs drives one set of up-switch and one set of down-switch gates, through shorted gate dummies whose channels sit on the replica's source nodes, and the detector's output chain is widened to that load, so that the outputs reach the switch gates within 1.78 ps of each other over the whole window at every corner (`make pump-skew`, doc/notes/cp-switch-load.md). With the dummies on the switches' own source nodes the detector and pump's gain near lock was about twice the pump current, which took the loop's bandwidth to 4 MHz and its phase margin to 30 deg at ss (doc/notes/cp-gain-near-lock.md). The down switches have the up switches' gate, so that both sides carry equal channel charge near the window's centre, the source, sink and replica units are about four times larger for matching, and the detector's reset path is widened, which shortens the reset pulse to 230, 296 and 180 ps (doc/notes/cp-matching.md). The pump current is 87.5 uA, because the detector and pump's gain near lock still reads 8 to 10 % above the current. With the pump disabled the up source leaks up to 210 nA into the filter at ff, 1.71 V, 105 C, but the pump's enable is low only while the whole loop is off, and the preset brings the filter back to vmid before the first count (doc/notes/cp-disabled-leakage.md).
+Each of the detector's four outputs drives one set of up-switch and one set of down-switch gates, through shorted gate dummies whose channels sit on the replica's source nodes, and the detector's output chain is widened to that load, so that the outputs reach the switch gates within 1.78 ps of each other over the whole window at every corner (`make pump-skew`, doc/notes/cp-switch-load.md). With the dummies on the switches' own source nodes the detector and pump's gain near lock was about twice the pump current, which took the loop's bandwidth to 4 MHz and its phase margin to 30 deg at ss (doc/notes/cp-gain-near-lock.md). The down switches have the up switches' gate, so that both sides carry equal channel charge near the window's centre, the source units and the replica's source have 2.25 times their former gate area and the sink units and the replica's sinks 3.5 times, for matching, and the detector's reset path is widened, which shortens the reset pulse to 230, 296 and 180 ps (doc/notes/cp-matching.md). The pump current is 87.5 uA, because the detector and pump's gain near lock still reads 8 to 10 % above the current. With the pump disabled the up source leaks up to 210 nA into the filter at ff, 1.71 V, 105 C, but the pump's enable is low only while the whole loop is off, and the preset brings the filter back to vmid before the first count (doc/notes/cp-disabled-leakage.md).
 
 The phases bench (bench/phases.py) finds the band and control voltage for 800 MHz at the corner, then runs the ring and its eight buffers with their lane loads and the prescaler on phase 0's tap for 20 cycles, and takes the largest error of the eight adjacent spacings from 156.25 ps, rising and falling edges. Each buffer's first two stages are sized for their threshold mismatch (first stage 7/7.5 um, second 9/5.2 um), which slows the ring by 3.4 to 9.4 % at vmid against the former buffer, within the band plan (doc/notes/phase_buffer-mismatch.md).
 

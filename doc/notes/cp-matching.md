@@ -10,10 +10,10 @@ Both outputs of the detector are on for the reset pulse in every cycle, so a dif
 |---|---|---|
 | M20, replica source | 4 um², 3.0 % | 9 um², 2.0 % |
 | M14, source | 20 um², 1.34 % | 45 um², 0.89 % |
-| M23, replica sink | 4 um², 3.0 % | 16 um², 1.5 % |
-| M19, sink | 20 um², 1.34 % | 80 um², 0.67 % |
-| up against down current | 4.65 % | 2.74 % |
-| offset sigma, times the tt reset pulse | 11.8 ps (254 ps) | 6.3 ps (230 ps) |
+| M23, replica sink | 4 um², 3.0 % | 14 um², 1.6 % |
+| M19, sink | 20 um², 1.34 % | 70 um², 0.72 % |
+| up against down current | 4.65 % | 2.81 % |
+| offset sigma, times the tt reset pulse | 11.8 ps (254 ps) | 6.5 ps (230 ps) |
 
 The other contributors are smaller.
 
