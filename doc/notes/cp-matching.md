@@ -59,7 +59,7 @@ With the dummies the detector's output chain was first widened two times through
 
 ## Results
 
-`signoff sim signoff/pll.toml pump --corner c -j 1`, schematic, the committed detector and pump. Each figure is the largest magnitude over the window; the tables by level and sample are in Static phase error and reference spur.
+`signoff sim signoff/pll.toml pump --corner c -j 1`, schematic, the committed detector and pump. Each figure is the largest magnitude over the window; the earlier pumps' tables by level and sample, and the committed pump's nominal tables by level, are in Static phase error and reference spur.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|

@@ -8,11 +8,11 @@ The phase error comes from one run of bench/pump_charge.sp, the deck that model/
 
 The deck runs under a tight truncation error (trtol 1, reltol 1e-4) on KLU. KLU gave the same zero-charge offsets to the printed 0.001 ps as the default solver at tt.
 
-Before this deck the bench drove fb through 50 ohm with a linear 100 ps edge (60 ps from 20 to 80 %), stepped it to -60, -20 and +20 ps and made a secant run at the interpolated zero. The zero-charge offset depends on the shape of the fb edge, not only on its rise time, and by a different amount at each corner. On the tanh edge the offsets moved by -0.30 ps for each ps of fbrise at tt, -0.35 to -0.38 ps at ss and -0.21 to -0.24 ps at ff, and the fbrise that met the linear edge's offsets on average over the window was 54.7 ps at tt, 51.8 ps at ss and 60.5 ps at ff (runs of the deck with fbrise from 40 to 70 ps and of the former bench's own search, `CORNER=c`, schematic). No single rise matches all three within 0.5 ps. 55 ps kept every level within 1.3 ps, so the bench took 55 ps, in the ripple runs too, until the counters' output was buffered. The counters' own edge then (about 150 ps) gave offsets of -24.7 to -31.7 ps over the window at tt (the deck as model/fit.py runs it, four levels with the dense pass, `CORNER=tt`, schematic), so that faster edge was not the loop's (Feedback edge and the loop's offset).
+Before this deck the bench drove fb through 50 ohm with a linear 100 ps edge (60 ps from 20 to 80 %), stepped it to -60, -20 and +20 ps and made a secant run at the interpolated zero. The zero-charge offset depends on the shape of the fb edge, not only on its rise time, and by a different amount at each corner. On the tanh edge the offsets moved by -0.30 ps for each ps of fbrise at tt, -0.35 to -0.38 ps at ss and -0.21 to -0.24 ps at ff, and the fbrise that met the linear edge's offsets on average over the window was 54.7 ps at tt, 51.8 ps at ss and 60.5 ps at ff (runs of the deck with fbrise from 40 to 70 ps and of the former bench's own search, `CORNER=c`, schematic, on the pump before its matching). No single rise matches all three within 0.5 ps. 55 ps kept every level within 1.3 ps, so the bench took 55 ps, in the ripple runs too, until the counters' output was buffered. The counters' own edge then (about 150 ps) gave offsets of -24.7 to -31.7 ps over the window at tt (the deck as model/fit.py runs it, four levels with the dense pass, `CORNER=tt`, schematic, the pump before its matching), so that faster edge was not the loop's (Feedback edge and the loop's offset).
 
 ## Feedback edge and the loop's offset
 
-The loop bench's transistor runs settle at a static offset of -33, -46 and -23 ps at tt, ss and ff (Sign of the pump's correction at ss and ff), while this bench reads about -11 ps at the lock points. The difference is the rate of the feedback edge against that of the reference edge. In the loop fb comes from the counters' output stage, whose edge rises in 153, 183 and 132 ps (20 to 80 %) at tt, ss and ff, against the reference's 60 ps. The detector's flip-flops switch away from mid-swing, so a slower edge reaches their threshold later than its mid-swing crossing, and the loop settles with fb earlier by that difference. Runs of this bench's charge deck with the matched pump and detector, schematic, zero-charge offset over the window (ps):
+The loop bench's transistor runs settle at a static offset of -33, -46 and -23 ps at tt, ss and ff (Sign of the pump's correction at ss and ff), while this bench reads about -11 ps at the lock points. The difference is the rate of the feedback edge against that of the reference edge. In the loop fb comes from the counters' output stage, whose edge rises in 153, 183 and 132 ps (20 to 80 %) at tt, ss and ff, against the reference's 60 ps. The detector's flip-flops switch away from mid-swing, so a slower edge reaches their threshold later than its mid-swing crossing, and the loop settles with fb earlier by that difference. Runs of this bench's charge deck with the earlier matched pump (Earlier pumps) and the detector, schematic, zero-charge offset over the window (ps):
 
 | Corner | fb 20 to 80 %, ref 20 to 80 % | 0.55 V | 0.85 V | 1.15 V | largest |
 |---|---|---|---|---|---|
@@ -39,7 +39,7 @@ The first version released rst at 3 ns, before the first rising clock edge. The 
 | feedback_drive_rise_ps | 206.33 | 252.51 | 170.79 |
 | feedback_stage_delay_ps | 177.23 | 225.60 | 140.70 |
 
-`signoff sim signoff/pll.toml pump --corner c -j 1`, nominal, schematic. The probe run takes about 10 s of CPU.
+`signoff sim signoff/pll.toml pump --corner c --samples 0`, nominal, schematic, on the committed pump (the earlier matched pump gave the same figures). The probe run takes about 10 s of CPU.
 
 ## Reference spur
 
@@ -47,31 +47,87 @@ For every N the bench finds the band that the band search keeps: ring runs at th
 
 The search's trials count 4 periods from 6 ns, and 8 periods when a decision lies within 0.2 % of its threshold. A four-period count lay within 2.6e-4 of a 32-period one at five control voltages (tt, band 9). Each trial lasts for its count at 0.85 times the frequency expected from the codes already run (the period taken as a line in the code), or the target while fewer than two codes are known, and each run away from vmid at 0.85 times the band's frequency at vmid. The kept band's run at vmid and one more run of that band 0.075 V away on the side of its lock give a straight line, and its crossing of N x 50 MHz gives the lock vctrl and the ring's gain. A lock further than 0.075 V from vmid gets a third run there, and the line through the two outer runs. Against a quadratic through 0.70, 0.85 and 1.00 V counted over 16 periods, the line's gain differs by up to 2.6 % when the lock lies near vmid (ss, N = 12), which moves the spur by 0.23 dB, against a margin of over 50 dB to the limit. The lock vctrl lies within 0.9 mV of the quadratic's.
 
-The ripple run holds the detector, the pump and the filter at that lock vctrl (every filter node starts there), with the ring's control port (20 fF) and the core's wire estimates on vctrl, and fb at the zero-charge offset interpolated at that vctrl from the phase error run. fb comes through the same copy of the counters' output stage as in the phase error run, because the ripple follows the offset closely: at tt, N = 12, fb 1.2 ps late of its own edge's zero-charge offset raised the ripple by 24 %, and 1.2 ps early lowered it by 3 %. The run lasts 4 reference cycles (8 if needed), until the 50 MHz amplitude of vctrl in the last cycle agrees within 5 % with that in the cycle before. The amplitude A1 is taken over that last whole period, centred on a ref edge, after the chord between the window's ends is taken off, so that a slow drift of the filter does not read as ripple. By narrowband FM, spur_dbc = 20 log10(Kvco A1 / (2 fref)).
+The ripple run holds the detector, the pump and the filter at that lock vctrl (every filter node starts there), with the ring's control port (20 fF) and the core's wire estimates on vctrl, and fb at the zero-charge offset interpolated at that vctrl from the phase error run. fb comes through the same copy of the counters' output stage as in the phase error run, because the ripple follows the offset closely: on the earlier matched pump at tt, N = 12, fb 1.2 ps late of its own edge's zero-charge offset raised the ripple by 24 %, and 1.2 ps early lowered it by 3 %. The run lasts 4 reference cycles (8 if needed), until the 50 MHz amplitude of vctrl in the last cycle agrees within 5 % with that in the cycle before. The amplitude A1 is taken over that last whole period, centred on a ref edge, after the chord between the window's ends is taken off, so that a slow drift of the filter does not read as ripple. By narrowband FM, spur_dbc = 20 log10(Kvco A1 / (2 fref)).
 
 A microvolt ripple needs reltol 1e-5: at 1e-4 single cycles scattered by up to 30 % (ss, N = 13). At 1e-5 the single-cycle amplitudes settle by a factor of about 0.4 a cycle from the start. In the former bench's twelve-cycle runs, the cycles from the fifth on lay within 0.23 % of each other at every corner and N, and the fourth cycle 0.1 to 0.5 % below their settled value.
 
 ## Results
 
-`signoff sim signoff/pll.toml pump --corner c -j 1`, with the row's eight mismatch samples, schematic of every block, with fb through the copy of the counters' buffered output stage (Feedback edge).
+`signoff sim signoff/pll.toml pump --corner c --samples 0` at tt, ss and ff, one corner at a time, schematic of every block. The pump is the committed one, with the gate dummies M54 to M57 on the replica's source nodes, sink units of W 3.5 um and 87.5 uA (Detector and pump gain near lock). fb comes through the copy of the counters' buffered output stage (Feedback edge), and the ring's taps 1 to 7 carry the tap dummies of spice/tap_dummy.spice.
 
 Zero-charge offset over the control window, nominal (ps, positive is fb late):
 
 | vctrl (V) | tt | ss | ff |
 |---|---|---|---|
-| 0.55 | 9.789 | 7.588 | 12.121 |
-| 0.65 | 6.586 | 3.633 | 9.109 |
-| 0.75 | 2.679 | -1.030 | 5.783 |
-| 0.85 | -1.581 | -6.352 | 2.141 |
-| 0.95 | -5.739 | -9.657 | -1.196 |
-| 1.05 | -7.253 | -10.668 | -3.619 |
-| 1.15 | -7.423 | -10.345 | -3.803 |
-| phase_error_ps (limit 60) | 9.789 | 10.668 | 12.121 |
-| the same with the 55 ps tanh edge | 11.484 | 10.692 | 10.779 |
+| 0.55 | 1.219 | 2.073 | 0.800 |
+| 0.65 | -1.424 | -1.393 | -1.276 |
+| 0.75 | -4.685 | -5.404 | -3.720 |
+| 0.85 | -8.097 | -9.248 | -6.311 |
+| 0.95 | -10.529 | -11.347 | -8.499 |
+| 1.05 | -11.067 | -11.612 | -9.246 |
+| 1.15 | -10.490 | -10.594 | -8.683 |
+| phase_error_ps (limit 60) | 11.067 | 11.612 | 9.246 |
 
-Against the 55 ps tanh edge every level moved by +2.9 to +4.2 ps at tt, by -0.36 to +0.24 ps at ss and by +4.5 to +7.0 ps at ff, where the counters' edge (44.45, 54.86 and 40.56 ps) is faster than 55 ps. The offset still falls by 16 to 18 ps over the window, so at tt and ff the largest magnitude now lies at 0.55 V, 1.7 ps smaller at tt and 1.3 ps larger at ff.
+The offset falls by 12.3, 13.7 and 10.0 ps from 0.55 V to 1.05 V at tt, ss and ff, and the largest magnitude lies at 1.05 V at every corner.
 
-Static phase error with mismatch, phase_error_signed_ps of each sample (ps, limit 60 in magnitude, aim 30 on the schematic):
+Reference spur, nominal (limit -35 dBc):
+
+| Corner | N | band | lock vctrl (V) | gain (MHz/V) | zero-charge offset (ps) | ripple A1 (uV) | spur_dbc |
+|---|---|---|---|---|---|---|---|
+| tt | 12 | 7 | 0.8469 | 389 | -7.99 | 5.37 | -93.60 |
+| tt | 13 | 8 | 0.8877 | 400 | -9.01 | 4.82 | -94.30 |
+| tt | 14 | 10 | 0.8168 | 459 | -6.96 | 5.48 | -91.99 |
+| tt | 15 | 11 | 0.8219 | 495 | -7.14 | 5.46 | -91.36 |
+| tt | 16 | 12 | 0.8134 | 527 | -6.85 | 5.51 | -90.74 |
+| ss | 12 | 11 | 0.8306 | 379 | -8.50 | 4.43 | -95.50 |
+| ss | 13 | 12 | 0.8344 | 408 | -8.65 | 4.44 | -94.83 |
+| ss | 14 | 13 | 0.8186 | 443 | -8.04 | 4.45 | -94.09 |
+| ss | 15 | 14 | 0.7835 | 464 | -6.69 | 4.65 | -93.32 |
+| ss | 16 | 14 | 0.8907 | 470 | -10.10 | 4.04 | -94.43 |
+| ff | 12 | 1 | 0.8382 | 409 | -6.00 | 6.90 | -90.99 |
+| ff | 13 | 3 | 0.8408 | 441 | -6.07 | 6.88 | -90.36 |
+| ff | 14 | 5 | 0.8250 | 476 | -5.66 | 7.00 | -89.54 |
+| ff | 15 | 6 | 0.8608 | 484 | -6.55 | 6.64 | -89.87 |
+| ff | 16 | 7 | 0.8879 | 502 | -7.14 | 6.26 | -90.07 |
+
+The worst spur is -89.5 dBc at ff and N = 14, 54.5 dB inside the limit. The ripple is steep in the offset near its own balance. On the earlier matched pump the offset interpolated from the three cycles of the phase error run lay a few ps early of that balance, so its spur figures read high. At tt and N = 12 there (schematic, design runs of bench/pump.py's ripple at that pump's lock point, where the interpolated offset was -1.44 ps) the ripple was 12.37, 8.09, 4.04 and 2.58 uV with fb at -2.64, -1.44, -0.24 and +0.96 ps, and with the 55 ps tanh edge of the former bench 4.60 and 2.36 uV at -5.63 and -4.43 ps, that edge's own interpolated offset and 1.2 ps later. The committed pump's ripple against the offset was not measured, and the interpolation is not changed here.
+
+The eight mismatch samples were not run for this section. The worst samples of the committed pump are in Pump matching and the static phase error with mismatch (Results).
+
+CPU seconds on one thread: 124.3, 108.6 and 185.2 s nominal at tt, ss and ff, of which the phase error took 31.0, 30.6 and 35.0 s, the ring runs 49.8, 37.2 and 103.0 s (13, 12 and 18 runs) and the ripple runs 43.6, 40.8 and 47.2 s, with the machine shared with other simulations.
+
+## Earlier pumps
+
+The tables of this section are from two earlier pumps, kept for the comparisons that the text and Pump matching and the static phase error with mismatch make.
+
+| Pump | Switch-gate dummies | Down switches | Source / sink units | Current |
+|---|---|---|---|---|
+| before its matching | none | 5 x nfet_01v8 W 0.42 um, L 0.15 um | W 8 um, L 0.5 um / W 2 um, L 1 um | 100 uA |
+| earlier matched pump | M54 to M57 on up_drain and down_drain | 5 x nfet_01v8 W 1 um, L 0.35 um | W 12 um, L 0.75 um / W 4 um, L 2 um | 100 uA |
+| committed (Results) | M54 to M57 on replica_down and replica_up | 5 x nfet_01v8 W 1 um, L 0.35 um | W 12 um, L 0.75 um / W 3.5 um, L 2 um | 87.5 uA |
+
+The earlier matched pump had the detector's widened output chain and reset path, as the committed one has.
+
+### Earlier matched pump
+
+`signoff sim signoff/pll.toml pump --corner c -j 1`, with the row's eight mismatch samples, schematic of every block, fb through the copy of the counters' buffered output stage and, in a run before the counters were buffered, from 50 ohm with a tanh edge of 55 ps.
+
+Zero-charge offset over the control window, nominal (ps, positive is fb late), fb through the counters' output stage and, in brackets, the 55 ps tanh edge:
+
+| vctrl (V) | tt | ss | ff |
+|---|---|---|---|
+| 0.55 | 9.789 (6.837) | 7.588 (7.949) | 12.121 (7.095) |
+| 0.65 | 6.586 (3.704) | 3.633 (3.932) | 9.109 (4.399) |
+| 0.75 | 2.679 (-0.354) | -1.030 (-1.094) | 5.783 (1.331) |
+| 0.85 | -1.581 (-5.813) | -6.352 (-6.594) | 2.141 (-3.427) |
+| 0.95 | -5.739 (-9.766) | -9.657 (-9.702) | -1.196 (-8.057) |
+| 1.05 | -7.253 (-11.307) | -10.668 (-10.692) | -3.619 (-10.079) |
+| 1.15 | -7.423 (-11.484) | -10.345 (-10.511) | -3.803 (-10.779) |
+| phase_error_ps (limit 60) | 9.789 (11.484) | 10.668 (10.692) | 12.121 (10.779) |
+
+With the 55 ps edge the offset fell by 18 ps over the window, against 7 ps on the pump before its matching, because the nfet down switches' channel charge falls as vctrl rises while the up switches' rises. The two are equal near 0.75 V. Against the 55 ps tanh edge the counters' edge moved every level by +2.9 to +4.2 ps at tt, by -0.36 to +0.24 ps at ss and by +4.5 to +7.0 ps at ff, where the counters' edge (44.45, 54.86 and 40.56 ps) is faster than 55 ps.
+
+Static phase error with mismatch, phase_error_signed_ps of each sample (ps, limit 60 in magnitude, aim 30 on the schematic), fb through the counters' output stage:
 
 | Corner | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | worst | sigma at 1.15 V |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -79,52 +135,7 @@ Static phase error with mismatch, phase_error_signed_ps of each sample (ps, limi
 | ss | -14.99 | -17.82 | -14.56 | -24.05 | 10.45 | -16.82 | -12.11 | -16.53 | 24.05 | 7.63 |
 | ff | 11.55 | -9.68 | 7.82 | -13.13 | 11.95 | 8.37 | 12.69 | 10.96 | 13.13 | 4.76 |
 
-The samples draw the same mismatch in the detector and pump as with the 55 ps edge, because the copy of the stage comes after them in the deck. In a first run that placed it before them, the samples drew other values, and the second sample at tt read +9.69 ps against -13.70 ps here.
-
-Reference spur, nominal (limit -35 dBc):
-
-| Corner | N | band | lock vctrl (V) | gain (MHz/V) | zero-charge offset (ps) | ripple A1 (uV) | spur_dbc |
-|---|---|---|---|---|---|---|---|
-| tt | 12 | 7 | 0.8467 | 390 | -1.44 | 8.17 | -89.94 |
-| tt | 13 | 8 | 0.8876 | 400 | -3.15 | 8.05 | -89.84 |
-| tt | 14 | 10 | 0.8166 | 463 | -0.16 | 8.61 | -87.99 |
-| tt | 15 | 11 | 0.8219 | 495 | -0.38 | 8.52 | -87.50 |
-| tt | 16 | 12 | 0.8132 | 529 | -0.01 | 8.69 | -86.76 |
-| ss | 12 | 11 | 0.8306 | 379 | -5.32 | 7.44 | -90.99 |
-| ss | 13 | 12 | 0.8343 | 408 | -5.52 | 7.47 | -90.32 |
-| ss | 14 | 13 | 0.8186 | 443 | -4.68 | 7.31 | -89.80 |
-| ss | 15 | 14 | 0.7834 | 468 | -2.81 | 7.20 | -89.45 |
-| ss | 16 | 14 | 0.8903 | 466 | -7.69 | 7.41 | -89.24 |
-| ff | 12 | 1 | 0.8382 | 408 | 2.57 | 11.80 | -86.34 |
-| ff | 13 | 3 | 0.8411 | 439 | 2.47 | 11.74 | -85.75 |
-| ff | 14 | 5 | 0.8251 | 477 | 3.05 | 12.04 | -84.83 |
-| ff | 15 | 6 | 0.8606 | 482 | 1.79 | 11.05 | -85.47 |
-| ff | 16 | 7 | 0.8878 | 503 | 0.88 | 9.91 | -86.06 |
-
-The bands lie one code above those of the 55 ps edge's run (two at ff, N = 14), because that run had the phase buffer before its wider first stage (design review R21), and the lock voltages moved with them. The ripple is 1.8 to 2.2 times that run's at tt, 3.0 to 4.7 times at ss and 1.0 to 1.7 times at ff, so the worst spur is -84.8 dBc at ff and N = 14, 49.8 dB inside the limit. The ripple is steep in the offset near its own balance, and the offset interpolated from the three cycles of the phase error run lies a few ps early of it. At tt and N = 12 (schematic, design runs of bench/pump.py's ripple at the same lock point) the ripple was 12.37, 8.09, 4.04 and 2.58 uV with fb at -2.64, -1.44, -0.24 and +0.96 ps, and with the 55 ps tanh edge of the former bench 4.60 and 2.36 uV at -5.63 and -4.43 ps, that edge's own interpolated offset and 1.2 ps later. With the counters' edge the interpolated offset therefore lies further from the ripple's minimum, and the spur figures read high by that. The interpolation is not changed here.
-
-CPU seconds on one thread: 177.2, 156.7 and 226.0 s nominal at tt, ss and ff (of which the phase error 51.1, 42.8 and 51.8 s with the counters' run of about 10 s), and 39.7 to 67.5 s a mismatch sample, with the machine shared with other simulations.
-
-## Results with the 55 ps feedback edge
-
-`signoff sim signoff/pll.toml pump --corner c -j 1`, with the row's eight mismatch samples, schematic of every block, with the pump's gate dummies, its equal switches and its larger source, sink and replica units, and the detector's widened output chain and reset path (Pump matching and the static phase error with mismatch), fb from 50 ohm with a tanh edge of 55 ps.
-
-Zero-charge offset over the control window, nominal (ps, positive is fb late):
-
-| vctrl (V) | tt | ss | ff |
-|---|---|---|---|
-| 0.55 | 6.837 | 7.949 | 7.095 |
-| 0.65 | 3.704 | 3.932 | 4.399 |
-| 0.75 | -0.354 | -1.094 | 1.331 |
-| 0.85 | -5.813 | -6.594 | -3.427 |
-| 0.95 | -9.766 | -9.702 | -8.057 |
-| 1.05 | -11.307 | -10.692 | -10.079 |
-| 1.15 | -11.484 | -10.511 | -10.779 |
-| phase_error_ps (limit 60) | 11.484 | 10.692 | 10.779 |
-
-The offset now falls by 18 ps over the window, against 7 ps before, because the nfet down switches' channel charge falls as vctrl rises while the up switches' rises. The two are equal near 0.75 V.
-
-Static phase error with mismatch, phase_error_signed_ps of each sample (ps, limit 60 in magnitude, aim 30 on the schematic):
+The same with the 55 ps tanh edge:
 
 | Corner | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | worst | sigma at 1.15 V |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -132,31 +143,9 @@ Static phase error with mismatch, phase_error_signed_ps of each sample (ps, limi
 | ss | -14.46 | -17.80 | -15.06 | -23.81 | 11.03 | -17.09 | -11.05 | -16.79 | 23.81 | 7.91 |
 | ff | -10.81 | -15.13 | -14.54 | -20.19 | 7.05 | -11.75 | -8.59 | -13.10 | 20.19 | 5.13 |
 
-Reference spur, nominal (limit -35 dBc):
+The samples draw the same mismatch in the detector and pump with either edge, because the copy of the stage comes after them in the deck. In a first run that placed it before them, the samples drew other values, and the second sample at tt read +9.69 ps against -13.70 ps with the copy after them (the first of the two tables).
 
-| Corner | N | band | lock vctrl (V) | gain (MHz/V) | zero-charge offset (ps) | ripple A1 (uV) | spur_dbc |
-|---|---|---|---|---|---|---|---|
-| tt | 12 | 6 | 0.8467 | 392 | -5.63 | 4.66 | -94.78 |
-| tt | 13 | 7 | 0.8877 | 399 | -7.30 | 4.36 | -95.19 |
-| tt | 14 | 9 | 0.8164 | 462 | -3.98 | 3.99 | -94.68 |
-| tt | 15 | 10 | 0.8209 | 494 | -4.22 | 4.08 | -93.92 |
-| tt | 16 | 11 | 0.8126 | 522 | -3.77 | 3.94 | -93.75 |
-| ss | 12 | 10 | 0.8504 | 361 | -6.61 | 2.26 | -101.77 |
-| ss | 13 | 11 | 0.8562 | 387 | -6.79 | 2.15 | -101.59 |
-| ss | 14 | 12 | 0.8421 | 433 | -6.16 | 2.24 | -100.28 |
-| ss | 15 | 13 | 0.8085 | 469 | -4.31 | 2.39 | -99.00 |
-| ss | 16 | 13 | 0.9174 | 453 | -8.69 | 1.58 | -102.88 |
-| ff | 12 | 0 | 0.8254 | 411 | -2.26 | 7.05 | -90.76 |
-| ff | 13 | 2 | 0.8271 | 445 | -2.34 | 7.16 | -89.95 |
-| ff | 14 | 3 | 0.8759 | 446 | -4.62 | 9.80 | -87.19 |
-| ff | 15 | 5 | 0.8445 | 503 | -3.17 | 8.25 | -87.64 |
-| ff | 16 | 6 | 0.8708 | 510 | -4.39 | 9.54 | -86.26 |
-
-The bands and lock voltages are those of the former pump. The ripple fell at tt and ss and rose by up to 35 % at ff, so the worst spur is -86.3 dBc at ff and N = 16, 51 dB inside the limit.
-
-CPU seconds on one thread: 150.7, 157.4 and 183.6 s nominal at tt, ss and ff (of which the phase error 33.0, 35.9 and 34.8 s), and 27.5 to 43.2 s a mismatch sample, with the machine shared with other simulations.
-
-## Results of the pump before its matching
+### Pump before its matching
 
 `signoff sim signoff/pll.toml pump --corner c --samples 0` at each corner, and `--corner tt` and `--corner ff` for the eight mismatch samples, schematic of every block, on commit bd009c5 of this bench (commit 962dcb1 sizes the trials by the codes already run and gave the same figures at ff). The former bench's figures in brackets come from the same command on the bench before it (commit 66226d1), with the linear fb edge.
 
@@ -222,8 +211,8 @@ doc/notes/cp-bench-time.md gives where the time went and why.
 
 ## Extracted detector and pump
 
-With a configuration that gave the drawn detector and pump their layout keys (`signoff sim CONFIG pump --corner c --samples 0`, both extracted, capacitance only), the nominal phase_error_ps was 45.0 ps at tt, with the zero-charge offset falling from -13.1 ps at 0.55 V to -45.0 ps at 1.15 V, and 101.0 ps at ff (-57.3 to -101.0 ps), where two mismatch samples gave 106.1 and 90.9 ps. The spur at tt was -92.7 to -91.3 dBc. These runs were made with the former bench, while both layouts were still being drawn, and the ff figure misses the row. The cause is not found yet. The offset is negative at every level, so the extracted pair delivers less down charge than up charge for equal outputs, or the extracted detector's dn output is late. An offset beyond 60 ps now takes the bench's second run, over the whole coarse pass.
+With a configuration that gave the drawn detector and pump their layout keys (`signoff sim CONFIG pump --corner c --samples 0`, both extracted, capacitance only), the nominal phase_error_ps was 45.0 ps at tt, with the zero-charge offset falling from -13.1 ps at 0.55 V to -45.0 ps at 1.15 V, and 101.0 ps at ff (-57.3 to -101.0 ps), where two mismatch samples gave 106.1 and 90.9 ps. The spur at tt was -92.7 to -91.3 dBc. These runs were made with the former bench on the pump before its matching, while both layouts were still being drawn, and the ff figure misses the row. The cause is not found yet. The offset is negative at every level, so the extracted pair delivers less down charge than up charge for equal outputs, or the extracted detector's dn output is late. An offset beyond 60 ps now takes the bench's second run, over the whole coarse pass.
 
 ## Not run
 
-Judged runs on the extracted detector and pump, the crossings of the specification's ranges, the spur with mismatch, and the loop bench with the buffered counters.
+Judged runs on the extracted detector and pump, the crossings of the specification's ranges, the spur with mismatch, and the mismatch samples of the committed pump for this note's tables.

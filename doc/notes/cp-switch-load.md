@@ -62,7 +62,7 @@ Four whole units of each switch were kept, so that the layout repeats the switch
 | ff | 0.85 V | -0.24 | 0.53 | -0.01 | 0.22 |
 | ff | 1.15 V | 1.69 | -0.10 | 0.16 | 2.27 |
 
-From 0.55 to 0.85 V every skew is under 0.8 ps at every corner, and the bands kept by the band search lock between 0.78 and 0.88 V (Static phase error and reference spur). At the top of the window the rising edges still differed by up to 3.9 ps at ss, against 33.8 ps before.
+From 0.55 to 0.85 V every skew is under 0.8 ps at every corner, and the bands kept by the band search lock between 0.78 and 0.89 V (Static phase error and reference spur). At the top of the window the rising edges still differed by up to 3.9 ps at ss, against 33.8 ps before.
 
 The detector's output chain was then widened for its layout. With that detector the same command gives (ps):
 
