@@ -2,6 +2,7 @@ import re
 
 import pytest
 
+import area
 import control_path
 import sim
 import tuning
@@ -72,6 +73,11 @@ def test_dummy_against_a_changed_prescaler(prescaler):
     narrower = prescaler.replace("XMP4 f1_y clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.65", "XMP4 f1_y clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.5")
     assert narrower != prescaler
     assert gate_load(tuning.TAP_DUMMY.read_text(), "tap_dummy", "in") != gate_load(narrower, "prescaler", "clk")
+
+
+def test_dummy_area_is_the_clock_inputs(prescaler):
+    clock = sum(area.device_area(model, {"w": width, "l": length}) for model, width, length in gate_load(prescaler, "prescaler", "clk"))
+    assert area.device_total(tuning.TAP_DUMMY.read_text(), "tap_dummy") == pytest.approx(clock)
 
 
 def test_dummy_channels_sit_on_their_rails():
