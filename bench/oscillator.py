@@ -10,6 +10,7 @@ import numpy
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "model"))
+import bias_filter  # noqa: E402
 import fit  # noqa: E402
 import measure  # noqa: E402
 import sim  # noqa: E402
@@ -134,12 +135,19 @@ run
 print {" ".join(f"level{node}" for node in range(8))}
 .endc
 """
-    output = sim.run("forced", body, title="ring in its forced state", where=where, netlist=netlist)
+    output = bias_filter.run("forced", body, bias_of(vco, netlist), title="ring in its forced state", where=where, netlist=netlist)
     found = sim.values(output)
     levels = [found.get(f"level{node}") for node in range(8)]
     if any(level is None for level in levels):
         raise SystemExit("loop: no forced state of the ring")
     return levels, fit.operating_point(output)
+
+
+def bias_of(vco, netlist):
+    """The bias instance beside the oscillator instance VCO (xvco: xbias, xcore.xvco: xcore.xbias), whose filter
+    start every run checks, or None when the netlist's bias is a stand-in without the filter."""
+    head = vco.rpartition(".")[0]
+    return bias_filter.instance(netlist, f"{head}.xbias" if head else "xbias")
 
 
 def check_start(data, conditions, name):
@@ -216,8 +224,8 @@ def vco_frequency(band, vctrl, netlist, where, runs=None, levels=None, periods=C
         conditions = ring_state(band, "xvco", forced)
     stop = COUNT_START + (periods + 1.5) / slowest
     for attempt in range(2):
-        sim.run("vco", oscillator_deck(band, vctrl, stop, conditions, start), title="oscillator at a held control voltage",
-                where=where, netlist=netlist)
+        bias_filter.run("vco", oscillator_deck(band, vctrl, stop, conditions, start), bias_of("xvco", netlist),
+                        title="oscillator at a held control voltage", where=where, netlist=netlist)
         data = sim.table(where / "oscillator.txt", ["ph0"] + (["held"] if conditions else []))
         check_start(data, conditions, "an oscillator run")
         try:
@@ -303,7 +311,8 @@ def forced_states(vctrls, netlist, where):
         lines += [f"let {name} = v(xvco.n{node})[0]" for node, name in enumerate(names)]
         lines += [f"print {' '.join(names)}", "destroy all"]
     body = oscillator_circuit(0, vctrls[0]) + "\n.control\nset num_threads=1\n" + "\n".join(lines) + "\n.endc\n"
-    output = sim.run("forced", body, title="ring in its forced state at each control voltage", where=where, netlist=netlist)
+    output = bias_filter.run("forced", body, bias_of("xvco", netlist), title="ring in its forced state at each control voltage",
+                             where=where, netlist=netlist)
     found = sim.values(output)
     points = output.split("Initial Transient Solution")[1:]
     if len(points) != len(vctrls):
@@ -332,10 +341,27 @@ class Held:
         self.conditions = ring_state(15, "xvco", levels) if floating(netlist) else []
         self.saved = "v(ph0)" + (f" {self.conditions[0].split('=')[0]}" if self.conditions else "")
         self.where, self.name, self.runs = where, name, 0
-        body = "\n".join([oscillator_circuit(0, vctrl), sim.wrap(self.conditions, ".ic") if self.conditions else "",
-                          fit.nodeset(start)])
-        self.session = sim.Session(name, body, title="oscillator at a held control voltage", where=where, netlist=netlist)
-        self.session.command(f"save {self.saved}")
+        self.body = "\n".join([oscillator_circuit(0, vctrl), sim.wrap(self.conditions, ".ic") if self.conditions else "",
+                               fit.nodeset(start)])
+        self.netlist, self.bias = netlist, bias_of("xvco", netlist)
+        self.session = self.open("")
+
+    def open(self, lines):
+        """The session on the deck with LINES added (prm and prf at pr once a start was settled)."""
+        session = sim.Session(self.name, self.body + ("\n" + lines if lines else ""), title="oscillator at a held control voltage",
+                              where=self.where, netlist=self.netlist)
+        session.command(f"save {self.saved}")
+        return session
+
+    def run(self, lines):
+        """Output of the batch LINES, its bias filter start checked; a start over the tolerance makes the
+        session again with prm and prf at pr, and the batch again in it."""
+        def attempt(more):
+            if more:
+                self.session.close()
+                self.session = self.open(more)
+            return self.session.command(*lines)
+        return bias_filter.settled(f"{self.name} run {self.runs}", attempt, self.bias)
 
     def frequency(self, band, periods, slowest, vctrl=None):
         """Frequency of phase 0 over PERIODS at BAND and VCTRL (the session's own by default), the run long
@@ -348,7 +374,7 @@ class Held:
         for attempt in range(2):
             self.runs += 1
             path = f"{self.name}_{self.runs}.txt"
-            self.session.command(*inputs, f"tran 10p {stop:.6g} 0 {STEP:.6g}", f"wrdata {path} {self.saved}", "destroy all")
+            self.run([*inputs, f"tran 10p {stop:.6g} 0 {STEP:.6g}", f"wrdata {path} {self.saved}", "destroy all"])
             data = sim.table(self.where / path, ["ph0"] + (["held"] if self.conditions else []))
             check_start(data, self.conditions, "an oscillator run")
             try:

@@ -11,6 +11,7 @@ import numpy
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "model"))
+import bias_filter  # noqa: E402
 import fit  # noqa: E402
 import measure  # noqa: E402
 import oscillator  # noqa: E402
@@ -55,11 +56,6 @@ SURVEY_LOW = 5e-3
 
 # 0.1 % of frequency moves every gap by 0.16 ps; a run further off is refused
 FREQUENCY_TOLERANCE = 1e-3
-
-# the bias's filtered ring gate (prf) sits behind 500 kohm. At ff an operating point can leave it 37 mV
-# from its diode node (pr), which holds the ring current 28 % low for the whole run; the survey is then
-# run again from pr, and any other run so started is refused
-FILTER_TOLERANCE = 1e-3
 
 
 def phase_edges(time, waves, level, start, cycles, edge):
@@ -107,26 +103,9 @@ def spacing_errors(time, waves, level, start=0.0, cycles=CYCLES, spacing=SPACING
 
 # band survey
 
-def filter_offset(output):
-    """Largest offset of the bias's filtered gate from its diode node over the run's operating points."""
-    offsets = [0.0]
-    for block in output.split("Initial Transient Solution")[1:]:
-        found = dict(re.findall(r"(?m)^(xbias\.prf?)\s+(\S+)", block))
-        if len(found) == 2:
-            offsets.append(abs(float(found["xbias.prf"]) - float(found["xbias.pr"])))
-    return max(offsets)
-
-
-def checked(name, output):
-    offset = filter_offset(output)
-    if offset > FILTER_TOLERANCE:
-        raise sim.SimulationError(f"{name}: the bias's filtered gate starts {1e3 * offset:.1f} mV from its diode node")
-    return output
-
-
-def survey_deck(guess=None):
+def survey_deck():
     """The oscillator at vmid, the band code stepping through SURVEY; prints the ring's forced state."""
-    circuit = oscillator.oscillator_circuit(SURVEY[0], VMID) + (fit.nodeset(guess) if guess else "")
+    circuit = oscillator.oscillator_circuit(SURVEY[0], VMID)
     switch = SURVEY_SLOTS[0]
     for bit in range(4):
         first, second = (f"{{{code >> bit & 1}*vdd}}" for code in SURVEY)
@@ -165,12 +144,8 @@ def slot_frequency(wave, begin, end):
 
 def survey(netlist, where):
     """Frequencies of the SURVEY codes at vmid, the ring's forced levels and the operating point."""
-    output = sim.run("survey", survey_deck(), title="band survey at vmid", where=where, netlist=netlist)
-    if filter_offset(output) > FILTER_TOLERANCE:
-        point = fit.operating_point(output)
-        guess = {node: point["xbias.pr"] for node in ("xbias.prm", "xbias.prf")}
-        output = checked("survey", sim.run("survey", survey_deck(guess), title="band survey at vmid",
-                                           where=where, netlist=netlist))
+    output = bias_filter.run("survey", survey_deck(), oscillator.bias_of("xvco", netlist), title="band survey at vmid",
+                             where=where, netlist=netlist)
     found = sim.values(output)
     levels = [found.get(f"level{node}") for node in range(8)]
     if any(level is None for level in levels):
@@ -240,15 +215,33 @@ def judged(band, estimate, conditions, start, netlist, where):
     pause = math.ceil((JUDGE_START + (HEAD_CYCLES + 1) / (0.98 * TARGET)) / STEP)
     level = sim.corner()["vdd"] / 2
     heads, vctrl = [], estimate
-    with sim.Session("phases", phases_deck(band, estimate, conditions, start), title="eight phases at 800 MHz",
-                     where=where, netlist=netlist) as session:
+    deck = phases_deck(band, estimate, conditions, start)
+    bias = oscillator.bias_of("xvco", netlist)
+
+    def opened(lines):
+        return sim.Session("phases", deck + ("\n" + lines if lines else ""), title="eight phases at 800 MHz", where=where,
+                           netlist=netlist)
+
+    # CPU of sessions closed to start the bias filter again, and of every session before the kept run
+    closed, mark = 0.0, 0.0
+    session = opened("")
+    try:
         for run in range(SEARCH_RUNS):
             if not 0.55 <= vctrl <= 1.15:
                 raise SystemExit(f"phases: {vctrl:.4f} V for {TARGET / 1e6:g} MHz in band {band} lies outside the window")
-            before = session.cpu()
-            checked("phases", session.command("delete all", "destroy all", f"alter vctrl dc={vctrl:.6g}", f"save {saved}",
-                                              f"stop after {pause}", f"tran 10p {stop:.6g} 0 {STEP:.6g}",
-                                              f"wrdata head{run}.txt {saved}"))
+            lines = ["delete all", "destroy all", f"alter vctrl dc={vctrl:.6g}", f"save {saved}", f"stop after {pause}",
+                     f"tran 10p {stop:.6g} 0 {STEP:.6g}", f"wrdata head{run}.txt {saved}"]
+
+            def attempt(more):
+                nonlocal session, closed, mark
+                if more:
+                    closed += session.cpu()
+                    session.close()
+                    session = opened(more)
+                mark = closed + session.cpu()
+                return session.command(*lines)
+
+            bias_filter.settled(f"phases head {run}", attempt, bias)
             data = sim.table(where / f"head{run}.txt", names)
             oscillator.check_start(data, conditions, "a judged run")
             frequency, periods = head_frequency(data["time"], data["ph0"], level)
@@ -257,7 +250,11 @@ def judged(band, estimate, conditions, start, netlist, where):
                 break
             vctrl = next_control(heads)
         session.command("resume", f"wrdata phases.txt {saved}")
-        cpu = (before, session.cpu() - before)
+        cpu = (mark, closed + session.cpu() - mark)
+    finally:
+        code = session.close()
+    if code != 0:
+        raise sim.SimulationError(f"phases: ngspice exit {code}")
     return vctrl, sim.table(where / "phases.txt", names), heads, cpu
 
 
@@ -285,6 +282,7 @@ def main():
         if abs(frequency / TARGET - 1) > FREQUENCY_TOLERANCE:
             raise measure.MeasureError(f"the judged run ran at {frequency / 1e6:.3f} MHz, over {1e2 * FREQUENCY_TOLERANCE:g} % "
                                        f"from {TARGET / 1e6:g} MHz")
+        started = bias_filter.report() if oscillator.bias_of("xvco", netlist) else []
     except (sim.SimulationError, measure.MeasureError, fit.FitError, OSError, ValueError) as error:
         print(f"phases failed: {error}", file=sys.stderr)
         return 1
@@ -302,6 +300,8 @@ def main():
     print(f"spacing_error_rise_ps = {1e12 * errors['rise'][0]:.3f}")
     print(f"spacing_error_fall_ps = {1e12 * errors['fall'][0]:.3f}")
     print(f"spacing_error_ps = {1e12 * max(errors['rise'][0], errors['fall'][0]):.3f}")
+    for line in started:
+        print(line)
     for part, seconds in cpu.items():
         print(f"{part}_cpu_s = {seconds:.1f}")
     print(f"cpu_s = {sim.cpu_seconds() + clock.process_time():.1f}")

@@ -5,7 +5,7 @@ import pytest
 
 import oscillator
 from measure import MeasureError
-from phases import (GAIN, HEAD_CYCLES, SPACING, SURVEY_LOW, TARGET, VMID, filter_offset, first_control, gain,
+from phases import (GAIN, HEAD_CYCLES, SPACING, SURVEY_LOW, TARGET, VMID, first_control, gain,
                     head_frequency, next_control, spacing_errors)
 
 PERIOD = 8 * SPACING
@@ -146,16 +146,6 @@ def test_a_garbled_wave_raises(damage):
         time[[100, 101]] = time[[101, 100]]
     with pytest.raises(MeasureError):
         judged(time, waves)
-
-
-def test_filter_offset_takes_the_worst_operating_point():
-    def point(pr, prf):
-        return f"Initial Transient Solution\n----\nxbias.pr {pr}\nxbias.prm {pr}\nxbias.prf {prf}\nph0 0\n\n"
-
-    assert filter_offset(point(0.5336, 0.5336) + point(0.5340, 0.5706)) == pytest.approx(0.0366)
-    assert filter_offset(point(0.5340, 0.5706) + point(0.5336, 0.5336)) == pytest.approx(0.0366)
-    assert filter_offset(point(0.5336, 0.5330)) == pytest.approx(0.0006)
-    assert filter_offset("Initial Transient Solution\n----\nph0 0\n") == 0.0
 
 
 def test_head_frequency_counts_from_the_first_rise_after_start():
