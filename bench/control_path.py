@@ -15,6 +15,7 @@ import sys
 import numpy
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import bias_filter  # noqa: E402
 import measure  # noqa: E402
 import sim  # noqa: E402
 import tuning  # noqa: E402
@@ -55,6 +56,11 @@ def deck(band, vctrl, netlist=None, start="", kinds=KINDS, after=AFTER):
         lines += [f"tran {TIME_STEP:g} {stop:g} 0 {TIME_STEP:g}", f"wrdata {kind}.txt {saved}"]
     lines += ["quit", ".endc"]
     return "\n".join(lines)
+
+
+def bias_instance(netlist):
+    """The bias instance of the deck on NETLIST (None: the corner's cells) whose filter start is checked."""
+    return bias_filter.instance(netlist if netlist is not None else tuning.netlist_text()) if tuning.have("bias") else None
 
 
 def edges(wave):
@@ -190,8 +196,8 @@ def measure_path(netlist, band, vctrl, where, start=""):
     for the whole run (band 8, 0.851 V, 697 against 799 MHz)."""
     where = pathlib.Path(where)
     where.mkdir(parents=True, exist_ok=True)
-    sim.run("control_path", deck(band, vctrl, netlist, start), title="ring control path, 10 mV step", where=where,
-            netlist=netlist)
+    bias_filter.run("control_path", deck(band, vctrl, netlist, start), bias_instance(netlist), title="ring control path, 10 mV step",
+                    where=where, netlist=netlist)
     held = sim.table(where / "held.txt", SAVED)
     stepped = sim.table(where / "stepped.txt", SAVED)
     return fit_runs(held, stepped)
@@ -203,8 +209,8 @@ def transient(netlist, kind, band, vctrl, where, start="", after=AFTER):
     Alone, each gives the same waveforms as in measure_path's process, to the last digit written."""
     where = pathlib.Path(where)
     where.mkdir(parents=True, exist_ok=True)
-    sim.run("control_path", deck(band, vctrl, netlist, start, (kind,), after), title=f"ring control path, 10 mV step, {kind} run",
-            where=where, netlist=netlist)
+    bias_filter.run("control_path", deck(band, vctrl, netlist, start, (kind,), after), bias_instance(netlist),
+                    title=f"ring control path, 10 mV step, {kind} run", where=where, netlist=netlist)
     return sim.table(where / f"{kind}.txt", SAVED)
 
 
@@ -225,6 +231,7 @@ def main():
         where.mkdir(parents=True, exist_ok=True)
     try:
         found = measure_path(None, args.band, args.vctrl, where)
+        started = bias_filter.report() if bias_instance(None) else []
     except (sim.SimulationError, measure.MeasureError, FitError, OSError) as error:
         print(f"control path failed: {error}", file=sys.stderr)
         return 1
@@ -235,6 +242,8 @@ def main():
     print(f"frequency_mhz = {found['frequency_hz'] / 1e6:.3f}")
     print(f"step_mv = {found['step_v'] * 1e3:.3f}")
     print(f"rms_cycles = {found['rms_cycles']:.3g}")
+    for line in started:
+        print(line)
     print(f"cpu_s = {sim.cpu_seconds() - start:.1f}")
     return 0
 

@@ -7,6 +7,7 @@ import sys
 import numpy
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import bias_filter  # noqa: E402
 import measure  # noqa: E402
 import oscillator  # noqa: E402
 import sim  # noqa: E402
@@ -210,6 +211,8 @@ def main():
         netlist = oscillator.leaf_netlist(needed=("bias", "ring", "phase_buffer"))
         fastest = oscillator.vco_frequency(15, TOP, netlist, where, slowest=FASTEST_AT_LEAST)
         print(f"ring_fastest_mhz = {fastest / 1e6:.2f}")
+        if oscillator.bias_of("xvco", netlist):
+            print("\n".join(bias_filter.report()))
         freq = MARGIN * fastest
     period = 1 / freq
     print(f"freq_mhz = {freq / 1e6:.2f}")

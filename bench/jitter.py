@@ -19,6 +19,7 @@ import numpy
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(1, str(ROOT / "model"))
+import bias_filter  # noqa: E402
 import control_path  # noqa: E402
 import measure  # noqa: E402
 import sim  # noqa: E402
@@ -202,7 +203,7 @@ def kick_run(band, vctrl, period, point, where, run=0):
                       ".control", "set num_threads=1", f"tran {STEP:g} {stop:.6g} 0 {STEP:g}", f"wrdata kicks.txt {saved}",
                       "quit", ".endc"])
     where.mkdir(parents=True, exist_ok=True)
-    sim.run("jitter_kicks", body, title="ring at 800 MHz with charge kicks on one node", where=where)
+    bias_filter.run("jitter_kicks", body, tuning.bias_instance(), title="ring at 800 MHz with charge kicks on one node", where=where)
     wave = sim.table(where / "kicks.txt", [f"ph{k}" for k in range(8)] + ["ib_ring"])
     return wave, times, signs
 
@@ -489,6 +490,7 @@ def main():
         node = noise["ring_noise"]
         control, vtoi_gain = noise["control_noise"]
         pump_density, filter_density = noise["pump_noise"], noise["filter_noise"]
+        started = bias_filter.report() if tuning.bias_instance() else []
     except (sim.SimulationError, measure.MeasureError, control_path.FitError, fit.FitError, BenchError,
             budget.BudgetError, OSError, ValueError) as error:
         print(f"jitter estimate failed: {error}", file=sys.stderr)
@@ -543,6 +545,8 @@ def main():
     print(f"rj_ps = {found['total_s'] * 1e12:.3f}")
     for name in SOURCES:
         print(f"{name}_ps = {found['jitter_s'][name] * 1e12:.3f}")
+    for line in started:
+        print(line)
     spent = sorted(sim.PARTS.items(), key=lambda item: -item[1])
     print(f"# estimate runs, {jobs} at a time, CPU s: " + ", ".join(f"{name} {seconds:.1f}" for name, seconds in spent))
     print(f"cpu_s = {sim.cpu_seconds() - start:.1f}")

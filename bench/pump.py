@@ -17,6 +17,7 @@ import numpy
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "model"))
+import bias_filter  # noqa: E402
 import closed_loop  # noqa: E402
 import measure  # noqa: E402
 import oscillator  # noqa: E402
@@ -468,6 +469,8 @@ def main():
     locks, ring_runs = oscillators(netlist, where)
     ring_cpu = sim.cpu_seconds() - ring_before
     print(f"ring_runs = {ring_runs}")
+    if oscillator.bias_of("xvco", netlist):
+        print("\n".join(bias_filter.report()))
     levels = numpy.array(WINDOW)
     offsets = numpy.array([zeros[level] for level in WINDOW])
     ripple_before = sim.cpu_seconds()

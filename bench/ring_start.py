@@ -5,6 +5,7 @@ import sys
 import numpy
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import bias_filter  # noqa: E402
 import measure  # noqa: E402
 import sim  # noqa: E402
 import tuning  # noqa: E402
@@ -72,12 +73,13 @@ def run_to_start(name, body, stop, step, saved, names, folder):
     breakpoint, so the points are those of one run to STOP; ngspice reports the first pause as a run
     without convergence, which it is not."""
     record = f"{name}.txt"
-    with sim.Session(name, body, where=folder) as session:
-        session.command(f"save {saved}")
-        points = CHUNK
-        lines = [f"stop after {points}", f"tran {STEP:g} {stop:g} 0 {step:g}"]
+    points = CHUNK
+    lines = [f"save {saved}", f"stop after {points}", f"tran {STEP:g} {stop:g} 0 {step:g}", f"wrdata {record} {saved}"]
+    # the first batch holds the operating point, whose bias filter start is checked
+    session, _ = bias_filter.session(name, lambda more: sim.Session(name, body + ("\n" + more if more else ""), where=folder),
+                                     lambda opened: opened.command(*lines), tuning.bias_instance())
+    with session:
         while True:
-            session.command(*lines, f"wrdata {record} {saved}")
             wave = sim.table(folder / record, names)
             enabled = enable_time(wave)
             if wave["time"][-1] >= stop * (1 - 1e-9):
@@ -85,7 +87,7 @@ def run_to_start(name, body, stop, step, saved, names, folder):
             if enabled is not None and shown(wave["time"], wave["ph0"] - wave["ph4"], enabled):
                 break
             points += CHUNK
-            lines = ["delete all", f"stop after {points}", "resume"]
+            session.command("delete all", f"stop after {points}", "resume", f"wrdata {record} {saved}")
     if enabled is None:
         raise measure.MeasureError(f"{name}: en never rose")
     return wave, enabled
@@ -131,6 +133,7 @@ def main():
                 results[f"start_ns_band{band}_{state}"] = case(f"ring_start_{band}_{state}", band, state, folder) * 1e9
         if tuning.have("bias"):
             results["start_ns_bias_powerup_band8"] = bias_case(8, folder) * 1e9
+        started = bias_filter.report() if tuning.bias_instance() else []
     except (sim.SimulationError, measure.MeasureError, OSError, ValueError, IndexError) as error:
         print(f"ring_start failed: {error}", file=sys.stderr)
         return 1
@@ -139,6 +142,8 @@ def main():
     for key, number in results.items():
         print(f"{key} = {number:.3f}")
     print(f"start_ns_worst = {max(results.values()):.3f}")
+    for line in started:
+        print(line)
     print(f"cpu_s = {sim.cpu_seconds():.1f}")
     return 0
 

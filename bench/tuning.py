@@ -7,6 +7,7 @@ import sys
 import numpy
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import bias_filter  # noqa: E402
 import measure  # noqa: E402
 import sim  # noqa: E402
 
@@ -89,6 +90,11 @@ def supply_current(enable="vdd", fast="0"):
     ])
 
 
+def bias_instance():
+    """The bias's instance in the ring decks, whose filter start every run checks, or None with the bench mirror."""
+    return bias_filter.instance(netlist_text()) if have("bias") else None
+
+
 def bias_name():
     return "bias cell" if have("bias") else f"bench pfet mirror {FIXED_CURRENT * 1e3:g} mA"
 
@@ -158,7 +164,7 @@ def sweep(levels, bands, name, folder, periods=None, model_lines=None):
     for index, vctrl in enumerate(levels):
         body += [f"alter vvc dc={vctrl}", f"tran {STEP:g} {stop:g} 0 {STEP:g}", f"wrdata level{index}.txt {saved}", "destroy all"]
     body += ["quit", ".endc"]
-    sim.run(name, "\n".join(body), where=folder, model_lines=model_lines)
+    bias_filter.run(name, "\n".join(body), bias_instance(), where=folder, model_lines=model_lines)
     result, power = {}, {}
     vdd = sim.corner()["vdd"]
     for index, vctrl in enumerate(levels):
@@ -196,6 +202,7 @@ def main():
             more_freq, more_power = sweep(levels, bands, name, folder, periods)
             freq.update(more_freq)
             power.update(more_power)
+        started = bias_filter.report() if bias_instance() else []
     except (sim.SimulationError, measure.MeasureError, OSError, ValueError) as error:
         print(f"tuning failed: {error}", file=sys.stderr)
         return 1
@@ -215,6 +222,8 @@ def main():
     print(f"# power_mw: ring with its fixed current, band {nearest} at {WINDOW[1]} V ({freq[(nearest, WINDOW[1])]:.1f} MHz)")
     for key, number in result.items():
         print(f"{key} = {number:.3f}")
+    for line in started:
+        print(line)
     print(f"cpu_s = {sim.cpu_seconds():.1f}")
     return 0
 

@@ -20,6 +20,7 @@ import numpy
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "model"))
+import bias_filter  # noqa: E402
 import control_path  # noqa: E402
 import measure  # noqa: E402
 import sim  # noqa: E402
@@ -289,7 +290,7 @@ def ring_levels(levels, reference, where, bands=BANDS, point=None, slots=FULL, m
     supply, replace the corner's own."""
     where.mkdir(parents=True, exist_ok=True)
     body, schedules = ring_deck(levels, reference, bands, point, slots)
-    sim.run("ring", body, title="ring bands at fixed control levels", where=where, model_lines=model_lines)
+    bias_filter.run("ring", body, tuning.bias_instance(), title="ring bands at fixed control levels", where=where, model_lines=model_lines)
     names = [f"ph{k}" for k in range(8)] + ["en"]
     table, start = {}, None
     for index, (level, (starts, stop, _)) in enumerate(zip(levels, schedules)):
