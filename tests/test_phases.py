@@ -209,3 +209,53 @@ def test_next_control_steps_on_the_gain_from_one_run_and_by_secant_after(process
     assert next_control([(0.79, ring(0.79))]) == pytest.approx(0.8, abs=2e-4)
     points = [(0.81, 803e6), (0.805, 801e6)]
     assert next_control(points) == oscillator.secant(points, TARGET) == pytest.approx(0.8025)
+
+
+class JudgedSession:
+    """sim.Session of the judged runs: every tran writes eight phases at TARGET and prints an operating point
+    whose bias filter starts 20 mV off unless the deck starts prf at pr."""
+    made = []
+
+    def __init__(self, name, body, title=None, where=None, netlist=None):
+        self.where, self.body, self.closed, self.spent = where, body, False, 0.0
+        JudgedSession.made.append(self)
+
+    def command(self, *lines):
+        self.spent += 1.0
+        output = ""
+        for line in lines:
+            if line.startswith("tran"):
+                settled = "v(xbias.prf)=0.5654" in self.body
+                output = (f"Initial Transient Solution\n-----\n\nNode Voltage\n---- -------\nxbias.pr 0.5654\n"
+                          f"xbias.prf {0.5654 if settled else 0.5854}\n\n")
+            elif line.startswith("wrdata"):
+                time, waves = phase_waves(cycles=40)
+                numpy.savetxt(self.where / line.split()[1], numpy.column_stack([column for wave in waves for column in (time, wave)]))
+        return output
+
+    def cpu(self):
+        return self.spent
+
+    def close(self):
+        self.closed = True
+        return 0
+
+
+def test_a_judged_run_whose_bias_filter_starts_off_is_made_again_from_pr(monkeypatch, tmp_path):
+    import bias_filter
+    import phases
+    JudgedSession.made = []
+    bias_filter.STARTS.clear()
+    bias_filter.RERUNS.clear()
+    monkeypatch.setattr(phases.sim, "Session", JudgedSession)
+    monkeypatch.setenv("CORNER", "tt")
+    netlist = ".subckt bias en fast ib_cp ib_ring vmid vdd vss\nxr5 prf prm vss res\n.ends\n"
+    vctrl, data, heads, cpu = phases.judged(12, 0.81, [], {"vctrl": 0.81}, netlist, tmp_path)
+    first, second = JudgedSession.made
+    assert first.closed and second.closed and ".ic v(xbias.prm)=0.5654 v(xbias.prf)=0.5654" in second.body
+    assert vctrl == 0.81 and len(heads) == 1 and heads[0][1] == pytest.approx(TARGET, rel=1e-6)
+    # the closed session's batch counts before the kept run, which is the new session's head and the resume
+    assert cpu == (1.0, 2.0)
+    assert len(bias_filter.RERUNS) == 1 and bias_filter.RERUNS[0][1] == pytest.approx(0.02)
+    bias_filter.STARTS.clear()
+    bias_filter.RERUNS.clear()
