@@ -196,9 +196,19 @@ The bias, the prescaler and counters and the loop filter met every target at eve
 | phase_buffer | ff, passives high | edge_fall_ps 45.2 | 50 to 80 | as at the ff corner (45 ps) |
 | pump bench, first set | ss, passives low | spur_dbc for N = 13 to 16 not printed | a figure for every N | the ripple's periodicity test (2 %) failed at 5.8 % on a 6 uV ripple |
 | tuning bench | ff, passives high, first set | slowest_vmid_mhz 303.6, K_rel 0.855 to 0.923 /V | a settled operating point | ngspice's transient fallback of the operating point |
+| tuning bench | ff, passives high, commit 8c41fb0 | high_mhz 1058.38, overlap_pct 14.412 | a settled operating point | the transient fallback at 1.15 V; the bench now checks and settles the bias filter's start |
 | ring, first set | ss cold; ff, passives high | step_max_pct 12.43, 12.96 with the narrower phase buffer | at most 12 (band plan) | high capacitors at -40 C; 11.05 and 11.30 with the wider buffer |
 
 In the first set, at ff with passives high, the tuning bench's run at 0.85 V gave band 0 the frequency it has at 0.55 V (303.6 against 392.4 MHz). Its log shows that gmin and source stepping both failed and ngspice fell back to its transient operating point. That leaves the bias's ring gate filter unsettled, because the filter's time constant is about 6 us with fast low, and the bench held it so for the whole run: v(xbias.prf) stood 54 mV above v(xbias.pr), and the fixed current was 0.525 mA instead of 0.939 mA. The same fallback started both forced cases of the start-up bench at that crossing (1.80 ns against 1.43 ns with a settled bias, `python3 bench/crossings.py --held=ring_start`). The bias has one DC state there (no DC current flows through the filter, so prf equals pr), and with fast high for the operating point, as in the sequencer's bias wait, every level converged by gmin or source stepping and gave the 0.939 mA. The range and overlap rows of that run come from 0.55 and 1.15 V, whose operating points converged. The same bench with fast held high (`python3 bench/crossings.py --held=tuning`) agreed with the plain bench within 0.06 % in every frequency at the other three crossings and gave 392.4 MHz for band 0 at vmid. On the new phase buffer every operating point of the tuning and start-up benches converged without the fallback, and the held runs at ff with passives high agreed with the plain ones (start-up worst 1.50 ns in both, every frequency within 0.05 %), so the hazard depends on the circuit's numbers, not on the crossing. Only the divider deck at ff with passives high fell back to it again, and its counters are held reset before any period is counted.
+
+On the design of commit 8c41fb0 the tuning bench at ff with passives high fell back to the transient operating point again, at 1.15 V, and v(xbias.prf) started 54.08 mV above v(xbias.pr). Band 15 read 1058.4 MHz at 1.15 V and the overlap 14.41 %, against 1249.6 MHz and 30.98 % with fast held, and nothing was printed. Every ring bench now checks the filter's start after each operating point, runs a start more than 1 mV off again with prm and prf at pr, and fails if it is still off (doc/notes/bias-filter-start.md). With that check the same command (`python3 bench/crossings.py --crossing ff_passives_high --bench tuning tuning_held --jobs 2`, schematic) gave the held run's figures:
+
+| Run | low_mhz | high_mhz | overlap_pct | step_max_pct | bias_filter_offset_mv | Runs made again |
+|---|---|---|---|---|---|---|
+| tuning | 292.973 | 1249.43 | 30.986 | 11.727 | 0.0010 | 1, from +54.079 mV |
+| tuning, fast held | 293.101 | 1249.57 | 30.975 | 11.727 | 0.0000 | 0 |
+
+The other crossings and benches were not run again with the check.
 
 ## Not run
 
