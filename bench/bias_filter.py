@@ -96,11 +96,10 @@ def check(name, output, bias="xbias", tolerance=TOLERANCE):
 
 
 def settling(output, bias="xbias"):
-    """.ic lines that put prm and prf at pr, taken from the operating point of OUTPUT with the least offset.
-
-    An initial condition holds the node through the whole operating point, gmin and source stepping
-    included, while a .nodeset only starts the iteration; and it leaves the deck's inputs and the run's
-    time points as they were, where holding fast high would move them and add its fall's charge."""
+    """.ic lines that put prm and prf at pr, taken from the operating point of OUTPUT with the least offset."""
+    # an initial condition holds the nodes through gmin and source stepping, where a .nodeset only starts
+    # the iteration (at ff with passives high one fell back again, 54 mV off); holding fast high instead
+    # would change the deck's inputs and add the charge of fast's fall
     pr = min(offsets(output, bias), key=lambda pair: abs(pair[1]))[0]
     return sim.wrap([f"v({bias}.{node})={pr:.9g}" for node in ("prm", "prf")], ".ic")
 
