@@ -69,41 +69,67 @@ ZERO_STEP = 25e-12
 
 # pieces of the core
 
-def output_stage(netlist):
-    """A copy of the counters' output stage as subcircuit fb_stage (drive rst fb vdd vss).
+def stage_gate(devices, output):
+    """The static gate that drives OUTPUT: every device whose drain or source reaches it through other
+    such devices, the nets of their channels, and their inputs."""
+    supplies = {"vdd", "vss"}
+    nets, gate = {output}, []
+    grown = True
+    while grown:
+        grown = False
+        for words in devices:
+            if words not in gate and {words[1].lower(), words[3].lower()} & nets:
+                gate.append(words)
+                nets |= {words[1].lower(), words[3].lower()} - supplies
+                grown = True
+    return gate, nets, {words[2].lower() for words in gate} - nets - supplies
 
-    The stage is the chain of static gates from fb back to the gate that takes rst: each gate is every
-    device whose drain or source reaches its output through other such devices. Every gate before that
-    one must have a single input, and that gate's inputs must be rst and one node of the counters,
-    which becomes drive."""
+
+def output_stage(netlist):
+    """A copy of the counters' output stage as subcircuit fb_stage (drive rst fb fb_logic vdd vss).
+
+    The stage is the chain of static gates from fb back to the gate that takes rst. Every gate before
+    that one must have a single input, and that gate's inputs must be rst and one node of the counters,
+    which becomes drive. fb_logic's buffer is followed back the same way to the net of that chain from
+    which it branches, which must not be fb, so the copy loads the chain as the counters do."""
     body = subcircuits(netlist).get("counters")
     if body is None:
         raise SystemExit("loop: no counters cell to copy the feedback output stage from")
     lines = re.sub(r"\n\+", " ", body).splitlines()
     devices = [line.split() for line in lines[1:] if line[:1].lower() == "x"]
-    supplies = {"vdd", "vss"}
-    stage, output = [], "fb"
+
+    # fb back to the gate that takes rst
+    stage, chain, output = [], set(), "fb"
     while True:
-        nets, gate = {output}, []
-        grown = True
-        while grown:
-            grown = False
-            for words in devices:
-                if words not in gate and {words[1].lower(), words[3].lower()} & nets:
-                    gate.append(words)
-                    nets |= {words[1].lower(), words[3].lower()} - supplies
-                    grown = True
-        inputs = {words[2].lower() for words in gate} - nets - supplies
+        gate, nets, inputs = stage_gate(devices, output)
         stage += gate
+        chain |= nets
         if "rst" in inputs or len(inputs) != 1 or len(stage) > len(devices):
             break
         output = inputs.pop()
     if "rst" not in inputs or len(inputs) != 2:
         raise SystemExit(f"loop: the counters' output stage has inputs {sorted(inputs)}, not rst and one more")
     drive = (inputs - {"rst"}).pop()
+
+    # fb_logic back to the chain
+    branch, output = [], "fb_logic"
+    while True:
+        gate, _, inputs = stage_gate(devices, output)
+        if not gate or len(inputs) != 1 or len(branch) > len(devices):
+            raise SystemExit(f"loop: fb_logic does not reach the output stage through single-input gates (at {output})")
+        branch += gate
+        output = inputs.pop()
+        if output in chain:
+            break
+    if output == "fb":
+        raise SystemExit("loop: fb_logic branches from fb, so the logic's load would sit on the detector's net")
+    missed = [words[0] for words in devices if words[2].lower() in chain and words not in stage + branch]
+    if missed:
+        raise SystemExit(f"loop: the output stage also drives {', '.join(missed)}, which its copy would leave out")
+
     rename = {drive: "drive"}
-    text = [sim.wrap([rename.get(word.lower(), word) for word in words[1:]], words[0]) for words in stage]
-    return "\n".join([".subckt fb_stage drive rst fb vdd vss", *text, ".ends fb_stage"]), drive
+    text = [sim.wrap([rename.get(word.lower(), word) for word in words[1:]], words[0]) for words in stage + branch]
+    return "\n".join([".subckt fb_stage drive rst fb fb_logic vdd vss", *text, ".ends fb_stage"]), drive
 
 
 def wire_loads(nets):
@@ -150,9 +176,9 @@ rph7 ph7 vss 1k
 FITTED_DIVIDER = """
 * divider fitted to the ring phase; its edge comes from a copy of the counters' output stage,
 * driven with the edge that the transistor counters give it
-.subckt divider clk b0 b1 b2 a0 a1 rst fb vdd vss
+.subckt divider clk b0 b1 b2 a0 a1 rst fb fb_logic vdd vss
 bdrive drive vss v = {drive}
-xout drive rst fb vdd vss fb_stage
+xout drive rst fb fb_logic vdd vss fb_stage
 .ends divider
 """
 
@@ -237,8 +263,9 @@ rref ref_src ref 50
 {logic("a0", "a0", "0")}
 {logic("a1", "a1", "0")}
 xcore ref en fast en_ring cp_en pfd_en preset div_rst band0 band1 band2 band3 b0 b1 b2 a0 a1
-+ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 pe vctrl vdd 0 pll_core
++ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb_logic pe vctrl vdd 0 pll_core
 {lane_loads()}
+{sim.logic_load()}
 """
 
 
@@ -314,7 +341,8 @@ rref ref_src ref 50
 * feedback: the counters' output stage, driven with their measured edge, one offset a cycle
 {sim.wrap(schedule, "voffset offset 0 pwl(")} )
 bdrive drive 0 v = {drive_wave(phase, edges["drive_fall"], edges["drive_rise"])}
-xout drive 0 fb vdd 0 fb_stage
+xout drive 0 fb fb_logic vdd 0 fb_stage
+{sim.logic_load()}
 xbias en fast ib_cp ib_ring vmid vdd 0 bias
 vring ib_ring 0 1.3 $ ring supply node
 xpfd ref fb pfd_en up upb dn dnb pe vdd 0 pfd
@@ -379,8 +407,11 @@ def edge_times(time, wave, low, high, edge, after):
 
 def feedback_edges(probe, vdd, release=DIVIDER_RELEASE):
     """First feedback edge after the counters' reset at RELEASE, and the shape of the transistor feedback
-    edge: fb's rise and fall, the rise and fall of the counters' drive into their output stage, and the
-    stage's delay from the drive's fall to fb's rise at mid-swing."""
+    edge: fb's rise and fall, the rise and fall of the counters' drive into their output stage, the
+    stage's delay from the drive's fall to fb's rise at mid-swing, and fb_logic's rise and its delay
+    from fb's at mid-swing."""
+    if probe.get("fb_logic") is None:
+        raise measure.MeasureError("the probe holds no fb_logic wave")
     edges = measure.crossings(probe["time"], probe["fb"], vdd / 2)
     edges = edges[edges > release]
     if edges.size < 1:
@@ -392,6 +423,8 @@ def feedback_edges(probe, vdd, release=DIVIDER_RELEASE):
     found["fb_fall"], _ = edge_times(probe["time"], probe["fb"], 0.0, vdd, "fall", first)
     found["drive_rise"], _ = edge_times(probe["time"], probe["drive"], 0.0, vdd, "rise", first)
     found["stage_delay"] = fb_mid - drive_mid
+    found["logic_rise"], logic_mid = edge_times(probe["time"], probe["fb_logic"], 0.0, vdd, "rise", first - 1e-9)
+    found["logic_delay"] = logic_mid - fb_mid
     return found
 
 
@@ -575,14 +608,14 @@ def main():
         folder.mkdir(parents=True, exist_ok=True)
         levels, start = core_levels(band, vctrl, netlist, folder) if floating(netlist) else (None, None)
         probe, _ = simulate(band, vctrl, netlist, folder, probe_stop, 0.0, NEVER, "probe", CHECK_STEP,
-                            extra=[f"v(xcore.xdiv.xcount.{drive})"], levels=levels, start=start)
+                            extra=[f"v(xcore.xdiv.xcount.{drive})", "v(fb_logic)"], levels=levels, start=start)
         return probe, levels, start
 
     results, spent = in_parallel({"control_path": lambda: control_pole(netlist, band, vctrl, where, args.pole), "probe": probe_run})
     cpu |= spent
     pole, ring_point = results["control_path"]
     probe, levels, start = results["probe"]
-    probe["drive"] = probe["extra0"]
+    probe["drive"], probe["fb_logic"] = probe["extra0"], probe["extra1"]
     try:
         edges = feedback_edges(probe, vdd)
     except measure.MeasureError as error:
@@ -701,6 +734,8 @@ def main():
     print(f"fitted_feedback_rise_ps = {fitted_rise * 1e12:.2f}")
     print(f"drive_fall_ps = {edges['drive_fall'] * 1e12:.2f}")
     print(f"stage_delay_ps = {edges['stage_delay'] * 1e12:.2f}")
+    print(f"logic_rise_ps = {edges['logic_rise'] * 1e12:.2f}")
+    print(f"logic_delay_ps = {edges['logic_delay'] * 1e12:.2f}")
     for key, value in found.items():
         print(f"{key} = {value:.6g}")
     print(f"zero_charge_offset_ps = {zero * 1e12:.3f}")

@@ -66,7 +66,7 @@ ra0 a0_source a0 50
 ra1 a1_source a1 50
 
 xprescaler clk mc out vdd 0 prescaler
-xcounters out b0 b1 b2 a0 a1 rst mc fb vdd 0 counters
+xcounters out b0 b1 b2 a0 a1 rst mc fb fb_logic vdd 0 counters
 
 * wire estimates and the detector input as the feedback load
 cclk clk 0 5f
@@ -75,6 +75,7 @@ cmc mc 0 5f
 cfb fb 0 10f
 xloadp fbl fb vddl vddl sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 nrd=0.23 nrs=0.23
 xloadn fbl fb 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88 nrd=0.45 nrs=0.45
+{sim.logic_load()}
 
 .options method=trap
 .control

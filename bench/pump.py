@@ -43,8 +43,9 @@ STEP = 200e-12
 # feedback: a copy of the counters' output stage (closed_loop.output_stage), driven with the edges of the
 # counters' own drive into it, in the charge deck and the ripple runs alike. A short run of the counters
 # at this corner, clocked as the prescaler clocks them, with the detector's input and the core's wire
-# estimate on fb, measures those edges and the stage's delay, by which the drive leads fb. rst must
-# cover three counter clock edges, or the feedback flip-flop may leave reset set and pulse fb at release
+# estimate on fb and the logic's clock root on fb_logic, measures those edges and the stage's delay, by
+# which the drive leads fb. rst must cover three counter clock edges, or the feedback flip-flop may leave
+# reset set and pulse fb at release
 PROBE_CLOCK = 200e6
 PROBE_RELEASE = 16.5e-9
 PROBE_STOP = 46e-9
@@ -204,14 +205,14 @@ def charge_table(output, count, central=False, dense=False):
     return levels
 
 
-def charge_runs(where, levels, central, feedback):
+def charge_runs(where, levels, central, feedback, netlist=None):
     """Coarse cycles of every one of LEVELS from one run of bench/pump_charge.sp with the feedback lines FEEDBACK."""
     title, body = charge_deck(levels, central, False, feedback)
-    output = sim.run("pump_charge", body, title=title, where=where)
+    output = sim.run("pump_charge", body, title=title, where=where, netlist=netlist)
     return [table["coarse"] for table in charge_table(output, len(levels), central)]
 
 
-def phase_error(where, feedback, levels=WINDOW):
+def phase_error(where, feedback, levels=WINDOW, netlist=None):
     """Zero-charge offset at every one of LEVELS, interpolated between the coarse cycles either side of
     it, and those cycles, with the feedback lines FEEDBACK."""
     found, points = {}, {}
@@ -221,7 +222,7 @@ def phase_error(where, feedback, levels=WINDOW):
             break
         folder = where / ("phase_central" if central else "phase_coarse")
         folder.mkdir(exist_ok=True)
-        for level, cycles in zip(pending, charge_runs(folder, pending, central, feedback)):
+        for level, cycles in zip(pending, charge_runs(folder, pending, central, feedback, netlist)):
             points[level] = cycles
             zero = measure.zero_crossing(*zip(*cycles))
             if zero is not None:
@@ -285,7 +286,7 @@ def oscillators(netlist, where):
 
 
 def probe_deck(drive):
-    """The counters at N = 16 from the prescaler's output inverter, fb loaded as in the core."""
+    """The counters at N = 16 from the prescaler's output inverter, fb and fb_logic loaded as in the core."""
     period = 1 / PROBE_CLOCK
     return f"""
 vsup vdd 0 {{vdd}}
@@ -297,8 +298,9 @@ vreset reset_src 0 pwl(0 {{vdd}} {PROBE_RELEASE:.6g} {{vdd}} {PROBE_RELEASE + 10
 rreset reset_src rst 50
 vb2 b2 0 {{vdd}}
 vlow low 0 0
-xcounters clk low low b2 low low rst mc fb vdd 0 counters
+xcounters clk low low b2 low low rst mc fb fb_logic vdd 0 counters
 cwm mc 0 3f $ wire estimate
+{sim.logic_load()}
 
 * the disabled detector's input and the core's wire estimate on fb
 vref ref 0 0
@@ -310,19 +312,21 @@ xpfd ref fb pfd_en up upb dn dnb pe vdd 0 pfd
 .tran 10p {PROBE_STOP:.6g} 0 25p
 .control
 set num_threads=1
-save v(fb) v(xcounters.{drive})
+save v(fb) v(xcounters.{drive}) v(fb_logic)
 run
-wrdata probe.txt v(fb) v(xcounters.{drive})
+wrdata probe.txt v(fb) v(xcounters.{drive}) v(fb_logic)
 .endc
 """
 
 
-def probe_edges(time, fb, drive, vdd):
+def probe_edges(time, fb, drive, fb_logic, vdd):
     """The counters' feedback edge (closed_loop.feedback_edges) at the first feedback edge after the reset,
-    refused unless the output stage's delay lies between 0 and 1 ns."""
-    found = closed_loop.feedback_edges({"time": time, "fb": fb, "drive": drive}, vdd, PROBE_RELEASE)
+    refused unless the output stage's delay lies between 0 and 1 ns and fb_logic rises within 1 ns of fb."""
+    found = closed_loop.feedback_edges({"time": time, "fb": fb, "drive": drive, "fb_logic": fb_logic}, vdd, PROBE_RELEASE)
     if not 0 < found["stage_delay"] < 1e-9:
         raise measure.MeasureError(f"the output stage's delay is {found['stage_delay'] * 1e12:.1f} ps")
+    if not abs(found["logic_delay"]) < 1e-9:
+        raise measure.MeasureError(f"fb_logic rises {found['logic_delay'] * 1e12:.1f} ps from fb")
     return found
 
 
@@ -333,13 +337,14 @@ def feedback_probe(netlist, where):
     folder.mkdir(exist_ok=True)
     sim.run("feedback_probe", probe_deck(drive), title="counters' feedback edge into the detector", where=folder,
             netlist=netlist)
-    data = sim.table(folder / "probe.txt", ["fb", "drive"])
-    return probe_edges(data["time"], data["fb"], data["drive"], sim.corner()["vdd"]), stage
+    data = sim.table(folder / "probe.txt", ["fb", "drive", "fb_logic"])
+    return probe_edges(data["time"], data["fb"], data["drive"], data["fb_logic"], sim.corner()["vdd"]), stage
 
 
 def feedback_lines(edges, stage, late):
-    """fb through STAGE, the copy of the counters' output stage, its drive a tanh with the counters' EDGES,
-    so that fb crosses mid-swing LATE (seconds, or an expression of them) after the first reference edge."""
+    """fb through STAGE, the copy of the counters' output stage with fb_logic loaded as in the core, its drive
+    a tanh with the counters' EDGES, so that fb crosses mid-swing LATE (seconds, or an expression of them)
+    after the first reference edge."""
     for name in ("drive_fall", "drive_rise", "stage_delay"):
         value = edges.get(name)
         if not (isinstance(value, float) and math.isfinite(value) and value > 0):
@@ -347,7 +352,7 @@ def feedback_lines(edges, stage, late):
     late = f"{late:.12g}" if isinstance(late, (int, float)) else late
     phase = f"6.283185307 * {FREF:.6g} * (time - {FIRST + 50e-12 - edges['stage_delay']:.12g} - ({late}))"
     wave = closed_loop.drive_wave(phase, edges["drive_fall"], edges["drive_rise"])
-    return "\n".join([f"bdrive drive 0 v = {wave}", "xout drive 0 fb vdd 0 fb_stage", stage])
+    return "\n".join([f"bdrive drive 0 v = {wave}", "xout drive 0 fb fb_logic vdd 0 fb_stage", sim.logic_load(), stage])
 
 
 def ripple_deck(vctrl, offset, cycles, internal, feedback):
@@ -442,12 +447,12 @@ def main():
 
     # the counters' feedback edge
     edges, stage = feedback_probe(netlist, where)
-    for name in ("fb_rise", "drive_fall", "drive_rise", "stage_delay"):
+    for name in ("fb_rise", "drive_fall", "drive_rise", "stage_delay", "logic_rise", "logic_delay"):
         print(f"feedback_{name}_ps = {edges[name] * 1e12:.2f}")
     feedback = (edges, stage)
 
     # static phase error over the control window
-    zeros, _ = phase_error(where, feedback_lines(edges, stage, "v(offset)"))
+    zeros, _ = phase_error(where, feedback_lines(edges, stage, "v(offset)"), netlist=netlist)
     with open(where / "phase_error.csv", "w") as table:
         table.write("vctrl_v,zero_charge_offset_ps\n")
         for level in WINDOW:

@@ -22,6 +22,10 @@ import header as kit  # noqa: E402
 
 CORNERS = {"tt": ("tt", 1.8, 27), "ss": ("ss", 1.71, 105), "ff": ("ff", 1.89, -40)}
 
+# the logic's feedback clock root and its route from the core
+CLOCK_ROOT = "sky130_fd_sc_hd__clkbuf_4"
+LOGIC_ROUTE = 50e-15
+
 
 # CPU seconds of finished ngspice runs, by the part that the thread running them counts under
 PARTS = {}
@@ -94,6 +98,15 @@ def wrap(words, first, width=100):
 def core_text():
     """The hand-written levels above the leaf cells: oscillator, divider and core."""
     return "\n".join((ROOT / "spice" / name).read_text() for name in ("vco.spice", "divider.spice", "pll_core.spice"))
+
+
+def logic_load(net="fb_logic"):
+    """The logic's feedback clock on NET: its clock root, the flow's clock-tree buffer, on a supply of its own,
+    and the route to it."""
+    return "\n".join(["* the logic's clock root and its route",
+                      f"croute {net} 0 {LOGIC_ROUTE:.6g}",
+                      f"xroot {net} 0 0 vroot vroot root_out {CLOCK_ROOT}",
+                      "vroot vroot 0 {vdd}"])
 
 
 def cpu_seconds():

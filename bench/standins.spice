@@ -69,9 +69,9 @@ rib ib_cp vss 60k
 bout out vss v = v(clk)
 .ends prescaler
 
-.subckt counters clk b0 b1 b2 a0 a1 rst mc fb vdd vss
+.subckt counters clk b0 b1 b2 a0 a1 rst mc fb fb_logic vdd vss
 abr [clk] [dclk] sb_adc
 adiv dclk dfb sb_div
-aout [dfb] [fb] sb_dac
+aout [dfb dfb] [fb fb_logic] sb_dac
 vmc mc vss 0
 .ends counters

@@ -17,8 +17,9 @@ B 5 -82.5 107.5 -77.5 112.5 {name=a1 dir=in}
 B 5 -82.5 127.5 -77.5 132.5 {name=rst dir=in}
 B 5 77.5 7.5 82.5 12.5 {name=mc dir=out}
 B 5 77.5 27.5 82.5 32.5 {name=fb dir=out}
-B 5 77.5 47.5 82.5 52.5 {name=vdd dir=inout}
-B 5 77.5 67.5 82.5 72.5 {name=vss dir=inout}
+B 5 77.5 47.5 82.5 52.5 {name=fb_logic dir=out}
+B 5 77.5 67.5 82.5 72.5 {name=vdd dir=inout}
+B 5 77.5 87.5 82.5 92.5 {name=vss dir=inout}
 L 4 -80 10 -60 10 {}
 T {clk} -55 4 0 0 0.2 0.2 {}
 L 4 -80 30 -60 30 {}
@@ -38,8 +39,10 @@ T {mc} 55 4 0 1 0.2 0.2 {}
 L 4 60 30 80 30 {}
 T {fb} 55 24 0 1 0.2 0.2 {}
 L 4 60 50 80 50 {}
-T {vdd} 55 44 0 1 0.2 0.2 {}
+T {fb_logic} 55 44 0 1 0.2 0.2 {}
 L 4 60 70 80 70 {}
-T {vss} 55 64 0 1 0.2 0.2 {}
+T {vdd} 55 64 0 1 0.2 0.2 {}
+L 4 60 90 80 90 {}
+T {vss} 55 84 0 1 0.2 0.2 {}
 T {@symname} -50 -30 0 0 0.3 0.3 {}
 T {@name} -50 155 0 0 0.2 0.2 {}

@@ -205,54 +205,81 @@ def test_drive_wave_has_the_asked_edges():
 
 
 COUNTERS = """
-.subckt counters clk b0 b1 b2 a0 a1 rst mc fb vdd vss
+.subckt counters clk b0 b1 b2 a0 a1 rst mc fb fb_logic vdd vss
 XMA q d vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1
 XMP102 fb_p0 fqb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.0
 + m=1
-XMP103 fb rst fb_p0 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.0 m=1
-XMN102 fb fqb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 m=1
-XMN103 fb rst vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 m=1
-.ends
-"""
-
-
-def test_output_stage_copies_the_counters_nor():
-    text, drive = closed_loop.output_stage(COUNTERS)
-    assert drive == "fqb"
-    lines = text.splitlines()
-    assert lines[0] == ".subckt fb_stage drive rst fb vdd vss" and lines[-1] == ".ends fb_stage"
-    devices = [line for line in lines if line.startswith("X")]
-    assert sorted(line.split()[0] for line in devices) == ["XMN102", "XMN103", "XMP102", "XMP103"]
-    assert "XMP102 fb_p0 drive vdd vdd" in text and "XMA" not in text
-
-
-BUFFERED = COUNTERS.replace("XMP103 fb rst", "XMP103 fb_nor rst").replace("XMN102 fb fqb", "XMN102 fb_nor fqb").replace(
-    "XMN103 fb rst", "XMN103 fb_nor rst").replace(".ends", """XMP105 fb fb_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4.0
+XMP103 fb_nor rst fb_p0 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.0 m=1
+XMN102 fb_nor fqb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 m=1
+XMN103 fb_nor rst vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 m=1
+XMP105 fb fb_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4.0
 XMN105 fb fb_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2.0
 XMN104 fb_b fb_nor vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84
 XMP104 fb_b fb_nor vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.26
-.ends""")
+XMP106 fb_logic_b fb_nor vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42
+XMN106 fb_logic_b fb_nor vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XMP107 fb_logic fb_logic_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4.0
+XMN107 fb_logic fb_logic_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2.0
+.ends
+"""
+STAGE = ["XMN102", "XMN103", "XMN104", "XMN105", "XMP102", "XMP103", "XMP104", "XMP105"]
+BRANCH = ["XMN106", "XMN107", "XMP106", "XMP107"]
 
 
-def test_output_stage_follows_the_buffer_back_to_the_nor():
-    text, drive = closed_loop.output_stage(BUFFERED)
+def devices(text):
+    return sorted(line.split()[0] for line in text.splitlines() if line.startswith("X"))
+
+
+def test_output_stage_copies_the_buffer_and_the_logic_branch_back_to_the_nor():
+    text, drive = closed_loop.output_stage(COUNTERS)
     assert drive == "fqb"
-    devices = sorted(line.split()[0] for line in text.splitlines() if line.startswith("X"))
-    assert devices == ["XMN102", "XMN103", "XMN104", "XMN105", "XMP102", "XMP103", "XMP104", "XMP105"]
+    lines = text.splitlines()
+    assert lines[0] == ".subckt fb_stage drive rst fb fb_logic vdd vss" and lines[-1] == ".ends fb_stage"
+    assert devices(text) == sorted(STAGE + BRANCH)
     assert "XMP102 fb_p0 drive vdd vdd" in text and "XMN102 fb_nor drive vss vss" in text and "XMA" not in text
+    assert "XMP106 fb_logic_b fb_nor vdd vdd" in text and "XMN107 fb_logic fb_logic_b vss vss" in text
+
+
+def test_output_stage_takes_a_branch_from_the_first_inverter():
+    # three inverters from fb_b keep fb's sense
+    branched = COUNTERS.replace("fb_logic_b fb_nor", "fb_logic_a fb_b").replace("fb_logic fb_logic_b", "fb_logic_c fb_logic_a").replace(
+        ".ends", "XMP108 fb_logic fb_logic_c vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4.0\n"
+                 "XMN108 fb_logic fb_logic_c vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2.0\n.ends")
+    text, drive = closed_loop.output_stage(branched)
+    assert drive == "fqb" and devices(text) == sorted(STAGE + BRANCH + ["XMN108", "XMP108"])
 
 
 def test_output_stage_refuses_a_chain_that_never_takes_rst():
-    ring = BUFFERED.replace("fb_nor rst", "fb_nor fb").replace("XMP102 fb_p0 fqb", "XMP102 fb_p0 fb").replace(
+    ring = COUNTERS.replace("fb_nor rst", "fb_nor fb").replace("XMP102 fb_p0 fqb", "XMP102 fb_p0 fb").replace(
         "XMN102 fb_nor fqb", "XMN102 fb_nor fb")
     with pytest.raises(SystemExit):
         closed_loop.output_stage(ring)
     with pytest.raises(SystemExit):
-        closed_loop.output_stage(BUFFERED.replace("XMN104 fb_b fb_nor", "XMN104 fb_b fqb"))
+        closed_loop.output_stage(COUNTERS.replace("XMN104 fb_b fb_nor", "XMN104 fb_b fqb"))
+
+
+@pytest.mark.parametrize("garble", ["no branch", "from fb", "from drive", "two inputs", "into the chain", "unseen load"])
+def test_output_stage_refuses_a_logic_branch_that_its_copy_would_not_carry(garble):
+    if garble == "no branch":
+        text = "\n".join(line for line in COUNTERS.splitlines() if not line.startswith(("XMP106", "XMN106", "XMP107", "XMN107")))
+    elif garble == "from fb":
+        text = COUNTERS.replace("fb_logic_b fb_nor", "fb_logic_b fb")
+    elif garble == "from drive":
+        text = COUNTERS.replace("fb_logic_b fb_nor", "fb_logic_b fqb")
+    elif garble == "two inputs":
+        text = COUNTERS.replace("XMN107 fb_logic fb_logic_b", "XMN107 fb_logic rst")
+    elif garble == "into the chain":
+        text = COUNTERS.replace("XMN107 fb_logic fb_logic_b vss", "XMN107 fb_logic fb_logic_b fb_b")
+    else:
+        text = COUNTERS.replace(".ends", "XMX spare fb_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1\n.ends")
+    with pytest.raises(SystemExit):
+        closed_loop.output_stage(text)
+
+
 
 
 def test_output_stage_refuses_another_shape():
     with pytest.raises(SystemExit):
-        closed_loop.output_stage(COUNTERS.replace("fb rst vss vss", "fb en vss vss"))
+        closed_loop.output_stage(COUNTERS.replace("fb_nor rst vss vss", "fb_nor en vss vss"))
     with pytest.raises(SystemExit):
         closed_loop.output_stage(".subckt prescaler clk mc out vdd vss\n.ends\n")

@@ -223,7 +223,7 @@ def test_charge_deck_sets_its_lines_and_refuses_a_missing_one(tmp_path, monkeypa
 
 def fake_charge_runs(zeros, calls):
     """pump.charge_runs on charges that rise 0.1 fC/ps through ZEROS[level]."""
-    def runs(where, levels, central, feedback):
+    def runs(where, levels, central, feedback, netlist=None):
         calls.append((list(levels), central))
         offsets = (-60e-12, 0.0, 60e-12) if central else (-300e-12, -150e-12, -60e-12, 0.0, 60e-12, 150e-12, 300e-12)
         return [line_cycles(zeros[level], offsets) for level in levels]
@@ -253,8 +253,8 @@ EDGES = {"drive_fall": 100e-12, "drive_rise": 200e-12, "stage_delay": 177e-12}
 
 def drive(offset, edges=EDGES):
     time = numpy.arange(0, 40e-9, 0.1e-12)
-    lines = pump.feedback_lines(edges, ".subckt fb_stage drive rst fb vdd vss\n.ends fb_stage", offset).splitlines()
-    assert lines[1] == "xout drive 0 fb vdd 0 fb_stage" and lines[2].startswith(".subckt fb_stage")
+    lines = pump.feedback_lines(edges, ".subckt fb_stage drive rst fb fb_logic vdd vss\n.ends fb_stage", offset).splitlines()
+    assert lines[1] == "xout drive 0 fb fb_logic vdd 0 fb_stage" and lines[-2].startswith(".subckt fb_stage")
     expression = lines[0].split(" v = ", 1)[1].replace("v(vdd)", "1.8")
     return time, eval(expression, {"tanh": numpy.tanh, "sin": numpy.sin, "cos": numpy.cos, "time": time})
 
@@ -269,6 +269,13 @@ def test_feedback_drive_edges_and_lead(offset):
     rises = [edges[edges > falls[1]][0] for edges in rises]
     assert rises[2] - rises[0] == pytest.approx(200e-12, rel=1e-3)
     assert rises[1] == pytest.approx(falls[1] + pump.PERIOD / 4, abs=1e-14)
+
+
+def test_feedback_loads_fb_logic_with_the_clock_root_and_its_route():
+    lines = pump.feedback_lines(EDGES, "", 0.0).splitlines()
+    assert "croute fb_logic 0 5e-14" in lines
+    assert "xroot fb_logic 0 0 vroot vroot root_out sky130_fd_sc_hd__clkbuf_4" in lines and "vroot vroot 0 {vdd}" in lines
+    assert not any(line.split()[1:2] == ["fb"] for line in lines if line[:1] in "cx" and not line.startswith("xout"))
 
 
 def test_feedback_drive_takes_an_expression():
@@ -287,8 +294,9 @@ def test_feedback_drive_refuses_garbled_edges(edges):
         pump.feedback_lines(edges, "", 0.0)
 
 
-def probe_waves(delay=177e-12, fb_rise=45e-12, fall=100e-12, rise=200e-12, first=28e-9):
-    """fb and the drive of the probe run: the drive low for 5 ns from FIRST - DELAY, fb high while it is low."""
+def probe_waves(delay=177e-12, fb_rise=45e-12, fall=100e-12, rise=200e-12, first=28e-9, logic_delay=93e-12, logic_rise=120e-12):
+    """fb, the drive and fb_logic of the probe run: the drive low for 5 ns from FIRST - DELAY, fb high while it
+    is low, fb_logic LOGIC_DELAY after fb."""
     time = numpy.arange(0, 35e-9, 0.5e-12)
 
     def edge(at, width):
@@ -296,7 +304,8 @@ def probe_waves(delay=177e-12, fb_rise=45e-12, fall=100e-12, rise=200e-12, first
 
     low = edge(first - delay, fall) * (1 - edge(first - delay + 5e-9, rise))
     fb = edge(first, fb_rise) * (1 - edge(first + 5e-9, fb_rise))
-    return time, 1.8 * fb, 1.8 * (1 - low)
+    logic = edge(first + logic_delay, logic_rise) * (1 - edge(first + logic_delay + 5e-9, logic_rise))
+    return time, 1.8 * fb, 1.8 * (1 - low), 1.8 * logic
 
 
 def test_probe_edges_of_known_waves():
@@ -305,28 +314,44 @@ def test_probe_edges_of_known_waves():
     assert found["drive_fall"] == pytest.approx(100e-12, rel=1e-3)
     assert found["drive_rise"] == pytest.approx(200e-12, rel=1e-3)
     assert found["stage_delay"] == pytest.approx(177e-12, abs=1e-14)
+    assert found["logic_rise"] == pytest.approx(120e-12, rel=1e-3)
+    assert found["logic_delay"] == pytest.approx(93e-12, abs=1e-14)
+
+
+def test_probe_edges_give_fb_logic_ahead_of_fb_a_negative_delay():
+    found = pump.probe_edges(*probe_waves(logic_delay=-40e-12, logic_rise=30e-12), 1.8)
+    assert found["logic_delay"] == pytest.approx(-40e-12, abs=1e-14)
+    assert found["logic_rise"] == pytest.approx(30e-12, rel=1e-3)
+    assert found["fb_rise"] == pytest.approx(45e-12, rel=1e-3)
 
 
 def test_probe_edges_take_the_first_edge_after_the_reset():
-    time, fb, drive = probe_waves()
+    time, fb, drive, logic = probe_waves()
     early = (time > 1e-9) & (time < 2e-9)
     fb[early] = 1.8
-    found = pump.probe_edges(time, fb, drive, 1.8)
+    logic[early] = 1.8
+    found = pump.probe_edges(time, fb, drive, logic, 1.8)
     assert found["stage_delay"] == pytest.approx(177e-12, abs=1e-14)
 
 
-@pytest.mark.parametrize("garble", ["no edge", "drive after fb", "cut"])
+@pytest.mark.parametrize("garble", ["no edge", "drive after fb", "cut", "no fb_logic", "flat fb_logic", "fb_logic 2 ns late"])
 def test_probe_edges_refuse_garbled_waves(garble):
-    time, fb, drive = probe_waves()
+    time, fb, drive, logic = probe_waves()
     if garble == "no edge":
         fb = numpy.zeros_like(fb)
     elif garble == "drive after fb":
-        time, fb, drive = probe_waves(delay=-100e-12)
+        time, fb, drive, logic = probe_waves(delay=-100e-12)
     elif garble == "cut":
         keep = time < 28.5e-9
-        time, fb, drive = time[keep], fb[keep], drive[keep]
+        time, fb, drive, logic = time[keep], fb[keep], drive[keep], logic[keep]
+    elif garble == "no fb_logic":
+        logic = None
+    elif garble == "flat fb_logic":
+        logic = numpy.zeros_like(fb)
+    elif garble == "fb_logic 2 ns late":
+        time, fb, drive, logic = probe_waves(logic_delay=2e-9)
     with pytest.raises(MeasureError):
-        pump.probe_edges(time, fb, drive, 1.8)
+        pump.probe_edges(time, fb, drive, logic, 1.8)
 
 
 # settled ripple

@@ -134,3 +134,11 @@ def test_run_fails_on_a_bad_exit(fake, monkeypatch):
     with pytest.raises(sim.SimulationError):
         sim.run("deck", "burn 0.0 1", where=fake)
     assert (fake / "deck.log").read_text().startswith("ran deck.sp")
+
+
+def test_logic_load_puts_the_clock_root_and_its_route_on_the_net_alone():
+    lines = sim.logic_load("fbl").splitlines()
+    assert "croute fbl 0 5e-14" in lines
+    assert "xroot fbl 0 0 vroot vroot root_out sky130_fd_sc_hd__clkbuf_4" in lines
+    assert "vroot vroot 0 {vdd}" in lines
+    assert not any(" fb_logic " in line or " vdd " in line for line in lines)

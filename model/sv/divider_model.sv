@@ -5,7 +5,8 @@ module divider_model (
   input  logic       rst,
   input  logic [2:0] b,
   input  logic [1:0] a,
-  output logic       fb
+  output logic       fb,
+  output logic       fb_logic
 );
   import pll_model_pkg::*;
 
@@ -23,6 +24,9 @@ module divider_model (
     load();
     fb = 1'b0;
   end
+
+  // the logic's own buffer on the same edge
+  assign fb_logic = fb;
 
   function bit legal();
     logic [4:0] code;

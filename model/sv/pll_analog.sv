@@ -13,6 +13,7 @@ module pll_analog (
   input  logic [2:0] b,
   input  logic [1:0] a,
   output logic       fb,
+  output logic       fb_logic,
   output logic       pe,
   output logic       ph0,
   output real        vctrl
@@ -56,7 +57,7 @@ module pll_analog (
   );
 
   divider_model divider (
-    .clock(ph0), .rst(div_rst), .b(b), .a(a), .fb(fb)
+    .clock(ph0), .rst(div_rst), .b(b), .a(a), .fb(fb), .fb_logic(fb_logic)
   );
 
 endmodule

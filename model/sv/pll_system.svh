@@ -26,6 +26,7 @@ logic pslverr;
 logic clk_ref = 1'b0;
 logic rst_n = 1'b0;
 logic fb;
+logic fb_logic;
 logic pe;
 logic [3:0] band;
 logic [2:0] b;
@@ -41,11 +42,12 @@ logic locked;
 logic ph0;
 real vctrl;
 
-pll_ctrl control (.*);
+// the logic counts on the core's fb_logic; fb stays the detector's
+pll_ctrl control (.*, .fb(fb_logic));
 
 pll_analog analog (
   .clk_ref, .bias_en, .fast, .en_ring, .cp_en, .pfd_en, .preset, .div_rst,
-  .band, .b, .a, .fb, .pe, .ph0, .vctrl
+  .band, .b, .a, .fb, .fb_logic, .pe, .ph0, .vctrl
 );
 
 `include "apb_tasks.svh"

@@ -17,6 +17,7 @@ module step_harness;
   logic [2:0] b = 3'd4;
   logic [1:0] a = 2'd0;
   logic fb;
+  logic fb_logic;
   logic pe;
   logic ph0;
   real vctrl;

@@ -25,7 +25,7 @@ pll_ctrl is the digital part of the PLL. It holds the APB registers on pclk, run
 | psel, penable, pwrite, paddr[5:0], pwdata[31:0] | in | pclk | APB4 request |
 | prdata[31:0], pready, pslverr | out | pclk | APB4 response, no wait state |
 | clk_ref, rst_n | in | clk_ref | 50 MHz reference and the controller's reset (active low, asserted asynchronously, released on clk_ref) |
-| fb | in | fb | divided feedback clock |
+| fb | in | fb | divided feedback clock, from the core's fb_logic (the detector's fb stays inside the core) |
 | pe | in | async | phase window flag of the detector, sampled through sync_bit |
 | band[3:0] | out | clk_ref | ring band, a set bit makes the ring faster |
 | b[2:0], a[1:0] | out | clk_ref | divider program, b = N >> 2, a = N & 3 |

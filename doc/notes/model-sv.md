@@ -1,6 +1,6 @@
 # Real-number models
 
-Every analog block has a real-number SystemVerilog model in model/sv/, and pll_analog joins them with the ports of the controller. The models run in Icarus 13 (`iverilog -g2012`) and in Verilator 5 (`--binary --timing`). Their time unit is 1 ns and their precision 1 fs, set in model/sv/timescale.svh. The define MODEL_PRECISION (with MODEL_PRECISION_S in seconds) builds them at another precision, which only the hold case at 1 ps uses. Every model and bench includes model/sv/model_time.svh for its time in seconds and the wait to a pending event; a package function would serve too, but Icarus reads $realtime inside a package in the precision's unit. The lock harness and the logic bench include model/sv/pll_system.svh, which joins pll_ctrl to pll_analog and holds the register addresses, the STATUS bits and the APB tasks.
+Every analog block has a real-number SystemVerilog model in model/sv/, and pll_analog joins them with the ports of the controller. The models run in Icarus 13 (`iverilog -g2012`) and in Verilator 5 (`--binary --timing`). Their time unit is 1 ns and their precision 1 fs, set in model/sv/timescale.svh. The define MODEL_PRECISION (with MODEL_PRECISION_S in seconds) builds them at another precision, which only the hold case at 1 ps uses. Every model and bench includes model/sv/model_time.svh for its time in seconds and the wait to a pending event; a package function would serve too, but Icarus reads $realtime inside a package in the precision's unit. The lock harness and the logic bench include model/sv/pll_system.svh, which joins pll_ctrl to pll_analog, its fb input to the core's fb_logic, and holds the register addresses, the STATUS bits and the APB tasks.
 
 The parameters of one corner come from the JSON file that model/fit.py writes. model/sv_params.py checks it (every key present and finite, grids increasing, 16 ring rows of the grid's length, positive parts; a row may be null for a band that was not fitted, as in the loop bench's one-band fit, and at least one band must be fitted) and writes a data file of `name value` lines in the order the models read them. The models read that file at time 0 from `+model_params=FILE`, so one build runs any corner.
 
@@ -27,7 +27,7 @@ Q(x, v) - q - tail_fraction_total - leak_a / reference_hz
 where q is what the currents delivered during the pulses and tail_fraction_total the charge that the pair's tail will still deliver, so that one reference cycle carries Q in steady state, as the transistors' cycle does. The models therefore settle at the transistors' zero-charge offset less the detector's skew, and their gain near lock is the curve's slope there; model/loop.py's `lock_gain` takes that slope, fitted over the points within 50 ps of each level's zero, as the pump current of the loop's gain. A pair with one pulse missing (en falling mid-pair) gets no correction.
 | loop_filter_model | loop_filter | Three nodes: in (C1), the zero (R2 to C2) and vctrl (C3 plus port_f). Every change of the pump's current, the preset or the tail first advances the state to that time with the old input, in trapezoidal sub-steps of at most 100 ps and at most a quarter of the fastest time constant, which is bounded by the trace of C^-1 G with the preset's conductance included. The pump's charge enters each sub-step exactly, the tail as its integral. vctrl is refreshed every 100 ps. |
 | ring_model | ring and phase buffer | The frequency is the band's row of the table, interpolated linearly in vctrl and held at the grid's ends, times (1 + the bias's error), reached through a first-order lag at pole_hz. The phase is integrated exactly between updates (a 100 ps grid and every edge) and an edge is placed where the phase reaches the next half cycle; the remainder carries to the next edge. ph0 is high while en is low and falls start_s after en rises. The phase buffer is folded in, and its delay is part of the divider's latency. |
-| divider_model | prescaler and counters | Counts rising edges of ph0. rst holds the counters and fb low at once and is released at a prescaler edge (the prescaler divides by 4 while held). fb rises latency_s after every N-th edge and falls four edges later. N = 4B + A is loaded at the end of each period, as the counters load B and A. |
+| divider_model | prescaler and counters | Counts rising edges of ph0. rst holds the counters and fb low at once and is released at a prescaler edge (the prescaler divides by 4 while held). fb rises latency_s after every N-th edge and falls four edges later. N = 4B + A is loaded at the end of each period, as the counters load B and A. fb_logic, the logic's clock, is fb itself, because the fit does not measure the delay of the counters' second buffer (about 0.1 ns, nothing to the logic's counts). |
 
 Scheduled events (the detector's edges and pe, the divider's fb) use one pending time per kind, served by a process that waits and then checks the time again, because neither simulator gives a portable cancellable delay (model-scheduled-events.md).
 
