@@ -10,6 +10,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 import oscillator  # noqa: E402
 import sim  # noqa: E402
+import tuning  # noqa: E402
 
 # the test runs 10 % above the fastest band at the top of the control window
 MARGIN = 1.1
@@ -39,7 +40,9 @@ def run_folder():
 def deck(freq, vdd, runs, rst_fall):
     """Bench clock into the tap inverter, prescaler, counters, feedback load; one transient per setting."""
     period = 1 / freq
-    body = f"""
+    # outside signoff the leaf cells lack the kit's clock root
+    body = "" if tuning.have(sim.CLOCK_ROOT) else tuning.kit_cells()
+    body += f"""
 * supplies, the tap and the feedback load on their own
 vdut vdd 0 {vdd}
 vtap vddt 0 {vdd}

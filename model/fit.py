@@ -785,7 +785,9 @@ def divider(where):
     period = 1 / DIVIDER_CLOCK
     release = 6e-9 + 0.37 * period
     stop = release + (DIVIDE * 3 + 12) * period
-    sim.run("divider", divider_deck(stop, release), title="divider latency at N = 16", where=where)
+    # outside signoff the leaf cells lack the kit's clock root
+    body = ("" if tuning.have(sim.CLOCK_ROOT) else tuning.kit_cells()) + divider_deck(stop, release)
+    sim.run("divider", body, title="divider latency at N = 16", where=where)
     wave = sim.table(where / "divider.txt", ["clk", "out", "fb"])
     value, spread = latency(wave["time"], wave["clk"], wave["out"], wave["fb"], vdd() / 2, release)
     if spread > 5e-12:
