@@ -28,7 +28,7 @@ The runs were made with bench/pump.py's phase_error on a copy of bench/pump_char
 
 ## Feedback edge
 
-The bench drives fb as the counters do. A short run of the counters alone at the corner measures their edge: N = 16, the clock at 200 MHz from 50 ohm with 100 ps edges through an inverter of the prescaler's output size (1.68/0.84 um), rst released after three rising clock edges, and on fb the disabled detector's input and pll_core's 10 fF wire estimate. It gives the 20 to 80 % fall and rise of the counters' drive into their output stage (fqb), fb's rise, and the stage's delay from the drive's fall to fb's rise at mid-swing. In the charge deck and the ripple runs fb then comes from a copy of the output stage, taken from the counters cell of the netlist being run (closed_loop.output_stage, as the loop bench copies it), driven by a tanh wave with the measured fall and rise (closed_loop.drive_wave), low for a quarter of each period and led by the stage's delay, so that fb crosses mid-swing at the deck's offset. The deck still reads each cycle's offset at the detector's inputs. The copy is placed after the detector and pump in the deck, so that a mismatch sample draws their devices as it did with the plain source. A mismatch sample runs the counters and the copy with their own mismatch.
+The bench drives fb as the counters do. A short run of the counters alone at the corner measures their edge: N = 16, the clock at 200 MHz from 50 ohm with 100 ps edges through an inverter of the prescaler's output size (1.68/0.84 um), rst released after three rising clock edges, on fb the disabled detector's input and pll_core's 10 fF wire estimate, and on fb_logic the logic's clock root and 50 fF of route (divider-fb-logic.md). It gives the 20 to 80 % fall and rise of the counters' drive into their output stage (fqb), fb's rise, and the stage's delay from the drive's fall to fb's rise at mid-swing. In the charge deck and the ripple runs fb then comes from a copy of the output stage, taken from the counters cell of the netlist being run with its fb_logic branch and that branch's load (closed_loop.output_stage, as the loop bench copies it), driven by a tanh wave with the measured fall and rise (closed_loop.drive_wave), low for a quarter of each period and led by the stage's delay, so that fb crosses mid-swing at the deck's offset. The deck still reads each cycle's offset at the detector's inputs. The copy is placed after the detector and pump in the deck, so that a mismatch sample draws their devices as it did with the plain source. A mismatch sample runs the counters and the copy with their own mismatch.
 
 The first version released rst at 3 ns, before the first rising clock edge. The retimed reset had then not cleared the feedback flip-flop, and in four of the eight samples at tt that flip-flop came out of the operating point set, so fb pulsed at the release and the bench read a stage delay of -20.6 ns. The counters need rst for three prescaler cycles (Feedback divider, Counters), and the run now holds it over three.
 
