@@ -2,7 +2,7 @@
 
 The counters give the logic a feedback clock of its own, fb_logic, so that the logic's clock root and its route never load the detector's fb. Both outputs branch from the feedback NOR (fb_nor). fb goes to the detector alone through the 1.26/0.84 um and 4.0/2.0 um inverters of the output buffer (divider-design.md). fb_logic goes through two inverters of its own, 0.42/0.42 um and 4.0/2.0 um (pfet/nfet), so it has fb's sense and is held low with it while rst is high. pll_core carries fb_logic as a port after ph7, and pll_ctrl's fb input is joined to it. Inside the core fb reaches only the detector and its 10 fF wire estimate.
 
-Joined to fb, the logic's clock root and its route (about 30 fF or more) would have slowed fb's edge towards the NOR's 153 to 183 ps, and at -0.30 to -0.38 ps of offset for each ps of edge (cp-spur-phase-error.md) that adds 20 to 30 ps of static phase error.
+By the estimate of design review R25, the logic's clock root and its route (about 30 fF or more) joined to fb would have slowed fb's edge back towards the NOR's 153 to 183 ps, and at -0.30 to -0.38 ps of offset for each ps of edge (cp-spur-phase-error.md) added 20 to 30 ps of static phase error. That case was not simulated.
 
 ## Sizes
 
