@@ -739,7 +739,7 @@ rb2 b2_source b2 50
 ra0 0 a0 50
 ra1 0 a1 50
 xprescaler clk mc out vdd 0 prescaler
-xcounters out b0 b1 b2 a0 a1 rst mc fb vdd 0 counters
+xcounters out b0 b1 b2 a0 a1 rst mc fb fb_logic vdd 0 counters
 * wire estimates and the detector's input as the feedback load
 cclk clk 0 5f
 cout out 0 10f
@@ -747,6 +747,7 @@ cmc mc 0 5f
 cfb fb 0 10f
 xloadp fbl fb vddl vddl sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 nrd=0.23 nrs=0.23
 xloadn fbl fb 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88 nrd=0.45 nrs=0.45
+{sim.logic_load()}
 .options method=trap
 .control
 set num_threads=1
@@ -785,7 +786,9 @@ def divider(where):
     period = 1 / DIVIDER_CLOCK
     release = 6e-9 + 0.37 * period
     stop = release + (DIVIDE * 3 + 12) * period
-    sim.run("divider", divider_deck(stop, release), title="divider latency at N = 16", where=where)
+    # outside signoff the leaf cells lack the kit's clock root
+    body = ("" if tuning.have(sim.CLOCK_ROOT) else tuning.kit_cells()) + divider_deck(stop, release)
+    sim.run("divider", body, title="divider latency at N = 16", where=where)
     wave = sim.table(where / "divider.txt", ["clk", "out", "fb"])
     value, spread = latency(wave["time"], wave["clk"], wave["out"], wave["fb"], vdd() / 2, release)
     if spread > 5e-12:
