@@ -9,6 +9,8 @@ import math
 import re
 import threading
 
+import numpy
+
 import sim
 
 # offset of prf from pr (V) that a run may start with, as the phases bench has held it
@@ -86,22 +88,29 @@ def worst(pairs):
     return max(pairs, key=lambda pair: abs(pair[1]))
 
 
-def check(name, output, bias="xbias", tolerance=TOLERANCE):
-    """The largest offset of prf from pr (V) over OUTPUT's operating points; over TOLERANCE it fails."""
-    offset = worst(offsets(output, bias))[1]
+def check(name, output, bias="xbias", tolerance=TOLERANCE, target=0.0):
+    """The largest offset of prf from pr + TARGET (V) over OUTPUT's operating points; over TOLERANCE it fails."""
+    offset = worst([(pr, offset - target) for pr, offset in offsets(output, bias)])[1]
     if abs(offset) > tolerance:
-        raise FilterError(f"{name}: the bias's filtered ring gate starts {1e3 * offset:+.3f} mV from its diode node "
+        raise FilterError(f"{name}: the bias's filtered ring gate starts {1e3 * offset:+.3f} mV from "
+                          f"{'its diode node' if not target else f'{1e3 * target:+.3f} mV off its diode node'} "
                           f"(tolerance {1e3 * tolerance:g} mV)")
     return offset
 
 
-def settling(output, bias="xbias"):
-    """.ic lines that put prm and prf at pr, taken from the operating point of OUTPUT with the least offset."""
+def settling(output, bias="xbias", target=0.0):
+    """.ic lines that put prf at pr + TARGET and prm halfway, pr taken from the operating point of OUTPUT whose
+    offset lies nearest TARGET."""
     # an initial condition holds the nodes through gmin and source stepping, where a .nodeset only starts
     # the iteration (at ff with passives high one fell back again, 54 mV off); holding fast high instead
     # would change the deck's inputs and add the charge of fast's fall
-    pr = min(offsets(output, bias), key=lambda pair: abs(pair[1]))[0]
-    return sim.wrap([f"v({bias}.{node})={pr:.9g}" for node in ("prm", "prf")], ".ic")
+    pr = min(offsets(output, bias), key=lambda pair: abs(pair[1] - target))[0]
+    return start_lines(pr, target, bias)
+
+
+def start_lines(pr, target=0.0, bias="xbias"):
+    """.ic lines that put prf at PR + TARGET and prm halfway between."""
+    return sim.wrap([f"v({bias}.prm)={pr + target / 2:.9g}", f"v({bias}.prf)={pr + target:.9g}"], ".ic")
 
 
 def record(name, offset, rerun=None):
@@ -111,28 +120,29 @@ def record(name, offset, rerun=None):
             RERUNS.append((name, rerun, offset))
 
 
-def settled(name, attempt, bias="xbias", tolerance=TOLERANCE):
+def settled(name, attempt, bias="xbias", tolerance=TOLERANCE, target=0.0, lines=""):
     """The output of ATTEMPT(lines), a run whose deck takes LINES, with the filter's start checked.
 
-    The first attempt has no lines. One over TOLERANCE is made again with prm and prf at pr (settling)
-    and checked again, and fails if it is still over. BIAS None, a deck without the bias cell, has no
-    filter to check."""
-    output = attempt("")
+    The first attempt has LINES (none, or start_lines for a start of prf TARGET off pr). One over
+    TOLERANCE from pr + TARGET is made again with prf there and prm halfway (settling), and checked
+    again, and fails if it is still over. BIAS None, a deck without the bias cell, has no filter to check."""
+    output = attempt(lines)
     if bias is None:
         return output
-    first = worst(offsets(output, bias))[1]
+    first = worst([(pr, offset - target) for pr, offset in offsets(output, bias)])[1]
     if abs(first) <= tolerance:
         record(name, first)
         return output
-    output = attempt(settling(output, bias))
-    offset = check(f"{name}, from prm and prf at pr after {1e3 * first:+.3f} mV", output, bias, tolerance)
+    output = attempt(settling(output, bias, target))
+    offset = check(f"{name}, from prf at its start after {1e3 * first:+.3f} mV", output, bias, tolerance, target)
     record(name, offset, first)
     return output
 
 
-def run(name, body, bias="xbias", **options):
+def run(name, body, bias="xbias", target=0.0, lines="", **options):
     """sim.run of NAME and BODY with the filter's start checked and settled (settled)."""
-    return settled(name, lambda lines: sim.run(name, body + ("\n" + lines if lines else ""), **options), bias)
+    return settled(name, lambda more: sim.run(name, body + ("\n" + more if more else ""), **options), bias, target=target,
+                   lines=lines)
 
 
 def session(name, start, first, bias="xbias"):
@@ -174,3 +184,26 @@ def report():
     lines.append(f"bias_filter_offset_mv = {1e3 * offset:.4f}")
     lines.append(f"bias_filter_reruns = {len(RERUNS)}")
     return lines
+
+
+# offset of prf from its running value (V) that the loop bench's transistor runs may carry once the
+# ring runs: 0.1 mV moves the ring current by about 0.06 %, and its decay over the ten cycles by a
+# thirtieth of that
+RUNNING_TOLERANCE = 1e-4
+
+
+def running(time, prf, pr, start, stop):
+    """Mean of prf - pr (V) from START to STOP of a run, its offset from the running value.
+
+    prf carries no DC current once the ring runs, so its running value is pr's mean over the same span."""
+    time, prf, pr = (numpy.asarray(wave, dtype=float) for wave in (time, prf, pr))
+    if not time.size or time.shape != prf.shape or time.shape != pr.shape:
+        raise FilterError("the run holds no prf and pr waves of its time's length")
+    if not numpy.all(numpy.isfinite(prf)) or not numpy.all(numpy.isfinite(pr)):
+        raise FilterError("prf or pr is not finite")
+    if not time[0] <= start < stop <= time[-1]:
+        raise FilterError(f"the span {start:g} to {stop:g} s lies outside the run ({time[0]:g} to {time[-1]:g} s)")
+    inside = (time >= start) & (time <= stop)
+    span = numpy.concatenate([[start], time[inside], [stop]])
+    difference = numpy.interp(span, time, prf - pr)
+    return float(numpy.sum((difference[1:] + difference[:-1]) * numpy.diff(span)) / 2 / (stop - start))

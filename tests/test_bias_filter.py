@@ -1,6 +1,7 @@
 import shutil
 import subprocess
 
+import numpy
 import pytest
 
 import bias_filter
@@ -230,3 +231,79 @@ def test_ngspice_prints_a_start_that_the_check_reads(tmp_path):
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
     with pytest.raises(FilterError, match="no operating point"):
         bias_filter.check("uic", done.stdout)
+
+
+# offset from the running value once the ring runs
+
+def kicked(offset, decay=6e-6, ripple=2e-3):
+    """prf and pr of a running ring: prf OFFSET from pr, decaying with DECAY, both with a 1.25 ns ripple."""
+    time = numpy.linspace(0.0, 300e-9, 30001)
+    wave = ripple * numpy.sin(2 * numpy.pi * 800e6 * time)
+    pr = 0.5364 + 0.1 * wave
+    prf = pr + offset * numpy.exp(-time / decay) + wave
+    return time, prf, pr
+
+
+def test_running_offset_is_the_mean_over_the_span():
+    time, prf, pr = kicked(-0.92e-3)
+    found = bias_filter.running(time, prf, pr, 40e-9, 60e-9)
+    expected = -0.92e-3 * numpy.mean(numpy.exp(-numpy.linspace(40e-9, 60e-9, 1001) / 6e-6))
+    assert found == pytest.approx(expected, abs=2e-6)
+    assert bias_filter.running(time, prf, pr, 40e-9, 60e-9) < 0
+
+
+def test_running_offset_keeps_its_sign_and_size():
+    time, prf, pr = kicked(0.4e-3)
+    assert bias_filter.running(time, prf, pr, 40e-9, 60e-9) == pytest.approx(0.4e-3 * numpy.exp(-50e-9 / 6e-6), rel=1e-3)
+    time, prf, pr = kicked(0.8e-3)
+    assert bias_filter.running(time, prf, pr, 40e-9, 60e-9) == pytest.approx(0.8e-3 * numpy.exp(-50e-9 / 6e-6), rel=1e-3)
+
+
+def test_running_offset_with_a_span_inside_one_sample_step():
+    time = numpy.array([0.0, 1e-9, 2e-9])
+    pr = numpy.zeros(3)
+    prf = numpy.array([0.0, 1e-3, 2e-3])
+    assert bias_filter.running(time, prf, pr, 0.25e-9, 0.75e-9) == pytest.approx(0.5e-3)
+
+
+@pytest.mark.parametrize("change", ["empty", "short", "nan", "outside"])
+def test_running_offset_of_a_garbled_run_fails(change):
+    time, prf, pr = kicked(-0.9e-3)
+    start, stop = 40e-9, 60e-9
+    if change == "empty":
+        time, prf, pr = [], [], []
+    elif change == "short":
+        prf = prf[:-5]
+    elif change == "nan":
+        prf = prf.copy()
+        prf[100] = numpy.nan
+    else:
+        stop = 400e-9
+    with pytest.raises(FilterError):
+        bias_filter.running(time, prf, pr, start, stop)
+
+
+# a start of prf set on purpose off pr
+
+def test_a_start_is_judged_against_its_target():
+    output = point(0.5364, 0.5373)
+    assert bias_filter.check("probe", output, tolerance=1e-4, target=0.9e-3) == pytest.approx(0.0, abs=1e-9)
+    with pytest.raises(FilterError, match=r"starts \+0\.900 mV"):
+        bias_filter.check("probe", output, tolerance=1e-4)
+    with pytest.raises(FilterError, match=r"starts \+1\.800 mV"):
+        bias_filter.check("probe", output, tolerance=1e-4, target=-0.9e-3)
+
+
+def test_start_lines_put_prf_at_its_target_and_prm_halfway():
+    assert bias_filter.start_lines(0.5, 1e-3, "xcore.xbias") == ".ic v(xcore.xbias.prm)=0.5005 v(xcore.xbias.prf)=0.501"
+    assert bias_filter.start_lines(0.5, -1e-3) == ".ic v(xbias.prm)=0.4995 v(xbias.prf)=0.499"
+
+
+def test_a_start_off_its_target_is_run_again_at_its_target():
+    calls = []
+    first = bias_filter.start_lines(0.5, 0.9e-3)
+    again = bias_filter.start_lines(0.51, 0.9e-3)
+    answers = {first: point(0.51, 0.53), again: point(0.51, 0.5109)}
+    output = bias_filter.settled("check", lambda lines: calls.append(lines) or answers[lines], target=0.9e-3, lines=first)
+    assert calls == [first, again] and output == answers[again]
+    assert bias_filter.RERUNS == [("check", pytest.approx(19.1e-3), pytest.approx(0.0, abs=1e-9))]
