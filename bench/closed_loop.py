@@ -663,8 +663,7 @@ def main():
     def fit_part():
         return fit.fit_band(where / "fit", band, vctrl, pole, frequency_hz=expected, point=ring_point, fb_rise_s=edges["fb_rise"])
 
-    # the ten cycles beside the settling run and then the fit, which take as long; the fit may fail and
-    # is reported
+    # the ten cycles, the settling run and the fit side by side; the fit may fail and is reported
     def guarded_fit():
         try:
             return fit_part(), None
@@ -672,19 +671,10 @@ def main():
                 measure.MeasureError, ValueError, OSError) as error_text:
             return None, error_text
 
-    def settling_then_fit():
-        with sim.ledger() as runs:
-            settled_run = settling_part()
-        spent = {"settling": sum(runs)}
-        with sim.ledger() as runs:
-            fitted_run = guarded_fit()
-        spent["fit"] = sum(runs)
-        return settled_run, fitted_run, spent
-
-    results, spent = in_parallel({"check": check_part, "settling_fit": settling_then_fit})
-    cpu["check"] = spent["check"]
-    (settling, error, nearest, settling_state, fitted_rise, zero_loose), (fitted_params, fit_failure), spent = results["settling_fit"]
+    results, spent = in_parallel({"check": check_part, "settling": settling_part, "fit": guarded_fit})
     cpu |= spent
+    settling, error, nearest, settling_state, fitted_rise, zero_loose = results["settling"]
+    fitted_params, fit_failure = results["fit"]
     zero, zero_offsets, zero_charges, (check, checked, check_error, check_nearest, check_charge) = results["check"]
     found |= settling
 
