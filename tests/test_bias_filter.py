@@ -184,7 +184,7 @@ class HeldSession:
 def test_held_oscillator_runs_start_the_filter_again(monkeypatch, tmp_path):
     HeldSession.made = []
     monkeypatch.setattr(oscillator.sim, "Session", HeldSession)
-    with oscillator.Held(0.85, ([0.0] * 8, {"vctrl": 0.85}), BIAS, tmp_path, "vmid") as held:
+    with oscillator.Held(0.85, {"vctrl": 0.85}, BIAS, tmp_path, "vmid") as held:
         assert held.frequency(5, 4, 650e6) == pytest.approx(700e6, rel=1e-4)
         assert held.frequency(6, 4, 650e6) == pytest.approx(700e6, rel=1e-4)
     first, second = HeldSession.made

@@ -250,7 +250,7 @@ def test_a_judged_run_whose_bias_filter_starts_off_is_made_again_from_pr(monkeyp
     monkeypatch.setattr(phases.sim, "Session", JudgedSession)
     monkeypatch.setenv("CORNER", "tt")
     netlist = ".subckt bias en fast ib_cp ib_ring vmid vdd vss\nxr5 prf prm vss res\n.ends\n"
-    vctrl, data, heads, cpu = phases.judged(12, 0.81, [], {"vctrl": 0.81}, netlist, tmp_path)
+    vctrl, data, heads, cpu = phases.judged(12, 0.81, {"vctrl": 0.81}, netlist, tmp_path)
     first, second = JudgedSession.made
     assert first.closed and second.closed and ".ic v(xbias.prm)=0.5654 v(xbias.prf)=0.5654" in second.body
     assert vctrl == 0.81 and len(heads) == 1 and heads[0][1] == pytest.approx(TARGET, rel=1e-6)
