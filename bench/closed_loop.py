@@ -23,13 +23,15 @@ import numpy
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "model"))
 import agreement  # noqa: E402
+import bias_filter  # noqa: E402
 import control_path  # noqa: E402
 import fit  # noqa: E402
 import lock  # noqa: E402
 import measure  # noqa: E402
 import sim  # noqa: E402
-from oscillator import (NEVER, RING_START, SHUNT, SOLVER, STEP, band_inputs, count_frequency, forced_point,  # noqa: E402
-                        lane_loads, leaf_netlist, logic, preset, subcircuits, transistor_ring, vco_frequency)
+from oscillator import (COUNT_START, NEVER, RING_START, SHUNT, SOLVER, STEP, band_inputs, bias_of,  # noqa: E402
+                        count_frequency, forced_point, lane_loads, leaf_netlist, logic, preset, ring_lift, subcircuits,
+                        transistor_ring, vco_frequency)
 import sv_run  # noqa: E402
 
 FREF = 50e6
@@ -275,12 +277,15 @@ def core_point(band, vctrl, netlist, where):
 
 
 def loop_deck(band, vctrl, netlist, stop, reference_delay, enable, step, extra=(), options=SHUNT, start=None):
-    """The core deck; START, the node voltages of the forced-state run, begins its operating point."""
+    """The core deck; START, the node voltages of the forced-state run, begins its operating point. The bias's
+    filter nodes prf and pr are saved where the bias has them."""
     probes, internal = filter_capacitors(netlist)
     held = filter_start(vctrl, internal)
     nodes = [f"xfilter.{node}" for node in internal]
+    bias = bias_of("xcore.xvco", netlist)
+    filtered = [f"v({bias}.prf)", f"v({bias}.pr)"] if bias else []
     saved = ["v(ref)", "v(xcore.fb)", "v(ph0)", "v(vctrl)", "i(vsup)", "v(xcore.cpout)"] + [f"v(xcore.{node})" for node in nodes]
-    saved += [probe for probe, _ in probes] + list(extra)
+    saved += [probe for probe, _ in probes] + list(extra) + filtered
     body = loop_circuit(band, reference_delay, enable, options) + f"""
 {sim.wrap(held, ".ic")}
 {fit.nodeset(start) if start else ""}
@@ -293,15 +298,20 @@ wrdata loop.txt {" ".join(saved)}
 .endc
 """
     names = ["ref", "fb", "ph0", "vctrl", "supply", "cpout"] + nodes + [f"c{index}" for index in range(len(probes))]
-    names += [f"extra{index}" for index in range(len(extra))]
+    names += [f"extra{index}" for index in range(len(extra))] + (["prf", "pr"] if bias else [])
     return body, names, [sign for _, sign in probes]
 
 
-def simulate(band, vctrl, netlist, where, stop, reference_delay, enable, name, step, extra=(), options=SHUNT, start=None):
+def simulate(band, vctrl, netlist, where, stop, reference_delay, enable, name, step, extra=(), options=SHUNT, start=None, lift=None):
+    """A core run and its waves; LIFT (V), if given, starts the bias's filtered ring gate that far above pr
+    (oscillator.ring_lift), from START's pr."""
     body, names, signs = loop_deck(band, vctrl, netlist, stop, reference_delay, enable, step, extra, options, start)
+    bias = bias_of("xcore.xvco", netlist)
+    lines = bias_filter.start_lines(start[f"{bias}.pr"], lift, bias) if lift is not None and bias and start else ""
     where.mkdir(parents=True, exist_ok=True)
     before = sim.cpu_seconds()
-    sim.run(name, body, title="closed loop at N = 16", where=where, netlist=netlist)
+    bias_filter.run(name, body, bias, target=lift if lines else 0.0, lines=lines, title="closed loop at N = 16", where=where,
+                    netlist=netlist)
     cpu = sim.cpu_seconds() - before
     data = sim.table(where / "loop.txt", names)
     # a failed operating point falls back to a transient one, which drops the .ic preset
@@ -309,6 +319,17 @@ def simulate(band, vctrl, netlist, where, stop, reference_delay, enable, name, s
         raise SystemExit(f"loop: {name} started at vctrl {data['vctrl'][0]:.3f} V, not the preset {vctrl:.3f} V")
     data["pump"] = sum(sign * data[f"c{index}"] for index, sign in enumerate(signs))
     return data, cpu
+
+
+def running_offset(data, start, stop, name):
+    """prf's offset from its running value (V) from START to STOP of a core run, over the tolerance it fails."""
+    if "prf" not in data:
+        return None
+    offset = bias_filter.running(data["time"], data["prf"], data["pr"], start, stop)
+    if abs(offset) > bias_filter.RUNNING_TOLERANCE:
+        raise SystemExit(f"loop: in the {name} the filtered ring gate runs {1e3 * offset:+.4f} mV from its running value "
+                         f"(tolerance {1e3 * bias_filter.RUNNING_TOLERANCE:g} mV)")
+    return offset
 
 
 # zero-charge offset of the transistor detector and pump
@@ -583,11 +604,15 @@ def main():
     # band and control voltage
     with sim.ledger() as runs:
         if args.band is None:
-            band, vctrl, points, count, margin = preset(netlist, where)
+            band, vctrl, points, count, margin, lift, residual = preset(netlist, where)
         else:
             band, count, margin = args.band, 0, None
-            points = [(args.vctrl + delta, vco_frequency(band, args.vctrl + delta, netlist, where)) for delta in (-0.1, 0.1)]
-            points.append((args.vctrl, vco_frequency(band, args.vctrl, netlist, where)))
+            offsets = {}
+            vco_frequency(band, args.vctrl, netlist, where, offsets=offsets)
+            lift = ring_lift(offsets, band, args.vctrl)
+            points = [(args.vctrl + delta, vco_frequency(band, args.vctrl + delta, netlist, where, lift=lift, offsets=offsets))
+                      for delta in (-0.1, 0.1, 0.0)]
+            residual = max((offset for key, offset in offsets.items() if key[3] is not None), key=abs, default=None)
             points.sort()
             vctrl = args.vctrl
     cpu["search"] = sum(runs)
@@ -604,7 +629,7 @@ def main():
         folder.mkdir(parents=True, exist_ok=True)
         start = core_point(band, vctrl, netlist, folder) if transistor_ring(netlist) else None
         probe, _ = simulate(band, vctrl, netlist, folder, probe_stop, 0.0, NEVER, "probe", CHECK_STEP,
-                            extra=[f"v(xcore.xdiv.xcount.{drive})", "v(fb_logic)"], start=start)
+                            extra=[f"v(xcore.xdiv.xcount.{drive})", "v(fb_logic)"], start=start, lift=lift)
         return probe, start
 
     results, spent = in_parallel({"control_path": lambda: control_pole(netlist, band, vctrl, where, args.pole), "probe": probe_run})
@@ -617,6 +642,7 @@ def main():
     except measure.MeasureError as error:
         raise SystemExit(f"loop: the probe run: {error}") from None
     probe_hz = count_frequency(probe["time"], probe["ph0"], vdd / 2)
+    probe_offset = running_offset(probe, COUNT_START, probe["time"][-1], "probe")
     first = edges["first"]
     check_enable = first - 0.5 / FREF
     _, internal = filter_capacitors(netlist)
@@ -626,8 +652,15 @@ def main():
         """Ten reference cycles on transistors started DISTANCE late of ZERO, judged against it."""
         delay = (first - (zero + distance) - 50e-12) % (1 / FREF)
         stop = first + (CHECK_CYCLES - 0.5) / FREF + 1e-9
-        data, _ = simulate(band, vctrl, netlist, where / name, stop, delay, check_enable, "in_lock", CHECK_STEP, start=start)
-        return (data, *in_lock(data, check_enable, vdd, zero, pole))
+        data, _ = simulate(band, vctrl, netlist, where / name, stop, delay, check_enable, "in_lock", CHECK_STEP, start=start,
+                           lift=lift)
+        found, error, nearest, charge = in_lock(data, check_enable, vdd, zero, pole)
+        # the filter's offset from its running value over the first and the last judged cycle
+        for key, cycle in (("first", 0), ("last", nearest.size - 1)):
+            offset = running_offset(data, nearest[cycle] - 0.5 / FREF, nearest[cycle] + 0.5 / FREF, f"ten cycles' {key} cycle")
+            if offset is not None:
+                found[f"bias_filter_running_{key}_mv"] = offset * 1e3
+        return data, found, error, nearest, charge
 
     def check_part():
         zero, offsets, charges = zero_charge(vctrl, edges, netlist, where / "zero")
@@ -713,6 +746,11 @@ def main():
     if margin is not None:
         print(f"search_margin_pct = {margin * 100:.3f}")
     print(f"probe_error_pct = {(probe_hz / TARGET - 1) * 100:.4f}")
+    if lift is not None:
+        print(f"# the bias's filtered ring gate starts lifted above pr by the running offset of band {band} at vmid")
+        print(f"bias_filter_lift_mv = {lift * 1e3:.4f}")
+        print(f"bias_filter_search_residual_mv = {residual * 1e3:.4f}")
+        print(f"bias_filter_probe_mv = {probe_offset * 1e3:.4f}")
     print(f"pole_mhz = {pole / 1e6 if pole else 0:.4g}")
     print(f"divider_latency_ns = {(first - DIVIDER_RELEASE - DIVIDE / expected) * 1e9:.4f}")
     print(f"feedback_rise_ps = {edges['fb_rise'] * 1e12:.2f}")

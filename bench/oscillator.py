@@ -5,6 +5,7 @@ import os
 import pathlib
 import re
 import sys
+from typing import NamedTuple
 
 import numpy
 
@@ -153,33 +154,43 @@ xcountinn countin prescaled 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 a
 """
 
 
-def oscillator_deck(band, vctrl, stop, start=None):
+def oscillator_deck(band, vctrl, stop, start=None, saved=("v(ph0)",)):
     return oscillator_circuit(band, vctrl) + f"""
 {fit.nodeset(start) if start else ""}
 * the largest step of the ten transistor cycles, whose frequency this run must predict
 .tran 10p {stop:.6g} 0 {STEP:.6g}
 .control
 set num_threads=1
-save v(ph0)
+save {" ".join(saved)}
 run
-wrdata oscillator.txt v(ph0)
+wrdata oscillator.txt {" ".join(saved)}
 .endc
 """
 
 
-def count_frequency(time, wave, level, start=COUNT_START, periods=COUNT_PERIODS):
-    """Frequency over PERIODS whole periods of WAVE from its first rising edge after START."""
+def counted_edges(time, wave, level, start=COUNT_START, periods=COUNT_PERIODS):
+    """The PERIODS + 1 rising edges of WAVE from its first one after START."""
     edges = measure.crossings(time, wave, level)
     edges = edges[edges >= start]
     if edges.size < periods + 1:
         raise measure.MeasureError(f"{edges.size} edges after {start:g} s, fewer than {periods + 1}")
-    return periods / (edges[periods] - edges[0])
+    return edges[:periods + 1]
 
 
-def vco_frequency(band, vctrl, netlist, where, runs=None, points=None, periods=COUNT_PERIODS, slowest=SLOWEST):
+def count_frequency(time, wave, level, start=COUNT_START, periods=COUNT_PERIODS):
+    """Frequency over PERIODS whole periods of WAVE from its first rising edge after START."""
+    edges = counted_edges(time, wave, level, start, periods)
+    return periods / (edges[-1] - edges[0])
+
+
+def vco_frequency(band, vctrl, netlist, where, runs=None, points=None, periods=COUNT_PERIODS, slowest=SLOWEST, lift=None,
+                  offsets=None):
     """Frequency of phase 0 over PERIODS at BAND and a held VCTRL, the run long enough for that count at
-    SLOWEST (Hz); RUNS and POINTS, if given, keep results and forced-state operating points by vctrl."""
-    key = (band, round(vctrl, 6), periods)
+    SLOWEST (Hz); RUNS and POINTS, if given, keep results and forced-state operating points by vctrl.
+
+    LIFT (V), if given, starts the bias's filtered ring gate that far above pr (ring_lift), and OFFSETS, if
+    given, keeps each run's offset of prf from its running value over the counted periods, by the key of RUNS."""
+    key = (band, round(vctrl, 6), periods, None if lift is None else round(lift, 7))
     if runs is not None and key in runs:
         return runs[key]
     vdd = sim.corner()["vdd"]
@@ -192,20 +203,26 @@ def vco_frequency(band, vctrl, netlist, where, runs=None, points=None, periods=C
             points[key[1]] = forced_point(oscillator_circuit(band, vctrl), [], netlist, where,
                                           points[nearest] if nearest is not None else None)
         start = points[key[1]]
+    bias = bias_of("xvco", netlist)
+    lines = bias_filter.start_lines(start[f"{bias}.pr"], lift, bias) if lift is not None and bias and start else ""
+    saved = ["v(ph0)"] + ([f"v({bias}.prf)", f"v({bias}.pr)"] if bias else [])
     stop = COUNT_START + (periods + 1.5) / slowest
     for attempt in range(2):
-        bias_filter.run("vco", oscillator_deck(band, vctrl, stop, start), bias_of("xvco", netlist),
+        bias_filter.run("vco", oscillator_deck(band, vctrl, stop, start, saved), bias, target=lift if lines else 0.0, lines=lines,
                         title="oscillator at a held control voltage", where=where, netlist=netlist)
-        data = sim.table(where / "oscillator.txt", ["ph0"])
+        data = sim.table(where / "oscillator.txt", ["ph0"] + (["prf", "pr"] if bias else []))
         try:
-            frequency = count_frequency(data["time"], data["ph0"], vdd / 2, periods=periods)
+            edges = counted_edges(data["time"], data["ph0"], vdd / 2, periods=periods)
             break
         except measure.MeasureError:
             if attempt:
                 raise SystemExit(f"loop: no frequency at band {band}, {vctrl} V")
             stop *= 2
+    frequency = periods / (edges[-1] - edges[0])
     if runs is not None:
         runs[key] = frequency
+    if bias and offsets is not None:
+        offsets[key] = bias_filter.running(data["time"], data["prf"], data["pr"], edges[0], edges[-1])
     return frequency
 
 
@@ -250,22 +267,59 @@ def search(frequency, target=TARGET):
     return band, min(margins)
 
 
+# The ring's start pulls its supply node ib_ring down by 40 to 60 mV, and the ring mirror's gate-drain
+# capacitance carries about 1.6 % of that onto the filtered gate: prf runs 0.8 to 0.9 mV below pr, and
+# creeps back through the filter over some 6 us, which speeds the ring by about 0.5 % and then lets it
+# drift. Runs that must hold the ring's frequency start prf lifted by as much.
+def ring_lift(offsets, band, vctrl=VMID):
+    """prf's start above pr (V) that puts it at its running value once the ring runs: minus the running offset
+    of the run at BAND and VCTRL with the most periods among OFFSETS (vco_frequency's), None without one."""
+    found = [(key[2], offset) for key, offset in offsets.items() if key[:2] == (band, round(vctrl, 6)) and key[3] is None]
+    return -max(found)[1] if found else None
+
+
+def running_residual(offsets, lift):
+    """The running offset of largest magnitude (V) among the OFFSETS of runs started with LIFT."""
+    found = [offset for key, offset in offsets.items() if lift is not None and key[3] == round(lift, 7)]
+    return max(found, key=abs) if found else None
+
+
+class Preset(NamedTuple):
+    band: int
+    vctrl: float
+    points: list
+    runs: int
+    margin: float
+    lift: float
+    residual: float
+
+
 def preset(netlist, where):
     """Band by successive approximation at VMID, as the search makes it, then the control voltage for TARGET.
 
     The band's runs count TRIAL_PERIODS, and whole counts when a decision lies within SEARCH_MARGIN.
-    The line through runs 0.1 V either side gives a first answer, a third run there a secant step."""
-    runs, starts = {}, {}
+    The line through runs 0.1 V either side gives a first answer, a third run there a secant step. Those
+    three start the bias's filtered ring gate lifted by the chosen band's running offset at vmid (ring_lift),
+    as the loop's transistor runs do, and a residual offset over bias_filter.RUNNING_TOLERANCE fails."""
+    runs, starts, offsets = {}, {}, {}
     for periods in (TRIAL_PERIODS, COUNT_PERIODS):
-        band, margin = search(lambda code: vco_frequency(code, VMID, netlist, where, runs, starts, periods))
+        band, margin = search(lambda code: vco_frequency(code, VMID, netlist, where, runs, starts, periods, offsets=offsets))
         if margin >= SEARCH_MARGIN:
             break
-    points = [(VMID - 0.1, vco_frequency(band, VMID - 0.1, netlist, where, runs, starts)),
-              (VMID + 0.1, vco_frequency(band, VMID + 0.1, netlist, where, runs, starts))]
+    lift = ring_lift(offsets, band)
+
+    def at(vctrl):
+        return vco_frequency(band, vctrl, netlist, where, runs, starts, lift=lift, offsets=offsets)
+
+    points = [(VMID - 0.1, at(VMID - 0.1)), (VMID + 0.1, at(VMID + 0.1))]
     first = secant(points, TARGET)
-    points.append((first, vco_frequency(band, first, netlist, where, runs, starts)))
+    points.append((first, at(first)))
     vctrl = float(numpy.clip(secant(points, TARGET), 0.55, 1.15))
-    return band, vctrl, sorted(points), len(runs), margin
+    residual = running_residual(offsets, lift)
+    if residual is not None and abs(residual) > bias_filter.RUNNING_TOLERANCE:
+        raise SystemExit(f"loop: an oscillator run's filtered ring gate ran {1e3 * residual:+.4f} mV from its running value "
+                         f"with prf started {1e3 * lift:+.4f} mV above pr (tolerance {1e3 * bias_filter.RUNNING_TOLERANCE:g} mV)")
+    return Preset(band, vctrl, sorted(points), len(runs), margin, lift, residual)
 
 
 # runs in one process

@@ -283,3 +283,17 @@ def test_output_stage_refuses_another_shape():
         closed_loop.output_stage(COUNTERS.replace("fb_nor rst vss vss", "fb_nor en vss vss"))
     with pytest.raises(SystemExit):
         closed_loop.output_stage(".subckt prescaler clk mc out vdd vss\n.ends\n")
+
+
+# the bias filter's offset from its running value in a core run
+
+def test_running_offset_of_a_core_run_is_read_and_held_to_its_tolerance():
+    time = numpy.linspace(0.0, 100e-9, 10001)
+    pr = numpy.full(time.size, 0.5364)
+    data = {"time": time, "pr": pr, "prf": pr + 0.04e-3 * (time > 20e-9)}
+    assert closed_loop.running_offset(data, 40e-9, 60e-9, "probe") == pytest.approx(0.04e-3)
+    assert closed_loop.running_offset(data, 0.0, 20e-9, "probe") == pytest.approx(0.0, abs=1e-9)
+    data["prf"] = pr - 0.3e-3 * (time > 20e-9)
+    with pytest.raises(SystemExit, match="probe the filtered ring gate runs -0.3000 mV"):
+        closed_loop.running_offset(data, 40e-9, 60e-9, "probe")
+    assert closed_loop.running_offset({"time": time}, 40e-9, 60e-9, "probe") is None

@@ -66,16 +66,26 @@ def test_search_refuses_a_dead_trial(value):
         oscillator.search(table.get)
 
 
+def kicked_ring(table, calls, kick=-0.9e-3, residual=0.0):
+    """A stand-in for vco_frequency: TABLE's band at vmid, 0.6 /V about it; the ring's start leaves prf KICK
+    from its running value, and a lifted start RESIDUAL."""
+    def frequency(band, vctrl, netlist, where, runs=None, points=None, periods=oscillator.COUNT_PERIODS, slowest=None, lift=None,
+                  offsets=None):
+        calls.append((band, round(vctrl, 3), periods, lift))
+        if offsets is not None:
+            offsets[(band, round(vctrl, 6), periods, None if lift is None else round(lift, 7))] = \
+                kick + (0.0 if lift is None else lift + residual)
+        if runs is not None:
+            runs[(band, round(vctrl, 6), periods, lift)] = 0
+        return table[band] * (1 + 0.6 * (vctrl - oscillator.VMID))
+    return frequency
+
+
 def test_preset_counts_again_when_a_decision_is_close(monkeypatch, tmp_path):
     table = bands(799.5e6)
     calls = []
-
-    def frequency(band, vctrl, netlist, where, runs=None, points=None, periods=oscillator.COUNT_PERIODS):
-        calls.append((band, round(vctrl, 3), periods))
-        return table[band] * (1 + 0.6 * (vctrl - oscillator.VMID))
-
-    monkeypatch.setattr(oscillator, "vco_frequency", frequency)
-    band, vctrl, points, _, margin = oscillator.preset("", tmp_path)
+    monkeypatch.setattr(oscillator, "vco_frequency", kicked_ring(table, calls))
+    band, vctrl, points, _, margin, lift, residual = oscillator.preset("", tmp_path)
     trials = [call for call in calls if call[1] == oscillator.VMID]
     assert {call[2] for call in trials} == {oscillator.TRIAL_PERIODS, oscillator.COUNT_PERIODS}
     assert band == 10 and margin < oscillator.SEARCH_MARGIN
@@ -85,6 +95,39 @@ def test_preset_counts_again_when_a_decision_is_close(monkeypatch, tmp_path):
     table.update(bands(790e6))
     oscillator.preset("", tmp_path)
     assert {call[2] for call in calls if call[1] == oscillator.VMID} == {oscillator.TRIAL_PERIODS}
+
+
+def test_preset_lifts_the_filter_for_the_control_voltage_runs(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(oscillator, "vco_frequency", kicked_ring(bands(790e6), calls, kick=-0.87e-3))
+    found = oscillator.preset("", tmp_path)
+    assert found.lift == pytest.approx(0.87e-3) and found.residual == pytest.approx(0.0, abs=1e-12)
+    assert all(call[3] is None for call in calls if call[1] == oscillator.VMID)
+    lifted = [call for call in calls if call[3] is not None]
+    assert len(lifted) == 3 and all(call[0] == found.band and call[3] == pytest.approx(0.87e-3) for call in lifted)
+
+
+@pytest.mark.parametrize("residual", [0.15e-3, -0.15e-3])
+def test_preset_fails_when_a_lifted_run_is_off_its_running_value(monkeypatch, tmp_path, residual):
+    monkeypatch.setattr(oscillator, "vco_frequency", kicked_ring(bands(790e6), [], residual=residual))
+    with pytest.raises(SystemExit, match=re.escape(f"{1e3 * residual:+.4f} mV from its running value")):
+        oscillator.preset("", tmp_path)
+
+
+def test_ring_lift_takes_the_bands_longest_plain_run_at_vmid():
+    offsets = {(10, 0.85, 4, None): -0.80e-3, (10, 0.85, 8, None): -0.90e-3, (11, 0.85, 8, None): -0.5e-3,
+               (10, 0.75, 16, None): -0.2e-3, (10, 0.85, 16, 0.0009): 0.01e-3}
+    assert oscillator.ring_lift(offsets, 10) == pytest.approx(0.90e-3)
+    assert oscillator.ring_lift(dict(reversed(list(offsets.items()))), 10) == pytest.approx(0.90e-3)
+    assert oscillator.ring_lift(offsets, 11) == pytest.approx(0.5e-3)
+    assert oscillator.ring_lift(offsets, 12) is None
+
+
+def test_running_residual_takes_the_largest_of_the_lifted_runs():
+    offsets = {(10, 0.75, 8, 0.0009): 0.02e-3, (10, 0.95, 8, 0.0009): -0.05e-3, (10, 0.85, 8, None): -0.9e-3}
+    assert oscillator.running_residual(offsets, 0.9e-3) == pytest.approx(-0.05e-3)
+    assert oscillator.running_residual(dict(reversed(list(offsets.items()))), 0.9e-3) == pytest.approx(-0.05e-3)
+    assert oscillator.running_residual(offsets, None) is None
 
 
 # runs in one process
