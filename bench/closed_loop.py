@@ -30,8 +30,8 @@ import lock  # noqa: E402
 import measure  # noqa: E402
 import sim  # noqa: E402
 from oscillator import (COUNT_START, NEVER, RING_START, SHUNT, SOLVER, STEP, band_inputs, bias_of,  # noqa: E402
-                        count_frequency, forced_point, lane_loads, leaf_netlist, logic, preset, ring_lift, subcircuits,
-                        transistor_ring, vco_frequency)
+                        count_frequency, forced_point, lane_loads, leaf_netlist, lifted_runs, logic, preset, ring_kicks,
+                        ring_lift, subcircuits, transistor_ring, vco_frequency)
 import sv_run  # noqa: E402
 
 FREF = 50e6
@@ -607,14 +607,12 @@ def main():
             band, vctrl, points, count, margin, lift, residual = preset(netlist, where)
         else:
             band, count, margin = args.band, 0, None
-            offsets = {}
-            vco_frequency(band, args.vctrl, netlist, where, offsets=offsets)
-            lift = ring_lift(offsets, band, args.vctrl)
-            points = [(args.vctrl + delta, vco_frequency(band, args.vctrl + delta, netlist, where, lift=lift, offsets=offsets))
-                      for delta in (-0.1, 0.1, 0.0)]
-            residual = max((offset for key, offset in offsets.items() if key[3] is not None), key=abs, default=None)
-            points.sort()
+            known, starts, offsets = {}, {}, {}
+            vco_frequency(band, args.vctrl, netlist, where, known, starts, offsets=offsets)
+            at, kept = lifted_runs(band, netlist, where, known, starts, offsets)
+            points = sorted((args.vctrl + delta, at(args.vctrl + delta)) for delta in (-0.1, 0.1, 0.0))
             vctrl = args.vctrl
+            lift, residual = ring_lift(ring_kicks(offsets, band), vctrl), kept[0]
     cpu["search"] = sum(runs)
     slope = numpy.polyfit(*zip(*points), 1)[0]
     expected = float(numpy.interp(vctrl, *zip(*points)))
@@ -747,9 +745,9 @@ def main():
         print(f"search_margin_pct = {margin * 100:.3f}")
     print(f"probe_error_pct = {(probe_hz / TARGET - 1) * 100:.4f}")
     if lift is not None:
-        print(f"# the bias's filtered ring gate starts lifted above pr by the running offset of band {band} at vmid")
+        print(f"# the bias's filtered ring gate starts lifted above pr by the ring start's kick at the control voltage")
         print(f"bias_filter_lift_mv = {lift * 1e3:.4f}")
-        print(f"bias_filter_search_residual_mv = {residual * 1e3:.4f}")
+        print(f"bias_filter_search_mv = {residual * 1e3:.4f}")
         print(f"bias_filter_probe_mv = {probe_offset * 1e3:.4f}")
     print(f"pole_mhz = {pole / 1e6 if pole else 0:.4g}")
     print(f"divider_latency_ns = {(first - DIVIDER_RELEASE - DIVIDE / expected) * 1e9:.4f}")

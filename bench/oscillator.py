@@ -268,20 +268,30 @@ def search(frequency, target=TARGET):
 
 
 # The ring's start pulls its supply node ib_ring down by 40 to 60 mV, and the ring mirror's gate-drain
-# capacitance carries about 1.6 % of that onto the filtered gate: prf runs 0.8 to 0.9 mV below pr, and
+# capacitance carries about 1.6 % of that onto the filtered gate: prf runs 0.8 to 1 mV below pr, and
 # creeps back through the filter over some 6 us, which speeds the ring by about 0.5 % and then lets it
-# drift. Runs that must hold the ring's frequency start prf lifted by as much.
-def ring_lift(offsets, band, vctrl=VMID):
-    """prf's start above pr (V) that puts it at its running value once the ring runs: minus the running offset
-    of the run at BAND and VCTRL with the most periods among OFFSETS (vco_frequency's), None without one."""
-    found = [(key[2], offset) for key, offset in offsets.items() if key[:2] == (band, round(vctrl, 6)) and key[3] is None]
-    return -max(found)[1] if found else None
+# drift. Runs that must hold the ring's frequency start prf lifted by as much. The kick moves by about
+# 0.3 mV over 0.1 V of vctrl, so the lift is taken at each run's own vctrl.
+def ring_kicks(offsets, band):
+    """The kick (V), prf's running offset less its lift, at each vctrl of BAND's runs among OFFSETS (vco_frequency's),
+    from the run with the most periods at each."""
+    found = {}
+    for (code, vctrl, periods, lift), offset in sorted(offsets.items(), key=lambda item: item[0][2]):
+        if code == band:
+            found[vctrl] = offset - (lift or 0.0)
+    return found
 
 
-def running_residual(offsets, lift):
-    """The running offset of largest magnitude (V) among the OFFSETS of runs started with LIFT."""
-    found = [offset for key, offset in offsets.items() if lift is not None and key[3] == round(lift, 7)]
-    return max(found, key=abs) if found else None
+def ring_lift(kicks, vctrl):
+    """prf's start above pr (V) that puts it at its running value at VCTRL: minus the kick there, linear
+    between the nearest two of KICKS (vctrl: kick), constant with one; None with none."""
+    if not kicks:
+        return None
+    known = sorted(kicks, key=lambda level: abs(level - vctrl))[:2]
+    if len(known) == 1:
+        return -kicks[known[0]]
+    (low, high) = sorted(known)
+    return -(kicks[low] + (kicks[high] - kicks[low]) * (vctrl - low) / (high - low))
 
 
 class Preset(NamedTuple):
@@ -294,32 +304,47 @@ class Preset(NamedTuple):
     residual: float
 
 
+def lifted_runs(band, netlist, where, runs, starts, offsets):
+    """A function of vctrl that gives BAND's frequency there with prf lifted to its running value, and the
+    largest running offset kept so far (a one-item list). A run left more than bias_filter.RUNNING_TOLERANCE
+    from its running value is made again, its lift corrected by that offset, and fails a second time."""
+    kept = [None]
+
+    def at(vctrl):
+        lift = ring_lift(ring_kicks(offsets, band), vctrl)
+        for attempt in range(2):
+            frequency = vco_frequency(band, vctrl, netlist, where, runs, starts, lift=lift, offsets=offsets)
+            key = (band, round(vctrl, 6), COUNT_PERIODS, None if lift is None else round(lift, 7))
+            residual = offsets.get(key) if lift is not None else None
+            if residual is None or abs(residual) <= bias_filter.RUNNING_TOLERANCE:
+                if residual is not None and (kept[0] is None or abs(residual) > abs(kept[0])):
+                    kept[0] = residual
+                return frequency
+            lift -= residual
+        raise SystemExit(f"loop: the oscillator run at {vctrl:.4f} V kept its filtered ring gate {1e3 * residual:+.4f} mV from its "
+                         f"running value with prf started {1e3 * (lift + residual):+.4f} mV above pr "
+                         f"(tolerance {1e3 * bias_filter.RUNNING_TOLERANCE:g} mV)")
+    return at, kept
+
+
 def preset(netlist, where):
     """Band by successive approximation at VMID, as the search makes it, then the control voltage for TARGET.
 
     The band's runs count TRIAL_PERIODS, and whole counts when a decision lies within SEARCH_MARGIN.
     The line through runs 0.1 V either side gives a first answer, a third run there a secant step. Those
-    three start the bias's filtered ring gate lifted by the chosen band's running offset at vmid (ring_lift),
-    as the loop's transistor runs do, and a residual offset over bias_filter.RUNNING_TOLERANCE fails."""
+    three start the bias's filtered ring gate lifted to its running value (ring_lift), as the loop's
+    transistor runs do; LIFT is the one for the control voltage found."""
     runs, starts, offsets = {}, {}, {}
     for periods in (TRIAL_PERIODS, COUNT_PERIODS):
         band, margin = search(lambda code: vco_frequency(code, VMID, netlist, where, runs, starts, periods, offsets=offsets))
         if margin >= SEARCH_MARGIN:
             break
-    lift = ring_lift(offsets, band)
-
-    def at(vctrl):
-        return vco_frequency(band, vctrl, netlist, where, runs, starts, lift=lift, offsets=offsets)
-
+    at, kept = lifted_runs(band, netlist, where, runs, starts, offsets)
     points = [(VMID - 0.1, at(VMID - 0.1)), (VMID + 0.1, at(VMID + 0.1))]
     first = secant(points, TARGET)
     points.append((first, at(first)))
     vctrl = float(numpy.clip(secant(points, TARGET), 0.55, 1.15))
-    residual = running_residual(offsets, lift)
-    if residual is not None and abs(residual) > bias_filter.RUNNING_TOLERANCE:
-        raise SystemExit(f"loop: an oscillator run's filtered ring gate ran {1e3 * residual:+.4f} mV from its running value "
-                         f"with prf started {1e3 * lift:+.4f} mV above pr (tolerance {1e3 * bias_filter.RUNNING_TOLERANCE:g} mV)")
-    return Preset(band, vctrl, sorted(points), len(runs), margin, lift, residual)
+    return Preset(band, vctrl, sorted(points), len(runs), margin, ring_lift(ring_kicks(offsets, band), vctrl), kept[0])
 
 
 # runs in one process

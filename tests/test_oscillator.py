@@ -107,27 +107,64 @@ def test_preset_lifts_the_filter_for_the_control_voltage_runs(monkeypatch, tmp_p
     assert len(lifted) == 3 and all(call[0] == found.band and call[3] == pytest.approx(0.87e-3) for call in lifted)
 
 
+def test_a_lifted_run_off_its_running_value_is_made_again_with_its_lift_corrected(monkeypatch, tmp_path):
+    calls = []
+    kicked = kicked_ring(bands(790e6), calls, kick=-0.9e-3)
+
+    # the kick grows by 3 mV a volt above vmid, as the ring's supply node moves with vctrl
+    def frequency(band, vctrl, *args, lift=None, offsets=None, **keys):
+        value = kicked(band, vctrl, *args, lift=lift, offsets=offsets, **keys)
+        key = next(reversed(offsets))
+        offsets[key] += 3e-3 * (oscillator.VMID - vctrl)
+        return value
+
+    monkeypatch.setattr(oscillator, "vco_frequency", frequency)
+    found = oscillator.preset("", tmp_path)
+    lifts = {call[1]: [] for call in calls if call[3] is not None}
+    for call in calls:
+        if call[3] is not None:
+            lifts[call[1]].append(call[3])
+    # the first run below vmid takes vmid's lift and is made again; above vmid the line through both is right
+    assert lifts[0.75] == [pytest.approx(0.9e-3), pytest.approx(0.6e-3)]
+    assert lifts[0.95] == [pytest.approx(1.2e-3)]
+    assert found.lift == pytest.approx(0.9e-3 - 3e-3 * (oscillator.VMID - found.vctrl), abs=1e-9)
+    assert abs(found.residual) <= 1e-9
+
+
 @pytest.mark.parametrize("residual", [0.15e-3, -0.15e-3])
-def test_preset_fails_when_a_lifted_run_is_off_its_running_value(monkeypatch, tmp_path, residual):
-    monkeypatch.setattr(oscillator, "vco_frequency", kicked_ring(bands(790e6), [], residual=residual))
+def test_preset_fails_when_a_lifted_run_stays_off_its_running_value(monkeypatch, tmp_path, residual):
+    kicked = kicked_ring(bands(790e6), [])
+
+    # a lift that does not reach prf
+    def frequency(band, vctrl, *args, lift=None, offsets=None, **keys):
+        value = kicked(band, vctrl, *args, lift=lift, offsets=offsets, **keys)
+        if lift is not None:
+            offsets[next(reversed(offsets))] = residual
+        return value
+
+    monkeypatch.setattr(oscillator, "vco_frequency", frequency)
     with pytest.raises(SystemExit, match=re.escape(f"{1e3 * residual:+.4f} mV from its running value")):
         oscillator.preset("", tmp_path)
 
 
-def test_ring_lift_takes_the_bands_longest_plain_run_at_vmid():
+def test_ring_kicks_take_each_vctrls_longest_run_less_its_lift():
     offsets = {(10, 0.85, 4, None): -0.80e-3, (10, 0.85, 8, None): -0.90e-3, (11, 0.85, 8, None): -0.5e-3,
-               (10, 0.75, 16, None): -0.2e-3, (10, 0.85, 16, 0.0009): 0.01e-3}
-    assert oscillator.ring_lift(offsets, 10) == pytest.approx(0.90e-3)
-    assert oscillator.ring_lift(dict(reversed(list(offsets.items()))), 10) == pytest.approx(0.90e-3)
-    assert oscillator.ring_lift(offsets, 11) == pytest.approx(0.5e-3)
-    assert oscillator.ring_lift(offsets, 12) is None
+               (10, 0.75, 8, 0.0012): 0.02e-3}
+    for order in (offsets, dict(reversed(list(offsets.items())))):
+        kicks = oscillator.ring_kicks(order, 10)
+        assert kicks == {0.85: pytest.approx(-0.90e-3), 0.75: pytest.approx(-1.18e-3)}
+    assert oscillator.ring_kicks(offsets, 11) == {0.85: pytest.approx(-0.5e-3)}
+    assert oscillator.ring_kicks(offsets, 12) == {}
 
 
-def test_running_residual_takes_the_largest_of_the_lifted_runs():
-    offsets = {(10, 0.75, 8, 0.0009): 0.02e-3, (10, 0.95, 8, 0.0009): -0.05e-3, (10, 0.85, 8, None): -0.9e-3}
-    assert oscillator.running_residual(offsets, 0.9e-3) == pytest.approx(-0.05e-3)
-    assert oscillator.running_residual(dict(reversed(list(offsets.items()))), 0.9e-3) == pytest.approx(-0.05e-3)
-    assert oscillator.running_residual(offsets, None) is None
+def test_ring_lift_is_linear_between_the_nearest_kicks():
+    kicks = {0.75: -1.2e-3, 0.85: -0.9e-3, 0.95: -0.6e-3}
+    assert oscillator.ring_lift(kicks, 0.85) == pytest.approx(0.9e-3)
+    assert oscillator.ring_lift(kicks, 0.80) == pytest.approx(1.05e-3)
+    assert oscillator.ring_lift(kicks, 0.93) == pytest.approx(0.66e-3)
+    assert oscillator.ring_lift(kicks, 1.00) == pytest.approx(0.45e-3)
+    assert oscillator.ring_lift({0.85: -0.9e-3}, 1.0) == pytest.approx(0.9e-3)
+    assert oscillator.ring_lift({}, 0.85) is None
 
 
 # runs in one process
