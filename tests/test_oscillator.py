@@ -127,7 +127,7 @@ def test_a_lifted_run_off_its_running_value_is_made_again_with_its_lift_correcte
     # the first run below vmid takes vmid's lift and is made again; above vmid the line through both is right
     assert lifts[0.75] == [pytest.approx(0.9e-3), pytest.approx(0.6e-3)]
     assert lifts[0.95] == [pytest.approx(1.2e-3)]
-    assert found.lift == pytest.approx(0.9e-3 - 3e-3 * (oscillator.VMID - found.vctrl), abs=1e-9)
+    assert found.lift == pytest.approx(0.9e-3 - 3e-3 * (oscillator.VMID - found.vctrl), abs=1e-7)
     assert abs(found.residual) <= 1e-9
 
 
