@@ -28,9 +28,8 @@ import fit  # noqa: E402
 import lock  # noqa: E402
 import measure  # noqa: E402
 import sim  # noqa: E402
-from oscillator import (NEVER, RING_START, SHUNT, SOLVER, STEP, band_inputs, check_start, count_frequency,  # noqa: E402
-                        floating, forced_levels, lane_loads, leaf_netlist, logic, preset, ring_state, subcircuits,
-                        vco_frequency)
+from oscillator import (NEVER, RING_START, SHUNT, SOLVER, STEP, band_inputs, count_frequency, forced_point,  # noqa: E402
+                        lane_loads, leaf_netlist, logic, preset, subcircuits, transistor_ring, vco_frequency)
 import sv_run  # noqa: E402
 
 FREF = 50e6
@@ -242,21 +241,19 @@ xcore ref en fast en_ring cp_en pfd_en preset div_rst band0 band1 band2 band3 b0
 """
 
 
-def core_levels(band, vctrl, netlist, where):
-    """The ring nodes of the core in their forced state, with the filter held at VCTRL, and the node voltages."""
+def core_point(band, vctrl, netlist, where):
+    """The node voltages of the core's operating point, the ring in its forced state and the filter held at VCTRL."""
     _, internal = filter_capacitors(netlist)
-    return forced_levels(loop_circuit(band, 0.0, NEVER), filter_start(vctrl, internal), "xcore.xvco", netlist, where)
+    return forced_point(loop_circuit(band, 0.0, NEVER), filter_start(vctrl, internal), netlist, where)
 
 
-def loop_deck(band, vctrl, netlist, stop, reference_delay, enable, step, extra=(), levels=None, options=SHUNT, start=None):
-    """The core deck; LEVELS, the ring's forced state, start the floating band capacitors (none: fitted ring),
-    and START, the node voltages of the forced-state run, its operating point."""
+def loop_deck(band, vctrl, netlist, stop, reference_delay, enable, step, extra=(), options=SHUNT, start=None):
+    """The core deck; START, the node voltages of the forced-state run, begins its operating point."""
     probes, internal = filter_capacitors(netlist)
-    conditions = ring_state(band, "xcore.xvco", levels) if levels is not None else []
-    held = conditions + filter_start(vctrl, internal)
+    held = filter_start(vctrl, internal)
     nodes = [f"xfilter.{node}" for node in internal]
     saved = ["v(ref)", "v(xcore.fb)", "v(ph0)", "v(vctrl)", "i(vsup)", "v(xcore.cpout)"] + [f"v(xcore.{node})" for node in nodes]
-    saved += [probe for probe, _ in probes] + list(extra) + [item.split("=")[0] for item in conditions[:1]]
+    saved += [probe for probe, _ in probes] + list(extra)
     body = loop_circuit(band, reference_delay, enable, options) + f"""
 {sim.wrap(held, ".ic")}
 {fit.nodeset(start) if start else ""}
@@ -269,12 +266,12 @@ wrdata loop.txt {" ".join(saved)}
 .endc
 """
     names = ["ref", "fb", "ph0", "vctrl", "supply", "cpout"] + nodes + [f"c{index}" for index in range(len(probes))]
-    names += [f"extra{index}" for index in range(len(extra))] + ["held"] * len(conditions[:1])
-    return body, names, [sign for _, sign in probes], conditions
+    names += [f"extra{index}" for index in range(len(extra))]
+    return body, names, [sign for _, sign in probes]
 
 
-def simulate(band, vctrl, netlist, where, stop, reference_delay, enable, name, step, extra=(), levels=None, options=SHUNT, start=None):
-    body, names, signs, conditions = loop_deck(band, vctrl, netlist, stop, reference_delay, enable, step, extra, levels, options, start)
+def simulate(band, vctrl, netlist, where, stop, reference_delay, enable, name, step, extra=(), options=SHUNT, start=None):
+    body, names, signs = loop_deck(band, vctrl, netlist, stop, reference_delay, enable, step, extra, options, start)
     where.mkdir(parents=True, exist_ok=True)
     before = sim.cpu_seconds()
     sim.run(name, body, title="closed loop at N = 16", where=where, netlist=netlist)
@@ -283,7 +280,6 @@ def simulate(band, vctrl, netlist, where, stop, reference_delay, enable, name, s
     # a failed operating point falls back to a transient one, which drops the .ic preset
     if abs(data["vctrl"][0] - vctrl) > 0.01:
         raise SystemExit(f"loop: {name} started at vctrl {data['vctrl'][0]:.3f} V, not the preset {vctrl:.3f} V")
-    check_start(data, conditions, name)
     data["pump"] = sum(sign * data[f"c{index}"] for index, sign in enumerate(signs))
     return data, cpu
 
@@ -573,15 +569,15 @@ def main():
     def probe_run():
         folder = where / "probe"
         folder.mkdir(parents=True, exist_ok=True)
-        levels, start = core_levels(band, vctrl, netlist, folder) if floating(netlist) else (None, None)
+        start = core_point(band, vctrl, netlist, folder) if transistor_ring(netlist) else None
         probe, _ = simulate(band, vctrl, netlist, folder, probe_stop, 0.0, NEVER, "probe", CHECK_STEP,
-                            extra=[f"v(xcore.xdiv.xcount.{drive})"], levels=levels, start=start)
-        return probe, levels, start
+                            extra=[f"v(xcore.xdiv.xcount.{drive})"], start=start)
+        return probe, start
 
     results, spent = in_parallel({"control_path": lambda: control_pole(netlist, band, vctrl, where, args.pole), "probe": probe_run})
     cpu |= spent
     pole, ring_point = results["control_path"]
-    probe, levels, start = results["probe"]
+    probe, start = results["probe"]
     probe["drive"] = probe["extra0"]
     try:
         edges = feedback_edges(probe, vdd)
@@ -597,8 +593,7 @@ def main():
         """Ten reference cycles on transistors started DISTANCE late of ZERO, judged against it."""
         delay = (first - (zero + distance) - 50e-12) % (1 / FREF)
         stop = first + (CHECK_CYCLES - 0.5) / FREF + 1e-9
-        data, _ = simulate(band, vctrl, netlist, where / name, stop, delay, check_enable, "in_lock", CHECK_STEP,
-                           levels=levels, start=start)
+        data, _ = simulate(band, vctrl, netlist, where / name, stop, delay, check_enable, "in_lock", CHECK_STEP, start=start)
         return (data, *in_lock(data, check_enable, vdd, zero, pole))
 
     def check_part():

@@ -38,11 +38,6 @@ SLOWEST = 0.75 * TARGET
 # largest time step, that of the loop bench's ten transistor cycles
 STEP = 25e-12
 
-# band capacitors whose switch is open float; in lock their lowest swing has risen to about
-# 0.1 V below vss (some tens of microseconds of running), so every run starts them there
-FLOATING_LOW = -0.1
-FLOATING_COUPLING = 0.96
-
 # the operating point of a ring deck fails at ff without a path from every node; 1 Tohm to vss
 # gives one, and draws under 1 pA from the filter
 SHUNT = "rshunt=1e12"
@@ -105,24 +100,14 @@ def band_inputs(band):
     return "\n".join(logic(f"band{bit}", f"band{bit}", "{vdd}" if band >> bit & 1 else "0") for bit in range(4))
 
 
-def ring_state(band, vco, levels):
-    """Initial conditions of the floating band capacitors of BAND under instance VCO.
-
-    LEVELS are the ring nodes in the forced state (en low). A capacitor whose switch is open starts
-    with the charge that puts its floating node FLOATING_LOW below vss at the bottom of the swing."""
-    return [f"v({vco}.xring.bk{node}{bit})={FLOATING_LOW + FLOATING_COUPLING * level:.4g}"
-            for node, level in enumerate(levels) for bit in range(4) if band >> bit & 1]
-
-
-def floating(netlist):
-    """Whether the ring cell has switched band capacitors whose nodes float (not a stand-in)."""
+def transistor_ring(netlist):
+    """Whether the ring cell is the transistor one with its band banks (not a stand-in)."""
     return "bk00" in subcircuits(netlist).get("ring", "").lower()
 
 
-def forced_levels(circuit, conditions, vco, netlist, where, start=None):
-    """The ring nodes under instance VCO at the start of CIRCUIT's transient, with initial CONDITIONS, and the
-    node voltages of that operating point. START, node voltages of a like circuit, begins its iteration."""
-    lets = "\n".join(f"let level{node} = v({vco}.n{node})[0]" for node in range(8))
+def forced_point(circuit, conditions, netlist, where, start=None):
+    """The node voltages of CIRCUIT's operating point, the ring in its forced state, with initial CONDITIONS.
+    START, node voltages of a like circuit, begins its iteration."""
     body = f"""{circuit}
 {sim.wrap(conditions, ".ic") if conditions else ""}
 {fit.nodeset(start) if start else ""}
@@ -130,22 +115,10 @@ def forced_levels(circuit, conditions, vco, netlist, where, start=None):
 .control
 set num_threads=1
 run
-{lets}
-print {" ".join(f"level{node}" for node in range(8))}
 .endc
 """
     output = sim.run("forced", body, title="ring in its forced state", where=where, netlist=netlist)
-    found = sim.values(output)
-    levels = [found.get(f"level{node}") for node in range(8)]
-    if any(level is None for level in levels):
-        raise SystemExit("loop: no forced state of the ring")
-    return levels, fit.operating_point(output)
-
-
-def check_start(data, conditions, name):
-    """Refuse a run whose operating point dropped its initial conditions (the first one is saved as held)."""
-    if conditions and abs(data["held"][0] - float(conditions[0].split("=")[1])) > 0.01:
-        raise SystemExit(f"loop: {name} did not start from its initial conditions ({conditions[0]})")
+    return fit.operating_point(output)
 
 
 # runs
@@ -172,18 +145,16 @@ xcountinn countin prescaled 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 a
 """
 
 
-def oscillator_deck(band, vctrl, stop, conditions, start=None):
-    saved = "v(ph0)" + (f" {conditions[0].split('=')[0]}" if conditions else "")
+def oscillator_deck(band, vctrl, stop, start=None):
     return oscillator_circuit(band, vctrl) + f"""
-{sim.wrap(conditions, ".ic") if conditions else ""}
 {fit.nodeset(start) if start else ""}
 * the largest step of the ten transistor cycles, whose frequency this run must predict
 .tran 10p {stop:.6g} 0 {STEP:.6g}
 .control
 set num_threads=1
-save {saved}
+save v(ph0)
 run
-wrdata oscillator.txt {saved}
+wrdata oscillator.txt v(ph0)
 .endc
 """
 
@@ -197,29 +168,27 @@ def count_frequency(time, wave, level, start=COUNT_START, periods=COUNT_PERIODS)
     return periods / (edges[periods] - edges[0])
 
 
-def vco_frequency(band, vctrl, netlist, where, runs=None, levels=None, periods=COUNT_PERIODS, slowest=SLOWEST):
+def vco_frequency(band, vctrl, netlist, where, runs=None, points=None, periods=COUNT_PERIODS, slowest=SLOWEST):
     """Frequency of phase 0 over PERIODS at BAND and a held VCTRL, the run long enough for that count at
-    SLOWEST (Hz); RUNS and LEVELS, if given, keep results and forced states by vctrl."""
+    SLOWEST (Hz); RUNS and POINTS, if given, keep results and forced-state operating points by vctrl."""
     key = (band, round(vctrl, 6), periods)
     if runs is not None and key in runs:
         return runs[key]
     vdd = sim.corner()["vdd"]
-    if levels is None:
-        levels = {}
-    conditions, start = [], None
-    if floating(netlist):
-        if key[1] not in levels:
-            nearest = min(levels, key=lambda known: abs(known - key[1]), default=None)
-            levels[key[1]] = forced_levels(oscillator_circuit(band, vctrl), [], "xvco", netlist, where,
-                                           levels[nearest][1] if nearest is not None else None)
-        forced, start = levels[key[1]]
-        conditions = ring_state(band, "xvco", forced)
+    if points is None:
+        points = {}
+    start = None
+    if transistor_ring(netlist):
+        if key[1] not in points:
+            nearest = min(points, key=lambda known: abs(known - key[1]), default=None)
+            points[key[1]] = forced_point(oscillator_circuit(band, vctrl), [], netlist, where,
+                                          points[nearest] if nearest is not None else None)
+        start = points[key[1]]
     stop = COUNT_START + (periods + 1.5) / slowest
     for attempt in range(2):
-        sim.run("vco", oscillator_deck(band, vctrl, stop, conditions, start), title="oscillator at a held control voltage",
+        sim.run("vco", oscillator_deck(band, vctrl, stop, start), title="oscillator at a held control voltage",
                 where=where, netlist=netlist)
-        data = sim.table(where / "oscillator.txt", ["ph0"] + (["held"] if conditions else []))
-        check_start(data, conditions, "an oscillator run")
+        data = sim.table(where / "oscillator.txt", ["ph0"])
         try:
             frequency = count_frequency(data["time"], data["ph0"], vdd / 2, periods=periods)
             break
@@ -278,64 +247,45 @@ def preset(netlist, where):
 
     The band's runs count TRIAL_PERIODS, and whole counts when a decision lies within SEARCH_MARGIN.
     The line through runs 0.1 V either side gives a first answer, a third run there a secant step."""
-    runs, levels = {}, {}
+    runs, starts = {}, {}
     for periods in (TRIAL_PERIODS, COUNT_PERIODS):
-        band, margin = search(lambda code: vco_frequency(code, VMID, netlist, where, runs, levels, periods))
+        band, margin = search(lambda code: vco_frequency(code, VMID, netlist, where, runs, starts, periods))
         if margin >= SEARCH_MARGIN:
             break
-    points = [(VMID - 0.1, vco_frequency(band, VMID - 0.1, netlist, where, runs, levels)),
-              (VMID + 0.1, vco_frequency(band, VMID + 0.1, netlist, where, runs, levels))]
+    points = [(VMID - 0.1, vco_frequency(band, VMID - 0.1, netlist, where, runs, starts)),
+              (VMID + 0.1, vco_frequency(band, VMID + 0.1, netlist, where, runs, starts))]
     first = secant(points, TARGET)
-    points.append((first, vco_frequency(band, first, netlist, where, runs, levels)))
+    points.append((first, vco_frequency(band, first, netlist, where, runs, starts)))
     vctrl = float(numpy.clip(secant(points, TARGET), 0.55, 1.15))
     return band, vctrl, sorted(points), len(runs), margin
 
 
 # runs in one process
 
-def forced_states(vctrls, netlist, where):
-    """The ring nodes in the forced state and the node voltages of its operating point at each of VCTRLS,
-    from one run."""
+def forced_points(vctrls, netlist, where):
+    """The node voltages of the operating point, the ring in its forced state, at each of VCTRLS, from one run."""
     lines = []
-    for index, vctrl in enumerate(vctrls):
-        names = [f"state{index}_{node}" for node in range(8)]
-        lines += [f"alter vctrl dc = {vctrl:.6g}", "tran 10p 10p"]
-        lines += [f"let {name} = v(xvco.n{node})[0]" for node, name in enumerate(names)]
-        lines += [f"print {' '.join(names)}", "destroy all"]
+    for vctrl in vctrls:
+        lines += [f"alter vctrl dc = {vctrl:.6g}", "tran 10p 10p", "destroy all"]
     body = oscillator_circuit(0, vctrls[0]) + "\n.control\nset num_threads=1\n" + "\n".join(lines) + "\n.endc\n"
     output = sim.run("forced", body, title="ring in its forced state at each control voltage", where=where, netlist=netlist)
-    found = sim.values(output)
     points = output.split("Initial Transient Solution")[1:]
     if len(points) != len(vctrls):
         raise SystemExit(f"loop: {len(points)} operating points for {len(vctrls)} forced states")
-    states = {}
-    for index, vctrl in enumerate(vctrls):
-        levels = [found.get(f"state{index}_{node}") for node in range(8)]
-        if any(level is None for level in levels):
-            raise SystemExit(f"loop: no forced state of the ring at {vctrl} V")
-        states[vctrl] = (levels, fit.operating_point("Initial Transient Solution" + points[index]))
-    return states
+    return {vctrl: fit.operating_point("Initial Transient Solution" + point) for vctrl, point in zip(vctrls, points)}
 
 
 class Held:
     """Oscillator runs at held control voltages in one ngspice session, the band and the voltage set by
-    their sources before each run.
+    their sources before each run. Every run's operating point starts from START, that of the forced state
+    at VCTRL."""
 
-    Every floating band capacitor node starts from FORCED, the forced state at VCTRL, whatever the band
-    and the run's own voltage. A node whose switch is closed is discharged through it within a few hundred
-    picoseconds, before the ring starts; that moved a count of four periods by 2.4e-4 and one of sixteen
-    by 7e-5 at tt. A run 0.075 V from VCTRL ran 1.5e-4 from one started from its own forced state."""
-
-    def __init__(self, vctrl, forced, netlist, where, name):
+    def __init__(self, vctrl, start, netlist, where, name):
         self.vctrl = vctrl
-        levels, start = forced
-        self.conditions = ring_state(15, "xvco", levels) if floating(netlist) else []
-        self.saved = "v(ph0)" + (f" {self.conditions[0].split('=')[0]}" if self.conditions else "")
         self.where, self.name, self.runs = where, name, 0
-        body = "\n".join([oscillator_circuit(0, vctrl), sim.wrap(self.conditions, ".ic") if self.conditions else "",
-                          fit.nodeset(start)])
+        body = "\n".join([oscillator_circuit(0, vctrl), fit.nodeset(start)])
         self.session = sim.Session(name, body, title="oscillator at a held control voltage", where=where, netlist=netlist)
-        self.session.command(f"save {self.saved}")
+        self.session.command("save v(ph0)")
 
     def frequency(self, band, periods, slowest, vctrl=None):
         """Frequency of phase 0 over PERIODS at BAND and VCTRL (the session's own by default), the run long
@@ -348,9 +298,8 @@ class Held:
         for attempt in range(2):
             self.runs += 1
             path = f"{self.name}_{self.runs}.txt"
-            self.session.command(*inputs, f"tran 10p {stop:.6g} 0 {STEP:.6g}", f"wrdata {path} {self.saved}", "destroy all")
-            data = sim.table(self.where / path, ["ph0"] + (["held"] if self.conditions else []))
-            check_start(data, self.conditions, "an oscillator run")
+            self.session.command(*inputs, f"tran 10p {stop:.6g} 0 {STEP:.6g}", f"wrdata {path} v(ph0)", "destroy all")
+            data = sim.table(self.where / path, ["ph0"])
             try:
                 return count_frequency(data["time"], data["ph0"], vdd / 2, periods=periods)
             except measure.MeasureError:

@@ -125,7 +125,7 @@ def checked(name, output):
 
 
 def survey_deck(guess=None):
-    """The oscillator at vmid, the band code stepping through SURVEY; prints the ring's forced state."""
+    """The oscillator at vmid, the band code stepping through SURVEY."""
     circuit = oscillator.oscillator_circuit(SURVEY[0], VMID) + (fit.nodeset(guess) if guess else "")
     switch = SURVEY_SLOTS[0]
     for bit in range(4):
@@ -134,16 +134,13 @@ def survey_deck(guess=None):
         circuit, count = re.subn(rf"(?m)^vband{bit} band{bit}_src 0 .*$", f"vband{bit} band{bit}_src 0 {wave}", circuit)
         if count != 1:
             raise SystemExit(f"phases: {count} sources for band bit {bit}")
-    lets = "\n".join(f"let level{node} = v(xvco.n{node})[0]" for node in range(8))
     stop = sum(SURVEY_SLOTS)
     return circuit + f"""
 .tran 10p {stop:.6g} 0 {SURVEY_STEP:.6g}
 .control
 set num_threads=1
-save {" ".join(f"v({name})" for name in PHASES)} {" ".join(f"v(xvco.n{node})" for node in range(8))}
+save {" ".join(f"v({name})" for name in PHASES)}
 run
-{lets}
-print {" ".join(f"level{node}" for node in range(8))}
 wrdata survey.txt {" ".join(f"v({name})" for name in PHASES)}
 .endc
 """
@@ -164,22 +161,18 @@ def slot_frequency(wave, begin, end):
 
 
 def survey(netlist, where):
-    """Frequencies of the SURVEY codes at vmid, the ring's forced levels and the operating point."""
+    """Frequencies of the SURVEY codes at vmid and the operating point, the ring in its forced state."""
     output = sim.run("survey", survey_deck(), title="band survey at vmid", where=where, netlist=netlist)
     if filter_offset(output) > FILTER_TOLERANCE:
         point = fit.operating_point(output)
         guess = {node: point["xbias.pr"] for node in ("xbias.prm", "xbias.prf")}
         output = checked("survey", sim.run("survey", survey_deck(guess), title="band survey at vmid",
                                            where=where, netlist=netlist))
-    found = sim.values(output)
-    levels = [found.get(f"level{node}") for node in range(8)]
-    if any(level is None for level in levels):
-        raise SystemExit("phases: no forced state of the ring")
     wave = sim.table(where / "survey.txt", PHASES)
     starts = [oscillator.RING_START, SURVEY_SLOTS[0]]
     ends = [SURVEY_SLOTS[0], sum(SURVEY_SLOTS)]
     frequencies = {code: slot_frequency(wave, begin + SURVEY_SETTLE, end) for code, begin, end in zip(SURVEY, starts, ends)}
-    return frequencies, levels, fit.operating_point(output)
+    return frequencies, fit.operating_point(output)
 
 
 def predicted(frequencies):
@@ -221,18 +214,16 @@ def head_frequency(time, wave, level, start=JUDGE_START, periods=HEAD_CYCLES):
 
 # judged run
 
-def phases_deck(band, vctrl, conditions, start):
-    return "\n".join([oscillator.oscillator_circuit(band, vctrl), sim.wrap(conditions, ".ic") if conditions else "",
-                      fit.nodeset(start)])
+def phases_deck(band, vctrl, start):
+    return "\n".join([oscillator.oscillator_circuit(band, vctrl), fit.nodeset(start)])
 
 
-def judged(band, estimate, conditions, start, netlist, where):
+def judged(band, estimate, start, netlist, where):
     """The judged run at the control voltage for TARGET, from runs that start at ESTIMATE in one session.
 
     Returns the control voltage, the run's waves, the (vctrl, frequency) of every run's head, and the
     session's CPU before the kept run and in it."""
-    saved = " ".join(f"v({name})" for name in PHASES) + (f" {conditions[0].split('=')[0]}" if conditions else "")
-    names = PHASES + (["held"] if conditions else [])
+    saved = " ".join(f"v({name})" for name in PHASES)
     stop = JUDGE_START + (CYCLES + 1.5) / TARGET
     # the head as a count of time points, long enough at 0.98 of TARGET. A pause at a time would put a
     # breakpoint there and move every later step of a kept run. ngspice logs the pause as a run without
@@ -240,7 +231,7 @@ def judged(band, estimate, conditions, start, netlist, where):
     pause = math.ceil((JUDGE_START + (HEAD_CYCLES + 1) / (0.98 * TARGET)) / STEP)
     level = sim.corner()["vdd"] / 2
     heads, vctrl = [], estimate
-    with sim.Session("phases", phases_deck(band, estimate, conditions, start), title="eight phases at 800 MHz",
+    with sim.Session("phases", phases_deck(band, estimate, start), title="eight phases at 800 MHz",
                      where=where, netlist=netlist) as session:
         for run in range(SEARCH_RUNS):
             if not 0.55 <= vctrl <= 1.15:
@@ -249,8 +240,7 @@ def judged(band, estimate, conditions, start, netlist, where):
             checked("phases", session.command("delete all", "destroy all", f"alter vctrl dc={vctrl:.6g}", f"save {saved}",
                                               f"stop after {pause}", f"tran 10p {stop:.6g} 0 {STEP:.6g}",
                                               f"wrdata head{run}.txt {saved}"))
-            data = sim.table(where / f"head{run}.txt", names)
-            oscillator.check_start(data, conditions, "a judged run")
+            data = sim.table(where / f"head{run}.txt", PHASES)
             frequency, periods = head_frequency(data["time"], data["ph0"], level)
             heads.append((vctrl, frequency))
             if (periods == HEAD_CYCLES and abs(frequency / TARGET - 1) <= SEARCH_TOLERANCE) or run == SEARCH_RUNS - 1:
@@ -258,7 +248,7 @@ def judged(band, estimate, conditions, start, netlist, where):
             vctrl = next_control(heads)
         session.command("resume", f"wrdata phases.txt {saved}")
         cpu = (before, session.cpu() - before)
-    return vctrl, sim.table(where / "phases.txt", names), heads, cpu
+    return vctrl, sim.table(where / "phases.txt", PHASES), heads, cpu
 
 
 def main():
@@ -269,12 +259,11 @@ def main():
     cpu = {}
     try:
         before = sim.cpu_seconds()
-        frequencies, levels, start = survey(netlist, where)
+        frequencies, start = survey(netlist, where)
         surveyed = sim.cpu_seconds() - before
         line = predicted(frequencies)
         band, _ = oscillator.search(line, TARGET)
-        conditions = oscillator.ring_state(band, "xvco", levels) if oscillator.floating(netlist) else []
-        vctrl, data, heads, (searched, kept) = judged(band, first_control(line(band)), conditions, start, netlist, where)
+        vctrl, data, heads, (searched, kept) = judged(band, first_control(line(band)), start, netlist, where)
         cpu["search"] = surveyed + searched
         cpu["judged"] = kept
         waves = [data[name] for name in PHASES]

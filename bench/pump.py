@@ -248,9 +248,9 @@ def oscillators(netlist, where):
     and the number of runs."""
     folder = where / "ring"
     folder.mkdir(exist_ok=True)
-    states = oscillator.forced_states([VMID], netlist, folder)
+    points = oscillator.forced_points([VMID], netlist, folder)
     found, runs = {}, {}
-    with oscillator.Held(VMID, states[VMID], netlist, folder, "ring") as held:
+    with oscillator.Held(VMID, points[VMID], netlist, folder, "ring") as held:
         def frequency(band, level, periods, slowest):
             if (band, level, periods) not in runs:
                 runs[(band, level, periods)] = held.frequency(band, periods, slowest, level)

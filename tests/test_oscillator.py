@@ -28,24 +28,6 @@ def test_secant_step_on_either_side():
         oscillator.secant([(0.75, 800e6), (0.95, 800e6)], 790e6)
 
 
-def test_ring_state_starts_only_the_open_band_capacitors():
-    levels = [1.3, 1.3, 1.3, 1.3, 0.4, 0.0, 0.0, 0.0]
-    conditions = oscillator.ring_state(0b0101, "xvco", levels)
-    assert len(conditions) == 16
-    assert {item.split(".bk")[1][1] for item in conditions} == {"0", "2"}
-    assert "v(xvco.xring.bk00)=1.148" in conditions and "v(xvco.xring.bk52)=-0.1" in conditions
-    assert "v(xvco.xring.bk40)=0.284" in conditions
-    assert oscillator.ring_state(0, "xvco", levels) == []
-
-
-def test_check_start_refuses_a_dropped_initial_condition():
-    conditions = ["v(xvco.xring.bk00)=1.148"]
-    oscillator.check_start({"held": numpy.array([1.15, 0.3])}, conditions, "run")
-    oscillator.check_start({}, [], "run")
-    with pytest.raises(SystemExit):
-        oscillator.check_start({"held": numpy.array([0.0, 0.3])}, conditions, "run")
-
-
 # band search
 
 def bands(at_vmid_10=790e6, step=1.1):
@@ -88,7 +70,7 @@ def test_preset_counts_again_when_a_decision_is_close(monkeypatch, tmp_path):
     table = bands(799.5e6)
     calls = []
 
-    def frequency(band, vctrl, netlist, where, runs=None, levels=None, periods=oscillator.COUNT_PERIODS):
+    def frequency(band, vctrl, netlist, where, runs=None, points=None, periods=oscillator.COUNT_PERIODS):
         calls.append((band, round(vctrl, 3), periods))
         return table[band] * (1 + 0.6 * (vctrl - oscillator.VMID))
 
@@ -107,34 +89,29 @@ def test_preset_counts_again_when_a_decision_is_close(monkeypatch, tmp_path):
 
 # runs in one process
 
-def forced_output(states):
-    """ngspice output of forced_states: each run's operating point, then its eight levels."""
-    blocks = []
-    for index, levels in enumerate(states):
-        blocks.append(f"Initial Transient Solution\n------\n\nNode  Voltage\n----  -------\nvctrl  {0.8 + 0.1 * index}\nvdd  1.8\n\n")
-        blocks.append("\n".join(f"state{index}_{node} = {level:e}" for node, level in enumerate(levels)) + "\n")
-    return "".join(blocks)
+def forced_output(count):
+    """ngspice output of forced_points: each run's operating point."""
+    return "".join(f"Initial Transient Solution\n------\n\nNode  Voltage\n----  -------\nvctrl  {0.8 + 0.1 * index}\nvdd  1.8\n\n"
+                   for index in range(count))
 
 
-def test_forced_states_reads_each_level_and_its_point(monkeypatch, tmp_path):
-    states = [[1.3] * 4 + [0.4] + [0.0] * 3, [1.4] * 4 + [0.3] + [0.0] * 3]
+def test_forced_points_reads_each_point(monkeypatch, tmp_path):
     decks = []
-    monkeypatch.setattr(oscillator.sim, "run", lambda name, body, **keys: decks.append(body) or forced_output(states))
-    found = oscillator.forced_states([0.8, 0.9], "", tmp_path)
-    assert found[0.8][0] == pytest.approx(states[0]) and found[0.9][0] == pytest.approx(states[1])
-    assert found[0.8][1]["vctrl"] == pytest.approx(0.8) and found[0.9][1]["vctrl"] == pytest.approx(0.9)
+    monkeypatch.setattr(oscillator.sim, "run", lambda name, body, **keys: decks.append(body) or forced_output(2))
+    found = oscillator.forced_points([0.8, 0.9], "", tmp_path)
+    assert found[0.8]["vctrl"] == pytest.approx(0.8) and found[0.9]["vctrl"] == pytest.approx(0.9)
     assert decks[0].index("alter vctrl dc = 0.8") < decks[0].index("alter vctrl dc = 0.9")
+    assert ".ic" not in decks[0]
 
 
-def test_forced_states_refuses_a_missing_level(monkeypatch, tmp_path):
-    states = [[1.3] * 8, [1.4] * 8]
-    output = forced_output(states).replace("state1_5 = ", "other = ")
-    monkeypatch.setattr(oscillator.sim, "run", lambda name, body, **keys: output)
+def test_forced_points_refuses_a_missing_point(monkeypatch, tmp_path):
+    monkeypatch.setattr(oscillator.sim, "run", lambda name, body, **keys: forced_output(1))
     with pytest.raises(SystemExit):
-        oscillator.forced_states([0.8, 0.9], "", tmp_path)
-    monkeypatch.setattr(oscillator.sim, "run", lambda name, body, **keys: forced_output(states[:1]))
-    with pytest.raises(SystemExit):
-        oscillator.forced_states([0.8, 0.9], "", tmp_path)
+        oscillator.forced_points([0.8, 0.9], "", tmp_path)
+    garbled = forced_output(2).replace("vdd  1.8", "vdd  high")
+    monkeypatch.setattr(oscillator.sim, "run", lambda name, body, **keys: garbled)
+    with pytest.raises(oscillator.fit.FitError):
+        oscillator.forced_points([0.8, 0.9], "", tmp_path)
 
 
 RING = ".subckt ring ph0 vss\nXCB00 ph0 bk00 sky130_fd_pr__cap_mim_m3_1 W=2 L=2\n.ends\n"
@@ -156,9 +133,8 @@ class FakeSession:
             frequency = 700e6 if band == 5 else 1.4e9
             time = numpy.arange(0, stop, 5e-12)
             wave = 0.9 + 0.9 * numpy.sin(2 * numpy.pi * frequency * time)
-            held = numpy.full_like(time, float(self.body.split(".ic v(xvco.xring.bk00)=")[1].split()[0]))
             path = [line for line in lines if line.startswith("wrdata")][0].split()[1]
-            numpy.savetxt(self.where / path, numpy.column_stack([time, wave, time, held]))
+            numpy.savetxt(self.where / path, numpy.column_stack([time, wave]))
         return ""
 
     def close(self):
@@ -168,9 +144,8 @@ class FakeSession:
 def test_held_runs_set_the_band_and_size_the_run(monkeypatch, tmp_path):
     FakeSession.commands = []
     monkeypatch.setattr(oscillator.sim, "Session", FakeSession)
-    levels = [1.25 / 0.96 + 0.1 / 0.96] * 8
-    with oscillator.Held(0.85, (levels, {"vctrl": 0.85}), RING, tmp_path, "vmid") as held:
-        assert "v(xvco.xring.bk33)=1.25" in held.session.body and ".nodeset v(vctrl)=0.85" in held.session.body
+    with oscillator.Held(0.85, {"vctrl": 0.85}, RING, tmp_path, "vmid") as held:
+        assert ".nodeset v(vctrl)=0.85" in held.session.body and ".ic" not in held.session.body
         assert held.frequency(5, 4, 650e6) == pytest.approx(700e6, rel=1e-4)
         assert held.frequency(6, 4, 650e6, 0.925) == pytest.approx(1.4e9, rel=1e-4)
     runs = [lines for lines in FakeSession.commands if any(line.startswith("tran") for line in lines)]
@@ -183,7 +158,7 @@ def test_held_runs_set_the_band_and_size_the_run(monkeypatch, tmp_path):
 def test_held_run_too_short_runs_again_longer(monkeypatch, tmp_path):
     FakeSession.commands = []
     monkeypatch.setattr(oscillator.sim, "Session", FakeSession)
-    with oscillator.Held(0.85, ([1.3] * 8, {"vctrl": 0.85}), RING, tmp_path, "vmid") as held:
+    with oscillator.Held(0.85, {"vctrl": 0.85}, RING, tmp_path, "vmid") as held:
         # sized for a ring three times as fast as band 5's
         assert held.frequency(5, 8, 2.1e9) == pytest.approx(700e6, rel=1e-4)
     stops = [float(line.split()[2]) for lines in FakeSession.commands for line in lines if line.startswith("tran")]
@@ -218,3 +193,24 @@ def test_vco_run_too_short_for_its_count_runs_again_longer(monkeypatch, tmp_path
     stops = ring_run(monkeypatch, tmp_path, 1.3e9)
     assert oscillator.vco_frequency(15, 1.15, "", tmp_path, slowest=3e9) == pytest.approx(1.3e9, rel=1e-4)
     assert len(stops) == 2 and stops[1] == pytest.approx(2 * stops[0])
+
+
+def test_vco_run_of_the_transistor_ring_starts_from_its_forced_point(monkeypatch, tmp_path):
+    decks = {}
+
+    def run(name, body, **keys):
+        decks.setdefault(name, []).append(body)
+        if name == "forced":
+            return forced_output(1)
+        time = numpy.arange(0, 40e-9, 5e-12)
+        numpy.savetxt(tmp_path / "oscillator.txt", numpy.column_stack([time, 0.9 + 0.9 * numpy.sin(2 * numpy.pi * 1e9 * time)]))
+        return ""
+
+    monkeypatch.setattr(oscillator.sim, "run", run)
+    monkeypatch.setattr(oscillator.sim, "corner", lambda: {"vdd": 1.8})
+    points = {}
+    oscillator.vco_frequency(15, 0.85, RING, tmp_path, points=points)
+    oscillator.vco_frequency(3, 0.85, RING, tmp_path, points=points)
+    # one forced-state run for both bands at one control voltage, and no initial condition on any node
+    assert len(decks["forced"]) == 1 and list(points) == [0.85]
+    assert all(".nodeset v(vctrl)=0.8" in body and ".ic" not in body for body in decks["vco"])

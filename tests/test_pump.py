@@ -356,9 +356,9 @@ class FakeHeld:
     """oscillator.Held on a table (tuned)."""
     calls = []
 
-    def __init__(self, vctrl, forced, netlist, where, name):
+    def __init__(self, vctrl, start, netlist, where, name):
         self.vctrl = vctrl
-        assert forced == ("state", vctrl)
+        assert start == {"vctrl": vctrl}
 
     def frequency(self, band, periods, slowest, vctrl=None):
         vctrl = self.vctrl if vctrl is None else vctrl
@@ -379,7 +379,7 @@ def tuned(band, vctrl, at_vmid=660e6, step=1.12):
 
 def test_oscillators_bands_locks_and_gains_on_a_known_ring(tmp_path, monkeypatch):
     FakeHeld.calls = []
-    monkeypatch.setattr(pump.oscillator, "forced_states", lambda levels, netlist, where: {level: ("state", level) for level in levels})
+    monkeypatch.setattr(pump.oscillator, "forced_points", lambda vctrls, netlist, where: {vctrl: {"vctrl": vctrl} for vctrl in vctrls})
     monkeypatch.setattr(pump.oscillator, "Held", FakeHeld)
     found, runs = pump.oscillators("", tmp_path)
     for divide, point in found.items():
