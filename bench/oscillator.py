@@ -13,7 +13,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "model")
 import fit  # noqa: E402
 import measure  # noqa: E402
 import sim  # noqa: E402
-from tuning import SOLVER  # noqa: E402
+from tuning import SHUNT, SOLVER  # noqa: E402
 
 # the loop bench's lock point, N = 16 at 50 MHz, is the search's default target
 TARGET = 800e6
@@ -37,10 +37,6 @@ SLOWEST = 0.75 * TARGET
 
 # largest time step, that of the loop bench's ten transistor cycles
 STEP = 25e-12
-
-# the operating point of a ring deck fails at ff without a path from every node; 1 Tohm to vss
-# gives one, and draws under 1 pA from the filter
-SHUNT = "rshunt=1e12"
 
 # every ring deck's operating point starts from that of its forced-state run (.nodeset)
 

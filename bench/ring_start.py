@@ -104,7 +104,7 @@ def case(name, band, state, folder):
     body = [tuning.ring_deck(0.85, [band], [0.0], enable=enable)]
     if state in LATCHED:
         body.append(latched_ic(LATCHED[state]))
-    body.append(f".options {tuning.SOLVER} method=trap")
+    body.append(f".options {tuning.SOLVER} method=trap {tuning.SHUNT}")
     wave, enabled = run_to_start(name, "\n".join(body), held + RUN, STEP, "v(ph0) v(ph4) v(en)", ["ph0", "ph4", "en"], folder)
     return start_time(wave["time"], wave["ph0"] - wave["ph4"], enabled)
 
@@ -116,7 +116,7 @@ def bias_case(band, folder):
     fast = f"vfast fast_src 0 pwl(0 0 10n 0 10.1n {{vdd}} {wait:g} {{vdd}} {wait + 1e-10:g} 0)"
     enable = f"ven en_src 0 pwl(0 0 {wait:g} 0 {wait + 1e-10:g} {{vdd}})"
     body = [tuning.ring_deck(0.85, [band], [0.0], enable=enable, bias=("bias_en_src", "fast_src")), bias_enable, fast,
-            f".options {tuning.SOLVER} method=trap"]
+            f".options {tuning.SOLVER} method=trap {tuning.SHUNT}"]
     wave, enabled = run_to_start("ring_start_bias", "\n".join(body), wait + RUN, BIAS_STEP, "v(ph0) v(ph4) v(en) v(ib_ring)",
                                  ["ph0", "ph4", "en", "vs"], folder)
     return start_time(wave["time"], wave["ph0"] - wave["ph4"], enabled)

@@ -25,6 +25,11 @@ FIXED_CURRENT = float(os.environ.get("RING_IB", "1.0e-3"))
 # ss (doc/notes/ring-bench-time.md); every ring deck takes it from here
 SOLVER = "klu"
 
+# the prescaler's dynamic nodes have no DC path, and at ff an operating point without one can fall back to
+# ngspice's transient one, which leaves the bias's ring filter tens of millivolts from its settled value;
+# 1 Tohm from every node to vss gives each a path and draws under 1 pA from the filter
+SHUNT = "rshunt=1e12"
+
 
 def netlist_text():
     path = os.environ.get("SIGNOFF_NETLIST")
@@ -154,7 +159,7 @@ def sweep(levels, bands, name, folder, periods=None, model_lines=None):
     starts, stop = schedule(bands, periods)
     phases = [f"ph{k}" for k in range(8)]
     saved = " ".join(f"v({node})" for node in phases) + " i(vring) i(vib)"
-    body = [ring_deck(levels[0], bands, starts), f".options {SOLVER} method=trap", ".control", "set num_threads=1", f"save {saved}"]
+    body = [ring_deck(levels[0], bands, starts), f".options {SOLVER} method=trap {SHUNT}", ".control", "set num_threads=1", f"save {saved}"]
     for index, vctrl in enumerate(levels):
         body += [f"alter vvc dc={vctrl}", f"tran {STEP:g} {stop:g} 0 {STEP:g}", f"wrdata level{index}.txt {saved}", "destroy all"]
     body += ["quit", ".endc"]
