@@ -11,7 +11,7 @@ bench/pump_charge.sp with its whole coarse pass over the seven levels took 1.39 
 ## Fix
 
 - The phase error comes from one run of bench/pump_charge.sp with `set central = 1`, the three central offsets of its coarse pass (-60, 0 and +60 ps) after a warm-up cycle, and the whole pass only for a level without a sign change there. The deck runs on KLU, which gave the same offsets and cut its CPU by about 8 % at tt. With `set central = 0` the deck runs and prints as before, as model/fit.py uses it.
-- Every ring run goes to one ngspice session (sim.Session, oscillator.Held), which reads the models once and sets the band and the control voltage by `alter` before each run. One forced-state run at vmid starts every run's floating band capacitor nodes.
+- Every ring run goes to one ngspice session (sim.Session, oscillator.Held), which reads the models once and sets the band and the control voltage by `alter` before each run. One forced-state run at vmid gives the .nodeset that starts every run's operating point.
 - The band search's trials count 4 periods (8 near a threshold), each run lasts for its count at the frequency expected from the codes already run, and the gain comes from the kept band's trial at vmid and one run 0.075 V towards its lock, so 14 or 15 runs at a corner.
 - The ripple runs last 4 reference cycles and compare the last with the one before.
 

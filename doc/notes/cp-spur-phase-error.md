@@ -43,7 +43,7 @@ The first version released rst at 3 ns, before the first rising clock edge. The 
 
 ## Reference spur
 
-For every N the bench finds the band that the band search keeps: ring runs at this corner with the real bias, the eight phase buffers and their lane loads and the prescaler on the tap, at vmid (0.85 V), by successive approximation and then the nearer of the last code and the next faster one (oscillator.search). Every ring run of the bench goes to one ngspice session (oscillator.Held), which sets the band and the control voltage by their sources before each run. Every floating band capacitor node starts from the forced state at vmid, whatever the band and the voltage of the run. Against a run that starts only its own band's open nodes, from its own forced state, that moved a count of four periods by 2.4e-4 at vmid, and a run 0.075 V from vmid by 1.5e-4 (tt, band 9).
+For every N the bench finds the band that the band search keeps: ring runs at this corner with the real bias, the eight phase buffers and their lane loads and the prescaler on the tap, at vmid (0.85 V), by successive approximation and then the nearer of the last code and the next faster one (oscillator.search). Every ring run of the bench goes to one ngspice session (oscillator.Held), which sets the band and the control voltage by their sources before each run. Every run starts from its plain operating point, whose iteration begins at the forced state at vmid (.nodeset). The open band plates are held at their ring nodes (doc/notes/ring-band-plates.md). The figures below were made while those plates floated and every run started them from the forced state at vmid, which moved a count of four periods by 2.4e-4 at vmid against a run that started only its own band's open nodes, and a run 0.075 V from vmid by 1.5e-4 (tt, band 9).
 
 The search's trials count 4 periods from 6 ns, and 8 periods when a decision lies within 0.2 % of its threshold. A four-period count lay within 2.6e-4 of a 32-period one at five control voltages (tt, band 9). Each trial lasts for its count at 0.85 times the frequency expected from the codes already run (the period taken as a line in the code), or the target while fewer than two codes are known, and each run away from vmid at 0.85 times the band's frequency at vmid. The kept band's run at vmid and one more run of that band 0.075 V away on the side of its lock give a straight line, and its crossing of N x 50 MHz gives the lock vctrl and the ring's gain. A lock further than 0.075 V from vmid gets a third run there, and the line through the two outer runs. Against a quadratic through 0.70, 0.85 and 1.00 V counted over 16 periods, the line's gain differs by up to 2.6 % when the lock lies near vmid (ss, N = 12), which moves the spur by 0.23 dB, against a margin of over 50 dB to the limit. The lock vctrl lies within 0.9 mV of the quadratic's.
 

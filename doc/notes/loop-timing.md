@@ -34,7 +34,7 @@ The settling run has no ring, so its step follows the detector's and pump's edge
 | trtol 1, reltol 1e-4 | 400 ps | -32.83 | 0.47 | 107 |
 | trtol 1, reltol 1e-4 | 1 ns | -32.84 | 0.50 | 105 |
 
-The settling run lies within 5 ps of its settled offset after 0.7 us at tt, 0.98 us at ss and 0.8 us at ff, so it runs 1.2 us before its 20 judged cycles. The bench fails unless each of the last 20 cycles lies within 5 ps of their mean offset. A frequency to 0.05 % needs no more than the 16 periods that each oscillator run counts once the floating band capacitors start in their running state (Ten-cycle run off frequency); a 300 ns run of the same deck was checked against them once.
+The settling run lies within 5 ps of its settled offset after 0.7 us at tt, 0.98 us at ss and 0.8 us at ff, so it runs 1.2 us before its 20 judged cycles. The bench fails unless each of the last 20 cycles lies within 5 ps of their mean offset. A frequency to 0.05 % needs no more than the 16 periods that each oscillator run counts once the band plates no longer drift (Ten-cycle run off frequency, and doc/notes/ring-band-plates.md); a 300 ns run of the same deck was checked against them once, with the plates floating and started in their running state.
 
 ## CPU
 

@@ -1,6 +1,6 @@
 # Phases bench CPU time
 
-The phases bench (bench/phases.py) finds the band from one survey run at vmid (codes 0 and 15, 25 ps step), and the control voltage for 800 MHz from the judged circuit itself. Every run after the survey is a judged run in one ngspice session: the ring, its eight buffers with their lane loads and the prescaler, started from the survey's operating point with the floating band plates as before, at 200 points a cycle. Each run pauses after 2389 time points (14.9 ns), which hold the first six periods of ph0 from 6 ns. If those six periods lie within 0.01 % of 800 MHz, the run goes on to the end and its twenty cycles are judged. Otherwise the run is dropped and the next control voltage comes from Newton's step on K_rel, then from the secant of the last two runs. K_rel is read at the control voltage from the control path's 10 mV steps for the corner's process (doc/notes/ring-control-path.md). The first run is aimed from the survey's straight line raised by 0.5 %, because in CI's runs that line read 0.2 to 1.1 % below the judged runs' frequency at vmid.
+The phases bench (bench/phases.py) finds the band from one survey run at vmid (codes 0 and 15, 25 ps step), and the control voltage for 800 MHz from the judged circuit itself. Every run after the survey is a judged run in one ngspice session: the ring, its eight buffers with their lane loads and the prescaler, started from the survey's operating point (the band plates, then floating, started from initial conditions, which are gone now that the plates are held), at 200 points a cycle. Each run pauses after 2389 time points (14.9 ns), which hold the first six periods of ph0 from 6 ns. If those six periods lie within 0.01 % of 800 MHz, the run goes on to the end and its twenty cycles are judged. Otherwise the run is dropped and the next control voltage comes from Newton's step on K_rel, then from the secant of the last two runs. K_rel is read at the control voltage from the control path's 10 mV steps for the corner's process (doc/notes/ring-control-path.md). The first run is aimed from the survey's straight line raised by 0.5 %, because in CI's runs that line read 0.2 to 1.1 % below the judged runs' frequency at vmid.
 
 The pause is a count of time points (`stop after`), not a time, because a stop at a time puts a breakpoint there and moves every later step of a kept run.
 

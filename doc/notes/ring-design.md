@@ -23,7 +23,7 @@ The current drawn by the stages depends on the supply node voltage alone, not on
 
 ## Bands
 
-Each node carries four cap_mim_m3_1 capacitors of 1, 2, 4 and 8 units (unit 2.41 x 2.41 um, about 11.6 fF) from the node (top plate) to an nfet_01v8 switch of 0.84 um per unit to vss. Four inverters in the cell turn band0 to band3 into the switch gates, so a set bit opens its switches. An open switch leaves its capacitor floating in series with the switch junction. The band steps are therefore largest at the fast end, 10.1 % at tt and 11.4 % at ss between codes 14 and 15.
+Each node carries four cap_mim_m3_1 capacitors of 1, 2, 4 and 8 units (unit 2.41 x 2.41 um, about 11.6 fF) from the node (top plate) to an nfet_01v8 switch of 0.84 um per unit to vss. Four inverters in the cell turn band0 to band3 into the switch gates, so a set bit opens its switches. A set bit also closes a minimum nfet_01v8_lvt hold (MH, 0.42/0.15 um) from the capacitor's bottom plate to its own node, so the capacitor carries no charge and the plate never swings below vss (doc/notes/ring-band-plates.md). What stays on the node is the plate's own capacitance and that of the hold. The band steps are therefore largest at the fast end, 10.1 % at tt and 11.4 % at ss between codes 14 and 15 in the design-time bench before the holds. With the holds the tuning bench gives a largest step of 8.5 % at tt and 9.8 % at ss (doc/notes/ring-band-plates.md).
 
 ## Control current
 
