@@ -29,6 +29,11 @@ SOLVER = "klu"
 # the core's own tap dummy, so that every ring deck loads the taps as spice/vco.spice does
 TAP_DUMMY = sim.ROOT / "spice" / "tap_dummy.spice"
 
+# the prescaler's dynamic nodes have no DC path, and at ff an operating point without one can fall back to
+# ngspice's transient one, which leaves the bias's ring filter tens of millivolts from its settled value;
+# 1 Tohm from every node to vss gives each a path and draws under 1 pA from the filter
+SHUNT = "rshunt=1e12"
+
 
 def netlist_text():
     path = os.environ.get("SIGNOFF_NETLIST")
@@ -162,7 +167,7 @@ def sweep(levels, bands, name, folder, periods=None, model_lines=None):
     starts, stop = schedule(bands, periods)
     phases = [f"ph{k}" for k in range(8)]
     saved = " ".join(f"v({node})" for node in phases) + " i(vring) i(vib)"
-    body = [ring_deck(levels[0], bands, starts), f".options {SOLVER} method=trap", ".control", "set num_threads=1", f"save {saved}"]
+    body = [ring_deck(levels[0], bands, starts), f".options {SOLVER} method=trap {SHUNT}", ".control", "set num_threads=1", f"save {saved}"]
     for index, vctrl in enumerate(levels):
         body += [f"alter vvc dc={vctrl}", f"tran {STEP:g} {stop:g} 0 {STEP:g}", f"wrdata level{index}.txt {saved}", "destroy all"]
     body += ["quit", ".endc"]
