@@ -30,7 +30,7 @@ import lock  # noqa: E402
 import measure  # noqa: E402
 import sim  # noqa: E402
 from oscillator import (COUNT_START, NEVER, RING_START, SHUNT, SOLVER, STEP, band_inputs, bias_of,  # noqa: E402
-                        count_frequency, forced_point, lane_loads, leaf_netlist, lifted_runs, logic, preset, ring_kicks,
+                        count_frequency, lane_loads, leaf_netlist, lifted_runs, logic, preset, ring_kicks,
                         ring_lift, subcircuits, transistor_ring, vco_frequency)
 import sv_run  # noqa: E402
 
@@ -270,12 +270,6 @@ xcore ref en fast en_ring cp_en pfd_en preset div_rst band0 band1 band2 band3 b0
 """
 
 
-def core_point(band, vctrl, netlist, where):
-    """The node voltages of the core's operating point, the ring in its forced state and the filter held at VCTRL."""
-    _, internal = filter_capacitors(netlist)
-    return forced_point(loop_circuit(band, 0.0, NEVER), filter_start(vctrl, internal), netlist, where, vco="xcore.xvco")
-
-
 def loop_deck(band, vctrl, netlist, stop, reference_delay, enable, step, extra=(), options=SHUNT, start=None):
     """The core deck; START, the node voltages of the forced-state run, begins its operating point. The bias's
     filter nodes prf and pr are saved where the bias has them."""
@@ -302,12 +296,17 @@ wrdata loop.txt {" ".join(saved)}
     return body, names, [sign for _, sign in probes]
 
 
-def simulate(band, vctrl, netlist, where, stop, reference_delay, enable, name, step, extra=(), options=SHUNT, start=None, lift=None):
-    """A core run and its waves; LIFT (V), if given, starts the bias's filtered ring gate that far above pr
-    (oscillator.ring_lift), from START's pr."""
+def simulate(band, vctrl, netlist, where, stop, reference_delay, enable, name, step, extra=(), options=SHUNT, start=None, lift=None,
+             pr=None):
+    """A core run and its waves; LIFT (V), if given, starts the bias's filtered ring gate that far above PR, the
+    bias's diode node at the operating point (oscillator.ring_lift)."""
     body, names, signs = loop_deck(band, vctrl, netlist, stop, reference_delay, enable, step, extra, options, start)
     bias = bias_of("xcore.xvco", netlist)
-    lines = bias_filter.start_lines(start[f"{bias}.pr"], lift, bias) if lift is not None and bias and start else ""
+    lines = ""
+    if lift is not None and bias:
+        if pr is None:
+            raise SystemExit(f"loop: {name}: no pr for a lifted start of the bias's filter")
+        lines = bias_filter.start_lines(pr, lift, bias)
     where.mkdir(parents=True, exist_ok=True)
     before = sim.cpu_seconds()
     bias_filter.run(name, body, bias, target=lift if lines else 0.0, lines=lines, title="closed loop at N = 16", where=where,
@@ -564,8 +563,13 @@ def control_pole(netlist, band, vctrl, where, given):
     node voltages of that run's operating point (the tuning bench's ring deck in BAND), which start the fit's."""
     if given is not None:
         return (given if given > 0 else None), None
-    pole = control_path.pole(netlist, band, vctrl, where / "control_path")
-    return pole, fit.operating_point((where / "control_path" / "control_path.log").read_text())
+    folder = where / "control_path"
+    # the stepped and the held transients side by side; their CPU counts in this thread's part
+    found, spent = in_parallel({kind: (lambda kind=kind: control_path.transient(netlist, kind, band, vctrl, folder / kind))
+                                for kind in control_path.KINDS})
+    sim.book(sum(spent.values()))
+    pole = control_path.fit_runs(found["held"], found["stepped"])["pole_hz"]
+    return pole, fit.operating_point((folder / "held" / "control_path.log").read_text())
 
 
 def in_parallel(parts):
@@ -604,7 +608,7 @@ def main():
     # band and control voltage
     with sim.ledger() as runs:
         if args.band is None:
-            band, vctrl, points, count, margin, lift, residual = preset(netlist, where)
+            band, vctrl, points, count, margin, lift, residual, pr = preset(netlist, where)
         else:
             band, count, margin = args.band, 0, None
             known, starts, offsets = {}, {}, {}
@@ -613,6 +617,8 @@ def main():
             points = sorted((args.vctrl + delta, at(args.vctrl + delta)) for delta in (-0.1, 0.1, 0.0))
             vctrl = args.vctrl
             lift, residual = ring_lift(ring_kicks(offsets, band), vctrl), kept[0]
+            bias = bias_of("xvco", netlist)
+            pr = starts[round(vctrl, 6)][f"{bias}.pr"] if bias else None
     cpu["search"] = sum(runs)
     slope = numpy.polyfit(*zip(*points), 1)[0]
     expected = float(numpy.interp(vctrl, *zip(*points)))
@@ -622,13 +628,12 @@ def main():
     _, drive = output_stage(netlist)
     probe_stop = DIVIDER_RELEASE + (DIVIDE + 6 + 5) / TARGET + 2e-9
 
+    # the probe's operating point starts the ten cycles'
     def probe_run():
         folder = where / "probe"
-        folder.mkdir(parents=True, exist_ok=True)
-        start = core_point(band, vctrl, netlist, folder) if transistor_ring(netlist) else None
         probe, _ = simulate(band, vctrl, netlist, folder, probe_stop, 0.0, NEVER, "probe", CHECK_STEP,
-                            extra=[f"v(xcore.xdiv.xcount.{drive})", "v(fb_logic)"], start=start, lift=lift)
-        return probe, start
+                            extra=[f"v(xcore.xdiv.xcount.{drive})", "v(fb_logic)"], lift=lift, pr=pr)
+        return probe, fit.operating_point((folder / "probe.log").read_text()) if transistor_ring(netlist) else None
 
     results, spent = in_parallel({"control_path": lambda: control_pole(netlist, band, vctrl, where, args.pole), "probe": probe_run})
     cpu |= spent
@@ -651,7 +656,7 @@ def main():
         delay = (first - (zero + distance) - 50e-12) % (1 / FREF)
         stop = first + (CHECK_CYCLES - 0.5) / FREF + 1e-9
         data, _ = simulate(band, vctrl, netlist, where / name, stop, delay, check_enable, "in_lock", CHECK_STEP, start=start,
-                           lift=lift)
+                           lift=lift, pr=pr)
         found, error, nearest, charge = in_lock(data, check_enable, vdd, zero, pole)
         # the filter's offset from its running value over the first and the last judged cycle
         for key, cycle in (("first", 0), ("last", nearest.size - 1)):

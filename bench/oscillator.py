@@ -182,7 +182,8 @@ def count_frequency(time, wave, level, start=COUNT_START, periods=COUNT_PERIODS)
 def vco_frequency(band, vctrl, netlist, where, runs=None, points=None, periods=COUNT_PERIODS, slowest=SLOWEST, lift=None,
                   offsets=None):
     """Frequency of phase 0 over PERIODS at BAND and a held VCTRL, the run long enough for that count at
-    SLOWEST (Hz); RUNS and POINTS, if given, keep results and forced-state operating points by vctrl.
+    SLOWEST (Hz); RUNS and POINTS, if given, keep results and operating points by vctrl, and the operating
+    point of the nearest vctrl begins each run's.
 
     LIFT (V), if given, starts the bias's filtered ring gate that far above pr (ring_lift), and OFFSETS, if
     given, keeps each run's offset of prf from its running value over the counted periods, by the key of RUNS."""
@@ -192,20 +193,19 @@ def vco_frequency(band, vctrl, netlist, where, runs=None, points=None, periods=C
     vdd = sim.corner()["vdd"]
     if points is None:
         points = {}
-    start = None
-    if transistor_ring(netlist):
-        if key[1] not in points:
-            nearest = min(points, key=lambda known: abs(known - key[1]), default=None)
-            points[key[1]] = forced_point(oscillator_circuit(band, vctrl), [], netlist, where,
-                                          points[nearest] if nearest is not None else None)
-        start = points[key[1]]
+    nearest = min(points, key=lambda known: abs(known - key[1]), default=None)
+    start = points[nearest] if nearest is not None else None
     bias = bias_of("xvco", netlist)
-    lines = bias_filter.start_lines(start[f"{bias}.pr"], lift, bias) if lift is not None and bias and start else ""
+    lines = ""
+    if lift is not None and bias:
+        if start is None:
+            raise SystemExit("loop: no operating point gives pr for a lifted start of the bias's filter")
+        lines = bias_filter.start_lines(start[f"{bias}.pr"], lift, bias)
     saved = ["v(ph0)"] + ([f"v({bias}.prf)", f"v({bias}.pr)"] if bias else [])
     stop = COUNT_START + (periods + 1.5) / slowest
     for attempt in range(2):
-        bias_filter.run("vco", oscillator_deck(band, vctrl, stop, start, saved), bias, target=lift if lines else 0.0, lines=lines,
-                        title="oscillator at a held control voltage", where=where, netlist=netlist)
+        output = bias_filter.run("vco", oscillator_deck(band, vctrl, stop, start, saved), bias, target=lift if lines else 0.0,
+                                 lines=lines, title="oscillator at a held control voltage", where=where, netlist=netlist)
         data = sim.table(where / "oscillator.txt", ["ph0"] + (["prf", "pr"] if bias else []))
         try:
             edges = counted_edges(data["time"], data["ph0"], vdd / 2, periods=periods)
@@ -215,6 +215,9 @@ def vco_frequency(band, vctrl, netlist, where, runs=None, points=None, periods=C
                 raise SystemExit(f"loop: no frequency at band {band}, {vctrl} V")
             stop *= 2
     frequency = periods / (edges[-1] - edges[0])
+    # the run's own operating point starts the next run's nearby
+    if transistor_ring(netlist):
+        points[key[1]] = fit.operating_point(output)
     if runs is not None:
         runs[key] = frequency
     if bias and offsets is not None:
@@ -298,6 +301,7 @@ class Preset(NamedTuple):
     margin: float
     lift: float
     residual: float
+    pr: float
 
 
 def lifted_runs(band, netlist, where, runs, starts, offsets):
@@ -329,7 +333,7 @@ def preset(netlist, where):
     The band's runs count TRIAL_PERIODS, and whole counts when a decision lies within SEARCH_MARGIN.
     The line through runs 0.1 V either side gives a first answer, a third run there a secant step. Those
     three start the bias's filtered ring gate lifted to its running value (ring_lift), as the loop's
-    transistor runs do; LIFT is the one for the control voltage found."""
+    transistor runs do; LIFT is the one for the control voltage found, and PR the bias's diode node."""
     runs, starts, offsets = {}, {}, {}
     for periods in (TRIAL_PERIODS, COUNT_PERIODS):
         band, margin = search(lambda code: vco_frequency(code, VMID, netlist, where, runs, starts, periods, offsets=offsets))
@@ -340,7 +344,9 @@ def preset(netlist, where):
     first = secant(points, TARGET)
     points.append((first, at(first)))
     vctrl = float(numpy.clip(secant(points, TARGET), 0.55, 1.15))
-    return Preset(band, vctrl, sorted(points), len(runs), margin, ring_lift(ring_kicks(offsets, band), vctrl), kept[0])
+    bias = bias_of("xvco", netlist)
+    pr = starts[VMID][f"{bias}.pr"] if bias and VMID in starts else None
+    return Preset(band, vctrl, sorted(points), len(runs), margin, ring_lift(ring_kicks(offsets, band), vctrl), kept[0], pr)
 
 
 # runs in one process

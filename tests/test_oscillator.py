@@ -85,7 +85,7 @@ def test_preset_counts_again_when_a_decision_is_close(monkeypatch, tmp_path):
     table = bands(799.5e6)
     calls = []
     monkeypatch.setattr(oscillator, "vco_frequency", kicked_ring(table, calls))
-    band, vctrl, points, _, margin, lift, residual = oscillator.preset("", tmp_path)
+    band, vctrl, points, _, margin, lift, residual, _ = oscillator.preset("", tmp_path)
     trials = [call for call in calls if call[1] == oscillator.VMID]
     assert {call[2] for call in trials} == {oscillator.TRIAL_PERIODS, oscillator.COUNT_PERIODS}
     assert band == 10 and margin < oscillator.SEARCH_MARGIN
@@ -275,22 +275,24 @@ def test_vco_run_too_short_for_its_count_runs_again_longer(monkeypatch, tmp_path
     assert len(stops) == 2 and stops[1] == pytest.approx(2 * stops[0])
 
 
-def test_vco_run_of_the_transistor_ring_starts_from_its_forced_point(monkeypatch, tmp_path):
-    decks = {}
+def test_vco_runs_of_the_transistor_ring_start_from_the_nearest_operating_point(monkeypatch, tmp_path):
+    decks = []
 
     def run(name, body, **keys):
-        decks.setdefault(name, []).append(body)
-        if name == "forced":
-            return forced_output(1)
+        decks.append(body)
         time = numpy.arange(0, 40e-9, 5e-12)
         numpy.savetxt(tmp_path / "oscillator.txt", numpy.column_stack([time, 0.9 + 0.9 * numpy.sin(2 * numpy.pi * 1e9 * time)]))
-        return ""
+        vctrl = float(body.split("vctrl vctrl 0 ")[1].split()[0])
+        return forced_output(1).replace("vctrl  0.8", f"vctrl  {vctrl}")
 
     monkeypatch.setattr(oscillator.sim, "run", run)
     monkeypatch.setattr(oscillator.sim, "corner", lambda: {"vdd": 1.8})
     points = {}
     oscillator.vco_frequency(15, 0.85, RING, tmp_path, points=points)
-    oscillator.vco_frequency(3, 0.85, RING, tmp_path, points=points)
-    # one forced-state run for both bands at one control voltage, and no initial condition on any node
-    assert len(decks["forced"]) == 1 and list(points) == [0.85]
-    assert all(".nodeset v(vctrl)=0.8" in body and ".ic" not in body for body in decks["vco"])
+    oscillator.vco_frequency(3, 0.95, RING, tmp_path, points=points)
+    oscillator.vco_frequency(3, 0.75, RING, tmp_path, points=points)
+    # the first run finds its own point, each later one starts from the nearest run's, and no node has an
+    # initial condition
+    assert ".nodeset" not in decks[0]
+    assert ".nodeset v(vctrl)=0.85" in decks[1] and ".nodeset v(vctrl)=0.85" in decks[2]
+    assert sorted(points) == [0.75, 0.85, 0.95] and all(".ic" not in body for body in decks)

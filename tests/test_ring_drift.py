@@ -8,21 +8,23 @@ DECK = pathlib.Path(__file__).resolve().parent.parent / "bench" / "ring_drift.sp
 
 
 def measures():
-    """The deck's measure lines, from its label to the print."""
+    """The deck's measure lines, from its label to the end."""
     lines = [line.strip() for line in DECK.read_text().splitlines()]
     first = lines.index("* measures")
-    last = next(index for index in range(first, len(lines)) if lines[index].startswith("print"))
-    return lines[first + 1:last + 1]
+    last = lines.index(".end")
+    return lines[first + 1:last]
 
 
 def run(tmp_path, sources):
-    """The measure lines on SOURCES (ph0 and ph4 of a ring) after a 2.002 us transient; printed values and the output."""
-    deck = "\n".join(["drift measures on known sources", *sources, ".control", "set num_threads=1",
-                      "tran 50p 2.002u 0 50p", *measures(), ".endc", ".end", ""])
+    """The measure lines on SOURCES (ph0 and ph4 of a ring) after a 2.002 us transient, with the deck's own
+    difference of the two; printed values and the output."""
+    difference = next(line for line in DECK.read_text().splitlines() if line.startswith("bring "))
+    deck = "\n".join(["drift measures on known sources", *sources, difference, "rring ring 0 1meg",
+                      ".tran 50p 2.002u 0 50p", *measures(), ".end", ""])
     (tmp_path / "drift.sp").write_text(deck)
     output = subprocess.run(["ngspice", "-b", "drift.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
     text = output.stdout + output.stderr
-    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+_mhz|drift_pct) = (\S+)", text)}, text
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+_mhz|drift_pct)\s*=\s*([-+0-9.eE]+)\s*$", text)}, text
 
 
 def ring(before, after, change=1.2e-6, stop=None):
@@ -65,7 +67,7 @@ def test_steady_ring_reads_no_drift(tmp_path):
 def test_a_ring_that_stops_fails(tmp_path):
     found, text = run(tmp_path, ring(100e6, 100e6, stop=1.0e-6))
     assert "drift_pct" not in found
-    assert re.search(r"(?im)failed|error", text)
+    assert re.search(r"(?m)^drift_pct\s*=\s*failed", text)
 
 
 def test_a_missing_phase_fails(tmp_path):
