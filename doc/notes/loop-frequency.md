@@ -17,7 +17,7 @@ At tt, band 10, the rise from 13 to 86 ns was 0.042 %. The oscillator runs measu
 
 Every ring run of the loop bench then started the floating nodes there. A zero-length run of the same deck gave the ring's nodes in their forced state (en low), and the band nodes of every set bit got the initial condition -0.1 V plus 0.96 times their ring node's level, 0.96 being the measured ratio of their swing to the ring node's. With that start the ss frequency above held at 769.99 MHz within 0.005 % from 12 to 280 ns. The final oscillator deck, run once for 300 ns at the lock point, gave 800.002 MHz at tt (band 11, 0.8122 V) and 800.049 MHz at ss (band 13, 0.9165 V) over its 16 periods from 6 ns, and 799.956 and 799.968 MHz over the 156 periods from 100 ns, 0.006 and 0.010 % apart.
 
-The open plates are now held at their ring nodes by a switch of their own (doc/notes/ring-band-plates.md), so no plate floats. The band_plate_drift row (ring_drift.drift_pct, at most 0.02 %) compares the ring's frequency 0.5 to 0.7 us and 1.8 to 2.0 us after en from a plain operating point, and the held plates moved it by 0.0021 % at most at tt, ss and ff in bands 0 and 15 (`signoff sim signoff/pll.toml ring_drift --corner c`, schematic). The initial conditions are gone. Every ring run starts from its plain operating point, and the forced-state run of each deck only gives the .nodeset that starts the iteration. The loop bench has not been run on the held plates, so the figures under Results are from the floating plates with their initial conditions.
+The open plates are now held at their ring nodes by a switch of their own (doc/notes/ring-band-plates.md), so no plate floats. The band_plate_drift row (ring_drift.drift_pct, at most 0.02 %) compares the ring's frequency 0.5 to 0.7 us and 1.8 to 2.0 us after en from a plain operating point, and the held plates moved it by 0.0021 % at most at tt, ss and ff in bands 0 and 15, against 0.037 to 0.090 % for the floating plates in band 15 (`signoff sim signoff/pll.toml ring_drift --corner c`, schematic). The initial conditions are gone. Every ring run starts from its plain operating point, and the forced-state run of each deck only gives the .nodeset that starts the iteration. The loop bench has not been run on the held plates, so the figures under Results are from the floating plates with their initial conditions.
 
 ## Time step and tap load
 

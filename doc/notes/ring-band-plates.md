@@ -66,7 +66,13 @@ A 30 ps largest step moved the committed ring's drift at tt in band 15 from 0.05
 | ss | 330.288 / 330.281 | 0.00213 | 840.375 / 840.357 | 0.00206 | 844 |
 | ff | 578.890 / 578.887 | 0.00040 | 1239.116 / 1239.120 | 0.00031 | 1186 |
 
-The same deck on the committed ring (floating plates, no initial conditions) gave 0.00050 % in band 0 and 0.0572 % in band 15 at tt (1038.4 to 1039.0 MHz, 805 s), so the row fails there. The ss and ff corners were not run on the committed ring.
+The same deck on the committed ring (floating plates, no initial conditions) fails the row at every corner:
+
+| Corner | band 0 drift_pct | band 15, 0.5-0.7 / 1.8-2.0 us (MHz) | band 15 drift_pct |
+|---|---|---|---|
+| tt | 0.00050 | 1038.4 / 1039.0 | 0.0572 |
+| ss | 0.00240 | 859.085 / 859.858 | 0.0900 |
+| ff | 0.00010 | 1267.953 / 1268.418 | 0.0367 |
 
 The bench takes 14 to 20 minutes of CPU a corner, so it carries minutes = 45. Most of it is the 2 us that the row asks for in each band at about 60 time points a period.
 
