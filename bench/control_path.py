@@ -51,7 +51,7 @@ def deck(band, vctrl, netlist=None, start="", kinds=KINDS, after=AFTER):
                "held": f"0 {vctrl:.6g} {STEP_AT:.6g} {vctrl:.6g} {STEP_AT + EDGE:.6g} {vctrl:.6g}"}
     lines = [f"vvc vc_src 0 pwl({sources[kinds[0]]})" if line.startswith("vvc ") else line for line in lines]
     saved = " ".join(f"v({name})" for name in SAVED)
-    lines += [".options method=trap", ".control", "set num_threads=1"]
+    lines += [f".options method=trap {tuning.SHUNT}", ".control", "set num_threads=1"]
     for index, kind in enumerate(kinds):
         if index:
             lines += ["destroy all", f"alter @vvc[pwl] = [ {sources[kind]} ]"]

@@ -199,7 +199,7 @@ def kick_run(band, vctrl, period, point, where, run=0):
     times, signs = kick_times(period, run)
     stop = times[-1] + (KICK_SPACING + 1) * period
     saved = " ".join(f"v(ph{k})" for k in range(8)) + " v(ib_ring)"
-    body = "\n".join([tuning.ring_deck(vctrl, [band], [0.0]), fit.nodeset(point), kick_source(times, signs), ".options method=trap",
+    body = "\n".join([tuning.ring_deck(vctrl, [band], [0.0]), fit.nodeset(point), kick_source(times, signs), f".options method=trap {tuning.SHUNT}",
                       ".control", "set num_threads=1", f"tran {STEP:g} {stop:.6g} 0 {STEP:g}", f"wrdata kicks.txt {saved}",
                       "quit", ".endc"])
     where.mkdir(parents=True, exist_ok=True)

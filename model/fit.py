@@ -235,7 +235,7 @@ def ring_deck(levels, reference, bands=BANDS, point=None, slots=FULL):
     first = level_bands(bands, levels[0])
     body = [tuning.ring_deck(levels[0], first, schedules[0][0])] + ([nodeset(point)] if point else [])
     # KLU gives the sparse solver's results to round-off in about 40 % less CPU on these decks
-    body += [f".options {tuning.SOLVER} method=trap", ".control", "set num_threads=1"]
+    body += [f".options {tuning.SOLVER} method=trap {tuning.SHUNT}", ".control", "set num_threads=1"]
     saved = " ".join(f"v(ph{k})" for k in range(8)) + " v(en)"
     for index, (level, (starts, stop, step)) in enumerate(zip(levels, schedules)):
         these = level_bands(bands, level)
