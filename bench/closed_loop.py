@@ -608,7 +608,7 @@ def main():
     # band and control voltage
     with sim.ledger() as runs:
         if args.band is None:
-            band, vctrl, points, count, margin, lift, residual, pr = preset(netlist, where)
+            band, vctrl, points, count, margin, lift, residual, ring_start = preset(netlist, where)
         else:
             band, count, margin = args.band, 0, None
             known, starts, offsets = {}, {}, {}
@@ -617,8 +617,7 @@ def main():
             points = sorted((args.vctrl + delta, at(args.vctrl + delta)) for delta in (-0.1, 0.1, 0.0))
             vctrl = args.vctrl
             lift, residual = ring_lift(ring_kicks(offsets, band), vctrl), kept[0]
-            bias = bias_of("xvco", netlist)
-            pr = starts[round(vctrl, 6)][f"{bias}.pr"] if bias else None
+            ring_start = starts.get(round(vctrl, 6))
     cpu["search"] = sum(runs)
     slope = numpy.polyfit(*zip(*points), 1)[0]
     expected = float(numpy.interp(vctrl, *zip(*points)))
@@ -628,11 +627,15 @@ def main():
     _, drive = output_stage(netlist)
     probe_stop = DIVIDER_RELEASE + (DIVIDE + 6 + 5) / TARGET + 2e-9
 
-    # the probe's operating point starts the ten cycles'
+    # the oscillator run's operating point starts the probe's ring and bias, and the probe's starts the ten cycles'
+    core_start = {f"xcore.{node}": value for node, value in (ring_start or {}).items() if node.startswith(("xvco.", "xbias."))}
+    bias = bias_of("xcore.xvco", netlist)
+    pr = core_start.get(f"{bias}.pr") if bias else None
+
     def probe_run():
         folder = where / "probe"
         probe, _ = simulate(band, vctrl, netlist, folder, probe_stop, 0.0, NEVER, "probe", CHECK_STEP,
-                            extra=[f"v(xcore.xdiv.xcount.{drive})", "v(fb_logic)"], lift=lift, pr=pr)
+                            extra=[f"v(xcore.xdiv.xcount.{drive})", "v(fb_logic)"], start=core_start or None, lift=lift, pr=pr)
         return probe, fit.operating_point((folder / "probe.log").read_text()) if transistor_ring(netlist) else None
 
     results, spent = in_parallel({"control_path": lambda: control_pole(netlist, band, vctrl, where, args.pole), "probe": probe_run})

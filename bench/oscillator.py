@@ -301,7 +301,7 @@ class Preset(NamedTuple):
     margin: float
     lift: float
     residual: float
-    pr: float
+    start: dict
 
 
 def lifted_runs(band, netlist, where, runs, starts, offsets):
@@ -333,7 +333,8 @@ def preset(netlist, where):
     The band's runs count TRIAL_PERIODS, and whole counts when a decision lies within SEARCH_MARGIN.
     The line through runs 0.1 V either side gives a first answer, a third run there a secant step. Those
     three start the bias's filtered ring gate lifted to its running value (ring_lift), as the loop's
-    transistor runs do; LIFT is the one for the control voltage found, and PR the bias's diode node."""
+    transistor runs do; LIFT is the one for the control voltage found, and START the operating point of the
+    run nearest to it."""
     runs, starts, offsets = {}, {}, {}
     for periods in (TRIAL_PERIODS, COUNT_PERIODS):
         band, margin = search(lambda code: vco_frequency(code, VMID, netlist, where, runs, starts, periods, offsets=offsets))
@@ -344,9 +345,9 @@ def preset(netlist, where):
     first = secant(points, TARGET)
     points.append((first, at(first)))
     vctrl = float(numpy.clip(secant(points, TARGET), 0.55, 1.15))
-    bias = bias_of("xvco", netlist)
-    pr = starts[VMID][f"{bias}.pr"] if bias and VMID in starts else None
-    return Preset(band, vctrl, sorted(points), len(runs), margin, ring_lift(ring_kicks(offsets, band), vctrl), kept[0], pr)
+    nearest = min(starts, key=lambda known: abs(known - vctrl), default=None)
+    return Preset(band, vctrl, sorted(points), len(runs), margin, ring_lift(ring_kicks(offsets, band), vctrl), kept[0],
+                  starts.get(nearest))
 
 
 # runs in one process

@@ -4,7 +4,8 @@ Design review
 The plan was read by reviewers who had only the specification and the plan, and each
 finding below rests on a worked case. A second reading of the plan added S1 to S4, and a
 reading after the first transistor loop added R14 to R18, and a reading of the as-built
-netlists after the logic and the corners added R19 to R24. Findings on parts that are not
+netlists after the logic and the corners added R19 to R24, and a reading of the repaired
+blocks against the rest of the loop added R25 to R27. Findings on parts that are not
 built yet name the part that will cover them, and stand in signoff/pending until that part
 exists.
 
@@ -270,14 +271,19 @@ exists.
      - A band plate whose switch is open floats: the ring node's swing pulls it about
        0.5 V below vss, forward-biasing the switch's junction, and it settles over tens of
        microseconds. The ring drifts +0.16 % in its first 0.36 us, so the band search's
-       1 us trials count another ring than the one that locks; the benches hide it with
+       1 us trials count another ring than the one that locks; the benches hid it with
        initial conditions.
      - medium-high
-     - Each open plate held at a defined voltage through a high impedance (about
-       0.5 Mohm to vmid). Not built yet (signoff/pending, band_plates).
-     - A row of the project's own: the ring's frequency over 0.5 to 0.7 us and 1.8 to
-       2.0 us after en within 0.02 %, from a plain operating point, bands 0 and 15, every
-       corner.
+     - Each plate has a hold of its own, a minimum nfet_01v8_lvt from the plate to its
+       ring node gated by the band bit: a set bit opens the switch to vss and joins the
+       capacitor's plates, a clear bit closes the switch and opens the hold. A resistor
+       was not used: 0.5 Mohm to vmid from 32 plates pulls vmid's 5.5 kohm divider by
+       about 0.3 V, 250 kohm to the plate's own node draws 83 uA in band 0, and the kit's
+       res_xhigh_po took 57 % more CPU (doc/notes/ring-band-plates.md). The benches'
+       initial conditions on the plates are gone.
+     - Drift row of the project's own, band_plate_drift (bench/ring_drift.sp, bands 0
+       and 15 a run each, from a plain operating point): {DRIFT}. The floating plates
+       missed it in band 15 at every corner (0.057, 0.090 and 0.037 %).
    * - R23
      - The model's detector and pump delivered I times the pulse width with equal delays,
        so the loop's ten-cycle comparison rested on two static offsets found apart and on
@@ -303,3 +309,50 @@ exists.
      - Lower the amplifier's input-referred noise: more tail current, longer loads and
        mirrors, a smaller output mirror ratio. Not built yet (signoff/pending, vtoi_noise).
      - Jitter bench, share by source at every corner.
+   * - R25
+     - pll_ctrl clocks its feedback counter, reference monitor and three synchronizers on
+       fb, and the only fb was the detector's, from the counters' buffer sized for about
+       18 fF. Joined as drawn, the logic's clock root and route (30 fF or more) slow the
+       detector's edge towards the former NOR's 153 to 183 ps, about 20 ps of static phase
+       error at tt and 30 ps at ss.
+     - high
+     - The counters drive fb (detector only) and fb_logic from buffers of their own:
+       fb_nor drives a minimum inverter and a 4.0/2.0 um one into fb_logic beside the fb
+       chain. pll_core has an fb_logic port, and the models clock pll_ctrl on fb_logic.
+       The pump and loop benches load fb_logic with a sky130_fd_sc_hd__clkbuf_4 input and
+       50 fF of route, and their copy of the counters' output stage carries the branch
+       (doc/notes/divider-fb-logic.md).
+     - Pump and loop benches print fb's 20 to 80 % rise at the detector ({FBRISE}).
+       With and without the fb_logic load, in design runs of the pump bench, the rise
+       moved by at most 0.01 ps and the static phase error by at most 0.06 ps at every
+       corner.
+   * - R26
+     - The ten transistor cycles drifted by 5.3, 10.0 and 11.5 ps at tt, ss and ff that
+       their control voltage did not explain, and the comparison's floor stood at 3.19,
+       5.15 and 6.69 % of the step. At ff with passives high the tuning bench's operating
+       point fell back to ngspice's transient one, and band 15 read 1058 MHz at 1.15 V
+       against 1250 MHz, with nothing printed.
+     - medium
+     - Every ring bench reads the ring gate filter (prf against pr) at each operating
+       point, runs a start over 1 mV again with prf at pr, and fails if it is still over
+       (bench/bias_filter.py). The ring's start itself pulls prf 0.8 to 1 mV below pr,
+       through the mirror's gate-drain capacitance, and that kick decays over some 6 us;
+       the loop bench starts prf lifted by the kick measured at each control voltage, so
+       that it sits at its running value, and prints its offset at the first and last
+       judged cycle (doc/notes/bias-filter-start.md). The floating plates are held (R22).
+     - Loop bench: {R26LOOP}. Tuning bench at ff with passives high: band 15 at 1.15 V
+       1249.4 MHz and overlap 30.99 % after one rerun from a start 54.08 mV off
+       (``python3 bench/crossings.py --crossing ff_passives_high --bench tuning``).
+   * - R27
+     - Claims that the netlists did not bear out: seven tap dummies of 1.95 um of gate
+       against the prescaler's 10.1 um clock input, where the plan says gate for gate; the
+       pump note's sink width and dummy places; the pump's spur and mismatch tables from
+       the pump before its repairs; units said to be four times larger that are 2.25 and
+       3.5 times by gate area.
+     - low
+     - spice/tap_dummy.spice holds the prescaler's four clock devices, three of each,
+       for taps 1 to 7 and for every bench that builds the ring's loads. The pump notes,
+       the spur note's tables and the README were brought to cells/cp.sch (sink units
+       W 3.5 um, dummies on replica_up and replica_down).
+     - Phases bench nominal: {PHASES}. Pump bench nominal on the committed pump
+       (doc/notes/cp-spur-phase-error.md).

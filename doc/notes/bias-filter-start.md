@@ -37,7 +37,24 @@ A session (the start-up bench's paused runs, the phases bench's judged runs, the
 
 Every bench that prints figures also prints `bias_filter_offset_mv`, the largest offset that a kept run started from, `bias_filter_reruns`, and a comment line for each run made again with the offset it started from. The control-path bench prints them too.
 
-The loop bench's own decks (the probe, the ten cycles, the settling run and the zero-charge run, made by closed_loop.simulate and zero_charge) are not checked here. Their output can be passed to `bias_filter.check(name, output, "xcore.xbias")`, or the run wrapped in `bias_filter.settled(name, attempt, "xcore.xbias")` where ATTEMPT(lines) makes the run with the `.ic` lines added. The jitter bench's .noise runs hold the ring's nodes and its supply node with sources and take a DC operating point that prints no node voltages, so they are not checked either.
+The loop bench's core runs (the probe, the ten cycles and the settling run, made by closed_loop.simulate) are checked the same way against the start they set on purpose (below). The zero-charge run has no ring. The jitter bench's .noise runs hold the ring's nodes and its supply node with sources and take a DC operating point that prints no node voltages, so they are not checked.
+
+## The ring's start
+
+A converged operating point puts prf at pr with the ring in its forced state (en low). When en rises the ring draws its running current, its supply node ib_ring falls by 40 to 60 mV, and the gate-drain capacitance of M25 carries about 1.6 % of that step onto prf. prf then runs about 0.9 mV below pr and creeps back through the filter over some 6 us. The ring runs 0.3 % fast at first and slows as the kick decays.
+
+An open-loop run of the loop bench's core at tt (band 12, 0.8375 V, the pump enabled and the detector held reset, 600 ns, the ten cycles' deck with the detector's enable held low; design runs, not in the tree) shows it:
+
+| Start | prf less pr, 10 ns after en (mV) | the same at 490 ns (mV) | ring at 10 ns (MHz) | ring at 490 ns (MHz) |
+|---|---|---|---|---|
+| prf at pr | -0.965 | -0.887 | 802.61 | 802.38 |
+| prf 0.968 mV above pr | -0.001 | -0.002 | 800.03 | 799.98 |
+
+The first row's 0.23 MHz over 480 ns is 0.0125 % of frequency over the ten cycles' 200 ns, about 12 ps of offset that the control voltage does not explain. With prf lifted by the kick the ring holds within the run's own resolution (0.005 % over 40 ns). The same kick read -0.92, -0.80 and -0.87 mV at tt, ss and ff with tt's band and control voltage.
+
+The other ring benches keep the kick. It stays within the 1 mV tolerance at every corner, and each of their figures is taken within a few hundred nanoseconds of the start, where the kick has not moved.
+
+The loop bench cannot. Its oscillator runs at vmid for the band search start plain and give the kick: the mean of prf less pr over their counted periods (bias_filter.running). The runs for the control voltage, the probe and the ten cycles then start prf lifted by the kick at their own control voltage, taken on the line through the nearest two kicks measured in the chosen band (oscillator.ring_lift), because the kick moves by about 0.3 mV over 0.1 V of vctrl. The operating point is checked against that lift. A run left more than 0.1 mV from its running value over its counted periods is made again with its lift corrected by that offset, and fails a second time. 0.1 mV moves the ring current by about 0.06 %, and its decay over the ten cycles moves the offset by under 0.5 ps. The bench prints the lift (bias_filter_lift_mv), the largest offset of the kept oscillator runs (bias_filter_search_mv), the probe's (bias_filter_probe_mv) and the ten cycles' over their first and last judged cycle (bias_filter_running_first_mv and bias_filter_running_last_mv), each from prf's running value, and fails over 0.1 mV.
 
 ## Runs
 
