@@ -50,7 +50,9 @@ xl7 ph7 0 0 vlane vlane lane7 sky130_fd_sc_hd__clkbuf_4
 bring ring 0 v = v(ph0) - v(ph4)
 rring ring 0 1meg
 
-.options klu method=trap
+* the figure is the change between two windows of one run, which a reltol of 3e-3 moves by under
+* 0.0002 % (0.3 us of band 15 at ff, design run), and it takes 40 % less cpu than the default
+.options klu method=trap reltol=3e-3
 .tran 10p 2.002u 0 15p
 
 * measures

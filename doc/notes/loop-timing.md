@@ -11,15 +11,15 @@ The whole transistor loop is no longer a mode of the bench.
 
 | Part | Runs | Length |
 |---|---|---|
-| search | forced-state runs, then 7 oscillator runs (four search trials, the next faster code, 0.1 V either side, one at the straight line's answer) and one secant step | the search's trials and the next faster code 8 periods, the control-voltage runs 16 periods, from 6 ns at a 25 ps largest step |
-| control path | bench/control_path.py: a 10 mV step on the ring at the control voltage, and the same run without it | 59 ns each |
+| search | 7 oscillator runs (four search trials, the next faster code, 0.1 V either side, one at the straight line's answer) and one secant step; a control-voltage run whose ring gate filter runs over 0.1 mV from its running value is made again (doc/notes/bias-filter-start.md) | the search's trials and the next faster code 8 periods, the control-voltage runs 16 periods, from 6 ns at a 25 ps largest step |
+| control path | bench/control_path.py: a 10 mV step on the ring at the control voltage, and the same run without it, side by side | 59 ns each |
 | probe | the whole core, detector held reset, to the fall of the first feedback pulse | about 56 ns at 25 ps |
 | zero charge | bias, detector and pump on transistors, eleven reference cycles, at tight numerics and again at the ten cycles' own | 226 ns each |
 | settling | fitted oscillator and divider, 1 ns late start, 1.2 us to settle and 20 judged cycles | 1.62 us, tight truncation error, 1 ns largest step |
 | check | the whole core, ten reference cycles in lock, 200 ps from the zero-charge offset | about 234 ns at 25 ps |
 | fit | model/fit.py's `fit_band` in the loop's band: the band's ring at seven control levels, pump sweeps and tail, the detector's coarse pass, divider, bias, port, and the charge deck at 0.55, 0.85 and 1.15 V and the loop's control voltage | seven ring transients of about 15 to 20 ns, four charge levels of 16 reference cycles, the full fit's other runs |
 
-After the search, the control path and the probe run side by side, and then two threads, each with its own folders and one ngspice run at a time: the tight zero-charge run and the ten cycles; and the settling run, the zero-charge run at the ten cycles' numerics and the fit, which take about as long. With a third thread for the fit, the clean-clone CI of commit 1e04853 took 1183 s of wall time for the bench at ff against 1455 s of its CPU: every core was busy then, so the third thread gained little and loaded the machine more. Each part's CPU is that of its own ngspice runs (bench/sim.py reaps each run with wait4), and cpu_s is the whole bench's.
+After the search, the control path's two transients and the probe run side by side, and then three threads, each with its own folders and one ngspice run at a time: the tight zero-charge run and the ten cycles; the settling run and the zero-charge run at the ten cycles' numerics; and the fit. The ten cycles set the bench's wall time, and the fit no longer waits for the settling run. Each part's CPU is that of its own ngspice runs (bench/sim.py reaps each run with wait4), and cpu_s is the whole bench's.
 | model | the real-number models in Icarus, started from each run's state (Model agreement in the loop bench) | a few short runs to trim the ring, 200 cycles for the static offset and the compared cycles, for each run |
 
 The settling run has no ring, so its step follows the detector's and pump's edges. At the default truncation error the settled offset moved with the largest step, so the run uses trtol 1 and reltol 1e-4 and a 1 ns largest step. Design runs of the tt settling deck (1.44 us, CPU from `time ngspice -b`):
@@ -59,7 +59,7 @@ The same bench alone on the machine took 908 s of CPU at ff (`signoff sim signof
 Earlier, before the models carried the measured charge, three changes took ff from 1174 to 1306 s on loaded runs down to 812 s:
 
 - Every ring deck and core deck uses the KLU solver, which takes about 40 % less CPU than ngspice's default sparse solver on these decks. The settling run's lock error moved by under 0.04 ps (32.95 to 32.92 ps at tt), the zero-charge offsets by under 0.05 ps, and the ten cycles' drift, which depends on the run's numerics, from 0.96, -4.78 and 14.70 ps to 5.04, -0.18 and 4.13 ps at tt, ss and ff.
-- At ff each operating point of a ring deck converges only through gmin stepping and took about 20 s (Ring decks without an operating point at ff). The operating point of one run now starts the next like run's iteration through .nodeset lines: each forced-state run starts from the one nearest in control voltage, each oscillator run from its own forced-state run, the probe and the ten cycles from the core's forced-state run, and the fit's ring deck from the control path's run in the same band. A nodeset only starts the iteration; the operating point found is the circuit's own.
+- At ff each operating point of a ring deck converges only through gmin stepping and took about 20 s (Ring decks without an operating point at ff). The operating point of one run now starts the next like run's iteration through .nodeset lines: each oscillator run starts from the one nearest in control voltage, the probe's ring and bias from the oscillator run nearest the loop's control voltage, the ten cycles from the probe, and the fit's ring deck from the control path's run in the same band. A nodeset only starts the iteration; the operating point found is the circuit's own. The forced-state runs that once gave these points, and the initial conditions of the floating band plates, are gone with the plates' holds.
 - The band search's trials and the next faster code count 8 periods instead of 16, since they only decide a band. The bench prints search_margin_pct, the least distance of a trial from the target or between the final two codes' distances to it, and counts every trial again over 16 periods when it is under 0.2 %. It read 2.01, 2.20 and 1.32 % at tt, ss and ff. The three runs that set the control voltage still count 16 periods.
 
 At that time the ff total lay 388 s under the 1200 s allowed. Of the fit, the ring takes 37 to 43 s and the detector's coarse pass 29 to 34 s. The full fit (450 to 550 s) would bring ff to about 1250 s, so the bench fits the loop's band alone, takes the control path's pole from its own run and the detector's window from the coarse pass (Fitted parameters of the real-number models, One band).
