@@ -25,8 +25,8 @@ exists.
      - high
      - Each count is made by a counter clocked by fb, with a synchronised window enable
        and a synchronised done. fb is an asynchronous clock in the flow.
-     - Logic bench (``python3 bench/logic.py``), cases r1_count_0.50 to r1_count_2.00
-       (counts 32, 63-64, 64-65, 96 and 128, each within 1) and r1_offset_-200ps to
+     - Logic bench (``python3 bench/logic.py``), cases ``r1_count_0.50`` to ``r1_count_2.00``
+       (counts 32, 63-64, 64-65, 96 and 128, each within 1) and ``r1_offset_-200ps`` to
        r1_offset_200ps (lock with the feedback offset swept).
    * - R2
      - The search decides at vmid while the band plan counts on the whole window, so at
@@ -282,7 +282,8 @@ exists.
        res_xhigh_po took 57 % more CPU (doc/notes/ring-band-plates.md). The benches'
        initial conditions on the plates are gone.
      - Drift row of the project's own, band_plate_drift (bench/ring_drift.sp, bands 0
-       and 15 a run each, from a plain operating point): {DRIFT}. The floating plates
+       and 15 a run each, from a plain operating point): 0.00053 and 0.00046 % at tt, 0.0021 and 0.0019 % at ss, 0.00004 and 0.00032 %
+       at ff (bands 0 and 15) against 0.02 %, in the clean-clone CI of commit 972904b. The floating plates
        missed it in band 15 at every corner (0.057, 0.090 and 0.037 %).
    * - R23
      - The model's detector and pump delivered I times the pulse width with equal delays,
@@ -322,7 +323,10 @@ exists.
        The pump and loop benches load fb_logic with a sky130_fd_sc_hd__clkbuf_4 input and
        50 fF of route, and their copy of the counters' output stage carries the branch
        (doc/notes/divider-fb-logic.md).
-     - Pump and loop benches print fb's 20 to 80 % rise at the detector ({FBRISE}).
+     - Pump and loop benches print fb's 20 to 80 % rise at the detector (45.6, 53.7 and 39.6 ps in the pump bench and 45.2, 52.8 and 35.8 ps in the loop
+       bench's probe at tt, ss and ff; static phase error 11.1, 11.4 and 9.4 ps nominal and
+       at most 22.1, 25.6 and 17.6 ps over eight mismatch samples, clean-clone CI of commit
+       972904b).
        With and without the fb_logic load, in design runs of the pump bench, the rise
        moved by at most 0.01 ps and the static phase error by at most 0.06 ps at every
        corner.
@@ -340,7 +344,10 @@ exists.
        the loop bench starts prf lifted by the kick measured at each control voltage, so
        that it sits at its running value, and prints its offset at the first and last
        judged cycle (doc/notes/bias-filter-start.md). The floating plates are held (R22).
-     - Loop bench: {R26LOOP}. Tuning bench at ff with passives high: band 15 at 1.15 V
+     - Loop bench: prf's offset from its running value at the first judged cycle 0.012, 0.0001
+       and 0.012 mV at tt, ss and ff, the ten cycles' drift -1.3, -1.0 and 3.6 ps, their
+       floor 0.98, 0.66 and 2.62 % and model_error_pct 1.65, 0.82 and 1.28 % (settling
+       run 3.07, 1.55 and 3.62 %), clean-clone CI of commit 972904b. Tuning bench at ff with passives high: band 15 at 1.15 V
        1249.4 MHz and overlap 30.99 % after one rerun from a start 54.08 mV off
        (``python3 bench/crossings.py --crossing ff_passives_high --bench tuning``).
    * - R27
@@ -354,5 +361,6 @@ exists.
        for taps 1 to 7 and for every bench that builds the ring's loads. The pump notes,
        the spur note's tables and the README were brought to cells/cp.sch (sink units
        W 3.5 um, dummies on replica_up and replica_down).
-     - Phases bench nominal: {PHASES}. Pump bench nominal on the committed pump
+     - Phases bench nominal: spacing error 0.10, 0.15 and 0.11 ps at tt, ss and ff, at most 4.07, 4.51 and
+       3.63 ps over eight mismatch samples (clean-clone CI of commit 972904b). Pump bench nominal on the committed pump
        (doc/notes/cp-spur-phase-error.md).

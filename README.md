@@ -7,8 +7,8 @@ clk_ref ──► pfd ─► cp ─► loop_filter ─► vctrl ─► ring (4 d
              ▲  └─► pe (phase window)                    │ eight ring nodes
              fb                                          ▼
           counters ◄── prescaler 4/5 ◄── tap ◄── phase_buffer x8 ──► ph[7:0] to the lanes
-             ▲ b, a, rst
-pll_ctrl: APB registers (pclk) | sequencer, band search, lock detector (clk_ref) | counters, reference monitor (fb)
+             ▲ b, a, rst  └─► fb_logic (the logic's feedback clock)
+pll_ctrl: APB registers (pclk) | sequencer, band search, lock detector (clk_ref) | counters, reference monitor (fb_logic)
 bias ──► ib_cp, ib_ring, vmid (shared by pump and ring)
 ```
 
@@ -20,85 +20,87 @@ Every analog block also has a real-number SystemVerilog model (model/sv/), whose
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/pll.toml` of one .ci/run on a clean clone of commit ddba6e1, with an empty HOME (`signoff sim signoff/pll.toml BENCH --corner CORNER` reproduces one). The transistor rows are from the schematics, simulated in ngspice with junction areas and estimated wire loads. No drawn block enters them. The model rows are from the real-number models fitted to the schematics at that corner. The jitter row is an estimate from simulated sensitivities and device noise. The corners are tt (1.8 V, 27 C), ss (1.71 V, 105 C, passives high) and ff (1.89 V, -40 C, passives low).
+Every figure below comes from the `signoff run signoff/pll.toml` of one .ci/run on a clean clone of commit 972904b, with an empty HOME (`signoff sim signoff/pll.toml BENCH --corner CORNER` reproduces one). The transistor rows are from the schematics, simulated in ngspice with junction areas and estimated wire loads. No drawn block enters them. The model rows are from the real-number models fitted to the schematics at that corner. The jitter row is an estimate from simulated sensitivities and device noise. The corners are tt (1.8 V, 27 C), ss (1.71 V, 105 C, passives high) and ff (1.89 V, -40 C, passives low).
 
 | Figure | Limit | tt | ss | ff | Bench and source |
 |---|---|---|---|---|---|
-| Lowest frequency that the bands reach in the control window (MHz) | at most 600 | 347.5 | 265.8 | 459.0 | tuning, schematic |
-| Highest frequency that the bands reach in the control window (MHz) | at least 800 | 1221.2 | 1001.8 | 1495.7 | tuning, schematic |
-| Smallest overlap of adjacent bands (%) | at least 5 | 29.6 | 27.1 | 31.7 | tuning, schematic |
+| Lowest frequency that the bands reach in the control window (MHz) | at most 600 | 346.2 | 264.8 | 457.3 | tuning, schematic |
+| Highest frequency that the bands reach in the control window (MHz) | at least 800 | 1197.8 | 983.4 | 1465.6 | tuning, schematic |
+| Smallest overlap of adjacent bands (%) | at least 5 | 30.3 | 27.8 | 32.4 | tuning, schematic |
 | Wrong divided periods, N = 12 to 16, at 1.1 times the fastest ring (periods) | 0 | 0 | 0 | 0 | divider, schematic |
-| Ring start from en, both latched states and the bias's power-up, bands 0 and 15 (ns), the project's own row | at most 20 | 1.33 | 1.76 | 1.01 | ring_start, schematic |
-| Open-loop unity-gain frequency, every N, at lock and with the band held at the extremes (MHz) | 1.2 to 3 | 1.50 to 2.16 | 1.68 to 2.47 | 1.41 to 2.02 | model, models fitted at the corner |
-| Phase margin, same cases (deg) | 42 to 56 | 48.3 to 48.7 | 43.5 to 47.7 | 45.3 to 48.1 | model, models fitted at the corner |
-| Power-up to within 1 kHz, band search included, every N and the edge case (us) | at most 40 | 25.6 to 25.7 | 19.7 to 26.1 | 25.8 to 26.1 | model, models fitted at the corner |
-| Random jitter estimate at 800 MHz, 10 kHz to 25 MHz (ps rms) | at most 10 (stretch 8) | 7.55 | 9.03 | 6.06 | jitter, estimate from .noise and impulse sensitivity of the schematics |
-| Reference spur, every N, with the gain of the band kept (dBc) | at most -35 | -94.3 to -90.7 | -95.5 to -93.3 | -91.0 to -89.5 | pump, schematic |
-| Static phase error over 0.55 to 1.15 V, untrimmed (ps) | at most 60 | 11.1 | 11.6 | 9.2 | pump, schematic |
-| Static phase error, eight fixed-seed mismatch samples (ps) | at most 60 | 6.3 to 22.1 | 9.7 to 25.5 | 4.5 to 17.7 | pump, schematic |
-| Adjacent-phase spacing error at 800 MHz, both edges (ps) | at most 6 | 0.16 | 0.20 | 0.17 | phases, schematic |
-| Adjacent-phase spacing error, eight fixed-seed mismatch samples (ps) | at most 6 | 2.13 to 4.46 | 2.33 to 4.68 | 2.03 to 3.73 | phases, schematic |
-| Edge offset over the last 20 reference cycles (ps) | at most 100 | 6.5 | 10.1 | 7.6 | loop, settling run: transistors around the fitted oscillator and divider |
+| Ring start from en, both latched states and the bias's power-up, bands 0 and 15 (ns), the project's own row | at most 20 | 1.34 | 1.77 | 1.02 | ring_start, schematic |
+| Ring frequency from 0.5..0.7 us to 1.8..2.0 us after en, bands 0 and 15 (change, %), the project's own row | at most 0.02 | 0.00053, 0.00046 | 0.0021, 0.0019 | 0.00004, 0.00032 | ring_drift, schematic |
+| Open-loop unity-gain frequency, every N, at lock and with the band held at the extremes (MHz) | 1.2 to 3 | 1.54 to 2.15 | 1.67 to 2.42 | 1.39 to 1.99 | model, models fitted at the corner |
+| Phase margin, same cases (deg) | 42 to 56 | 48.3 to 48.8 | 44.0 to 47.8 | 45.1 to 48.0 | model, models fitted at the corner |
+| Power-up to within 1 kHz, band search included, every N and the edge case (us) | at most 40 | 25.5 to 25.9 | 19.7 to 26.1 | 25.4 to 26.0 | model, models fitted at the corner |
+| Random jitter estimate at 800 MHz, 10 kHz to 25 MHz (ps rms) | at most 10 (stretch 8) | 7.50 | 8.93 | 6.04 | jitter, estimate from .noise and impulse sensitivity of the schematics |
+| Reference spur, every N, with the gain of the band kept (dBc) | at most -35 | -94.9 to -91.3 | -97.6 to -95.3 | -98.8 to -95.2 | pump, schematic |
+| Static phase error over 0.55 to 1.15 V, untrimmed (ps) | at most 60 | 11.1 | 11.4 | 9.4 | pump, schematic |
+| Static phase error, eight fixed-seed mismatch samples (ps) | at most 60 | 6.4 to 22.1 | 9.6 to 25.6 | 4.5 to 17.6 | pump, schematic |
+| Adjacent-phase spacing error at 800 MHz, both edges (ps) | at most 6 | 0.10 | 0.15 | 0.11 | phases, schematic |
+| Adjacent-phase spacing error, eight fixed-seed mismatch samples (ps) | at most 6 | 2.05 to 4.07 | 1.72 to 4.51 | 2.12 to 3.63 | phases, schematic |
+| Edge offset over the last 20 reference cycles (ps) | at most 100 | 7.4 | 10.8 | 5.8 | loop, settling run: transistors around the fitted oscillator and divider |
 | Feedback periods in lock that are not N ring periods | 0 | 0 | 0 | 0 | loop, ten cycles on transistors |
 | Cycles whose pump correction has the wrong sign | 0 | 0 | 0 | 0 | loop, ten cycles on transistors |
-| Model against transistor phase-step response, settling run and ten cycles (% of the step) | at most 20 | 3.21, 2.36 | 1.28, 3.51 | 0.60, 1.11 | loop, schematic against the models fitted at the corner |
-| Supply power locked at 800 MHz, eight phases into lane loads (mW) | at most 20 (tt) | 10.54 | 9.36 | 12.52 | loop, ten cycles on transistors |
+| Model against transistor phase-step response, settling run and ten cycles (% of the step) | at most 20 | 3.07, 1.65 | 1.55, 0.82 | 3.62, 1.28 | loop, schematic against the models fitted at the corner |
+| Supply power locked at 800 MHz, eight phases into lane loads (mW) | at most 20 (tt) | 10.79 | 9.60 | 12.53 | loop, ten cycles on transistors |
 | Failed checks of the logic bench | 0 | 0 | - | - | logic, RTL with the nominal models (tt only) |
 | Outputs unknown after reset in Icarus | 0 | 0 | - | - | logic, reset test (tt only) |
-| Area estimate (um2), reported only | none | 112569 | 112569 | 112569 | model bench: schematic devices and resistors plus the synthesised logic |
+| Area estimate (um2), reported only | none | 112895 | 112895 | 112895 | model bench: schematic devices and resistors plus the synthesised logic |
 
-Power is judged at tt only. The model's lock times include R14's edge cases. The area is an estimate from the schematic's devices and the synthesised logic, not from a layout. The jitter estimate misses its 8 ps stretch at ss (a row that gates nothing), because the V-to-I amplifier's noise sets 8.5 of its 9.0 ps (design review R24, signoff/pending). The three planted faults were caught: fault_ring_filter raised the jitter estimate to 22.6, 24.9 and 19.7 ps, r2_half_length took every phase margin to 26.7 to 38.9 deg, and band_search_slip gave 7 failed checks of the logic bench.
+Power is judged at tt only. The model's lock times include R14's edge cases. The area is an estimate from the schematic's devices and the synthesised logic, not from a layout. The jitter estimate misses its 8 ps stretch at ss (a row that gates nothing), because the V-to-I amplifier's noise sets 8.4 of its 8.9 ps (design review R24, signoff/pending). The three planted faults were caught: fault_ring_filter raised the jitter estimate to 22.5, 24.6 and 19.6 ps, r2_half_length took every phase margin to 26.5 to 38.8 deg, and band_search_slip gave 7 failed checks of the logic bench.
 
-The detector and pump models carry the charge that the transistors deliver (design review R23). At every corner the fit measures the net charge per reference cycle against the feedback offset, with the pump's output held at 0.55, 0.85 and 1.15 V and at the lock point (bench/pump_charge.sp), and the models bring each pulse pair to that charge at its width difference, so that they settle at the transistors' static offset and carry their gain near lock (doc/notes/model-sv.md). The fit's check of the models' charge against the transistors' read at most 0.007, 0.020 and 0.039 fC at tt, ss and ff in the model bench (0.07, 0.26 and 0.35 % of the charge 100 ps past the zero). The loop bench compares the offsets of both runs with the model's as they are, and prints beside each comparison its own floor, the run's drift that its control voltage does not explain and the spread of its static offset with the numerics: 3.19, 5.15 and 6.69 % of the step for the ten cycles, which start 200 ps from the zero-charge offset (doc/notes/loop-model-agreement.md). At ss and ff that floor is now over the 5 % it was meant to stay under, because the ten cycles' drift that their control voltage does not explain rose to 10.0 and 11.5 ps (5.3 ps at tt, against 4.8, 3.4 and 5.9 ps before the phase buffer and pump repairs). Its cause was not traced; the open band plates' slow charging, which the plates' hold (design review R22) removes, is one candidate. The pump's four switch-gate dummies, which with the models of I times the pulse width took the ten cycles' comparison to 26 %, are now part of the pump, and the comparison reads as in the table.
+The detector and pump models carry the charge that the transistors deliver (design review R23). At every corner the fit measures the net charge per reference cycle against the feedback offset, with the pump's output held at 0.55, 0.85 and 1.15 V and at the lock point (bench/pump_charge.sp), and the models bring each pulse pair to that charge at its width difference, so that they settle at the transistors' static offset and carry their gain near lock (doc/notes/model-sv.md). The fit's check of the models' charge against the transistors' read at most 0.007, 0.018 and 0.035 fC at tt, ss and ff in the model bench (0.08, 0.25 and 0.31 % of the charge 100 ps past the zero). The loop bench compares the offsets of both runs with the model's as they are, and prints beside each comparison its own floor, the run's drift that its control voltage does not explain and the spread of its static offset with the numerics: 0.98, 0.66 and 2.62 % of the step for the ten cycles, which start 200 ps from the zero-charge offset (doc/notes/loop-model-agreement.md). The floor had risen to 3.19, 5.15 and 6.69 %, with 5.3, 10.0 and 11.5 ps of drift, over the 5 % it is meant to stay under. Two causes were found and removed. The open band plates charged up slowly and sped the ring (design review R22), and they are now held. The ring's start pulls its supply node down, and the mirror's gate-drain capacitance carries about 0.9 mV of that onto the bias's filtered ring gate, which then creeps back over some 6 us: the ring ran 0.3 % fast and slowed by about 0.03 % over the first 0.5 us in an open-loop design run at tt, which would move the offset by about 12 ps over the ten cycles (design review R26). The loop bench now starts that gate lifted by the kick that its own oscillator runs measure at the control voltage, and its offset from its running value read 0.012, 0.0001 and 0.012 mV at the first judged cycle (doc/notes/bias-filter-start.md). The ten cycles' remaining drift, -1.3, -1.0 and 3.6 ps, lies within the run's own resolution: the same deck with the detector held reset kept the ring within 0.005 % over windows of 40 ns. The pump's four switch-gate dummies, which with the models of I times the pulse width took the ten cycles' comparison to 26 %, are now part of the pump, and the comparison reads as in the table.
 
-The whole .ci/run took 1828 s (30.5 minutes) on 8 cores with an empty HOME: the specification's benches 1449 s and the three faults 374 s, just over CI's aim of 30 minutes; the project's tests ran beside the sign-off in 114 s. The command benches printed their CPU seconds, each ngspice run on one thread, with the bench's wall time from its start to its last line:
+The whole .ci/run took 2162 s (36.0 minutes) on 8 cores with an empty HOME: the specification's benches 1793 s and the three faults 363 s, over CI's aim of 30 minutes; the project's tests ran beside the sign-off in 114 s. The six runs of the band plates' drift row (2 us of the ring in each band at each corner) came last in the queue, because the project's own rows start after the specification's, and took 7.3 to 10.2 minutes each; they account for the time over the run of ddba6e1 (1828 s). The command benches printed their CPU seconds, each ngspice run on one thread, with the bench's wall time from its start to its last line:
 
 | Bench | minutes | runs at once | CPU (s), tt / ss / ff | Wall (s), tt / ss / ff |
 |---|---|---|---|---|
-| loop | 40 | 2 | 1087 / 963 / 1427 | 1008 / 928 / 1229 |
-| model | 30 | 4 | 576 / 498 / 583 | 331 / 303 / 326 |
-| pump, nominal | 25 | 1 | 235 / 200 / 282 | 435 / 380 / 378 |
-| pump, a mismatch sample | 25 | 1 | 53 to 75 | 72 to 108 |
-| jitter | 20 | 2 | 310 / 291 / 359 | 244 / 230 / 295 |
-| tuning | 30 | 1 | 160 / 175 / 205 | 161 / 176 / 205 |
-| divider | 30 | 1 | 116 / 108 / 129 | 116 / 109 / 129 |
-| ring_start | 30 | 1 | 62 / 72 / 82 | 63 / 73 / 82 |
-| phases, nominal and a mismatch sample | 30 | 1 | 41 to 64 | 44 to 96 |
-| logic (tt only) | 30 | 1 | 187 | 151 |
+| loop | 40 | 3 | 879 / 818 / 1158 | 773 / 719 / 1074 |
+| model | 30 | 4 | 559 / 486 / 629 | 315 / 299 / 368 |
+| pump, nominal | 25 | 1 | 228 / 205 / 328 | 436 / 397 / 488 |
+| pump, a mismatch sample | 25 | 1 | 42 to 53 | 53 to 85 |
+| jitter | 20 | 2 | 231 / 227 / 280 | 185 / 181 / 223 |
+| tuning | 30 | 1 | 138 / 137 / 162 | 139 / 138 / 163 |
+| divider | 30 | 1 | 86 / 81 / 95 | 86 / 81 / 95 |
+| ring_start | 30 | 1 | 58 / 53 / 62 | 59 / 54 / 62 |
+| phases, nominal and a mismatch sample | 30 | 1 | 33 to 69 | 35 to 69 |
+| ring_drift, band 0 and band 15 (deck, ngspice's own time) | 45 | 1 | - | 464, 496 / 439, 461 / 489, 609 |
+| logic (tt only) | 30 | 1 | 152 | 118 |
 
-The loop, model and jitter benches run some of their runs side by side, each in its own folder with one ngspice thread, so their CPU can exceed their wall time; when every core is busy the reverse holds. The loop bench at ff took 1229 s, 29 s over the 1200 s that half its 40 minutes allows (1071 s in the run of f72cc75, 1242 s in a run of 4b0b61c with the same figures): its ten transistor cycles took 517 s of CPU against 389 s alone on a quieter machine, with the wider phase buffers, the counters' buffer and the pump's larger devices, and it was not shortened in this change. In the faults, where each fault's bench ran two corners at a time, the three faults took 374 s. The benches' run times and what was shortened are in doc/notes/model-fit.md (Wall time), doc/notes/jitter-bench-time.md, doc/notes/phases-bench-time.md and doc/notes/ring-bench-time.md.
+The loop, model and jitter benches run some of their runs side by side, each in its own folder with one ngspice thread, so their CPU can exceed their wall time; when every core is busy the reverse holds. Every bench finished within half its minutes; the loop bench at ff took 1074 s of the 1200 s allowed (1229 s in the run of ddba6e1). Its ten transistor cycles now run beside the settling run and the fit in three threads, the control path's two transients run side by side, and the forced-state operating point runs are gone with the plates' initial conditions (doc/notes/loop-timing.md). In the faults, where each fault's bench ran two corners at a time, the three faults took 363 s. The benches' run times and what was shortened are in doc/notes/model-fit.md (Wall time), doc/notes/jitter-bench-time.md, doc/notes/phases-bench-time.md, doc/notes/ring-bench-time.md and doc/notes/ring-band-plates.md.
 
-The closed loop runs at N = 16. A full transistor run would take over an hour a corner (doc/notes/loop-timing.md), so the loop bench makes the specification's two runs. The settling run keeps the bias, detector, pump and loop filter as transistors around an oscillator and a divider fitted at that corner (the oscillator with the control path's pole, the divider driving a copy of the counters' own output stage), starts with the feedback edge 1 ns late and gives the lock error. The second run has every block on transistors for ten reference cycles. It starts in lock, at a control voltage corrected by a secant step on a third oscillator run, with the pump enabled and settled, 200 ps later than the zero-charge offset that a short run of the transistor detector and pump finds at that corner. It gives the count, the sign of each correction against that offset, and the power.
+The closed loop runs at N = 16. A full transistor run would take over an hour a corner (doc/notes/loop-timing.md), so the loop bench makes the specification's two runs. The settling run keeps the bias, detector, pump and loop filter as transistors around an oscillator and a divider fitted at that corner (the oscillator with the control path's pole, the divider driving a copy of the counters' own output stage), starts with the feedback edge 1 ns late and gives the lock error. The second run has every block on transistors for ten reference cycles. It starts in lock, at a control voltage corrected by a secant step on a third oscillator run, with the pump enabled and settled, 200 ps later than the zero-charge offset that a short run of the transistor detector and pump finds at that corner. It gives the count, the sign of each correction against that offset, and the power. The core's fb_logic carries the logic's clock-root input (a sky130_fd_sc_hd__clkbuf_4) and 50 fF of route in both runs, and fb rose in 45.2, 52.8 and 35.8 ps at the detector in the probe run.
 
-The first loop bench judged the ten cycles against the settling run's settled offset and read one wrong sign at ss and at ff. Its fitted divider drove the detector with an ideal edge, which settled about 20 ps later than the transistor detector and pump's zero-charge offset, and the pump's enable, shared with the detector, delivered three times the due charge in the first judged pulse. With the real output stage the two offsets agree within 0.8 ps at every corner, and the pump now has its own enable, raised with the bias (doc/notes/loop-sign.md). The ring's frequency also crept up by about 0.1 % a decade of time after start-up, because the bottom plates of the band capacitors whose switches are open charge up slowly. The oscillator runs and the ten cycles now start those nodes in their running state, and the ten cycles' drift that their control voltage does not explain was 4.8, 3.4 and 5.9 ps at tt, ss and ff (doc/notes/loop-frequency.md); the plates are to be held at a defined voltage instead (design review R22).
+The first loop bench judged the ten cycles against the settling run's settled offset and read one wrong sign at ss and at ff. Its fitted divider drove the detector with an ideal edge, which settled about 20 ps later than the transistor detector and pump's zero-charge offset, and the pump's enable, shared with the detector, delivered three times the due charge in the first judged pulse. With the real output stage the two offsets agree within 0.8 ps at every corner, and the pump now has its own enable, raised with the bias (doc/notes/loop-sign.md). The ring's frequency also crept up by about 0.1 % a decade of time after start-up, because the bottom plates of the band capacitors whose switches were open charged up slowly (doc/notes/loop-frequency.md). Each plate now has a hold of its own, a minimum nfet_01v8_lvt to its ring node gated by the band bit, which joins the two plates of a capacitor that a set bit removes, so no plate floats (doc/notes/ring-band-plates.md). Every ring bench starts from its plain operating point, and the drift row holds the ring's frequency over 0.5 to 0.7 us and 1.8 to 2.0 us after en within 0.02 % in bands 0 and 15 (the floating plates missed it in band 15 at every corner, 0.057, 0.090 and 0.037 %). The holds slow band 15 by about 2 % at vmid and band 0 by 0.35 %; the tuning rows and the band plan's 12 % step hold (largest step 8.5, 9.8 and 7.2 %), and the bands were not re-centred.
 
 The model bench runs the controller and the fitted models from power-up with the loop filter at 0 V for every N, and judges the bandwidth and phase margin at the band and control voltage where each run locks, and again with that band held at the other temperature and supply extremes of the range. At ss (N = 16) and ff (N = 12) it also shifts the ring so that the target lies 4 % beyond the extreme band's frequency at vmid, where only the control voltage reaches it (design review R14). The fit runs the ring only in the bands that the band searches towards those targets can visit, over the control window where a search may keep the band and around vmid where it only passes, and the bench refuses a run that enters a band without a row (doc/notes/model-fit.md, The model bench's table). The loop model alone (`make loop-model`, model/loop.py, with the sized filter values and the control path's 82 MHz pole) gives 1.33 to 2.60 MHz and 45.9 to 49.2 deg over N, K_rel at +-20 %, the corner passives and the gain budget of 0.65 to 1.45.
 
-The pump bench (bench/pump.py) runs the bias, detector and pump as in the core with the filter. The static phase error is the feedback offset at which one cycle's net charge is zero, with the pump's output held at seven levels from 0.55 to 1.15 V (bench/pump_charge.sp), the largest magnitude; nothing is trimmed. The feedback reaches the detector through a copy of the counters' output stage, driven with the counters' own edges measured at the corner, so that the bench's detector sees the loop's edges. The counters drive fb through a buffer that rises in 44, 55 and 41 ps at tt, ss and ff, as fast as the reference. Their former output, a NOR rising in 153 to 183 ps, had left the loop settled up to 46 ps from the reference, because a gate's delay grows with its input's transition time (doc/notes/divider-design.md, doc/notes/cp-spur-phase-error.md). For the spur the bench finds, for every N, the band that the band search keeps and the ring's gain at that N's lock point from ring runs at the corner, runs the detector, pump and filter in lock at that point until the ripple on vctrl repeats, and turns the ripple's 50 MHz amplitude A1 into the sideband by narrowband FM, 20 log10(Kvco A1 / (2 fref)) (doc/notes/cp-spur-phase-error.md). A mismatch sample measures the static phase error only.
+The pump bench (bench/pump.py) runs the bias, detector and pump as in the core with the filter. The static phase error is the feedback offset at which one cycle's net charge is zero, with the pump's output held at seven levels from 0.55 to 1.15 V (bench/pump_charge.sp), the largest magnitude; nothing is trimmed. The feedback reaches the detector through a copy of the counters' output stage, driven with the counters' own edges measured at the corner, so that the bench's detector sees the loop's edges. The counters drive fb through a buffer that rises in 45.6, 53.7 and 39.6 ps at tt, ss and ff, as fast as the reference. The logic's feedback clock, fb_logic, leaves the counters through a buffer of its own from the same NOR, so that the logic's clock root and its route never load the detector's fb (design review R25). The bench loads it, and its copy of the output stage, with the input of a sky130_fd_sc_hd__clkbuf_4 and 50 fF of route; in design runs without that load fb's rise moved by at most 0.01 ps and the static phase error by at most 0.06 ps (doc/notes/divider-fb-logic.md). Their former output, a NOR rising in 153 to 183 ps, had left the loop settled up to 46 ps from the reference, because a gate's delay grows with its input's transition time (doc/notes/divider-design.md, doc/notes/cp-spur-phase-error.md). For the spur the bench finds, for every N, the band that the band search keeps and the ring's gain at that N's lock point from ring runs at the corner, runs the detector, pump and filter in lock at that point until the ripple on vctrl repeats, and turns the ripple's 50 MHz amplitude A1 into the sideband by narrowband FM, 20 log10(Kvco A1 / (2 fref)) (doc/notes/cp-spur-phase-error.md). A mismatch sample measures the static phase error only.
 
 Each of the detector's four outputs drives one set of up-switch and one set of down-switch gates, through shorted gate dummies whose channels sit on the replica's source nodes, and the detector's output chain is widened to that load, so that the outputs reach the switch gates within 1.78 ps of each other over the whole window at every corner (`make pump-skew`, doc/notes/cp-switch-load.md). With the dummies on the switches' own source nodes the detector and pump's gain near lock was about twice the pump current, which took the loop's bandwidth to 4 MHz and its phase margin to 30 deg at ss (doc/notes/cp-gain-near-lock.md). The down switches have the up switches' gate, so that both sides carry equal channel charge near the window's centre, the source units and the replica's source have 2.25 times their former gate area and the sink units and the replica's sinks 3.5 times, for matching, and the detector's reset path is widened, which shortens the reset pulse to 230, 296 and 180 ps (doc/notes/cp-matching.md). The pump current is 87.5 uA, because the detector and pump's gain near lock still reads 8 to 10 % above the current. With the pump disabled the up source leaks up to 210 nA into the filter at ff, 1.71 V, 105 C, but the pump's enable is low only while the whole loop is off, and the preset brings the filter back to vmid before the first count (doc/notes/cp-disabled-leakage.md).
 
-The phases bench (bench/phases.py) finds the band and control voltage for 800 MHz at the corner, then runs the ring and its eight buffers with their lane loads and the prescaler on phase 0's tap for 20 cycles, and takes the largest error of the eight adjacent spacings from 156.25 ps, rising and falling edges. Each buffer's first two stages are sized for their threshold mismatch (first stage 7/7.5 um, second 9/5.2 um), which slows the ring by 3.4 to 9.4 % at vmid against the former buffer, within the band plan (doc/notes/phase_buffer-mismatch.md).
+The phases bench (bench/phases.py) finds the band and control voltage for 800 MHz at the corner, then runs the ring and its eight buffers with their lane loads and the prescaler on phase 0's tap for 20 cycles, and takes the largest error of the eight adjacent spacings from 156.25 ps, rising and falling edges. Each buffer's first two stages are sized for their threshold mismatch (first stage 7/7.5 um, second 9/5.2 um), which slows the ring by 3.4 to 9.4 % at vmid against the former buffer, within the band plan (doc/notes/phase_buffer-mismatch.md). The taps of phases 1 to 7 drive a dummy of the prescaler's clock input, device for device (spice/tap_dummy.spice), so that all eight buffers carry the same load.
 
 The jitter bench (bench/jitter.py, model/noise_budget.py) gives an estimate, not a simulation of noise in time: ngspice has no periodic noise analysis. It takes the ring's impulse sensitivity from 24 charge kicks of 4 fC in two transients at 800 MHz, the ring devices' noise from .noise at 16 points of the cycle with the nodes held there, the noise of the bias and V-to-I current, of the pump and of the filter's resistors from .noise of those blocks, an assumed reference floor of -150 dBc/Hz, and an assumed detector and divider noise. Each source is shaped by the loop's gain at the corner (model/loop.py with the pump current, the ring's gain, the control pole and the filter measured in the same run) and integrated from 10 kHz to 25 MHz (doc/notes/jitter-budget.md).
 
 ## Open items
 
-signoff/pending lists what is not met or not built, each with its reason. The repairs of design review R19 to R21 are in the design: the pump's switch-gate dummies and matching, and the phase buffer sized for its mismatch. The band capacitor plates' hold (R22) met its drift row in design runs but is not part of the design yet (signoff/pending, band_plates), so the ring's open band plates still float and the benches start them in their running state. The pump's Magic script (layout/cp.tcl, `make layout-cp`) draws the committed schematic and passed its configuration of kind analog in a design run outside the tree (DRC 0, LVS match, 28452 um2, current match 0.051 to 0.066 %), but that configuration is not in CI, and an extracted pump of the previous table shifted the static phase error at tt to 34 ps and made the buffer amplifier overshoot by up to 24 % (doc/notes/cp-layout.md, doc/notes/cp-layout-offset.md), so the detector and pump are still to be drawn. The C bring-up code, the logic's OpenROAD flow and the datasheet are not built.
+signoff/pending lists what is not met or not built, each with its reason. The repairs of design review R19 to R22 and R25 to R27 are in the design: the pump's switch-gate dummies and matching, the phase buffer sized for its mismatch, the held band plates, the logic's own feedback clock, every ring bench's check of the bias filter's start, and the tap dummies equal to the prescaler's input. The pump's Magic script (layout/cp.tcl, `make layout-cp`) draws the committed schematic and passed its configuration of kind analog in a design run outside the tree (DRC 0, LVS match, 28452 um2, current match 0.051 to 0.066 %), but that configuration is not in CI, and an extracted pump of the previous table shifted the static phase error at tt to 34 ps and made the buffer amplifier overshoot by up to 24 % (doc/notes/cp-layout.md, doc/notes/cp-layout-offset.md), so the detector and pump are still to be drawn. The C bring-up code, the logic's OpenROAD flow and the datasheet are not built.
 
-The crossings of supply, temperature and passives (`make crossings`, doc/notes/crossings.md) were run once on a tree that carried revised detector, phase buffer and counters cells, which are not part of the design yet. They have not been rerun on the cells as they now stand, nor has the band drift sweep (`make band-drift`, doc/notes/band-drift.md), whose bands moved with the wider phase buffer.
+The crossings of supply, temperature and passives (`make crossings`, doc/notes/crossings.md) were run once on a tree that carried revised detector, phase buffer and counters cells. Of them only the tuning bench at ff with passives high was run again, with the bias filter's check and before the plates' holds (band 15 at 1.15 V 1249.4 MHz, overlap 30.99 %, where it had read 1058 MHz and 14.4 % from an unsettled start). The rest have not been rerun on the cells as they now stand, with the held plates and the counters' second buffer, nor has the band drift sweep (`make band-drift`, doc/notes/band-drift.md).
 
 ![phase noise by source at tt](doc/jitter_tt.png)
 
-Phase noise by source at tt, an estimate, from `make jitter-plot`. The plot was made on a design tree whose detector and pump were extracted (rj 6.84 ps there); the table's figures are those of the design.
+Phase noise by source at tt, an estimate (rj 7.50 ps), drawn by `bench/jitter.py --plot` from the jitter bench's tt run in the clean-clone run above; `make jitter-plot` runs the bench again and draws it.
 
 ![ring tuning curves at tt](doc/tuning_tt.png)
 
-Tuning curves at tt, from `make plots` (the tuning bench at tt, then doc/plots.py).
+Tuning curves at tt, drawn by doc/plots.py from the tuning bench's tt run in the clean-clone run above; `make plots` runs the tuning and loop benches at tt again and draws both plots.
 
 ![lock transient at tt](doc/lock_tt.png)
 
-Control voltage and feedback offset of the settling run at tt, from `make plots` (the loop bench at tt, then doc/plots.py).
+Control voltage and feedback offset of the settling run at tt, drawn by doc/plots.py from the loop bench's tt run in the clean-clone run above.
 
 ![pump layout](doc/cp_layout.png)
 

@@ -88,3 +88,24 @@ Only the schematic was compared. The step harness starts the bias settled and th
 ## With the pump and phase buffer repairs
 
 The clean-clone CI of commits 4b0b61c and ddba6e1, with the same figures (the dummies on the replica's source nodes, the 87.5 uA pump, the counters' feedback buffer and the wider phase buffer) read 3.21, 1.28 and 0.60 % for the settling run and 2.36, 3.51 and 1.11 % for the ten cycles at tt, ss and ff. The ten cycles' floor rose to 3.19, 5.15 and 6.69 %, over 5 % at ss and ff, because their drift that the control voltage does not explain rose to 5.3, 10.0 and 11.5 ps (from 4.8, 3.4 and 5.9 ps). Its cause was not traced; the open band plates' slow charging (design review R22) is one candidate.
+
+## With the held plates and the filter's lift
+
+Two causes of that drift were found. The open band plates charged up slowly and sped the ring; they are now held (doc/notes/ring-band-plates.md). The ring's start pulls the bias's filtered ring gate prf about 0.9 mV below its running value, which then decays through the filter over some 6 us: in an open-loop design run of the ten cycles' deck at tt the ring ran 802.61 MHz 10 ns after en and 802.38 MHz at 490 ns, about 12 ps of offset over the ten cycles that vctrl does not explain. The bench now starts prf lifted by the kick that its oscillator runs measure at each control voltage, and the same open-loop run held 799.94 to 800.03 MHz from 10 to 530 ns, which is the run's own resolution over 40 ns windows (doc/notes/bias-filter-start.md).
+
+The clean-clone CI of commit 972904b (`signoff run signoff/pll.toml`, the loop bench's runs at tt, ss and ff; schematic, the model's figures from the models fitted at that corner):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band, control voltage (V) | 12, 0.8374 | 14, 0.9262 | 8, 0.8281 |
+| prf's lift above pr at the start (mV) | 0.968 | 1.088 | 0.902 |
+| prf from its running value: oscillator runs (largest), probe, first and last judged cycle (mV) | -0.079, 0.011, 0.012, 0.014 | 0.023, -0.001, 0.0001, 0.005 | -0.038, 0.010, 0.012, 0.011 |
+| fit's charge check (fC) | 0.0095 | 0.0104 | 0.0193 |
+| zero-charge offset, tight / the ten cycles' numerics (ps) | -7.46 / -8.13 | -10.79 / -11.11 | -5.60 / -7.20 |
+| settling run: model_error_pct, model_floor_pct | 3.07, 0.02 | 1.55, 0.02 | 3.62, 0.02 |
+| ten cycles: step (ps) | 198.6 | 200.5 | 199.6 |
+| ten cycles: drift (ps), the ring's gain from the run itself (/V) | -1.28, 0.656 | -1.00, 0.540 | 3.62, 0.638 |
+| ten cycles: model_error_pct, model_floor_pct | 1.65, 0.98 | 0.82, 0.66 | 1.28, 2.62 |
+| lock error (ps), count and sign errors | 7.36, 0, 0 | 10.76, 0, 0 | 5.76, 0, 0 |
+
+The ten cycles' floor is under 5 % at every corner. The drift left, 1.0 to 3.6 ps, is of the size of the run's own resolution: per feedback period the ring's frequency in the open-loop run scattered by about 1e-4, which over the nine periods of the fit can read as a few picoseconds. At tt it read +3.8 ps in a design run of the same circuit whose control path ran without the ring decks' shunt and whose probe started its operating point afresh, and -1.3 ps in the CI run.

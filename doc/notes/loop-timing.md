@@ -38,6 +38,22 @@ The settling run lies within 5 ps of its settled offset after 0.7 us at tt, 0.98
 
 ## CPU
 
+The bench's own `*_cpu_s` in the clean-clone CI of commit 972904b, every core of the machine busy with the other benches, with the three threads above. The zero-charge runs count in the check's part and the settling run's, and the fit's charge runs in the fit's.
+
+| Part (s) | tt | ss | ff |
+|---|---|---|---|
+| search | 121.9 | 132.2 | 194.8 |
+| control path | 100.3 | 84.9 | 82.2 |
+| probe | 77.7 | 64.9 | 119.1 |
+| check, with the tight zero-charge run | 260.1 | 221.8 | 385.5 |
+| settling, with its probe and the zero-charge run at the ten cycles' numerics | 161.0 | 157.1 | 187.2 |
+| fit | 153.2 | 151.8 | 184.0 |
+| model | 4.4 | 4.8 | 4.7 |
+| total (cpu_s) | 878.7 | 817.6 | 1157.9 |
+| wall time | 773 | 719 | 1074 |
+
+At ff the search ended 380 s after the start, with twice its CPU in wall time, because at the start of the CI every bench competes for the cores; the ten cycles then took 447 s. The same bench at tt on a quieter machine (a design run) took 281 s of wall time against 368 s with the fit after the settling run and the forced-state runs.
+
 The bench's own `*_cpu_s` in the clean-clone CI of commit f72cc75, every core of the machine busy with the other benches, with the two threads above. The zero-charge runs count in the check's part and the settling run's, and the fit's charge runs (74, 69 and 75 s) in the fit's.
 
 | Part (s) | tt | ss | ff |

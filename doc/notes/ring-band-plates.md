@@ -54,19 +54,20 @@ With the nfet_01v8 hold, the start-up bench's forced case in band 15 at ff found
 
 ## Drift row
 
-bench/ring_drift.sp holds the bias's fast high through the run, so the ring mirror's filter is shorted and its 8 us pole cannot drift in the windows. The ring runs at 0.85 V with its eight phase buffers, lane loads, wire estimates and the prescaler on tap 0 as the tuning bench builds them, from a plain operating point with en rising at 1 ns. Bands 0 and 15 are two transients of 2 us in one run (every bit alike, set by one parameter), at the tuning bench's 15 ps largest step. The frequency of ph0 - ph4 is counted over whole periods between the first and last rising zero crossings in 0.5 to 0.7 us and in 1.8 to 2.0 us after en, and drift_pct is the size of their relative difference. The band_plate_drift row holds it at 0.02 % at every corner.
+bench/ring_drift.sp holds the bias's fast high through the run, so the ring mirror's filter is shorted and its 8 us pole cannot drift in the windows. The ring runs at 0.85 V with its eight phase buffers, tap dummies and wire estimates as spice/vco.spice holds them (included into the deck), the lane loads, and on tap 0 the dummy of the prescaler's clock input in place of the prescaler, from a plain operating point with en rising at 1 ns. Each run holds one band (every bit alike, set by the deck's parameter band), and the row runs bands 0 and 15 as runs of their own (at = {band = [0, 15]}), 2 us each at the tuning bench's 15 ps largest step. The frequency of ph0 - ph4 is counted over whole periods between the first and last rising zero crossings in 0.5 to 0.7 us and in 1.8 to 2.0 us after en, and drift_pct is the size of their relative difference. The band_plate_drift row holds it at 0.02 % at every corner.
 
-A 30 ps largest step moved the committed ring's drift at tt in band 15 from 0.05717 to 0.05718 % and saved no CPU, because the truncation error sets most steps there. Over 0.3 us at ff, 25 and 35 ps took 14 and 9 % more CPU than 15 ps in band 0, and 25 ps 12 % more in band 15, so the deck keeps 15 ps.
+A 30 ps largest step moved the committed ring's drift at tt in band 15 from 0.05717 to 0.05718 % and saved no CPU, because the truncation error sets most steps there. Over 0.3 us at ff, 25 and 35 ps took 14 and 9 % more CPU than 15 ps in band 0, and 25 ps 12 % more in band 15, so the deck keeps 15 ps. Over 0.3 us of band 15 (design runs), the prescaler's dummy in place of the prescaler took 12 % less CPU at tt and left the frequency unchanged to six digits, and a reltol of 3e-3 took about 40 % less at ff and moved the drift between two windows of that run from 0.03364 to 0.03381 %, so the deck carries both. Without the lane loads the same run took a quarter less CPU with the same frequency to six digits, but the phase buffers keep their real loads.
 
-`signoff sim signoff/pll.toml ring_drift --corner c`, schematic (CPU is the run's time, one ngspice process on one thread):
+The first deck (both bands in one run, the prescaler on tap 0, default reltol), `signoff sim signoff/pll.toml ring_drift --corner c`, schematic (CPU is the run's time, one ngspice process on one thread):
+The deck as committed, in the clean-clone CI of commit 972904b (`signoff run signoff/pll.toml`, schematic; ngspice's own time for the run, every core busy):
 
-| Corner | band 0, 0.5-0.7 / 1.8-2.0 us (MHz) | drift_pct | band 15, 0.5-0.7 / 1.8-2.0 us (MHz) | drift_pct | CPU (s) |
+| Corner | band 0, 0.5-0.7 / 1.8-2.0 us (MHz) | drift_pct | band 15, 0.5-0.7 / 1.8-2.0 us (MHz) | drift_pct | time (s), band 0 / 15 |
 |---|---|---|---|---|---|
-| tt | 434.982 / 434.978 | 0.00076 | 1015.681 / 1015.678 | 0.00035 | 851 |
-| ss | 330.288 / 330.281 | 0.00213 | 840.375 / 840.357 | 0.00206 | 844 |
-| ff | 578.890 / 578.887 | 0.00040 | 1239.116 / 1239.120 | 0.00031 | 1186 |
+| tt | 434.982 / 434.980 | 0.00053 | 1015.53 / 1015.52 | 0.00046 | 464 / 496 |
+| ss | 330.290 / 330.283 | 0.00212 | 840.357 / 840.341 | 0.00193 | 439 / 461 |
+| ff | 578.833 / 578.833 | 0.00004 | 1237.99 / 1237.99 | 0.00032 | 489 / 609 |
 
-The same deck on the committed ring (floating plates, no initial conditions) fails the row at every corner:
+The first deck on the committed ring (floating plates, no initial conditions) fails the row at every corner:
 
 | Corner | band 0 drift_pct | band 15, 0.5-0.7 / 1.8-2.0 us (MHz) | band 15 drift_pct |
 |---|---|---|---|
@@ -74,7 +75,7 @@ The same deck on the committed ring (floating plates, no initial conditions) fai
 | ss | 0.00240 | 859.085 / 859.858 | 0.0900 |
 | ff | 0.00010 | 1267.953 / 1268.418 | 0.0367 |
 
-The bench takes 14 to 20 minutes of CPU a corner, so it carries minutes = 45. Most of it is the 2 us that the row asks for in each band at about 60 time points a period.
+Each run takes 7 to 10 minutes in a full CI, so the bench carries minutes = 45. Most of it is the 2 us that the row asks for in each band at about 60 time points a period.
 
 ## Effect on the other ring benches
 
