@@ -88,7 +88,7 @@ The jitter bench (bench/jitter.py, model/noise_budget.py) gives an estimate, not
 
 signoff/pending lists what is not met or not built, each with its reason. The repairs of design review R19 to R22 and R25 to R27 are in the design: the pump's switch-gate dummies and matching, the phase buffer sized for its mismatch, the held band plates, the logic's own feedback clock, every ring bench's check of the bias filter's start, and the tap dummies equal to the prescaler's input. The pump's Magic script (layout/cp.tcl, `make layout-cp`) draws the committed schematic and passed its configuration of kind analog in a design run outside the tree (DRC 0, LVS match, 28452 um2, current match 0.051 to 0.066 %), but that configuration is not in CI, and an extracted pump of the previous table shifted the static phase error at tt to 34 ps and made the buffer amplifier overshoot by up to 24 % (doc/notes/cp-layout.md, doc/notes/cp-layout-offset.md), so the detector and pump are still to be drawn. The C bring-up code, the logic's OpenROAD flow and the datasheet are not built.
 
-The crossings of supply, temperature and passives (`make crossings`, doc/notes/crossings.md) were run once on a tree that carried revised detector, phase buffer and counters cells. Of them only the tuning bench at ff with passives high was run again, with the bias filter's check and before the plates' holds (band 15 at 1.15 V 1249.4 MHz, overlap 30.99 %, where it had read 1058 MHz and 14.4 % from an unsettled start). The rest have not been rerun on the cells as they now stand, with the held plates and the counters' second buffer, nor has the band drift sweep (`make band-drift`, doc/notes/band-drift.md).
+The crossings of supply, temperature and passives (`make crossings`, doc/notes/crossings.md) were run once on a tree that carried revised detector, phase buffer and counters cells. Of them only the tuning bench at ff with passives high was run again, with the bias filter's check: before the plates' holds it ran the 1.15 V sweep again from a start 54 mV off and read band 15 at 1249.4 MHz and the overlap at 30.99 % (1058 MHz and 14.4 % before the check), and on the committed design every operating point converged and it read 1223.6 MHz and 31.73 %, within 0.02 % of the run with fast held. The rest have not been rerun on the cells as they now stand, with the held plates and the counters' second buffer, nor has the band drift sweep (`make band-drift`, doc/notes/band-drift.md).
 
 ![phase noise by source at tt](doc/jitter_tt.png)
 

@@ -208,7 +208,14 @@ On the design of commit 8c41fb0 the tuning bench at ff with passives high fell b
 | tuning | 292.973 | 1249.43 | 30.986 | 11.727 | 0.0010 | 1, from +54.079 mV |
 | tuning, fast held | 293.101 | 1249.57 | 30.975 | 11.727 | 0.0000 | 0 |
 
-The other crossings and benches were not run again with the check.
+On commit aa58b57, with the band plates' holds and the 1 Tohm shunt on the tuning decks, the same command gave the held run's figures with no run made again: every operating point converged.
+
+| Run | low_mhz | high_mhz | overlap_pct | step_max_pct | bias_filter_offset_mv | Runs made again | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tuning | 292.126 | 1223.55 | 31.730 | 11.024 | -0.0020 | 0 | 146 |
+| tuning, fast held | 292.250 | 1223.77 | 31.709 | 11.021 | 0.0000 | 0 | 140 |
+
+The other crossings and benches were not run again on the held plates.
 
 ## Not run
 
