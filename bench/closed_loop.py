@@ -271,7 +271,7 @@ xcore ref en fast en_ring cp_en pfd_en preset div_rst band0 band1 band2 band3 b0
 
 
 def loop_deck(band, vctrl, netlist, stop, reference_delay, enable, step, extra=(), options=SHUNT, start=None):
-    """The core deck; START, the node voltages of the forced-state run, begins its operating point. The bias's
+    """The core deck; START, the node voltages of a like run, begins its operating point. The bias's
     filter nodes prf and pr are saved where the bias has them."""
     probes, internal = filter_capacitors(netlist)
     held = filter_start(vctrl, internal)
@@ -753,7 +753,7 @@ def main():
         print(f"search_margin_pct = {margin * 100:.3f}")
     print(f"probe_error_pct = {(probe_hz / TARGET - 1) * 100:.4f}")
     if lift is not None:
-        print(f"# the bias's filtered ring gate starts lifted above pr by the ring start's kick at the control voltage")
+        print("# the bias's filtered ring gate starts lifted above pr by the ring start's kick at the control voltage")
         print(f"bias_filter_lift_mv = {lift * 1e3:.4f}")
         print(f"bias_filter_search_mv = {residual * 1e3:.4f}")
         print(f"bias_filter_probe_mv = {probe_offset * 1e3:.4f}")

@@ -42,7 +42,7 @@ def deck(freq, vdd, runs, rst_fall):
     """Bench clock into the tap inverter, prescaler, counters, feedback load; one transient per setting."""
     period = 1 / freq
     # outside signoff the leaf cells lack the kit's clock root
-    body = "" if tuning.have(sim.CLOCK_ROOT) else tuning.kit_cells()
+    body = tuning.kit_cells_unless(sim.CLOCK_ROOT)
     body += f"""
 * supplies, the tap and the feedback load on their own
 vdut vdd 0 {vdd}

@@ -40,7 +40,7 @@ SLOWEST = 0.75 * TARGET
 # largest time step, that of the loop bench's ten transistor cycles
 STEP = 25e-12
 
-# every ring deck's operating point starts from that of its forced-state run (.nodeset)
+# every ring deck's operating point starts from that of a like run (.nodeset)
 
 
 def subcircuits(text):
@@ -103,22 +103,6 @@ def transistor_ring(netlist):
     return "bk00" in subcircuits(netlist).get("ring", "").lower()
 
 
-def forced_point(circuit, conditions, netlist, where, start=None, vco="xvco"):
-    """The node voltages of CIRCUIT's operating point, the ring (under instance VCO) in its forced state, with
-    initial CONDITIONS. START, node voltages of a like circuit, begins its iteration."""
-    body = f"""{circuit}
-{sim.wrap(conditions, ".ic") if conditions else ""}
-{fit.nodeset(start) if start else ""}
-.tran 10p 10p
-.control
-set num_threads=1
-run
-.endc
-"""
-    output = bias_filter.run("forced", body, bias_of(vco, netlist), title="ring in its forced state", where=where, netlist=netlist)
-    return fit.operating_point(output)
-
-
 def bias_of(vco, netlist):
     """The bias instance beside the oscillator instance VCO (xvco: xbias, xcore.xvco: xcore.xbias), whose filter
     start every run checks, or None when the netlist's bias is a stand-in without the filter."""
@@ -179,6 +163,11 @@ def count_frequency(time, wave, level, start=COUNT_START, periods=COUNT_PERIODS)
     return periods / (edges[-1] - edges[0])
 
 
+def run_key(band, vctrl, periods, lift=None):
+    """The key of an oscillator run in vco_frequency's RUNS and OFFSETS."""
+    return band, round(vctrl, 6), periods, None if lift is None else round(lift, 7)
+
+
 def vco_frequency(band, vctrl, netlist, where, runs=None, points=None, periods=COUNT_PERIODS, slowest=SLOWEST, lift=None,
                   offsets=None):
     """Frequency of phase 0 over PERIODS at BAND and a held VCTRL, the run long enough for that count at
@@ -187,7 +176,7 @@ def vco_frequency(band, vctrl, netlist, where, runs=None, points=None, periods=C
 
     LIFT (V), if given, starts the bias's filtered ring gate that far above pr (ring_lift), and OFFSETS, if
     given, keeps each run's offset of prf from its running value over the counted periods, by the key of RUNS."""
-    key = (band, round(vctrl, 6), periods, None if lift is None else round(lift, 7))
+    key = run_key(band, vctrl, periods, lift)
     if runs is not None and key in runs:
         return runs[key]
     vdd = sim.corner()["vdd"]
@@ -314,8 +303,7 @@ def lifted_runs(band, netlist, where, runs, starts, offsets):
         lift = ring_lift(ring_kicks(offsets, band), vctrl)
         for attempt in range(2):
             frequency = vco_frequency(band, vctrl, netlist, where, runs, starts, lift=lift, offsets=offsets)
-            key = (band, round(vctrl, 6), COUNT_PERIODS, None if lift is None else round(lift, 7))
-            residual = offsets.get(key) if lift is not None else None
+            residual = offsets.get(run_key(band, vctrl, COUNT_PERIODS, lift)) if lift is not None else None
             if residual is None or abs(residual) <= bias_filter.RUNNING_TOLERANCE:
                 if residual is not None and (kept[0] is None or abs(residual) > abs(kept[0])):
                     kept[0] = residual

@@ -50,6 +50,11 @@ def kit_cells():
     return f".include {pdk}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\n"
 
 
+def kit_cells_unless(cell):
+    """The kit's cell library for a deck whose leaf cells lack CELL (runs outside signoff), else nothing."""
+    return "" if have(cell) else kit_cells()
+
+
 def loads():
     """The ring's loads as in spice/vco.spice: a phase_buffer per node with its lane load, the wire
     estimates, the prescaler on phase 0's tap (once the cell is built) and a tap dummy on the others,

@@ -787,7 +787,7 @@ def divider(where):
     release = 6e-9 + 0.37 * period
     stop = release + (DIVIDE * 3 + 12) * period
     # outside signoff the leaf cells lack the kit's clock root
-    body = ("" if tuning.have(sim.CLOCK_ROOT) else tuning.kit_cells()) + divider_deck(stop, release)
+    body = tuning.kit_cells_unless(sim.CLOCK_ROOT) + divider_deck(stop, release)
     sim.run("divider", body, title="divider latency at N = 16", where=where)
     wave = sim.table(where / "divider.txt", ["clk", "out", "fb"])
     value, spread = latency(wave["time"], wave["clk"], wave["out"], wave["fb"], vdd() / 2, release)
